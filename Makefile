@@ -13,7 +13,7 @@ BENCH ?= main
 TABLES := build/gmid
 TABLE_STAMP := $(TABLES)/.done
 
-.PHONY: all netlists gmid lookup size main test check clean
+.PHONY: all netlists gmid lookup size layout main test check clean
 
 all: netlists $(TABLE_STAMP) size main
 
@@ -40,6 +40,23 @@ lookup: $(TABLE_STAMP)
 
 size: $(TABLE_STAMP)
 	tclsh gmid/size.tcl -rows sizing/devices.tcl -cells cells -tables $(TABLES)
+
+# layout: each cell's Magic script writes build/layout/CELL.mag and CELL.gds,
+# then EXTBlock is added over the resistors, which Magic's generator leaves out
+PYTHON_EXE ?= /opt/eda/bin/python
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+LAYOUT_LEAVES := gm cmfb capbank_a
+
+$(LAYOUT_DIR)/%.gds: layout/%.tcl build/netlists/%.lvs.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+		$(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log >&2; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log >&2; echo "layout: $* wrote no GDS" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout: $(LAYOUT_LEAVES:%=$(LAYOUT_DIR)/%.gds)
 
 # one bench at typical, ending in its results table
 main: netlists

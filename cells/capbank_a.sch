@@ -9,12 +9,14 @@ T {range inverter} 240 0 0 0 0.4 0.4 {}
 T {minimum size, drives rngb to the switches} 240 30 0 0 0.3 0.3 {layer=4}
 T {node xp fixed} 960 0 0 0 0.4 0.4 {}
 T {5.10 pF, sets the 4 MHz total with the node parasitics} 960 30 0 0 0.3 0.3 {layer=4}
+T {8 units of 20 um x 20 um plus trim, the switched unit so that the range ratio tracks} 960 60 0 0 0.3 0.3 {layer=4}
 T {node xp switched} 960 290 0 0 0.4 0.4 {}
 T {28 units of 20 um x 20 um plus trim, 3x the node total at 4 MHz} 960 320 0 0 0.3 0.3 {layer=4}
 T {node xp switch} 960 580 0 0 0.4 0.4 {}
 T {Ron Cs pole far above 8 fc, keeper on vbn, weak inversion, so it adds under 0.5% of Gm at 4 MHz} 960 610 0 0 0.3 0.3 {layer=4}
 T {node xn fixed} 1680 0 0 0 0.4 0.4 {}
 T {5.10 pF, sets the 4 MHz total with the node parasitics} 1680 30 0 0 0.3 0.3 {layer=4}
+T {8 units of 20 um x 20 um plus trim, the switched unit so that the range ratio tracks} 1680 60 0 0 0.3 0.3 {layer=4}
 T {node xn switched} 1680 290 0 0 0.4 0.4 {}
 T {28 units of 20 um x 20 um plus trim, 3x the node total at 4 MHz} 1680 320 0 0 0.3 0.3 {layer=4}
 T {node xn switch} 1680 580 0 0 0.4 0.4 {}
@@ -41,6 +43,8 @@ N 620 150 600 150 {lab=range}
 N 660 150 750 150 {lab=vdd}
 N 1060 120 1060 100 {lab=xp}
 N 1060 180 1060 200 {lab=vss}
+N 1360 120 1360 100 {lab=xp}
+N 1360 180 1360 200 {lab=vss}
 N 1060 410 1060 390 {lab=xp}
 N 1060 470 1060 490 {lab=pxp}
 N 1360 410 1360 390 {lab=xp}
@@ -51,10 +55,12 @@ N 1040 730 1020 730 {lab=rngb}
 N 1080 730 1170 730 {lab=vss}
 N 1380 700 1380 680 {lab=pxp}
 N 1380 760 1380 780 {lab=vss}
-N 1340 730 1320 730 {lab=vdd}
+N 1340 730 1320 730 {lab=vbn}
 N 1380 730 1470 730 {lab=vss}
 N 1780 120 1780 100 {lab=xn}
 N 1780 180 1780 200 {lab=vss}
+N 2080 120 2080 100 {lab=xn}
+N 2080 180 2080 200 {lab=vss}
 N 1780 410 1780 390 {lab=xn}
 N 1780 470 1780 490 {lab=pxn}
 N 2080 410 2080 390 {lab=xn}
@@ -65,7 +71,7 @@ N 1760 730 1740 730 {lab=rngb}
 N 1800 730 1890 730 {lab=vss}
 N 2100 700 2100 680 {lab=pxn}
 N 2100 760 2100 780 {lab=vss}
-N 2060 730 2040 730 {lab=vdd}
+N 2060 730 2040 730 {lab=vbn}
 N 2100 730 2190 730 {lab=vss}
 N 2500 120 2500 100 {lab=yp}
 N 2500 180 2500 200 {lab=vss}
@@ -79,7 +85,7 @@ N 2480 730 2460 730 {lab=rngb}
 N 2520 730 2610 730 {lab=vss}
 N 2820 700 2820 680 {lab=pyp}
 N 2820 760 2820 780 {lab=vss}
-N 2780 730 2760 730 {lab=vdd}
+N 2780 730 2760 730 {lab=vbn}
 N 2820 730 2910 730 {lab=vss}
 N 3220 120 3220 100 {lab=yn}
 N 3220 180 3220 200 {lab=vss}
@@ -93,7 +99,7 @@ N 3200 730 3180 730 {lab=rngb}
 N 3240 730 3330 730 {lab=vss}
 N 3540 700 3540 680 {lab=pyn}
 N 3540 760 3540 780 {lab=vss}
-N 3500 730 3480 730 {lab=vdd}
+N 3500 730 3480 730 {lab=vbn}
 N 3540 730 3630 730 {lab=vss}
 C {devices/iopin.sym} 40 40 0 0 {name=p1 lab=xp}
 C {devices/iopin.sym} 40 80 0 0 {name=p2 lab=xn}
@@ -113,7 +119,10 @@ C {devices/lab_pin.sym} 660 100 2 0 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 660 200 2 0 {name=l13 lab=rngb}
 C {devices/lab_pin.sym} 600 150 0 0 {name=l14 lab=range}
 C {devices/lab_pin.sym} 750 150 2 0 {name=l15 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1060 150 0 0 {name=Cfxp model=cap_cmim w=58.23e-6 l=58.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 150 0 0 {name=Cfxp[7:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 150 0 0 {name=Ctfxp model=cap_cmim w=13.36e-6 l=13.36e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 100 2 0 {name=l72 lab=xp}
+C {devices/lab_pin.sym} 1360 200 2 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 1060 100 2 0 {name=l16 lab=xp}
 C {devices/lab_pin.sym} 1060 200 2 0 {name=l17 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1060 440 0 0 {name=Csxp[27:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -132,7 +141,10 @@ C {devices/lab_pin.sym} 1380 680 2 0 {name=l26 lab=pxp}
 C {devices/lab_pin.sym} 1380 780 2 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 1320 730 0 0 {name=l28 lab=vbn}
 C {devices/lab_pin.sym} 1470 730 2 0 {name=l29 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1780 150 0 0 {name=Cfxn model=cap_cmim w=58.23e-6 l=58.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1780 150 0 0 {name=Cfxn[7:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 150 0 0 {name=Ctfxn model=cap_cmim w=13.36e-6 l=13.36e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 100 2 0 {name=l74 lab=xn}
+C {devices/lab_pin.sym} 2080 200 2 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1780 100 2 0 {name=l30 lab=xn}
 C {devices/lab_pin.sym} 1780 200 2 0 {name=l31 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1780 440 0 0 {name=Csxn[27:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}

@@ -1,0 +1,73 @@
+#!/usr/bin/env tclsh
+# Command bench: VDS and Vdsat of every transistor at the whole filter's operating point
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root meas headroom.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "headroom: $name is not set"
+        exit 1
+    }
+}
+set run_dir $::env(SIGNOFF_DIR)
+
+# device list from the hierarchy
+set levels [list $::env(SIGNOFF_NETLIST)]
+foreach level {gm_unit biquad_b lazgmc} { lappend levels [file join $root spice $level.spice] }
+set text ""
+foreach path $levels { append text [::meas::slurp $path] \n }
+set devices [::headroom::devices [::headroom::subcircuits $text] lazgmc xdut]
+set fixed [::headroom::fixed_leaves [file join $root sizing devices.tcl]]
+set probed {}
+foreach device $devices {
+    lassign $device path kind leaf
+    if {![::headroom::is_fixed $leaf $fixed]} { lappend probed $path }
+}
+
+# deck: the testbench, with one probe per device in place of its marker line
+set probes {}
+foreach path $probed {
+    lappend probes "let vds = @$path\[vds\]" "let vdss = @$path\[vdss\]" \
+        "echo $path \$&vds \$&vdss >> devices.txt"
+}
+set bench [::meas::slurp [file join $root benches headroom.sp]]
+if {[string first "\n* device probes\n" $bench] < 0} {
+    puts stderr "headroom: benches/headroom.sp has no '* device probes' line"
+    exit 1
+}
+set deck [open [file join $run_dir headroom.sp] w]
+puts $deck "* lazgmc headroom at $::env(SIGNOFF_CORNER)"
+puts $deck ".include $::env(SIGNOFF_HEADER)"
+foreach path $levels { puts $deck ".include $path" }
+puts $deck [string map [list "\n* device probes\n" "\n[join $probes \n]\n"] $bench]
+close $deck
+
+cd $run_dir
+file delete -force devices.txt nodes.txt
+if {[catch {exec ngspice -b headroom.sp >& headroom.log}] || ![file exists devices.txt]} {
+    puts stderr "headroom: ngspice failed, see [file join $run_dir headroom.log]"
+    exit 1
+}
+
+# node common mode against vcm, then the least margin and its device
+if {[catch {
+    set lines {}
+    foreach line [split [string trim [::meas::slurp nodes.txt]] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} { error "nodes.txt: '$line'" }
+        lappend lines [::meas::figure $name [::meas::number $value "nodes.txt $name"]]
+    }
+    set rows [::headroom::margins [::meas::slurp devices.txt] [llength $probed]]
+    set report [open headroom.txt w]
+    foreach row $rows {
+        puts $report [format "%-60s %8.4f %8.4f %7.1f" {*}$row]
+    }
+    close $report
+    lassign [lindex $rows 0] worst - - least
+    lappend lines [::meas::figure headroom_mv $least]
+} message]} {
+    puts stderr "headroom: $message"
+    exit 1
+}
+puts stderr "headroom: least margin at $worst, table in [file join $run_dir headroom.txt]"
+puts [join $lines \n]

@@ -1,0 +1,611 @@
+# capbank_a layout: MIM unit array with a dummy ring, edge trims, plate switches and range inverter
+
+set here [file dirname [file normalize [info script]]]
+set netlist [file join $here .. build netlists capbank_a.lvs.spice]
+
+# Placement of the unit array, top row first. S and F are switched and fixed
+# units of the node that follows, D is a dummy with both plates on vss.
+set pattern {
+    {D   D   D   D   D   D   D   D   D   D   D   D   D}
+    {D   Fxp Sxp Syp Sxp Fxn Sxn Sxp Syn Sxn Sxn Sxn D}
+    {D   Sxn Sxp Sxn Fxp Syn Fxn Sxn Sxp Sxp Sxp Syp D}
+    {D   Sxn Sxp Fxn Sxp Sxn Sxn Syn Sxp Syp Fxp Sxp D}
+    {D   Syp Sxn Sxp Syn Sxp Sxn Sxn Fxp Fxn Sxp Sxn D}
+    {D   Sxp Sxn Fxp Fxn Sxp Sxp Sxn Syp Sxn Sxp Syn D}
+    {D   Sxn Fxn Syn Sxn Syp Sxp Sxp Sxn Fxp Sxn Sxp D}
+    {D   Syn Sxn Sxn Sxn Sxp Fxp Syp Fxn Sxp Sxn Sxp D}
+    {D   Sxp Sxp Sxp Syp Sxn Sxp Fxp Sxn Syn Sxn Fxn D}
+    {D   D   D   D   D   D   D   D   D   D   D   D   D}
+}
+
+# Caps that are not units, one per active row from the bottom, beside the array
+set edgecaps {Cfyp Ctfxp Ctxp Ctyp Ctyn Ctxn Ctfxn Cfyn}
+
+# Plate switch, keeper and channel for each switched plate, bottom channel first
+set switches {{pxp Msxp Mkxp} {pxn Msxn Mkxn} {pyp Msyp Mkyp} {pyn Msyn Mkyn}}
+
+# Metal4 slots under every row, from the bottom, and TopMetal1 tracks in every channel
+set slots {vss pxp pxn pyp pyn}
+set tracks {yp xp xn yn}
+
+# Floorplan (um)
+set rowgap 1.0
+set colgap 1.0
+set channel 19.3
+set tab 2.5
+set xvbn 1.0
+set xrngb 3.0
+set xswitch 8.0
+set xkeeper 18.0
+set xinv 8.0
+set xrange 10.0
+set xleft 31.0
+set trunkw 2.0
+set leftpitch 3.0
+set rightpitch 3.5
+
+proc fmt {v} { return [format %.3f $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    paint $layer
+}
+
+proc lower {name key value} {
+    upvar $name low
+    if {![dict exists $low $key] || $value < [dict get $low $key]} { dict set low $key $value }
+}
+
+# Netlist devices
+proc read_netlist {path} {
+    set devices [dict create]
+    set f [open $path]
+    foreach line [split [read $f] \n] {
+        if {![string match {X*} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set params [dict create]
+        set nodes {}
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params $key [magic::spice2float $value]
+            } elseif {$model eq "" && [regexp {^(sg13_|cap_)} $word]} {
+                set model $word
+            } else {
+                lappend nodes $word
+            }
+        }
+        dict set devices [string range [lindex $words 0] 1 end] \
+            [dict create model $model nodes $nodes params $params]
+    }
+    close $f
+    return $devices
+}
+
+proc microns {value} { return [expr {round($value * 1e6 * 1000) / 1000.0}] }
+
+# Paint of a saved subcell, in um about its origin
+proc read_mag {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set scale 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> num den]} {
+        set scale [expr {0.01 * $num / $den}]
+    }
+    set shapes [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    return $shapes
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Touching rectangles grouped, as bounding boxes sorted by x
+proc clusters {rects} {
+    set groups {}
+    foreach r [lsort -real -index 0 $rects] {
+        set placed 0
+        for {set i 0} {$i < [llength $groups]} {incr i} {
+            lassign [lindex $groups $i] a b c d
+            lassign $r p q s t
+            if {$p <= $c && $s >= $a && $q <= $d && $t >= $b} {
+                lset groups $i [bounds [list [lindex $groups $i] $r]]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend groups $r }
+    }
+    return [lsort -real -index 0 $groups]
+}
+
+# A shape drawn below a unit, turned to face side dir of it
+proc facing {dir x1 y1 x2 y2 plate} {
+    switch $dir {
+        s { return [list $x1 $y1 $x2 $y2] }
+        n { return [list $x1 [expr {$plate - $y2}] $x2 [expr {$plate - $y1}]] }
+        w { return [list $y1 $x1 $y2 $x2] }
+        e { return [list [expr {$plate - $y2}] $x1 [expr {$plate - $y1}] $x2] }
+    }
+}
+
+proc shift {r dx dy} {
+    lassign $r x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# A MOS with its guard ring, centred at x y. Returns the drawn strips, gate
+# contacts and ring sides in the top cell's um.
+proc place_mos {name device x y {options {}}} {
+    set model [dict get $device model]
+    set params [dict get $device params]
+    set fingers [expr {int([dict get $params ng])}]
+    set p [sg13g2::${model}_defaults]
+    dict set p w [microns [expr {[dict get $params w] / $fingers}]]
+    dict set p l [microns [dict get $params l]]
+    dict set p nf $fingers
+    dict set p guard 1
+    set p [dict merge $p $options]
+    box 0 0 0 0
+    magic::gencell sg13g2::$model $name {*}$p
+    select cell $name
+    set cell [instance list celldef]
+    lassign [box values] x1 y1 x2 y2
+    move to [fmt [expr {$x - ($x2 - $x1) / 2.0}]]um [fmt [expr {$y - ($y2 - $y1) / 2.0}]]um
+    select clear
+    writeall force $cell
+    set shapes [read_mag $cell.mag]
+
+    set strips {}
+    set gtop {}
+    set gbot {}
+    foreach r [clusters [dict get $shapes via1]] {
+        lassign $r a b c d
+        if {$b < 0 && $d > 0} {
+            lappend strips [shift $r $x $y]
+        } elseif {$b > 0} {
+            lappend gtop $r
+        } else {
+            lappend gbot $r
+        }
+    }
+    set tapkind [expr {[dict exists $shapes psubdiffcont] ? "psubdiffcont" : "nsubdiffcont"}]
+    set ring [dict get $shapes $tapkind]
+    set right [lindex [lsort -real -index 0 $ring] end]
+    set top [lindex [lsort -real -index 1 $ring] end]
+    set bottom [lindex [lsort -real -index 1 $ring] 0]
+    return [dict create strips $strips \
+        gtop [shift [bounds $gtop] $x $y] gbot [shift [bounds $gbot] $x $y] \
+        right [shift $right $x $y] top [shift $top $x $y] bottom [shift $bottom $x $y]]
+}
+
+# Metal3 line from x1 to a left trunk, then up through Metal4 onto it
+proc to_trunk {x1 y1 y2 xt} {
+    global trunkw
+    rect metal3 $x1 $y1 [expr {$xt + $trunkw}] $y2
+    rect via3 [expr {$xt + 0.4}] $y1 [expr {$xt + $trunkw - 0.4}] $y2
+    rect via4 [expr {$xt + 0.4}] $y1 [expr {$xt + $trunkw - 0.4}] $y2
+}
+
+# Via1 and via2 at position at along a ring side, widened outward by Metal1
+proc ring_tie {side dir at} {
+    lassign $side x1 y1 x2 y2
+    switch $dir {
+        e {
+            rect metal1 $x1 [expr {$at - 0.2}] [expr {$x2 + 0.45}] [expr {$at + 0.2}]
+            set cx [expr {$x2 + 0.2}]; set cy $at
+        }
+        n {
+            rect metal1 [expr {$at - 0.3}] $y1 [expr {$at + 0.3}] [expr {$y2 + 0.45}]
+            set cx $at; set cy [expr {$y2 + 0.2}]
+        }
+        s {
+            rect metal1 [expr {$at - 0.3}] [expr {$y1 - 0.45}] [expr {$at + 0.3}] $y2
+            set cx $at; set cy [expr {$y1 - 0.2}]
+        }
+    }
+    switch $dir {
+        e { rect metal2 [expr {$cx - 0.1}] [expr {$cy - 0.15}] [expr {$cx + 0.4}] [expr {$cy + 0.15}] }
+        n { rect metal2 [expr {$cx - 0.15}] [expr {$cy - 0.1}] [expr {$cx + 0.15}] [expr {$cy + 0.4}] }
+        s { rect metal2 [expr {$cx - 0.15}] [expr {$cy - 0.4}] [expr {$cx + 0.15}] [expr {$cy + 0.1}] }
+    }
+    rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    rect via2 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+}
+
+proc strip_via2 {r {y1 ""} {y2 ""}} {
+    lassign $r a b c d
+    if {$y1 eq ""} { set y1 $b; set y2 $d }
+    rect via2 $a $y1 $c $y2
+}
+
+if {[catch {
+    set devices [read_netlist $netlist]
+    set ports {xp xn yp yn range vbn vdd vss}
+
+    # Unit size and unit counts per plate pair from the netlist
+    set sizes [dict create]
+    dict for {name device} $devices {
+        if {[dict get $device model] ne "cap_cmim"} continue
+        dict incr sizes [microns [dict get $device params w]]
+    }
+    set unit [lindex [lsort -stride 2 -index 1 -integer -decreasing $sizes] 0]
+    set want [dict create]
+    dict for {name device} $devices {
+        if {[dict get $device model] ne "cap_cmim"} continue
+        if {[microns [dict get $device params w]] != $unit} continue
+        dict incr want [join [dict get $device nodes] /]
+    }
+    set have [dict create]
+    foreach row $pattern {
+        foreach token $row {
+            if {$token eq "D"} continue
+            set node [string range $token 1 end]
+            set plate [expr {[string index $token 0] eq "S" ? "p$node" : "vss"}]
+            dict incr have $node/$plate
+        }
+    }
+    foreach key [lsort [dict keys [dict merge $want $have]]] {
+        set w [expr {[dict exists $want $key] ? [dict get $want $key] : 0}]
+        set h [expr {[dict exists $have $key] ? [dict get $have $key] : 0}]
+        if {$w != $h} { error "pattern has $h units $key, the netlist $w" }
+    }
+
+    set plate [expr {$unit + 1.2}]
+    set pitch [expr {$plate + $colgap}]
+    set rows [llength $pattern]
+    set cols [llength [lindex $pattern 0]]
+    if {[llength $slots] * 4.2 > $plate} { error "unit too small for the Metal4 slots" }
+
+    cellname rename (UNNAMED) capbank_a
+    box 0 0 0 0
+    set p [sg13g2::cap_cmim_defaults]
+    dict set p w $unit
+    dict set p l $unit
+    magic::gencell sg13g2::cap_cmim unit0 {*}$p
+    select cell unit0
+    set unitcell [instance list celldef]
+    delete
+
+    # Row and column origins; a channel follows every even active row
+    set xarray [expr {$xleft + [llength $slots] * $leftpitch + $tab + 1.0}]
+    set y [expr {$tab + 1.0}]
+    set rowy {}
+    for {set g 0} {$g < $rows} {incr g} {
+        lappend rowy $y
+        set active [expr {$g - 1}]
+        if {$g > 0 && $g < $rows - 1 && $active % 2 == 0} {
+            set y [expr {$y + $plate + $channel}]
+        } else {
+            set y [expr {$y + $plate + $rowgap}]
+        }
+    }
+    set ytop [expr {[lindex $rowy end] + $plate}]
+    set xarrayend [expr {$xarray + ($cols - 1) * $pitch + $plate}]
+    set xedge [expr {$xarrayend + $tab + 2.0}]
+
+    # Edge caps, sized from the netlist
+    set edgewidth 0
+    foreach name $edgecaps {
+        set edgewidth [expr {max($edgewidth, [microns [dict get $devices $name params w]] + 1.2)}]
+    }
+    set xright [expr {$xedge + $edgewidth + 2.0}]
+    set width [expr {$xright + [llength $tracks] * $rightpitch + 1.5}]
+    set height [expr {$ytop + $tab + 8.0}]
+
+    set leftx [dict create]
+    set i 0
+    foreach net $slots {
+        dict set leftx $net [expr {$xleft + $i * $leftpitch}]
+        incr i
+    }
+    set rightx [dict create]
+    set i 0
+    foreach net {xp xn yp yn} {
+        dict set rightx $net [expr {$xright + $i * $rightpitch}]
+        incr i
+    }
+    set leftlow [dict create]
+    set rightlow [dict create]
+
+    # Unit array
+    set used [dict create]
+    for {set g 0} {$g < $rows} {incr g} {
+        set row [lindex $pattern [expr {$rows - 1 - $g}]]
+        set y0 [lindex $rowy $g]
+        for {set c 0} {$c < $cols} {incr c} {
+            set token [lindex $row $c]
+            set x0 [expr {$xarray + $c * $pitch}]
+            box [fmt $x0]um [fmt $y0]um [fmt $x0]um [fmt $y0]um
+            getcell $unitcell child ll
+
+            if {$token eq "D"} {
+                set bottomnet vss
+            } else {
+                set node [string range $token 1 end]
+                set bottomnet [expr {[string index $token 0] eq "S" ? "p$node" : "vss"}]
+            }
+            dict set used $g $bottomnet 1
+
+            # bottom plate down to its Metal4 slot, at both side margins
+            set k [lsearch $slots $bottomnet]
+            set sy1 [expr {$y0 + 0.9 + 4.2 * $k + 0.3}]
+            set sy2 [expr {$sy1 + 2.0}]
+            rect via4 [expr {$x0 + 0.15}] $sy1 [expr {$x0 + 0.45}] $sy2
+            rect via4 [expr {$x0 + $plate - 0.45}] $sy1 [expr {$x0 + $plate - 0.15}] $sy2
+
+            if {$token eq "D"} {
+                # top plate tied to the bottom plate on an outward tab
+                if {$g == 0} {
+                    set dir s
+                } elseif {$g == $rows - 1} {
+                    set dir n
+                } elseif {$c == 0} {
+                    set dir w
+                } else {
+                    set dir e
+                }
+                set mid [expr {$plate / 2.0}]
+                set via [expr {-$tab + 1.1}]
+                foreach {layer x1 y1 x2 y2} [list \
+                        metal5 [expr {$mid - 2.5}] -$tab [expr {$mid + 2.5}] 0.3 \
+                        metal6 [expr {$mid - 1.0}] [expr {-$tab + 0.4}] [expr {$mid + 1.0}] 2.0 \
+                        via5 [expr {$mid - 0.31}] [expr {$via - 0.31}] [expr {$mid + 0.31}] [expr {$via + 0.31}]] {
+                    rect $layer {*}[shift [facing $dir $x1 $y1 $x2 $y2 $plate] $x0 $y0]
+                }
+                continue
+            }
+
+            # top plate to its track in the shared channel, under the
+            # other tracks on a Metal5 jumper
+            set active [expr {$g - 1}]
+            set k [lsearch $tracks $node]
+            if {$active % 2 == 0} {
+                set cy0 [expr {$y0 + $plate}]
+                set jx [expr {$x0 + 5.0}]
+                set tc [expr {$cy0 + 4.4 + 3.5 * $k}]
+                rect metal6 [expr {$jx - 1.0}] [expr {$cy0 - 2.0}] [expr {$jx + 1.0}] [expr {$cy0 + 1.8}]
+                rect metal5 [expr {$jx - 0.5}] [expr {$cy0 + 0.5}] [expr {$jx + 0.5}] [expr {$tc + 0.5}]
+                rect via5 [expr {$jx - 0.31}] [expr {$cy0 + 0.6}] [expr {$jx + 0.31}] [expr {$cy0 + 1.22}]
+            } else {
+                set cy0 [expr {$y0 - $channel}]
+                set jx [expr {$x0 + $plate - 5.0}]
+                set tc [expr {$cy0 + 4.4 + 3.5 * $k}]
+                rect metal6 [expr {$jx - 1.0}] [expr {$y0 - 1.8}] [expr {$jx + 1.0}] [expr {$y0 + 2.0}]
+                rect metal5 [expr {$jx - 0.5}] [expr {$tc - 0.5}] [expr {$jx + 0.5}] [expr {$y0 - 0.5}]
+                rect via5 [expr {$jx - 0.31}] [expr {$y0 - 1.22}] [expr {$jx + 0.31}] [expr {$y0 - 0.6}]
+            }
+            rect via5 [expr {$jx - 0.31}] [expr {$tc - 0.31}] [expr {$jx + 0.31}] [expr {$tc + 0.31}]
+        }
+    }
+
+    # Edge caps beside the array, bottom plate onto its slot, top plate
+    # out to its trunk on TopMetal1
+    set g 1
+    foreach name $edgecaps {
+        set device [dict get $devices $name]
+        lassign [dict get $device nodes] topnet bottomnet
+        set side [microns [dict get $device params w]]
+        set p [sg13g2::cap_cmim_defaults]
+        dict set p w $side
+        dict set p l [microns [dict get $device params l]]
+        set y0 [lindex $rowy $g]
+        set k [lsearch $slots $bottomnet]
+        set slotmid [expr {$y0 + 0.9 + 4.2 * $k + 1.3}]
+        set half [expr {($side + 1.2) / 2.0}]
+        set cy [expr {min(max($slotmid, $y0 + $half), $y0 + $plate - $half)}]
+        set cy [expr {round($cy * 200) / 200.0}]
+        box [fmt $xedge]um [fmt [expr {$cy - $half}]]um [fmt $xedge]um [fmt [expr {$cy - $half}]]um
+        magic::gencell sg13g2::cap_cmim $name {*}$p
+        dict set used $g $bottomnet 1
+
+        set sy1 [expr {max($y0 + 0.9 + 4.2 * $k, $cy - $half) + 0.3}]
+        set sy2 [expr {min($y0 + 3.5 + 4.2 * $k, $cy + $half) - 0.3}]
+        rect via4 [expr {$xedge + 0.15}] $sy1 [expr {$xedge + 0.45}] $sy2
+
+        set xt [dict get $rightx $topnet]
+        set sh [expr {min(1.8, $side - 0.4)}]
+        rect metal6 [expr {$xedge + 1.0}] [expr {$cy - $sh / 2.0}] [expr {$xt + $trunkw + 0.6}] [expr {$cy + $sh / 2.0}]
+        rect via5 [expr {$xt + 0.3}] [expr {$cy - 0.31}] [expr {$xt + $trunkw - 0.3}] [expr {$cy + 0.31}]
+        lower rightlow $topnet [expr {$cy - 1.0}]
+        incr g
+    }
+
+    # Metal4 slots, from their left trunk to the last plate in the row
+    for {set g 0} {$g < $rows} {incr g} {
+        set y0 [lindex $rowy $g]
+        foreach net [dict keys [dict get $used $g]] {
+            set k [lsearch $slots $net]
+            set sy1 [expr {$y0 + 0.9 + 4.2 * $k}]
+            set sy2 [expr {$sy1 + 2.6}]
+            set xt [dict get $leftx $net]
+            set xend [expr {$g > 0 && $g < $rows - 1 ? $xedge + $edgewidth : $xarrayend}]
+            rect metal4 $xt $sy1 $xend $sy2
+            rect via4 [expr {$xt + 0.4}] [expr {$sy1 + 0.3}] [expr {$xt + $trunkw - 0.4}] [expr {$sy2 - 0.3}]
+            lower leftlow $net $sy1
+        }
+    }
+
+    # TopMetal1 tracks of every channel, onto their right trunks
+    for {set g 1} {$g < $rows - 1} {incr g 2} {
+        set cy0 [expr {[lindex $rowy $g] + $plate}]
+        foreach net $tracks k {0 1 2 3} {
+            set t1 [expr {$cy0 + 3.5 + 3.5 * $k}]
+            set t2 [expr {$t1 + 1.8}]
+            set xt [dict get $rightx $net]
+            rect metal6 $xarray $t1 [expr {[dict get $rightx [lindex [dict keys $rightx] end]] + $trunkw + 0.6}] $t2
+            rect via5 [expr {$xt + 0.27}] [expr {$t1 + 0.4}] [expr {$xt + $trunkw - 0.27}] [expr {$t2 - 0.4}]
+            lower rightlow $net [expr {$t1 - 0.5}]
+        }
+    }
+
+    # Plate switches and keepers, one channel each
+    set lines [dict create]
+    foreach entry $switches g {1 3 5 7} {
+        lassign $entry net switch keeper
+        set cy0 [expr {[lindex $rowy $g] + $plate}]
+
+        set m [place_mos $switch [dict get $devices $switch] $xswitch [expr {$cy0 + 4.5}] {conn_gates 1}]
+        set strips [dict get $m strips]
+        lassign [bounds $strips] sx1 sy1 sx2 sy2
+        if {$sy2 - $sy1 < 1.3} { error "$switch fingers too short for two Metal3 bars" }
+        set vy1 [expr {$sy1 + 0.05}]; set vy2 [expr {$sy1 + 0.45}]
+        set py1 [expr {$sy2 - 0.45}]; set py2 [expr {$sy2 - 0.05}]
+        set i 0
+        foreach r $strips {
+            if {$i % 2 == 0} { strip_via2 $r $vy1 $vy2 } else { strip_via2 $r $py1 $py2 }
+            incr i
+        }
+        to_trunk [lindex $strips 0 0] $vy1 $vy2 [dict get $leftx vss]
+        to_trunk [lindex $strips 1 0] $py1 $py2 [dict get $leftx $net]
+        ring_tie [dict get $m right] e [expr {($vy1 + $vy2) / 2.0}]
+        lassign [dict get $m gtop] gx1 gy1 gx2 gy2
+        rect metal2 $xrngb $gy1 $gx2 $gy2
+        lower lines rngb $gy1
+
+        # Gate contacts and vias are held back from the ends. At full length the
+        # generator puts them within 0.18 um of the contacts of a narrow keeper.
+        set m [place_mos $keeper [dict get $devices $keeper] $xkeeper [expr {$cy0 + 13.0}] {polycov 80 viagate 80}]
+        lassign [dict get $m strips] drain source
+        foreach r [list $drain $source] {
+            lassign $r a b c d
+            set mid [expr {($b + $d) / 2.0}]
+            rect metal1 $a [expr {$mid - 0.25}] $c [expr {$mid + 0.25}]
+            rect metal2 $a [expr {$mid - 0.4}] $c [expr {$mid + 0.4}]
+        }
+        strip_via2 $drain
+        strip_via2 $source
+        lassign $drain dx1 dy1 dx2 dy2
+        lassign [dict get $m top] tx1 ty1 tx2 ty2
+        set up [expr {$ty2 + 0.6}]
+        rect metal3 [expr {$dx1 - 0.05}] $dy1 [expr {$dx2 + 0.05}] $up
+        to_trunk [expr {$dx1 - 0.05}] [expr {$up - 0.4}] $up [dict get $leftx $net]
+        lassign $source qx1 qy1 qx2 qy2
+        set qc [expr {($qy1 + $qy2) / 2.0}]
+        to_trunk [expr {$qx1 - 0.05}] [expr {$qc - 0.15}] [expr {$qc + 0.15}] [dict get $leftx vss]
+        ring_tie [dict get $m right] e $qc
+        lassign [dict get $m gbot] gx1 gy1 gx2 gy2
+        lassign [dict get $m bottom] bx1 by1 bx2 by2
+        set down [expr {$by1 - 0.7}]
+        rect metal2 [expr {$gx1 + 0.1}] $down [expr {$gx1 + 0.4}] $gy2
+        rect via2 [expr {$gx1 + 0.1}] $down [expr {$gx1 + 0.4}] [expr {$down + 0.3}]
+        rect metal3 $xvbn $down [expr {$gx1 + 0.4}] [expr {$down + 0.3}]
+        lower lines vbn $down
+    }
+
+    # Range inverter near the range pin
+    set yinv [expr {[lindex $rowy end] + 2.0}]
+    set n [place_mos Mi_n [dict get $devices Mi_n] $xinv $yinv {conn_gates 1}]
+    lassign [dict get $n top] a b c ntop
+    set p [place_mos Mi_p [dict get $devices Mi_p] $xinv [expr {$ntop + 5.0}] {conn_gates 1}]
+    set pl [expr {[lindex [dict get $p bottom] 1]}]
+    set ny [expr {($ntop + $pl) / 2.0}]
+    lassign [dict get $n strips] nd ns
+    lassign [dict get $p strips] pd ps
+    foreach r [list $nd $ns $pd $ps] { strip_via2 $r }
+
+    # spare gate contacts widened to the minimum Metal2 area
+    foreach r [list [dict get $n gbot] [dict get $p gtop]] {
+        lassign $r a b c d
+        rect metal2 [expr {$xinv - 0.45}] $b [expr {$xinv + 0.45}] $d
+    }
+
+    # drains to rngb
+    rect metal3 [expr {[lindex $nd 0] - 0.05}] [lindex $nd 1] [expr {[lindex $pd 2] + 0.05}] [lindex $pd 3]
+    rect metal3 $xrngb [expr {$ny - 0.8}] [expr {[lindex $nd 2] + 0.05}] [expr {$ny - 0.5}]
+    rect via2 $xrngb [expr {$ny - 0.8}] [expr {$xrngb + 0.6}] [expr {$ny - 0.5}]
+    rect metal2 $xrngb [dict get $lines rngb] [expr {$xrngb + 0.6}] [expr {$ny - 0.5}]
+
+    # gates to range
+    lassign [dict get $n gtop] a gy1 c d
+    lassign [dict get $p gbot] a b c gy2
+    rect metal2 [expr {$xinv - 0.1}] $gy1 [expr {$xinv + 0.1}] $gy2
+    rect metal2 [expr {$xinv - 0.1}] [expr {$ny + 0.3}] [expr {$xinv + 1.2}] [expr {$ny + 0.6}]
+    rect via2 [expr {$xinv + 0.9}] [expr {$ny + 0.3}] [expr {$xinv + 1.2}] [expr {$ny + 0.6}]
+    rect metal3 [expr {$xinv + 0.9}] [expr {$ny + 0.3}] [expr {$xrange + 0.6}] [expr {$ny + 0.6}]
+    rect metal3 $xrange [expr {$ny + 0.3}] [expr {$xrange + 0.6}] $height
+
+    # Mi_n source and ring to vss, below the inverter
+    lassign $ns a b c d
+    set sc [expr {($a + $c) / 2.0}]
+    lassign [dict get $n bottom] bx1 by1 bx2 by2
+    set vssy [expr {$by1 - 1.0}]
+    rect metal3 [expr {$a - 0.05}] $vssy [expr {$c + 0.05}] $d
+    ring_tie [dict get $n bottom] s $sc
+    to_trunk [expr {$a - 0.05}] $vssy [expr {$vssy + 0.3}] [dict get $leftx vss]
+
+    # Mi_p source and ring to vdd, up to the pin
+    lassign $ps a b c d
+    set sc [expr {($a + $c) / 2.0}]
+    rect metal3 [expr {$a - 0.05}] $b [expr {$c + 0.05}] $height
+    ring_tie [dict get $p top] n $sc
+    set xvdd $sc
+
+    # Gate lines
+    rect metal3 $xvbn [dict get $lines vbn] [expr {$xvbn + 0.6}] $height
+
+    # Trunks
+    set top $height
+    dict for {net xt} $leftx {
+        rect metal5 $xt [dict get $leftlow $net] [expr {$xt + $trunkw}] [expr {$net eq "vss" ? $top : [lindex $rowy end-1] + $plate}]
+    }
+    dict for {net xt} $rightx {
+        rect metal5 $xt [dict get $rightlow $net] [expr {$xt + $trunkw}] $top
+    }
+
+    # Pins on Metal3 at the top edge
+    set pins [dict create]
+    foreach net {xp xn yp yn} {
+        set xt [dict get $rightx $net]
+        dict set pins $net [list $xt [expr {$top - 2.0}] [expr {$xt + $trunkw}] $top]
+    }
+    set xt [dict get $leftx vss]
+    dict set pins vss [list $xt [expr {$top - 2.0}] [expr {$xt + $trunkw}] $top]
+    dict set pins range [list [expr {$xrange - 0.4}] [expr {$top - 1.4}] [expr {$xrange + 1.0}] $top]
+    dict set pins vbn [list [expr {$xvbn - 0.4}] [expr {$top - 1.4}] [expr {$xvbn + 1.0}] $top]
+    dict set pins vdd [list [expr {$xvdd - 0.7}] [expr {$top - 1.4}] [expr {$xvdd + 0.7}] $top]
+    foreach net {xp xn yp yn vss} {
+        lassign [dict get $pins $net] x1 y1 x2 y2
+        rect via4 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+        rect via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+    }
+    set index 1
+    foreach net $ports {
+        lassign [dict get $pins $net] x1 y1 x2 y2
+        rect metal3 $x1 $y1 $x2 $y2
+        label $net c metal3
+        port make $index
+        incr index
+    }
+
+    property FIXED_BBOX "0 0 [fmt $width] [fmt $height]"
+    select clear
+    save capbank_a
+    writeall force
+    gds write capbank_a.gds
+
+    foreach net $ports {
+        lassign [dict get $pins $net] x1 y1 x2 y2
+        puts "PORT $net Metal3 [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]"
+    }
+    puts "SIZE [fmt $width] [fmt $height]"
+} err]} {
+    puts stderr "capbank_a: $err"
+    puts stderr $errorInfo
+}
+quit -noprompt
