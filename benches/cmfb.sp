@@ -18,7 +18,7 @@ vrange range_drive 0 {fc_mhz > 2 ? vdd : 0}
 rrange range_drive range 1k
 
 * node ya: g2 from xa (held), gq from ya itself; loads g3 of biquad_a and g1 of biquad_b
-xbias_ya iref_ya enable vcm_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 bias
+xbias_ya iref_ya enable vcm_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vbbc_ya vdd 0 bias
 ehold_ya hold_ya 0 vcm_ya 0 1
 xg2_ya hold_ya hold_ya yap yan fb2_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm
 xc2_ya sense_yap sense_yan vcm_ya fb2_ya vbn_ya vdd 0 cmfb
@@ -35,7 +35,7 @@ xl1_ya yap yan hold_ya hold_ya vcm_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm_uni
 xbank_ya hold_ya hold_ya yap yan range vbn_ya vdd 0 capbank_a
 
 * node xa: g1 from the mixer, g3 from ya (both held); load g2 of biquad_a
-xbias_xa iref_xa enable vcm_xa vbn_xa vbnc_xa vbp_xa vbpc_xa vdd 0 bias
+xbias_xa iref_xa enable vcm_xa vbn_xa vbnc_xa vbp_xa vbpc_xa vbbc_xa vdd 0 bias
 ehold_xa hold_xa 0 vcm_xa 0 1
 xg1_xa hold_xa hold_xa xap xan fb1_xa vbn_xa vbnc_xa vbp_xa vbpc_xa vdd 0 gm
 xc1_xa sense_xap sense_xan vcm_xa fb1_xa vbn_xa vdd 0 cmfb
@@ -51,7 +51,7 @@ xl2_xa xap xan hold_xa hold_xa vcm_xa vbn_xa vbnc_xa vbp_xa vbpc_xa vdd 0 gm_uni
 xbank_xa xap xan hold_xa hold_xa range vbn_xa vdd 0 capbank_a
 
 * node xb: g1 from ya, g3 from yb (both held); load g2 of biquad_b
-xbias_xb iref_xb enable vcm_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vdd 0 bias
+xbias_xb iref_xb enable vcm_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vbbc_xb vdd 0 bias
 ehold_xb hold_xb 0 vcm_xb 0 1
 xg1_xb hold_xb hold_xb xbp xbn fb1_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vdd 0 gm
 xc1_xb sense_xbp sense_xbn vcm_xb fb1_xb vbn_xb vdd 0 cmfb
@@ -67,7 +67,7 @@ xl2_xb xbp xbn hold_xb hold_xb vcm_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vdd 0 gm_uni
 xbank_xb xbp xbn hold_xb hold_xb range vbn_xb vdd 0 capbank_b
 
 * node yb: g2 from xb (held), gq from yb itself; loads g3 of biquad_b and the buffer
-xbias_yb iref_yb enable vcm_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 bias
+xbias_yb iref_yb enable vcm_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vbbc_yb vdd 0 bias
 ehold_yb hold_yb 0 vcm_yb 0 1
 xg2_yb hold_yb hold_yb ybp ybn fb2_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 gm
 xc2_yb sense_ybp sense_ybn vcm_yb fb2_yb vbn_yb vdd 0 cmfb
@@ -80,7 +80,7 @@ vinj_ybn sense_ybn ybn dc 0 ac 1
 iinj_ybp 0 sense_ybp dc 0 ac 0
 iinj_ybn 0 sense_ybn dc 0 ac 0
 xl3_yb ybp ybn hold_yb hold_yb vcm_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 gm_unit
-xbuf_yb ybp ybn outp outn outp outn vbn_yb vbnc_yb vdd 0 buffer
+xbuf_yb ybp ybn outp outn outp outn vbn_yb vbbc_yb vdd 0 buffer
 xbank_yb hold_yb hold_yb ybp ybn range vbn_yb vdd 0 capbank_b
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 

@@ -15,7 +15,7 @@ vsn sn cm dc 0 ac -0.5
 rsp sp inp 500
 rsn sn inn 500
 
-xbias iref enable vcm vbn vbnc vbp vbpc vdd 0 bias
+xbias iref enable vcm vbn vbnc vbp vbpc vbbc vdd 0 bias
 xdut inp inn yap yan range vcm vbn vbnc vbp vbpc vdd 0 biquad_a
 
 * next stage: g1 of biquad_b, its outputs joined where biquad_b's x node would hold them

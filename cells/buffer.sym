@@ -18,7 +18,7 @@ B 5 -122.5 57.5 -117.5 62.5 {name=fbn dir=in}
 B 5 117.5 -2.5 122.5 2.5 {name=outp dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=outn dir=out}
 B 5 -122.5 77.5 -117.5 82.5 {name=vbn dir=in}
-B 5 -122.5 97.5 -117.5 102.5 {name=vbnc dir=in}
+B 5 -122.5 97.5 -117.5 102.5 {name=vbc dir=in}
 B 5 117.5 37.5 122.5 42.5 {name=vdd dir=inout}
 B 5 117.5 57.5 122.5 62.5 {name=vss dir=inout}
 L 4 -120 0 -100 0 {}
@@ -36,7 +36,7 @@ T {outn} 95 14 0 1 0.2 0.2 {}
 L 4 -120 80 -100 80 {}
 T {vbn} -95 74 0 0 0.2 0.2 {}
 L 4 -120 100 -100 100 {}
-T {vbnc} -95 94 0 0 0.2 0.2 {}
+T {vbc} -95 94 0 0 0.2 0.2 {}
 L 4 100 40 120 40 {}
 T {vdd} 95 34 0 1 0.2 0.2 {}
 L 4 100 60 120 60 {}

@@ -6,9 +6,9 @@ S {}
 E {}
 T {ports} 10 -20 0 0 0.4 0.4 {}
 T {input pair} 240 0 0 0 0.4 0.4 {}
-T {gm/ID 12 at L 3, 10 uA each, 26 um2 each for offset} 240 30 0 0 0.3 0.3 {layer=4}
+T {gm/ID 10 at L 3, 10 uA each, 17 um2 each, Vgs room for the cascode} 240 30 0 0 0.3 0.3 {layer=4}
 T {degeneration} 240 290 0 0 0.4 0.4 {}
-T {Rs 16.7 kOhm in two halves, k = gm Rs/2 = 2, Gm 80 uS} 240 320 0 0 0.3 0.3 {layer=4}
+T {Rs 15.2 kOhm in two halves, k = gm Rs/2 = 1.5, Gm 80 uS} 240 320 0 0 0.3 0.3 {layer=4}
 T {tails} 240 720 0 0 0.4 0.4 {}
 T {gm/ID 18 at L 5, 10 uA each, 234 um2 each for the tail offset term} 240 750 0 0 0.3 0.3 {layer=4}
 T {fixed loads} 1560 0 0 0 0.4 0.4 {}
@@ -140,30 +140,30 @@ C {devices/ipin.sym} 100 320 0 0 {name=p8 lab=vbp}
 C {devices/ipin.sym} 100 360 0 0 {name=p9 lab=vbpc}
 C {devices/iopin.sym} 40 400 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} 40 440 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 150 0 0 {name=Min_pa w=8.679u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 150 0 0 {name=Min_pa w=5.415u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 100 2 0 {name=l12 lab=dn}
 C {devices/lab_pin.sym} 360 200 2 0 {name=l13 lab=sp}
 C {devices/lab_pin.sym} 300 150 0 0 {name=l14 lab=inp}
 C {devices/lab_pin.sym} 450 150 2 0 {name=l15 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 150 0 0 {name=Min_pb w=8.679u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 150 0 0 {name=Min_pb w=5.415u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 100 2 0 {name=l16 lab=dn}
 C {devices/lab_pin.sym} 660 200 2 0 {name=l17 lab=sp}
 C {devices/lab_pin.sym} 600 150 0 0 {name=l18 lab=inp}
 C {devices/lab_pin.sym} 750 150 2 0 {name=l19 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 150 0 0 {name=Min_na w=8.679u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 150 0 0 {name=Min_na w=5.415u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 100 2 0 {name=l20 lab=dp}
 C {devices/lab_pin.sym} 960 200 2 0 {name=l21 lab=sn}
 C {devices/lab_pin.sym} 900 150 0 0 {name=l22 lab=inn}
 C {devices/lab_pin.sym} 1050 150 2 0 {name=l23 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 150 0 0 {name=Min_nb w=8.679u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 150 0 0 {name=Min_nb w=5.415u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 100 2 0 {name=l24 lab=dp}
 C {devices/lab_pin.sym} 1260 200 2 0 {name=l25 lab=sn}
 C {devices/lab_pin.sym} 1200 150 0 0 {name=l26 lab=inn}
 C {devices/lab_pin.sym} 1350 150 2 0 {name=l27 lab=vss}
-C {sg13g2_pr/rppd.sym} 340 440 0 0 {name=Rs_a w=0.5e-6 l=16.17e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 340 440 0 0 {name=Rs_a w=0.5e-6 l=14.58e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 390 2 0 {name=l28 lab=sp}
 C {devices/lab_pin.sym} 340 490 2 0 {name=l29 lab=rsm}
-C {sg13g2_pr/rppd.sym} 340 580 0 0 {name=Rs_b w=0.5e-6 l=16.17e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 340 580 0 0 {name=Rs_b w=0.5e-6 l=14.58e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 530 2 0 {name=l30 lab=rsm}
 C {devices/lab_pin.sym} 340 630 2 0 {name=l31 lab=sn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 870 0 0 {name=Mt_pa w=46.776u l=5u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -186,42 +186,42 @@ C {devices/lab_pin.sym} 1260 820 2 0 {name=l44 lab=sn}
 C {devices/lab_pin.sym} 1260 920 2 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1200 870 0 0 {name=l46 lab=vbn}
 C {devices/lab_pin.sym} 1350 870 2 0 {name=l47 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 150 0 0 {name=Mp_pa w=21.411u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 150 0 0 {name=Mp_pa w=21.411u l=2u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 100 2 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1680 200 2 0 {name=l49 lab=un}
 C {devices/lab_pin.sym} 1620 150 0 0 {name=l50 lab=vbp}
 C {devices/lab_pin.sym} 1770 150 2 0 {name=l51 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 150 0 0 {name=Mp_pb w=21.411u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 150 0 0 {name=Mp_pb w=21.411u l=2u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 100 2 0 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 1980 200 2 0 {name=l53 lab=un}
 C {devices/lab_pin.sym} 1920 150 0 0 {name=l54 lab=vbp}
 C {devices/lab_pin.sym} 2070 150 2 0 {name=l55 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 150 0 0 {name=Mp_na w=21.411u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 150 0 0 {name=Mp_na w=21.411u l=2u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 100 2 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 2280 200 2 0 {name=l57 lab=up}
 C {devices/lab_pin.sym} 2220 150 0 0 {name=l58 lab=vbp}
 C {devices/lab_pin.sym} 2370 150 2 0 {name=l59 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 150 0 0 {name=Mp_nb w=21.411u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 150 0 0 {name=Mp_nb w=21.411u l=2u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 100 2 0 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 2580 200 2 0 {name=l61 lab=up}
 C {devices/lab_pin.sym} 2520 150 0 0 {name=l62 lab=vbp}
 C {devices/lab_pin.sym} 2670 150 2 0 {name=l63 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 440 0 0 {name=Mpf_pa w=14.274u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 440 0 0 {name=Mpf_pa w=14.274u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 390 2 0 {name=l64 lab=vdd}
 C {devices/lab_pin.sym} 1680 490 2 0 {name=l65 lab=un}
 C {devices/lab_pin.sym} 1620 440 0 0 {name=l66 lab=vcmfb}
 C {devices/lab_pin.sym} 1770 440 2 0 {name=l67 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 440 0 0 {name=Mpf_pb w=14.274u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 440 0 0 {name=Mpf_pb w=14.274u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 390 2 0 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 1980 490 2 0 {name=l69 lab=un}
 C {devices/lab_pin.sym} 1920 440 0 0 {name=l70 lab=vcmfb}
 C {devices/lab_pin.sym} 2070 440 2 0 {name=l71 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 440 0 0 {name=Mpf_na w=14.274u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 440 0 0 {name=Mpf_na w=14.274u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 390 2 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 2280 490 2 0 {name=l73 lab=up}
 C {devices/lab_pin.sym} 2220 440 0 0 {name=l74 lab=vcmfb}
 C {devices/lab_pin.sym} 2370 440 2 0 {name=l75 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 440 0 0 {name=Mpf_nb w=14.274u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 440 0 0 {name=Mpf_nb w=14.274u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 390 2 0 {name=l76 lab=vdd}
 C {devices/lab_pin.sym} 2580 490 2 0 {name=l77 lab=up}
 C {devices/lab_pin.sym} 2520 440 0 0 {name=l78 lab=vcmfb}

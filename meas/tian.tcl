@@ -3,9 +3,10 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval ::tian {
-    variable usage "usage: tclsh meas/tian.tcl ?-ugf? NAME=FILE ...
-  prints NAME = phase margin (deg) for every file, and NAME_ugf_hz = unity-gain
-  frequency (Hz) of the same crossing with -ugf"
+    variable usage "usage: tclsh meas/tian.tcl ?-ugf? ?-least NAME? NAME=FILE ...
+  prints NAME = phase margin (deg) for every file, NAME_ugf_hz = unity-gain
+  frequency (Hz) of the same crossing with -ugf, and with -least NAME the least
+  margin of all files under NAME, naming its file's figure on stderr"
 }
 
 # Probe and sign convention
@@ -166,15 +167,30 @@ proc ::tian::measure {path} {
 proc ::tian::cli {arguments} {
     variable usage
     set ugf 0
-    if {[lindex $arguments 0] eq "-ugf"} {
-        set ugf 1
-        set arguments [lrange $arguments 1 end]
+    set least ""
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            -ugf { set ugf 1 }
+            -least {
+                set arguments [lassign $arguments least]
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $least]} { error "-least needs a figure name\n$usage" }
+            }
+            default { error "unknown option $option\n$usage" }
+        }
     }
     set lines {}
+    set worst {}
     foreach {name path} [::meas::figure_pairs $arguments $usage] {
+        if {$name eq $least} { error "$name is both the -least figure and a file's figure" }
         lassign [measure $path] margin frequency
         lappend lines [::meas::figure $name $margin]
         if {$ugf} { lappend lines [::meas::figure ${name}_ugf_hz $frequency] }
+        if {$worst eq "" || $margin < [lindex $worst 1]} { set worst [list $name $margin] }
+    }
+    if {$least ne ""} {
+        lappend lines [::meas::figure $least [lindex $worst 1]]
+        puts stderr "tian: $least is the margin of [lindex $worst 0]"
     }
     return $lines
 }

@@ -8,7 +8,7 @@
 
 # gm, per side and half
 #   Mt   tails, long and weak for headroom and the tail term of the offset
-#   Min  input pair, low gm/ID and 3 um length for matching
+#   Min  input pair, gm/ID 10 so its Vgs leaves room for the cascode
 #   Mnc  NMOS cascodes, keep the drain conductance off node x
 #   Mpc  PMOS cascodes
 #   Mp   loads, the 60% from vbp
@@ -16,11 +16,11 @@
 foreach side {p n} {
     foreach half {a b} {
         device gm Mt_$side$half  sg13_lv_nmos 5   18 10u 0.2  0   9
-        device gm Min_$side$half sg13_lv_nmos 3   12 10u 0.2  0.2 2
+        device gm Min_$side$half sg13_lv_nmos 3   10 10u 0.25 0.2 1
         device gm Mnc_$side$half sg13_lv_nmos 0.5 22 10u 0.15 0.2 2
         device gm Mpc_$side$half sg13_lv_pmos 0.5 18 10u 0.25 0.2 4
-        device gm Mp_$side$half  sg13_lv_pmos 2   14 6u  0.2  0   4
-        device gm Mpf_$side$half sg13_lv_pmos 2   14 4u  0.2  0   3
+        device gm Mp_$side$half  sg13_lv_pmos 2   14 6u  0.2  0   6
+        device gm Mpf_$side$half sg13_lv_pmos 2   14 4u  0.2  0   4
     }
 }
 
@@ -33,15 +33,23 @@ foreach half {a b} {
     device cmfb Md2_$half sg13_lv_pmos 2 14 1.5u 0.45 0 1
 }
 
-# bias: reference diode, sinks, load replica and the vcm stack
+# bias: reference diode, sinks, cascoded load reference, the vcm stack and the
+# cascode bias replica
 foreach half {a b} {
     device bias Mnr_$half sg13_lv_nmos 5 18 5u 0.25 0 5
-    device bias Mn1_$half sg13_lv_nmos 5 18 5u 0.6 0 5
-    device bias Mpr_$half sg13_lv_pmos 2 14 5u 0.45 0 3
+    device bias Mn1_$half sg13_lv_nmos 5 18 5u 0.25 0 5
+    device bias Mnrc_$half sg13_lv_nmos 1 18 5u 0.25 0.2 1
+    device bias Mn1c_$half sg13_lv_nmos 1 18 5u 0.25 0.2 1
+    device bias Mpr_$half sg13_lv_pmos 2 14 5u 0.2 0 5
     device bias Mps_$half sg13_lv_pmos 2 14 5u 0.2 0 4
     device bias Mpsc_$half sg13_lv_pmos 0.5 18 5u 0.3 0.2 2
-    device bias Mrep_$half sg13_lv_nmos 3 12 5u 0.3 0 1
+    device bias Mprc_$half sg13_lv_pmos 0.5 18 5u 0.25 0.2 2
+    device bias Mpn_$half sg13_lv_pmos 2 14 2.5u 0.2 0 2
+    device bias Mncr_$half sg13_lv_nmos 0.5 22 2.5u 0.3 0.2 1
 }
+device bias Mrep sg13_lv_nmos 3 10 10u 0.3 0 1
+device bias Mpb sg13_lv_pmos 0.5 18 5u 0.25 0.2 2
+device bias Mn2 sg13_lv_nmos 5 18 5u 0.25 0 5
 fixed bias Mi_n sg13_lv_nmos 0.13 1 1
 fixed bias Mi_p sg13_lv_pmos 0.13 2 1
 fixed bias Men sg13_lv_nmos 0.13 1 1
@@ -50,13 +58,13 @@ fixed bias Mep sg13_lv_pmos 0.13 1 1
 # buffer: tails, input and feedback devices, cascodes and mirror
 foreach side {p n} {
     foreach half {a b} {
-        device buffer Mbt_$side$half sg13_lv_nmos 5 18 40u 0.25 0 36
-        device buffer Mbi_$side$half sg13_lv_nmos 2 18 20u 0.2 0.2 8
-        device buffer Mbf_$side$half sg13_lv_nmos 2 18 20u 0.2 0.2 8
-        device buffer Mbc_$side$half sg13_lv_nmos 0.5 20 20u 0.2 0.2 3
-        device buffer Mbg_$side$half sg13_lv_nmos 0.5 20 20u 0.2 0.2 3
-        device buffer Mbl_$side$half sg13_lv_pmos 0.5 12 20u 0.45 0 2
-        device buffer Mbo_$side$half sg13_lv_pmos 0.5 12 20u 0.45 0 2
+        device buffer Mbt_$side$half sg13_lv_nmos 5 18 46u 0.25 0 41
+        device buffer Mbi_$side$half sg13_lv_nmos 2 18 23u 0.2 0.2 9
+        device buffer Mbf_$side$half sg13_lv_nmos 2 18 23u 0.2 0.2 9
+        device buffer Mbc_$side$half sg13_lv_nmos 0.5 20 23u 0.2 0.2 4
+        device buffer Mbg_$side$half sg13_lv_nmos 0.5 20 23u 0.2 0.2 4
+        device buffer Mbl_$side$half sg13_lv_pmos 0.5 15 23u 0.45 0 5
+        device buffer Mbo_$side$half sg13_lv_pmos 0.5 15 23u 0.45 0 5
     }
 }
 

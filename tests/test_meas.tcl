@@ -120,6 +120,48 @@ test tian_synthetic_negative_gain {
     expr {[lindex $result 0] == 0 && $measured <= 0.0}
 }
 
+# The least margin of several loops, whichever file holds it
+proc ::meastest::least_pair {name first second} {
+    set folder [::meastest::folder $name]
+    ::meastest::write_probe [file join $folder a.dat] [::meastest::log_sweep 10 1e8 20] \
+        [list ::meastest::two_pole {*}$first]
+    ::meastest::write_probe [file join $folder b.dat] [::meastest::log_sweep 10 1e8 20] \
+        [list ::meastest::two_pole {*}$second]
+    ::meastest::cli tian.tcl $folder -least pm_deg pm_a=a.dat pm_b=b.dat
+}
+
+test tian_least_first_worse {
+    lassign [::meastest::least_pair tian_least_first {3000 1e3 2e6} {300 1e3 2e6}] code output errors
+    set figures [::meastest::figures $output]
+    lassign [::meastest::two_pole_margin 3000 1e3 2e6] expected
+    expr {$code == 0 && [near [dict get $figures pm_deg] $expected 1.0]
+          && [dict get $figures pm_deg] < [dict get $figures pm_b] - 10.0
+          && [string match "*margin of pm_a" $errors]}
+}
+
+test tian_least_second_worse {
+    lassign [::meastest::least_pair tian_least_second {300 1e3 2e6} {3000 1e3 2e6}] code output errors
+    set figures [::meastest::figures $output]
+    lassign [::meastest::two_pole_margin 3000 1e3 2e6] expected
+    expr {$code == 0 && [near [dict get $figures pm_deg] $expected 1.0]
+          && [dict get $figures pm_deg] < [dict get $figures pm_a] - 10.0
+          && [string match "*margin of pm_b" $errors]}
+}
+
+test tian_least_name_clash {
+    set folder [::meastest::folder tian_least_clash]
+    ::meastest::write_probe [file join $folder a.dat] [::meastest::log_sweep 10 1e8 20] \
+        {::meastest::two_pole 300 1e3 2e6}
+    ::meastest::failed [::meastest::cli tian.tcl $folder -least pm_a pm_a=a.dat] "*both the -least*"
+}
+
+test tian_least_missing_file {
+    set folder [::meastest::folder tian_least_missing]
+    ::meastest::write_probe [file join $folder a.dat] [::meastest::log_sweep 10 1e8 20] \
+        {::meastest::two_pole 300 1e3 2e6}
+    ::meastest::failed [::meastest::cli tian.tcl $folder -least pm_deg pm_a=a.dat pm_b=b.dat] "*no such file*"
+}
+
 # A resonance that the sweep steps over lifts the unwrapped phase by a turn: the margin
 # at the crossing (464 kHz, phase -130 deg) must still read 50 deg, not 410
 test tian_phase_turn_above {

@@ -9,10 +9,10 @@ namespace eval ::netlisttest {
         cmfb      {outp outn vcm vcmfb vbn vdd vss}
         capbank_a {xp xn yp yn range vbn vdd vss}
         capbank_b {xp xn yp yn range vbn vdd vss}
-        bias      {iref enable vcm vbn vbnc vbp vbpc vdd vss}
-        buffer    {inp inn fbp fbn outp outn vbn vbnc vdd vss}
+        bias      {iref enable vcm vbn vbnc vbp vbpc vbbc vdd vss}
+        buffer    {inp inn fbp fbn outp outn vbn vbc vdd vss}
     }
-    variable wire_loads {gm 4 cmfb 2 capbank_a 0 capbank_b 0 bias 4 buffer 2}
+    variable wire_loads {gm 4 cmfb 2 capbank_a 0 capbank_b 0 bias 5 buffer 2}
     variable units {
         capbank_a {xp 28 xn 28 yp 8 yn 8}
         capbank_b {xp 11 xn 11 yp 19 yn 19}
