@@ -19,12 +19,15 @@ all: netlists $(TABLE_STAMP) size main
 
 include cells/netlist.mk
 
-# biquad_a is a listed cell, so its netlist carries the gm_unit it is built from
-build/netlists/biquad_a.spice: spice/gm_unit.spice spice/biquad_a.spice
+# biquad_a is a listed cell, so its netlist carries the gm_unit it is built from and
+# the LVS views of its leaves, without their wire-load estimates
+BIQUAD_A_PARTS := spice/gm_unit.spice spice/biquad_a.spice \
+	$(NETLIST_DIR)/gm.lvs.spice $(NETLIST_DIR)/cmfb.lvs.spice $(NETLIST_DIR)/capbank_a.lvs.spice
+build/netlists/biquad_a.lvs.spice: $(BIQUAD_A_PARTS)
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-netlists: build/netlists/biquad_a.spice
+netlists: build/netlists/biquad_a.lvs.spice
 
 # gm/ID tables
 gmid:
@@ -56,7 +59,9 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl build/netlists/%.lvs.spice
 	@test -s $@ || { tail -20 $(@D)/$*.log >&2; echo "layout: $* wrote no GDS" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-layout: $(LAYOUT_LEAVES:%=$(LAYOUT_DIR)/%.gds)
+$(LAYOUT_DIR)/biquad_a.gds: $(LAYOUT_LEAVES:%=$(LAYOUT_DIR)/%.gds)
+
+layout: $(LAYOUT_DIR)/biquad_a.gds
 
 # one bench at typical, ending in its results table
 main: netlists

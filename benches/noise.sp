@@ -23,6 +23,8 @@ xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 
 .control
 set num_threads=1
+* KLU gives wrong .noise results, so this bench goes back to the sparse solver
+option sparse
 op
 let vcm_v = v(vcm)
 let out_cm_v = (v(outp) + v(outn)) / 2

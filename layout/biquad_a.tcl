@@ -1,0 +1,271 @@
+# biquad_a: four gm units and capbank_a, wired through two Metal3 channels
+
+if {[catch {
+
+set here [file dirname [file normalize [info script]]]
+set netlist [file join $here .. build netlists biquad_a.lvs.spice]
+
+units microns
+snap internal
+drc off
+
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# Via3 with its landing pads, Metal3 below and Metal4 above
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# leaf cells: outline and pins, read from the cells themselves
+
+proc leaf {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set pins [dict create]
+    set index [port first]
+    while {$index >= 0} {
+        set name [port $index name]
+        findlabel $name
+        dict set pins $name [box values]
+        set index [port $index next]
+    }
+    return [dict create bbox [list $x1 $y1 $x2 $y2] width [expr {$x2 - $x1}] \
+        height [expr {$y2 - $y1}] pins $pins]
+}
+
+set cells [dict create]
+foreach cell {gm cmfb capbank_a} {
+    dict set cells $cell [leaf $cell]
+}
+
+# Start from an empty cell, because load would read the last run's biquad_a.mag.
+if {[file exists biquad_a.mag]} {
+    file delete biquad_a.mag
+}
+load biquad_a
+
+# Each placed instance keeps its pins in top-cell coordinates: pins(INSTANCE,PORT)
+# is {x1 y1 x2 y2}. The outline's lower-left corner goes to x y, and flip mirrors
+# the cell about a horizontal line. The transform is taken from where Magic put
+# the outline, so the cell's own origin does not matter.
+proc place {cell instance x y {flip 0}} {
+    global cells pins
+    lassign [dict get $cells $cell bbox] lx1 ly1 lx2 ly2
+    box values [grid [expr {$x - $lx1}]]um [grid [expr {$y - $ly1}]]um \
+        [grid [expr {$x - $lx1}]]um [grid [expr {$y - $ly1}]]um
+    set id [getcell $cell [expr {$flip ? "v" : "0"}]]
+    select cell $id
+    identify $instance
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    if {abs(($bx2 - $bx1) - ($lx2 - $lx1)) > 0.003 || abs(($by2 - $by1) - ($ly2 - $ly1)) > 0.003} {
+        error "$instance: outline $bx1 $by1 $bx2 $by2 does not match the cell's $lx1 $ly1 $lx2 $ly2"
+    }
+    set dx [expr {$bx1 - $lx1}]
+    dict for {name box} [dict get $cells $cell pins] {
+        lassign $box x1 y1 x2 y2
+        if {$flip} {
+            set mirror [expr {$by2 + $ly1}]
+            lassign [list [expr {$mirror - $y2}] [expr {$mirror - $y1}]] y1 y2
+        } else {
+            set dy [expr {$by1 - $ly1}]
+            lassign [list [expr {$y1 + $dy}] [expr {$y2 + $dy}]] y1 y2
+        }
+        set pins($instance,$name) [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+    }
+    return [list $bx1 $by1 $bx2 $by2]
+}
+
+# floorplan: bank at the bottom, channel 1, four gm, channel 2, four flipped cmfb
+# above their gm with the vcmfb pins in line
+
+set track_pitch 2.5
+set track_width 1.0
+set channel_margin 3.0
+set margin 20.0
+set unit_gap 8.0
+
+set gm_width [dict get $cells gm width]
+set gm_height [dict get $cells gm height]
+set bank_height [dict get $cells capbank_a height]
+lassign [dict get $cells gm pins vcmfb] gx1 - gx2 -
+lassign [dict get $cells cmfb pins vcmfb] cx1 - cx2 -
+set cmfb_offset [expr {($gx1 + $gx2) / 2.0 - ($cx1 + $cx2) / 2.0}]
+
+# Channel 1 holds the bank's and the gm inputs' nets, channel 2 the gm outputs'
+# and the cmfb's. Within a channel, nets of the lower cells only sit low, nets of
+# the upper cells only sit high, and shared nets between them, so that no pin
+# stub crosses another stub's track span.
+set channel1 {range vdd vss vbn xp xn yp yn inp inn vbnc}
+set channel2 {vbp vbpc vdd xp xn yp yn vss vbn vcm}
+
+set channel1_y [expr {$bank_height + $channel_margin}]
+set gm_y [expr {$channel1_y + [llength $channel1] * $track_pitch + $channel_margin}]
+set channel2_y [expr {$gm_y + $gm_height + $channel_margin}]
+set cmfb_y [expr {$channel2_y + [llength $channel2] * $track_pitch + $channel_margin}]
+
+foreach channel {1 2} base [list $channel1_y $channel2_y] nets [list $channel1 $channel2] {
+    set index 0
+    foreach net $nets {
+        set track($channel,$net) [expr {$base + ($index + 0.5) * $track_pitch}]
+        incr index
+    }
+}
+
+# unit order and connections: name, input pair, output pair (outp first)
+set units {
+    g1 {inp inn} {xp xn}
+    g2 {xp xn} {yp yn}
+    g3 {yp yn} {xn xp}
+    gq {yp yn} {yn yp}
+}
+
+set index 0
+foreach {unit inputs outputs} $units {
+    set x [expr {$margin + $index * ($gm_width + $unit_gap)}]
+    place gm x${unit}_gm $x $gm_y
+    place cmfb x${unit}_cmfb [expr {$x + $cmfb_offset}] $cmfb_y 1
+    incr index
+}
+set row_end [expr {$margin + 4 * $gm_width + 3 * $unit_gap}]
+set bank_x [expr {$margin + 1.5 * ($gm_width + $unit_gap) - 190.0}]
+place capbank_a xbank $bank_x 0
+
+# connections: every pin lands on its net's track in the channel it faces
+
+set stubs {}
+proc connect {instance port channel net} {
+    global pins track stubs
+    lassign $pins($instance,$port) x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    lappend stubs [list $net $x $y $track($channel,$net) $instance.$port]
+}
+
+foreach {unit inputs outputs} $units {
+    lassign $inputs in_p in_n
+    lassign $outputs out_p out_n
+    set gm x${unit}_gm
+    set cmfb x${unit}_cmfb
+    connect $gm inp 1 $in_p
+    connect $gm inn 1 $in_n
+    foreach port {vbn vbnc vss} { connect $gm $port 1 $port }
+    connect $gm outp 2 $out_p
+    connect $gm outn 2 $out_n
+    foreach port {vdd vbp vbpc} { connect $gm $port 2 $port }
+    connect $cmfb outp 2 $out_p
+    connect $cmfb outn 2 $out_n
+    foreach port {vcm vdd vbn vss} { connect $cmfb $port 2 $port }
+}
+foreach port {xp xn yp yn range vbn vdd vss} { connect xbank $port 1 $port }
+
+# nets in both channels are joined at the left edge
+set risers {vss vdd vbn xp xn yp yn}
+set riser_x 1.0
+foreach net $risers {
+    lappend stubs [list $net $riser_x $track(1,$net) $track(2,$net) riser]
+    set riser_x [expr {$riser_x + $track_pitch}]
+}
+if {$riser_x > $margin - 1.0} { error "risers reach the gm row" }
+
+# No two Metal4 stubs may come within 1.2 um of each other where their spans meet.
+set count [llength $stubs]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $stubs $i] net_a xa ya1 ya2 name_a
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $stubs $j] net_b xb yb1 yb2 name_b
+        if {abs($xa - $xb) >= 1.2} { continue }
+        if {min(max($ya1, $ya2), max($yb1, $yb2)) < max(min($ya1, $ya2), min($yb1, $yb2)) - 0.5} {
+            continue
+        }
+        if {$net_a ne $net_b} { error "stubs of $name_a ($net_a) and $name_b ($net_b) collide at x $xa" }
+    }
+}
+
+# stubs and vias. The cmfb's outp and outn pins already carry the via stack up to
+# its MIM top plates, so a second Via3 there would break the via spacing; the stub
+# lands on that stack's Metal4 instead.
+set stacked {cmfb.outp cmfb.outn}
+foreach stub $stubs {
+    lassign $stub net x y1 y2 name
+    rect metal4 [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.3}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.3}]
+    if {[regsub {^x[a-z0-9]+_} $name ""] ni $stacked} { via3 $x $y1 }
+    via3 $x $y2
+}
+
+# the vcmfb line of each unit runs straight up from the gm to its cmfb
+foreach {unit inputs outputs} $units {
+    lassign $pins(x${unit}_gm,vcmfb) - - - top
+    lassign $pins(x${unit}_cmfb,vcmfb) x1 bottom x2 -
+    set x [expr {($x1 + $x2) / 2.0}]
+    foreach stub $stubs {
+        lassign $stub net sx
+        if {abs($sx - $x) < 1.2} { error "vcmfb of $unit meets the $net stub at x $sx" }
+    }
+    rect metal4 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] [expr {$bottom + 0.6}]
+    via3 $x [expr {$top - 0.5}]
+    via3 $x [expr {$bottom + 0.5}]
+}
+
+# tracks, each from its first to its last stub
+foreach key [array names track] {
+    lassign [split $key ,] channel net
+    set y $track($key)
+    set xs {}
+    foreach stub $stubs {
+        lassign $stub stub_net x y1 y2
+        if {$stub_net eq $net && (abs($y1 - $y) < 0.01 || abs($y2 - $y) < 0.01)} { lappend xs $x }
+    }
+    if {[llength $xs] == 0} { error "track $net in channel $channel has no stub" }
+    set x1 [expr {min([tcl::mathfunc::min {*}$xs], $margin - 1.0) - 0.5}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+    set half [expr {$track_width / 2.0}]
+    rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    set track_start($channel,$net) $x1
+}
+
+# ports, labelled on the left end of their tracks, in the schematic's order
+
+set ports {}
+set handle [open $netlist]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^\.subckt\s+biquad_a\s+(.*)$} $line -> list]} { set ports $list }
+}
+close $handle
+if {[llength $ports] == 0} { error "no .subckt biquad_a in $netlist" }
+
+foreach port $ports {
+    set channel [expr {[info exists track(1,$port)] ? 1 : 2}]
+    if {![info exists track($channel,$port)]} { error "port $port has no track" }
+    set x [expr {$track_start($channel,$port) + 0.5}]
+    set y $track($channel,$port)
+    box values [grid $x]um [grid [expr {$y - 0.4}]]um [grid [expr {$x + 0.8}]]um [grid [expr {$y + 0.4}]]um
+    label $port c metal3
+    port make
+    puts "PORT $port metal3 [grid $x] [grid [expr {$y - 0.4}]] [grid [expr {$x + 0.8}]] [grid [expr {$y + 0.4}]]"
+}
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts "SIZE [grid [expr {$x2 - $x1}]] [grid [expr {$y2 - $y1}]]"
+
+save biquad_a
+gds write biquad_a.gds
+
+} err]} {
+    puts stderr "biquad_a: $err"
+    puts stderr $::errorInfo
+    file delete -force biquad_a.gds
+    quit -noprompt
+}
+quit -noprompt
