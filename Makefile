@@ -13,7 +13,7 @@ BENCH ?= main
 TABLES := build/gmid
 TABLE_STAMP := $(TABLES)/.done
 
-.PHONY: all netlists gmid lookup size layout main test check clean
+.PHONY: all netlists gmid lookup size layout main test check clean crossings range-change
 
 all: netlists $(TABLE_STAMP) size main
 
@@ -64,14 +64,28 @@ $(LAYOUT_DIR)/biquad_a.gds: $(LAYOUT_LEAVES:%=$(LAYOUT_DIR)/%.gds)
 layout: $(LAYOUT_DIR)/biquad_a.gds
 
 # one bench at typical, ending in its results table
-main: netlists
+main: netlists layout
 	signoff sim signoff/lazgmc.toml $(BENCH) --corner tt
+
+# each block's shortest benches at crossings of process, supply, temperature and passives
+crossings: netlists layout
+	tclsh records/crossings.tcl
+
+# the range changed soon after power-up and again once the plate keepers have settled
+RANGE_CHANGES ?= 30e-6,1.5e-3
+range-change: netlists layout
+	@mkdir -p build
+	set -o pipefail; signoff sim records/range_change.toml range_change --corner ss_cold \
+		--at tchange=$(RANGE_CHANGES) 2>&1 | tee build/range_change.log
 
 test: netlists
 	tclsh tests/run.tcl
 
-check: test size
-	signoff run signoff/lazgmc.toml
+# both sign-offs run, the drawn core's first; either failing fails the check
+check: test size layout
+	signoff run signoff/biquad_a.toml; first=$$?; \
+	signoff run signoff/lazgmc.toml; second=$$?; \
+	test $$first -eq 0 -a $$second -eq 0
 
 clean:
 	rm -rf build

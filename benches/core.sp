@@ -39,7 +39,10 @@ let phase_deg = 180 / pi * cph(response)
 let gain = db(response)
 meas ac gain_db find gain at=1k
 meas ac f0_hz when phase_deg=-90 cross=1
+meas ac peak_db find gain at=f0_hz
+* a second-order low-pass at its -90 degree point has |H| = Q x its DC gain
+let q = 10^((peak_db - gain_db) / 20)
 let f0_ratio = f0_hz / $fnom
-print gain_db f0_ratio
+print gain_db f0_ratio q
 .endc
 .end

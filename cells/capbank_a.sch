@@ -8,27 +8,27 @@ T {ports} 10 -20 0 0 0.4 0.4 {}
 T {range inverter} 240 0 0 0 0.4 0.4 {}
 T {minimum size, drives rngb to the switches} 240 30 0 0 0.3 0.3 {layer=4}
 T {node xp fixed} 960 0 0 0 0.4 0.4 {}
-T {5.10 pF, sets the 4 MHz total with the node parasitics} 960 30 0 0 0.3 0.3 {layer=4}
-T {8 units of 20 um x 20 um plus trim, the switched unit so that the range ratio tracks} 960 60 0 0 0.3 0.3 {layer=4}
+T {4.42 pF, sets the 4 MHz total with the drawn wiring of biquad_a (trims from its extraction)} 960 30 0 0 0.3 0.3 {layer=4}
+T {7 units of 20 um x 20 um plus trim, the switched unit so that the range ratio tracks} 960 60 0 0 0.3 0.3 {layer=4}
 T {node xp switched} 960 290 0 0 0.4 0.4 {}
 T {28 units of 20 um x 20 um plus trim, 3x the node total at 4 MHz} 960 320 0 0 0.3 0.3 {layer=4}
 T {node xp switch} 960 580 0 0 0.4 0.4 {}
 T {Ron Cs pole far above 8 fc, keeper on vbn, weak inversion, so it adds under 0.5% of Gm at 4 MHz} 960 610 0 0 0.3 0.3 {layer=4}
 T {node xn fixed} 1680 0 0 0 0.4 0.4 {}
-T {5.10 pF, sets the 4 MHz total with the node parasitics} 1680 30 0 0 0.3 0.3 {layer=4}
-T {8 units of 20 um x 20 um plus trim, the switched unit so that the range ratio tracks} 1680 60 0 0 0.3 0.3 {layer=4}
+T {4.42 pF, sets the 4 MHz total with the drawn wiring of biquad_a (trims from its extraction)} 1680 30 0 0 0.3 0.3 {layer=4}
+T {7 units of 20 um x 20 um plus trim, the switched unit so that the range ratio tracks} 1680 60 0 0 0.3 0.3 {layer=4}
 T {node xn switched} 1680 290 0 0 0.4 0.4 {}
 T {28 units of 20 um x 20 um plus trim, 3x the node total at 4 MHz} 1680 320 0 0 0.3 0.3 {layer=4}
 T {node xn switch} 1680 580 0 0 0.4 0.4 {}
 T {Ron Cs pole far above 8 fc, keeper on vbn, weak inversion, so it adds under 0.5% of Gm at 4 MHz} 1680 610 0 0 0.3 0.3 {layer=4}
 T {node yp fixed} 2400 0 0 0 0.4 0.4 {}
-T {0.39 pF, sets the 4 MHz total with the node parasitics} 2400 30 0 0 0.3 0.3 {layer=4}
+T {0.23 pF, sets the 4 MHz total with the drawn wiring of biquad_a (trims from its extraction)} 2400 30 0 0 0.3 0.3 {layer=4}
 T {node yp switched} 2400 290 0 0 0.4 0.4 {}
 T {8 units of 20 um x 20 um plus trim, 3x the node total at 4 MHz} 2400 320 0 0 0.3 0.3 {layer=4}
 T {node yp switch} 2400 580 0 0 0.4 0.4 {}
 T {Ron Cs pole far above 8 fc, keeper on vbn, weak inversion, so it adds under 0.5% of Gm at 4 MHz} 2400 610 0 0 0.3 0.3 {layer=4}
 T {node yn fixed} 3120 0 0 0 0.4 0.4 {}
-T {0.39 pF, sets the 4 MHz total with the node parasitics} 3120 30 0 0 0.3 0.3 {layer=4}
+T {0.23 pF, sets the 4 MHz total with the drawn wiring of biquad_a (trims from its extraction)} 3120 30 0 0 0.3 0.3 {layer=4}
 T {node yn switched} 3120 290 0 0 0.4 0.4 {}
 T {8 units of 20 um x 20 um plus trim, 3x the node total at 4 MHz} 3120 320 0 0 0.3 0.3 {layer=4}
 T {node yn switch} 3120 580 0 0 0.4 0.4 {}
@@ -119,8 +119,8 @@ C {devices/lab_pin.sym} 660 100 2 0 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 660 200 2 0 {name=l13 lab=rngb}
 C {devices/lab_pin.sym} 600 150 0 0 {name=l14 lab=range}
 C {devices/lab_pin.sym} 750 150 2 0 {name=l15 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1060 150 0 0 {name=Cfxp[7:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1360 150 0 0 {name=Ctfxp model=cap_cmim w=13.36e-6 l=13.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 150 0 0 {name=Cfxp[6:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 150 0 0 {name=Ctfxp model=cap_cmim w=8.54e-6 l=8.54e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 100 2 0 {name=l72 lab=xp}
 C {devices/lab_pin.sym} 1360 200 2 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 1060 100 2 0 {name=l16 lab=xp}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1060 200 2 0 {name=l17 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1060 440 0 0 {name=Csxp[27:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 390 2 0 {name=l18 lab=xp}
 C {devices/lab_pin.sym} 1060 490 2 0 {name=l19 lab=pxp}
-C {sg13g2_pr/cap_cmim.sym} 1360 440 0 0 {name=Ctxp model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 440 0 0 {name=Ctxp model=cap_cmim w=11.92e-6 l=11.92e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 390 2 0 {name=l20 lab=xp}
 C {devices/lab_pin.sym} 1360 490 2 0 {name=l21 lab=pxp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 730 0 0 {name=Msxp w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -141,8 +141,8 @@ C {devices/lab_pin.sym} 1380 680 2 0 {name=l26 lab=pxp}
 C {devices/lab_pin.sym} 1380 780 2 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 1320 730 0 0 {name=l28 lab=vbn}
 C {devices/lab_pin.sym} 1470 730 2 0 {name=l29 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1780 150 0 0 {name=Cfxn[7:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2080 150 0 0 {name=Ctfxn model=cap_cmim w=13.36e-6 l=13.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1780 150 0 0 {name=Cfxn[6:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 150 0 0 {name=Ctfxn model=cap_cmim w=8.54e-6 l=8.54e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 100 2 0 {name=l74 lab=xn}
 C {devices/lab_pin.sym} 2080 200 2 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1780 100 2 0 {name=l30 lab=xn}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 1780 200 2 0 {name=l31 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1780 440 0 0 {name=Csxn[27:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 390 2 0 {name=l32 lab=xn}
 C {devices/lab_pin.sym} 1780 490 2 0 {name=l33 lab=pxn}
-C {sg13g2_pr/cap_cmim.sym} 2080 440 0 0 {name=Ctxn model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 440 0 0 {name=Ctxn model=cap_cmim w=11.92e-6 l=11.92e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 390 2 0 {name=l34 lab=xn}
 C {devices/lab_pin.sym} 2080 490 2 0 {name=l35 lab=pxn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 730 0 0 {name=Msxn w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -163,13 +163,13 @@ C {devices/lab_pin.sym} 2100 680 2 0 {name=l40 lab=pxn}
 C {devices/lab_pin.sym} 2100 780 2 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 2040 730 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 2190 730 2 0 {name=l43 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2500 150 0 0 {name=Cfyp model=cap_cmim w=16.01e-6 l=16.01e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 150 0 0 {name=Cfyp model=cap_cmim w=12.05e-6 l=12.05e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 100 2 0 {name=l44 lab=yp}
 C {devices/lab_pin.sym} 2500 200 2 0 {name=l45 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2500 440 0 0 {name=Csyp[7:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 390 2 0 {name=l46 lab=yp}
 C {devices/lab_pin.sym} 2500 490 2 0 {name=l47 lab=pyp}
-C {sg13g2_pr/cap_cmim.sym} 2800 440 0 0 {name=Ctyp model=cap_cmim w=9.05e-6 l=9.05e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 440 0 0 {name=Ctyp model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 390 2 0 {name=l48 lab=yp}
 C {devices/lab_pin.sym} 2800 490 2 0 {name=l49 lab=pyp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 730 0 0 {name=Msyp w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -182,13 +182,13 @@ C {devices/lab_pin.sym} 2820 680 2 0 {name=l54 lab=pyp}
 C {devices/lab_pin.sym} 2820 780 2 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 2760 730 0 0 {name=l56 lab=vbn}
 C {devices/lab_pin.sym} 2910 730 2 0 {name=l57 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3220 150 0 0 {name=Cfyn model=cap_cmim w=16.01e-6 l=16.01e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3220 150 0 0 {name=Cfyn model=cap_cmim w=12.05e-6 l=12.05e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 100 2 0 {name=l58 lab=yn}
 C {devices/lab_pin.sym} 3220 200 2 0 {name=l59 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3220 440 0 0 {name=Csyn[7:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 390 2 0 {name=l60 lab=yn}
 C {devices/lab_pin.sym} 3220 490 2 0 {name=l61 lab=pyn}
-C {sg13g2_pr/cap_cmim.sym} 3520 440 0 0 {name=Ctyn model=cap_cmim w=9.05e-6 l=9.05e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3520 440 0 0 {name=Ctyn model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 390 2 0 {name=l62 lab=yn}
 C {devices/lab_pin.sym} 3520 490 2 0 {name=l63 lab=pyn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3220 730 0 0 {name=Msyn w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}

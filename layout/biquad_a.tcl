@@ -93,7 +93,8 @@ set track_pitch 2.5
 set track_width 1.0
 set channel_margin 3.0
 set margin 20.0
-set unit_gap 8.0
+set unit_gap 16.0
+set node_width 0.6
 
 set gm_width [dict get $cells gm width]
 set gm_height [dict get $cells gm height]
@@ -106,8 +107,9 @@ set cmfb_offset [expr {($gx1 + $gx2) / 2.0 - ($cx1 + $cx2) / 2.0}]
 # and the cmfb's. Within a channel, nets of the lower cells only sit low, nets of
 # the upper cells only sit high, and shared nets between them, so that no pin
 # stub crosses another stub's track span.
-set channel1 {range vdd vss vbn xp xn yp yn inp inn vbnc}
-set channel2 {vbp vbpc vdd xp xn yp yn vss vbn vcm}
+# A - leaves a track empty, so that the filter nodes sit two pitches apart.
+set channel1 {range vdd vss vbn xp - xn - yp - yn - inp inn vbnc}
+set channel2 {vbp vbpc vdd xp - xn - yp - yn - vss vbn vcm}
 
 set channel1_y [expr {$bank_height + $channel_margin}]
 set gm_y [expr {$channel1_y + [llength $channel1] * $track_pitch + $channel_margin}]
@@ -117,7 +119,7 @@ set cmfb_y [expr {$channel2_y + [llength $channel2] * $track_pitch + $channel_ma
 foreach channel {1 2} base [list $channel1_y $channel2_y] nets [list $channel1 $channel2] {
     set index 0
     foreach net $nets {
-        set track($channel,$net) [expr {$base + ($index + 0.5) * $track_pitch}]
+        if {$net ne "-"} { set track($channel,$net) [expr {$base + ($index + 0.5) * $track_pitch}] }
         incr index
     }
 }
@@ -169,14 +171,23 @@ foreach {unit inputs outputs} $units {
 }
 foreach port {xp xn yp yn range vbn vdd vss} { connect xbank $port 1 $port }
 
-# nets in both channels are joined at the left edge
-set risers {vss vdd vbn xp xn yp yn}
+# supplies and vbn in both channels are joined at the left edge, the filter nodes
+# in the gap between the units that they join, so that their tracks stay short
+set risers {vss vdd vbn}
 set riser_x 1.0
 foreach net $risers {
     lappend stubs [list $net $riser_x $track(1,$net) $track(2,$net) riser]
     set riser_x [expr {$riser_x + $track_pitch}]
 }
 if {$riser_x > $margin - 1.0} { error "risers reach the gm row" }
+foreach {gap nets} {1 {xp xn} 2 {yp yn}} {
+    set gap_x [expr {$margin + $gap * ($gm_width + $unit_gap) - $unit_gap / 2.0}]
+    set offset [expr {-($track_pitch) * ([llength $nets] - 1) / 2.0}]
+    foreach net $nets {
+        lappend stubs [list $net [expr {$gap_x + $offset}] $track(1,$net) $track(2,$net) riser]
+        set offset [expr {$offset + 2 * $track_pitch}]
+    }
+}
 
 # No two Metal4 stubs may come within 1.2 um of each other where their spans meet.
 set count [llength $stubs]
@@ -227,9 +238,10 @@ foreach key [array names track] {
         if {$stub_net eq $net && (abs($y1 - $y) < 0.01 || abs($y2 - $y) < 0.01)} { lappend xs $x }
     }
     if {[llength $xs] == 0} { error "track $net in channel $channel has no stub" }
-    set x1 [expr {min([tcl::mathfunc::min {*}$xs], $margin - 1.0) - 0.5}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+    if {$net in $risers} { set x1 [expr {min($x1, $margin - 1.5)}] }
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-    set half [expr {$track_width / 2.0}]
+    set half [expr {($net in {xp xn yp yn} ? $node_width : $track_width) / 2.0}]
     rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     set track_start($channel,$net) $x1
 }

@@ -1,37 +1,44 @@
-# capbank_a layout: MIM unit array with a dummy ring, edge trims, plate switches and range inverter
+# capbank_a layout: MIM unit array in columns, one node and one bottom-plate net a
+# column, a dummy ring, plate buses below the array, node buses above it, and the
+# plate switches, keepers and range inverter on the left.
+#
+# A column holds the units of one node and one plate, so its bottom plates (Metal5)
+# are one strip and its top plates (TopMetal1) one strap, and no wire of another
+# net runs under a plate: the floating plates of the 4 MHz range see only their own
+# strip's capacitance to the substrate.
 
 set here [file dirname [file normalize [info script]]]
 set netlist [file join $here .. build netlists capbank_a.lvs.spice]
 
-# Placement of the unit array, top row first. S and F are switched and fixed
-# units of the node that follows, D is a dummy with both plates on vss.
-set pattern {
-    {D   D   D   D   D   D   D   D   D   D   D   D   D}
-    {D   Fxp Sxp Syp Sxp Fxn Sxn Sxp Syn Sxn Sxn Sxn D}
-    {D   Sxn Sxp Sxn Fxp Syn Fxn Sxn Sxp Sxp Sxp Syp D}
-    {D   Sxn Sxp Fxn Sxp Sxn Sxn Syn Sxp Syp Fxp Sxp D}
-    {D   Syp Sxn Sxp Syn Sxp Sxn Sxn Fxp Fxn Sxp Sxn D}
-    {D   Sxp Sxn Fxp Fxn Sxp Sxp Sxn Syp Sxn Sxp Syn D}
-    {D   Sxn Fxn Syn Sxn Syp Sxp Sxp Sxn Fxp Sxn Sxp D}
-    {D   Syn Sxn Sxn Sxn Sxp Fxp Syp Fxn Sxp Sxn Sxp D}
-    {D   Sxp Sxp Sxp Syp Sxn Sxp Fxp Sxn Syn Sxn Fxn D}
-    {D   D   D   D   D   D   D   D   D   D   D   D   D}
+# Columns between the dummy columns, left to right: the node on the top plates,
+# the net on the bottom plates, the number of unit caps from the bottom row up,
+# then the node's other caps stacked above them. Each x plate's three columns
+# mirror the other side's about the middle.
+set columns {
+    {xp pxp 10 {}}
+    {xn pxn 10 {}}
+    {xp vss  7 {Ctfxp}}
+    {yp pyp  8 {Ctyp Cfyp}}
+    {xp pxp  8 {Ctxp}}
+    {xn pxn  8 {Ctxn}}
+    {yn pyn  8 {Ctyn Cfyn}}
+    {xn vss  7 {Ctfxn}}
+    {xp pxp 10 {}}
+    {xn pxn 10 {}}
 }
 
-# Caps that are not units, one per active row from the bottom, beside the array
-set edgecaps {Cfyp Ctfxp Ctxp Ctyp Ctyn Ctxn Ctfxn Cfyn}
-
-# Plate switch, keeper and channel for each switched plate, bottom channel first
+# Plate switch and keeper of each switched plate, bottom first
 set switches {{pxp Msxp Mkxp} {pxn Msxn Mkxn} {pyp Msyp Mkyp} {pyn Msyn Mkyn}}
 
-# Metal4 slots under every row, from the bottom, and TopMetal1 tracks in every channel
-set slots {vss pxp pxn pyp pyn}
-set tracks {yp xp xn yn}
+# Left Metal5 trunks, plate buses (Metal3, below the array) and node buses
+# (TopMetal1, above it) with their right Metal5 trunks
+set slots {pxp pxn pyp pyn vss}
+set plates {pxp pxn pyp pyn}
+set nodes {xp xn yp yn}
 
 # Floorplan (um)
 set rowgap 1.0
 set colgap 1.0
-set channel 19.3
 set tab 2.5
 set xvbn 1.0
 set xrngb 3.0
@@ -43,6 +50,11 @@ set xleft 31.0
 set trunkw 2.0
 set leftpitch 3.0
 set rightpitch 3.5
+set buspitch 3.0
+set buswidth 1.0
+set nodepitch 5.0
+set nodewidth 2.2
+set riserw 2.2
 
 proc fmt {v} { return [format %.3f $v] }
 
@@ -228,6 +240,14 @@ proc ring_tie {side dir at} {
     rect via2 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
 }
 
+# x of every column entry {net x} of one net
+proc column_xs {entries net kind} {
+    set xs {}
+    foreach entry $entries { if {[lindex $entry 0] eq $net} { lappend xs [lindex $entry 1] } }
+    if {[llength $xs] == 0} { error "$kind $net has no column" }
+    return $xs
+}
+
 proc strip_via2 {r {y1 ""} {y2 ""}} {
     lassign $r a b c d
     if {$y1 eq ""} { set y1 $b; set y2 $d }
@@ -238,39 +258,60 @@ if {[catch {
     set devices [read_netlist $netlist]
     set ports {xp xn yp yn range vbn vdd vss}
 
-    # Unit size and unit counts per plate pair from the netlist
+    # Unit size: the most common cap side in the netlist
     set sizes [dict create]
     dict for {name device} $devices {
         if {[dict get $device model] ne "cap_cmim"} continue
         dict incr sizes [microns [dict get $device params w]]
     }
     set unit [lindex [lsort -stride 2 -index 1 -integer -decreasing $sizes] 0]
+
+    # The columns must hold every cap of the netlist once: units by node and
+    # plate, other caps by name with the column's node on their top plate
     set want [dict create]
+    set others [dict create]
     dict for {name device} $devices {
         if {[dict get $device model] ne "cap_cmim"} continue
-        if {[microns [dict get $device params w]] != $unit} continue
-        dict incr want [join [dict get $device nodes] /]
-    }
-    set have [dict create]
-    foreach row $pattern {
-        foreach token $row {
-            if {$token eq "D"} continue
-            set node [string range $token 1 end]
-            set plate [expr {[string index $token 0] eq "S" ? "p$node" : "vss"}]
-            dict incr have $node/$plate
+        if {[microns [dict get $device params w]] == $unit} {
+            dict incr want [join [dict get $device nodes] /]
+        } else {
+            dict set others $name 1
         }
     }
+    set have [dict create]
+    set active 0
+    foreach column $columns {
+        lassign $column node bottom count extras
+        dict incr have $node/$bottom $count
+        set active [expr {max($active, $count + [llength $extras])}]
+        set k 0
+        foreach name $extras {
+            if {![dict exists $others $name]} { error "column cap $name is not a non-unit cap of the netlist" }
+            dict unset others $name
+            lassign [dict get $devices $name nodes] top low
+            if {$top ne $node} { error "$name has $top on its top plate, its column holds $node" }
+            incr k
+            if {$low ne $bottom && ($low ne "vss" || $count + $k != $active)} {
+                error "$name has its bottom plate on $low; only the top slot may differ, on vss"
+            }
+        }
+    }
+    if {[dict size $others] > 0} { error "caps in no column: [dict keys $others]" }
     foreach key [lsort [dict keys [dict merge $want $have]]] {
         set w [expr {[dict exists $want $key] ? [dict get $want $key] : 0}]
         set h [expr {[dict exists $have $key] ? [dict get $have $key] : 0}]
-        if {$w != $h} { error "pattern has $h units $key, the netlist $w" }
+        if {$w != $h} { error "columns hold $h units $key, the netlist $w" }
+    }
+    foreach column $columns {
+        lassign $column node bottom count extras
+        if {$count + [llength $extras] > $active} { error "column of $node/$bottom too tall" }
     }
 
     set plate [expr {$unit + 1.2}]
-    set pitch [expr {$plate + $colgap}]
-    set rows [llength $pattern]
-    set cols [llength [lindex $pattern 0]]
-    if {[llength $slots] * 4.2 > $plate} { error "unit too small for the Metal4 slots" }
+    set px [expr {$plate + $colgap}]
+    set py [expr {$plate + $rowgap}]
+    set rows [expr {$active + 2}]
+    set cols [expr {[llength $columns] + 2}]
 
     cellname rename (UNNAMED) capbank_a
     box 0 0 0 0
@@ -282,31 +323,31 @@ if {[catch {
     set unitcell [instance list celldef]
     delete
 
-    # Row and column origins; a channel follows every even active row
-    set xarray [expr {$xleft + [llength $slots] * $leftpitch + $tab + 1.0}]
-    set y [expr {$tab + 1.0}]
+    # Origins: plate buses at the bottom, then the array, then the node buses
+    set busy [dict create]
+    set i 0
+    foreach net $plates {
+        dict set busy $net [expr {2.0 + $i * $buspitch}]
+        incr i
+    }
+    set ybase [expr {2.0 + [llength $plates] * $buspitch + $tab + 1.5}]
     set rowy {}
-    for {set g 0} {$g < $rows} {incr g} {
-        lappend rowy $y
-        set active [expr {$g - 1}]
-        if {$g > 0 && $g < $rows - 1 && $active % 2 == 0} {
-            set y [expr {$y + $plate + $channel}]
-        } else {
-            set y [expr {$y + $plate + $rowgap}]
-        }
-    }
+    for {set g 0} {$g < $rows} {incr g} { lappend rowy [expr {$ybase + $g * $py}] }
     set ytop [expr {[lindex $rowy end] + $plate}]
-    set xarrayend [expr {$xarray + ($cols - 1) * $pitch + $plate}]
-    set xedge [expr {$xarrayend + $tab + 2.0}]
-
-    # Edge caps, sized from the netlist
-    set edgewidth 0
-    foreach name $edgecaps {
-        set edgewidth [expr {max($edgewidth, [microns [dict get $devices $name params w]] + 1.2)}]
+    set nodey [dict create]
+    set i 0
+    foreach net $nodes {
+        dict set nodey $net [expr {$ytop + $tab + 2.0 + $nodewidth / 2.0 + $i * $nodepitch}]
+        incr i
     }
-    set xright [expr {$xedge + $edgewidth + 2.0}]
-    set width [expr {$xright + [llength $tracks] * $rightpitch + 1.5}]
-    set height [expr {$ytop + $tab + 8.0}]
+    set height [expr {[dict get $nodey [lindex $nodes end]] + $nodewidth / 2.0 + 4.0}]
+
+    set xarray [expr {$xleft + [llength $slots] * $leftpitch + $tab + 1.0}]
+    set colx {}
+    for {set c 0} {$c < $cols} {incr c} { lappend colx [expr {$xarray + $c * $px}] }
+    set xarrayend [expr {[lindex $colx end] + $plate}]
+    set xright [expr {$xarrayend + $tab + 2.0}]
+    set width [expr {$xright + [llength $nodes] * $rightpitch + 1.5}]
 
     set leftx [dict create]
     set i 0
@@ -316,150 +357,166 @@ if {[catch {
     }
     set rightx [dict create]
     set i 0
-    foreach net {xp xn yp yn} {
+    foreach net $nodes {
         dict set rightx $net [expr {$xright + $i * $rightpitch}]
         incr i
     }
     set leftlow [dict create]
-    set rightlow [dict create]
 
-    # Unit array
-    set used [dict create]
+    # Dummy ring: both plates on vss, the top plate tied down on an outward tab,
+    # neighbours joined by Metal5
+    set mid [expr {$plate / 2.0}]
     for {set g 0} {$g < $rows} {incr g} {
-        set row [lindex $pattern [expr {$rows - 1 - $g}]]
-        set y0 [lindex $rowy $g]
         for {set c 0} {$c < $cols} {incr c} {
-            set token [lindex $row $c]
-            set x0 [expr {$xarray + $c * $pitch}]
+            if {$g > 0 && $g < $rows - 1 && $c > 0 && $c < $cols - 1} continue
+            set x0 [lindex $colx $c]
+            set y0 [lindex $rowy $g]
             box [fmt $x0]um [fmt $y0]um [fmt $x0]um [fmt $y0]um
             getcell $unitcell child ll
-
-            if {$token eq "D"} {
-                set bottomnet vss
+            if {$g == 0} {
+                set dir s
+            } elseif {$g == $rows - 1} {
+                set dir n
+            } elseif {$c == 0} {
+                set dir w
             } else {
-                set node [string range $token 1 end]
-                set bottomnet [expr {[string index $token 0] eq "S" ? "p$node" : "vss"}]
+                set dir e
             }
-            dict set used $g $bottomnet 1
-
-            # bottom plate down to its Metal4 slot, at both side margins
-            set k [lsearch $slots $bottomnet]
-            set sy1 [expr {$y0 + 0.9 + 4.2 * $k + 0.3}]
-            set sy2 [expr {$sy1 + 2.0}]
-            rect via4 [expr {$x0 + 0.15}] $sy1 [expr {$x0 + 0.45}] $sy2
-            rect via4 [expr {$x0 + $plate - 0.45}] $sy1 [expr {$x0 + $plate - 0.15}] $sy2
-
-            if {$token eq "D"} {
-                # top plate tied to the bottom plate on an outward tab
-                if {$g == 0} {
-                    set dir s
-                } elseif {$g == $rows - 1} {
-                    set dir n
-                } elseif {$c == 0} {
-                    set dir w
-                } else {
-                    set dir e
-                }
-                set mid [expr {$plate / 2.0}]
-                set via [expr {-$tab + 1.1}]
-                foreach {layer x1 y1 x2 y2} [list \
-                        metal5 [expr {$mid - 2.5}] -$tab [expr {$mid + 2.5}] 0.3 \
-                        metal6 [expr {$mid - 1.0}] [expr {-$tab + 0.4}] [expr {$mid + 1.0}] 2.0 \
-                        via5 [expr {$mid - 0.31}] [expr {$via - 0.31}] [expr {$mid + 0.31}] [expr {$via + 0.31}]] {
-                    rect $layer {*}[shift [facing $dir $x1 $y1 $x2 $y2 $plate] $x0 $y0]
-                }
-                continue
+            set via [expr {-$tab + 1.1}]
+            foreach {layer x1 y1 x2 y2} [list \
+                    metal5 [expr {$mid - 2.5}] -$tab [expr {$mid + 2.5}] 0.3 \
+                    metal6 [expr {$mid - 1.0}] [expr {-$tab + 0.4}] [expr {$mid + 1.0}] 2.0 \
+                    via5 [expr {$mid - 0.31}] [expr {$via - 0.31}] [expr {$mid + 0.31}] [expr {$via + 0.31}]] {
+                rect $layer {*}[shift [facing $dir $x1 $y1 $x2 $y2 $plate] $x0 $y0]
             }
+            # join to the next dummy along the ring
+            if {($g == 0 || $g == $rows - 1) && $c < $cols - 1} {
+                rect metal5 [expr {$x0 + $plate - 0.1}] [expr {$y0 + $mid - 3.0}] [expr {$x0 + $px + 0.1}] [expr {$y0 + $mid + 3.0}]
+            }
+            if {($c == 0 || $c == $cols - 1) && $g < $rows - 1} {
+                rect metal5 [expr {$x0 + $mid - 3.0}] [expr {$y0 + $plate - 0.1}] [expr {$x0 + $mid + 3.0}] [expr {$y0 + $py + 0.1}]
+            }
+        }
+    }
 
-            # top plate to its track in the shared channel, under the
-            # other tracks on a Metal5 jumper
-            set active [expr {$g - 1}]
-            set k [lsearch $tracks $node]
-            if {$active % 2 == 0} {
-                set cy0 [expr {$y0 + $plate}]
-                set jx [expr {$x0 + 5.0}]
-                set tc [expr {$cy0 + 4.4 + 3.5 * $k}]
-                rect metal6 [expr {$jx - 1.0}] [expr {$cy0 - 2.0}] [expr {$jx + 1.0}] [expr {$cy0 + 1.8}]
-                rect metal5 [expr {$jx - 0.5}] [expr {$cy0 + 0.5}] [expr {$jx + 0.5}] [expr {$tc + 0.5}]
-                rect via5 [expr {$jx - 0.31}] [expr {$cy0 + 0.6}] [expr {$jx + 0.31}] [expr {$cy0 + 1.22}]
+    # Columns
+    set risers {}
+    set straps {}
+    for {set c 1} {$c < $cols - 1} {incr c} {
+        lassign [lindex $columns [expr {$c - 1}]] node bottom count extras
+        set x0 [lindex $colx $c]
+        set xc [expr {$x0 + $mid}]
+        # each slot: device name, its side, its bottom net
+        set stack {}
+        for {set r 0} {$r < $count} {incr r} { lappend stack [list "" $unit $bottom] }
+        foreach name $extras {
+            set device [dict get $devices $name]
+            lappend stack [list $name [microns [dict get $device params w]] [lindex [dict get $device nodes] 1]]
+        }
+        set previous ""
+        set g 1
+        foreach slot $stack {
+            lassign $slot name side low
+            set y0 [lindex $rowy $g]
+            set yc [expr {$y0 + $mid}]
+            set half [expr {($side + 1.2) / 2.0}]
+            set contact [expr {$side / 2.0 - 0.2}]
+            if {$name eq ""} {
+                box [fmt $x0]um [fmt $y0]um [fmt $x0]um [fmt $y0]um
+                getcell $unitcell child ll
             } else {
-                set cy0 [expr {$y0 - $channel}]
-                set jx [expr {$x0 + $plate - 5.0}]
-                set tc [expr {$cy0 + 4.4 + 3.5 * $k}]
-                rect metal6 [expr {$jx - 1.0}] [expr {$y0 - 1.8}] [expr {$jx + 1.0}] [expr {$y0 + 2.0}]
-                rect metal5 [expr {$jx - 0.5}] [expr {$tc - 0.5}] [expr {$jx + 0.5}] [expr {$y0 - 0.5}]
-                rect via5 [expr {$jx - 0.31}] [expr {$y0 - 1.22}] [expr {$jx + 0.31}] [expr {$y0 - 0.6}]
+                set p [sg13g2::cap_cmim_defaults]
+                dict set p w $side
+                dict set p l $side
+                set lx [expr {round(($xc - $half) * 200) / 200.0}]
+                set ly [expr {round(($yc - $half) * 200) / 200.0}]
+                box [fmt $lx]um [fmt $ly]um [fmt $lx]um [fmt $ly]um
+                magic::gencell sg13g2::cap_cmim $name {*}$p
             }
-            rect via5 [expr {$jx - 0.31}] [expr {$tc - 0.31}] [expr {$jx + 0.31}] [expr {$tc + 0.31}]
+            if {$previous ne ""} {
+                lassign $previous phalf pcontact plow
+                set yb [expr {$yc - $py + $phalf - 0.1}]
+                set yt [expr {$yc - $half + 0.1}]
+                # bottom plates joined where they share a net
+                if {$low eq $plow} {
+                    set w [expr {min(12.0, 2.0 * $half, 2.0 * $phalf) / 2.0}]
+                    rect metal5 [expr {$xc - $w}] $yb [expr {$xc + $w}] $yt
+                }
+                # top plates strapped on TopMetal1
+                set w [expr {min(6.0, 2.0 * $contact, 2.0 * $pcontact) / 2.0}]
+                rect metal6 [expr {$xc - $w}] [expr {$yc - $py + $pcontact - 0.1}] [expr {$xc + $w}] [expr {$yc - $contact + 0.1}]
+            }
+            if {$low ne $bottom} {
+                # a vss bottom plate in a plate's column joins the top dummy
+                rect metal5 [expr {$xc - 3.0}] [expr {$yc + $half - 0.1}] [expr {$xc + 3.0}] [expr {$y0 + $py + 0.1}]
+            }
+            set previous [list $half $contact $low]
+            if {$name eq ""} { set topunit $yc }
+            incr g
         }
+
+        if {$bottom eq "vss"} {
+            # fixed caps: the strip joins the bottom dummy
+            set y0 [lindex $rowy 1]
+            rect metal5 [expr {$xc - 3.0}] [expr {$y0 - $rowgap - 0.1}] [expr {$xc + 3.0}] [expr {$y0 + 0.1}]
+        } else {
+            # switched caps: the strip leaves through its bottom margin onto Metal4,
+            # under the bottom dummy, down to its plate bus
+            set y0 [lindex $rowy 1]
+            set by [dict get $busy $bottom]
+            rect via4 [expr {$xc - 6.0}] [expr {$y0 + 0.15}] [expr {$xc + 6.0}] [expr {$y0 + 0.45}]
+            rect metal4 [expr {$xc - 1.5}] [expr {$by - $buswidth / 2.0}] [expr {$xc + 1.5}] [expr {$y0 + 0.45}]
+            rect via3 [expr {$xc - 1.1}] [expr {$by - 0.3}] [expr {$xc + 1.1}] [expr {$by + 0.3}]
+            lappend straps [list $bottom $xc]
+        }
+
+        # the node's riser on TopMetal2, from its top unit over the caps above
+        # and the top dummy to its bus
+        set ny [dict get $nodey $node]
+        set r [expr {$riserw / 2.0}]
+        rect via6 [expr {$xc - $r}] [expr {$topunit - $r}] [expr {$xc + $r}] [expr {$topunit + $r}]
+        rect metal7 [expr {$xc - $r}] [expr {$topunit - $r}] [expr {$xc + $r}] [expr {$ny + $r}]
+        rect via6 [expr {$xc - $r}] [expr {$ny - $r}] [expr {$xc + $r}] [expr {$ny + $r}]
+        lappend risers [list $node $xc]
     }
 
-    # Edge caps beside the array, bottom plate onto its slot, top plate
-    # out to its trunk on TopMetal1
-    set g 1
-    foreach name $edgecaps {
-        set device [dict get $devices $name]
-        lassign [dict get $device nodes] topnet bottomnet
-        set side [microns [dict get $device params w]]
-        set p [sg13g2::cap_cmim_defaults]
-        dict set p w $side
-        dict set p l [microns [dict get $device params l]]
+    # Plate buses, from the left trunk to the last strap
+    foreach net $plates {
+        set xs [column_xs $straps $net plate]
+        set by [dict get $busy $net]
+        set xt [dict get $leftx $net]
+        set b [expr {$buswidth / 2.0}]
+        rect metal3 $xt [expr {$by - $b}] [expr {[tcl::mathfunc::max {*}$xs] + 1.5}] [expr {$by + $b}]
+        rect via3 [expr {$xt + 0.4}] [expr {$by - 0.3}] [expr {$xt + $trunkw - 0.4}] [expr {$by + 0.3}]
+        rect via4 [expr {$xt + 0.4}] [expr {$by - 0.3}] [expr {$xt + $trunkw - 0.4}] [expr {$by + 0.3}]
+        lower leftlow $net [expr {$by - $b}]
+    }
+
+    # Node buses, from the first riser to the right trunk, onto it through TopVia1
+    set rightlow [dict create]
+    foreach net $nodes {
+        set xs [column_xs $risers $net node]
+        set ny [dict get $nodey $net]
+        set xt [dict get $rightx $net]
+        set b [expr {$nodewidth / 2.0}]
+        rect metal6 [expr {[tcl::mathfunc::min {*}$xs] - $riserw / 2.0}] [expr {$ny - $b}] [expr {$xt + $trunkw + 0.4}] [expr {$ny + $b}]
+        rect via5 [expr {$xt + 0.27}] [expr {$ny - 0.5}] [expr {$xt + $trunkw - 0.27}] [expr {$ny + 0.5}]
+        dict set rightlow $net [expr {$ny - 1.0}]
+    }
+
+    # vss: the dummy ring onto the left vss trunk
+    set xt [dict get $leftx vss]
+    foreach g [list 1 [expr {$rows - 2}]] {
         set y0 [lindex $rowy $g]
-        set k [lsearch $slots $bottomnet]
-        set slotmid [expr {$y0 + 0.9 + 4.2 * $k + 1.3}]
-        set half [expr {($side + 1.2) / 2.0}]
-        set cy [expr {min(max($slotmid, $y0 + $half), $y0 + $plate - $half)}]
-        set cy [expr {round($cy * 200) / 200.0}]
-        box [fmt $xedge]um [fmt [expr {$cy - $half}]]um [fmt $xedge]um [fmt [expr {$cy - $half}]]um
-        magic::gencell sg13g2::cap_cmim $name {*}$p
-        dict set used $g $bottomnet 1
-
-        set sy1 [expr {max($y0 + 0.9 + 4.2 * $k, $cy - $half) + 0.3}]
-        set sy2 [expr {min($y0 + 3.5 + 4.2 * $k, $cy + $half) - 0.3}]
-        rect via4 [expr {$xedge + 0.15}] $sy1 [expr {$xedge + 0.45}] $sy2
-
-        set xt [dict get $rightx $topnet]
-        set sh [expr {min(1.8, $side - 0.4)}]
-        rect metal6 [expr {$xedge + 1.0}] [expr {$cy - $sh / 2.0}] [expr {$xt + $trunkw + 0.6}] [expr {$cy + $sh / 2.0}]
-        rect via5 [expr {$xt + 0.3}] [expr {$cy - 0.31}] [expr {$xt + $trunkw - 0.3}] [expr {$cy + 0.31}]
-        lower rightlow $topnet [expr {$cy - 1.0}]
-        incr g
+        rect metal5 $xt [expr {$y0 + $mid - 3.0}] [expr {$xarray + 0.1}] [expr {$y0 + $mid + 3.0}]
     }
+    lower leftlow vss [lindex $rowy 0]
 
-    # Metal4 slots, from their left trunk to the last plate in the row
-    for {set g 0} {$g < $rows} {incr g} {
-        set y0 [lindex $rowy $g]
-        foreach net [dict keys [dict get $used $g]] {
-            set k [lsearch $slots $net]
-            set sy1 [expr {$y0 + 0.9 + 4.2 * $k}]
-            set sy2 [expr {$sy1 + 2.6}]
-            set xt [dict get $leftx $net]
-            set xend [expr {$g > 0 && $g < $rows - 1 ? $xedge + $edgewidth : $xarrayend}]
-            rect metal4 $xt $sy1 $xend $sy2
-            rect via4 [expr {$xt + 0.4}] [expr {$sy1 + 0.3}] [expr {$xt + $trunkw - 0.4}] [expr {$sy2 - 0.3}]
-            lower leftlow $net $sy1
-        }
-    }
-
-    # TopMetal1 tracks of every channel, onto their right trunks
-    for {set g 1} {$g < $rows - 1} {incr g 2} {
-        set cy0 [expr {[lindex $rowy $g] + $plate}]
-        foreach net $tracks k {0 1 2 3} {
-            set t1 [expr {$cy0 + 3.5 + 3.5 * $k}]
-            set t2 [expr {$t1 + 1.8}]
-            set xt [dict get $rightx $net]
-            rect metal6 $xarray $t1 [expr {[dict get $rightx [lindex [dict keys $rightx] end]] + $trunkw + 0.6}] $t2
-            rect via5 [expr {$xt + 0.27}] [expr {$t1 + 0.4}] [expr {$xt + $trunkw - 0.27}] [expr {$t2 - 0.4}]
-            lower rightlow $net [expr {$t1 - 0.5}]
-        }
-    }
-
-    # Plate switches and keepers, one channel each
+    # Plate switches and keepers on the left, two rows apart
     set lines [dict create]
     foreach entry $switches g {1 3 5 7} {
         lassign $entry net switch keeper
-        set cy0 [expr {[lindex $rowy $g] + $plate}]
-
+        set cy0 [expr {[lindex $rowy $g] + 2.0}]
         set m [place_mos $switch [dict get $devices $switch] $xswitch [expr {$cy0 + 4.5}] {conn_gates 1}]
         set strips [dict get $m strips]
         lassign [bounds $strips] sx1 sy1 sx2 sy2
@@ -562,7 +619,8 @@ if {[catch {
     # Trunks
     set top $height
     dict for {net xt} $leftx {
-        rect metal5 $xt [dict get $leftlow $net] [expr {$xt + $trunkw}] [expr {$net eq "vss" ? $top : [lindex $rowy end-1] + $plate}]
+        set high [expr {$net eq "vss" ? $top : [lindex $rowy 8] + $plate}]
+        rect metal5 $xt [dict get $leftlow $net] [expr {$xt + $trunkw}] $high
     }
     dict for {net xt} $rightx {
         rect metal5 $xt [dict get $rightlow $net] [expr {$xt + $trunkw}] $top
@@ -570,7 +628,7 @@ if {[catch {
 
     # Pins on Metal3 at the top edge
     set pins [dict create]
-    foreach net {xp xn yp yn} {
+    foreach net $nodes {
         set xt [dict get $rightx $net]
         dict set pins $net [list $xt [expr {$top - 2.0}] [expr {$xt + $trunkw}] $top]
     }
@@ -579,7 +637,7 @@ if {[catch {
     dict set pins range [list [expr {$xrange - 0.4}] [expr {$top - 1.4}] [expr {$xrange + 1.0}] $top]
     dict set pins vbn [list [expr {$xvbn - 0.4}] [expr {$top - 1.4}] [expr {$xvbn + 1.0}] $top]
     dict set pins vdd [list [expr {$xvdd - 0.7}] [expr {$top - 1.4}] [expr {$xvdd + 0.7}] $top]
-    foreach net {xp xn yp yn vss} {
+    foreach net [concat $nodes vss] {
         lassign [dict get $pins $net] x1 y1 x2 y2
         rect via4 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
         rect via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
