@@ -13,7 +13,7 @@ BENCH ?= main
 TABLES := build/gmid
 TABLE_STAMP := $(TABLES)/.done
 
-.PHONY: all netlists gmid lookup size layout main test check clean crossings range-change
+.PHONY: all netlists gmid lookup size layout layout-png main test check clean crossings range-change
 
 all: netlists $(TABLE_STAMP) size main
 
@@ -62,6 +62,10 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl build/netlists/%.lvs.spice
 $(LAYOUT_DIR)/biquad_a.gds: $(LAYOUT_LEAVES:%=$(LAYOUT_DIR)/%.gds)
 
 layout: $(LAYOUT_DIR)/biquad_a.gds
+
+# the datasheet's picture of the drawn core
+layout-png: $(LAYOUT_DIR)/biquad_a.gds
+	$(PYTHON_EXE) doc/layout_png.py $< doc/biquad_a_layout.png 900
 
 # one bench at typical, ending in its results table
 main: netlists layout

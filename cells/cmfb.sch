@@ -4,153 +4,122 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by cells/sheets/cmfb.py from the sizes on this sheet (edit sizes here, placement there)} 10 -110 0 0 0.3 0.3 {layer=8}
 T {ports} 10 -20 0 0 0.4 0.4 {}
-T {sense resistors} 240 0 0 0 0.4 0.4 {}
-T {2 MOhm per side in two halves, node loss under 3% of Gm} 240 30 0 0 0.3 0.3 {layer=4}
-T {sense bypass} 240 710 0 0 0.4 0.4 {}
-T {0.2 pF each, keeps the sense path flat} 240 740 0 0 0.3 0.3 {layer=4}
-T {diode loads} 1260 0 0 0 0.4 0.4 {}
-T {gm/ID 14 at L 2, 1.5 uA each, gain about 0.7} 1260 30 0 0 0.3 0.3 {layer=4}
-T {pair} 1260 290 0 0 0.4 0.4 {}
-T {gm/ID 15 at L 1, 1.5 uA each} 1260 320 0 0 0.3 0.3 {layer=4}
-T {tail} 1260 580 0 0 0.4 0.4 {}
-T {gm/ID 18 at L 5, 3 uA each, vbn density} 1260 610 0 0 0.3 0.3 {layer=4}
-T {wire load} 2580 0 0 0 0.4 0.4 {}
-T {layout estimates, left out of LVS} 2580 30 0 0 0.3 0.3 {layer=4}
-N 340 120 340 100 {lab=outp}
-N 340 180 340 200 {lab=rpm}
-N 340 260 340 240 {lab=rpm}
-N 340 320 340 340 {lab=mid}
-N 340 400 340 380 {lab=outn}
-N 340 460 340 480 {lab=rnm}
-N 340 540 340 520 {lab=rnm}
-N 340 600 340 620 {lab=mid}
-N 340 830 340 810 {lab=outp}
-N 340 890 340 910 {lab=mid}
-N 640 830 640 810 {lab=outn}
-N 640 890 640 910 {lab=mid}
-N 1380 120 1380 100 {lab=vdd}
-N 1380 180 1380 200 {lab=d1}
-N 1340 150 1320 150 {lab=d1}
-N 1380 150 1470 150 {lab=vdd}
-N 1680 120 1680 100 {lab=vdd}
-N 1680 180 1680 200 {lab=d1}
-N 1640 150 1620 150 {lab=d1}
-N 1680 150 1770 150 {lab=vdd}
-N 1980 120 1980 100 {lab=vdd}
-N 1980 180 1980 200 {lab=vcmfb}
-N 1940 150 1920 150 {lab=vcmfb}
-N 1980 150 2070 150 {lab=vdd}
-N 2280 120 2280 100 {lab=vdd}
-N 2280 180 2280 200 {lab=vcmfb}
-N 2240 150 2220 150 {lab=vcmfb}
-N 2280 150 2370 150 {lab=vdd}
-N 1380 410 1380 390 {lab=d1}
-N 1380 470 1380 490 {lab=ct}
-N 1340 440 1320 440 {lab=mid}
-N 1380 440 1470 440 {lab=vss}
-N 1680 410 1680 390 {lab=d1}
-N 1680 470 1680 490 {lab=ct}
-N 1640 440 1620 440 {lab=mid}
-N 1680 440 1770 440 {lab=vss}
-N 1980 410 1980 390 {lab=vcmfb}
-N 1980 470 1980 490 {lab=ct}
-N 1940 440 1920 440 {lab=vcm}
-N 1980 440 2070 440 {lab=vss}
-N 2280 410 2280 390 {lab=vcmfb}
-N 2280 470 2280 490 {lab=ct}
-N 2240 440 2220 440 {lab=vcm}
-N 2280 440 2370 440 {lab=vss}
-N 1380 700 1380 680 {lab=ct}
-N 1380 760 1380 780 {lab=vss}
-N 1340 730 1320 730 {lab=vbn}
-N 1380 730 1470 730 {lab=vss}
-N 1680 700 1680 680 {lab=ct}
-N 1680 760 1680 780 {lab=vss}
-N 1640 730 1620 730 {lab=vbn}
-N 1680 730 1770 730 {lab=vss}
-N 2680 120 2680 100 {lab=mid}
-N 2680 180 2680 200 {lab=vss}
-N 2980 120 2980 100 {lab=vcmfb}
-N 2980 180 2980 200 {lab=vss}
-C {devices/ipin.sym} 100 40 0 0 {name=p1 lab=outp}
-C {devices/ipin.sym} 100 80 0 0 {name=p2 lab=outn}
-C {devices/ipin.sym} 100 120 0 0 {name=p3 lab=vcm}
+T {cmfb: sense resistors to mid, then a gain of 0.7 against vcm into vcmfb} 300 -60 0 0 0.4 0.4 {}
+T {sense resistors and bypass} 240 -20 0 0 0.4 0.4 {}
+T {Rcm: 2 MOhm per side in two halves, node loss under 3% of Gm} 240 10 0 0 0.3 0.3 {layer=4}
+T {Ccm: 0.2 pF each, keeps the sense path flat} 240 40 0 0 0.3 0.3 {layer=4}
+T {amplifier, gain about 0.7} 700 -20 0 0 0.4 0.4 {}
+T {Md: diode loads, gm/ID 14 at L 2, 1.5 uA each} 700 10 0 0 0.3 0.3 {layer=4}
+T {Mc: pair, gm/ID 15 at L 1, 1.5 uA each} 700 40 0 0 0.3 0.3 {layer=4}
+T {Mct: tail, gm/ID 18 at L 5, 3 uA each, vbn density} 700 70 0 0 0.3 0.3 {layer=4}
+T {wire load} 1500 -20 0 0 0.4 0.4 {}
+T {layout estimates, left out of LVS} 1500 10 0 0 0.3 0.3 {layer=4}
+N 300 100 300 120 {lab=outp}
+N 300 180 300 220 {lab=rpm}
+N 300 280 300 300 {lab=mid}
+N 300 300 300 320 {lab=mid}
+N 300 380 300 420 {lab=rnm}
+N 300 480 300 500 {lab=outn}
+N 300 100 450 100 {lab=outp}
+N 450 100 450 170 {lab=outp}
+N 450 230 450 300 {lab=mid}
+N 450 300 450 370 {lab=mid}
+N 300 300 450 300 {lab=mid}
+N 450 300 560 300 {lab=mid}
+N 450 430 450 500 {lab=outn}
+N 450 500 300 500 {lab=outn}
+N 780 110 780 140 {lab=vdd}
+N 740 170 740 230 {lab=d1}
+N 740 230 780 230 {lab=d1}
+N 780 200 780 230 {lab=d1}
+N 920 110 920 140 {lab=vdd}
+N 880 170 880 230 {lab=d1}
+N 880 230 920 230 {lab=d1}
+N 920 200 920 230 {lab=d1}
+N 1140 110 1140 140 {lab=vdd}
+N 1180 170 1180 230 {lab=vcmfb}
+N 1180 230 1140 230 {lab=vcmfb}
+N 1140 200 1140 230 {lab=vcmfb}
+N 1280 110 1280 140 {lab=vdd}
+N 1320 170 1320 230 {lab=vcmfb}
+N 1320 230 1280 230 {lab=vcmfb}
+N 1280 200 1280 230 {lab=vcmfb}
+N 760 110 1300 110 {lab=vdd}
+N 780 230 920 230 {lab=d1}
+N 1140 230 1280 230 {lab=vcmfb}
+N 1280 230 1380 230 {lab=vcmfb}
+N 780 230 780 300 {lab=d1}
+N 780 360 780 400 {lab=ct}
+N 920 230 920 300 {lab=d1}
+N 920 360 920 400 {lab=ct}
+N 1140 230 1140 300 {lab=vcmfb}
+N 1140 360 1140 400 {lab=ct}
+N 1280 230 1280 300 {lab=vcmfb}
+N 1280 360 1280 400 {lab=ct}
+N 780 400 1280 400 {lab=ct}
+N 1010 400 1010 440 {lab=ct}
+N 1010 500 1010 560 {lab=vss}
+N 1050 400 1050 440 {lab=ct}
+N 1050 500 1050 560 {lab=vss}
+N 760 560 1300 560 {lab=vss}
+N 1560 100 1560 120 {lab=mid}
+N 1560 180 1560 200 {lab=vss}
+N 1710 100 1710 120 {lab=vcmfb}
+N 1710 180 1710 200 {lab=vss}
+C {devices/ipin.sym} 40 40 0 0 {name=p1 lab=outp}
+C {devices/ipin.sym} 40 80 0 0 {name=p2 lab=outn}
+C {devices/ipin.sym} 40 120 0 0 {name=p3 lab=vcm}
 C {devices/opin.sym} 40 160 0 0 {name=p4 lab=vcmfb}
-C {devices/ipin.sym} 100 200 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} 40 200 0 0 {name=p5 lab=vbn}
 C {devices/iopin.sym} 40 240 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 40 280 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} 340 150 0 0 {name=Rcm_pa w=0.5e-6 l=1969e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 100 2 0 {name=l8 lab=outp}
-C {devices/lab_pin.sym} 340 200 2 0 {name=l9 lab=rpm}
-C {sg13g2_pr/rppd.sym} 340 290 0 0 {name=Rcm_pb w=0.5e-6 l=1969e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 240 2 0 {name=l10 lab=rpm}
-C {devices/lab_pin.sym} 340 340 2 0 {name=l11 lab=mid}
-C {sg13g2_pr/rppd.sym} 340 430 0 0 {name=Rcm_na w=0.5e-6 l=1969e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 380 2 0 {name=l12 lab=outn}
-C {devices/lab_pin.sym} 340 480 2 0 {name=l13 lab=rnm}
-C {sg13g2_pr/rppd.sym} 340 570 0 0 {name=Rcm_nb w=0.5e-6 l=1969e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 520 2 0 {name=l14 lab=rnm}
-C {devices/lab_pin.sym} 340 620 2 0 {name=l15 lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 340 860 0 0 {name=Ccm_p model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 810 2 0 {name=l16 lab=outp}
-C {devices/lab_pin.sym} 340 910 2 0 {name=l17 lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 640 860 0 0 {name=Ccm_n model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 810 2 0 {name=l18 lab=outn}
-C {devices/lab_pin.sym} 640 910 2 0 {name=l19 lab=mid}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 150 0 0 {name=Md1_a w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 100 2 0 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 1380 200 2 0 {name=l21 lab=d1}
-C {devices/lab_pin.sym} 1320 150 0 0 {name=l22 lab=d1}
-C {devices/lab_pin.sym} 1470 150 2 0 {name=l23 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 150 0 0 {name=Md1_b w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1680 100 2 0 {name=l24 lab=vdd}
-C {devices/lab_pin.sym} 1680 200 2 0 {name=l25 lab=d1}
-C {devices/lab_pin.sym} 1620 150 0 0 {name=l26 lab=d1}
-C {devices/lab_pin.sym} 1770 150 2 0 {name=l27 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 150 0 0 {name=Md2_a w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 100 2 0 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 1980 200 2 0 {name=l29 lab=vcmfb}
-C {devices/lab_pin.sym} 1920 150 0 0 {name=l30 lab=vcmfb}
-C {devices/lab_pin.sym} 2070 150 2 0 {name=l31 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 150 0 0 {name=Md2_b w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2280 100 2 0 {name=l32 lab=vdd}
-C {devices/lab_pin.sym} 2280 200 2 0 {name=l33 lab=vcmfb}
-C {devices/lab_pin.sym} 2220 150 0 0 {name=l34 lab=vcmfb}
-C {devices/lab_pin.sym} 2370 150 2 0 {name=l35 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 440 0 0 {name=Mc1_a w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 390 2 0 {name=l36 lab=d1}
-C {devices/lab_pin.sym} 1380 490 2 0 {name=l37 lab=ct}
-C {devices/lab_pin.sym} 1320 440 0 0 {name=l38 lab=mid}
-C {devices/lab_pin.sym} 1470 440 2 0 {name=l39 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 440 0 0 {name=Mc1_b w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1680 390 2 0 {name=l40 lab=d1}
-C {devices/lab_pin.sym} 1680 490 2 0 {name=l41 lab=ct}
-C {devices/lab_pin.sym} 1620 440 0 0 {name=l42 lab=mid}
-C {devices/lab_pin.sym} 1770 440 2 0 {name=l43 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 440 0 0 {name=Mc2_a w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 390 2 0 {name=l44 lab=vcmfb}
-C {devices/lab_pin.sym} 1980 490 2 0 {name=l45 lab=ct}
-C {devices/lab_pin.sym} 1920 440 0 0 {name=l46 lab=vcm}
-C {devices/lab_pin.sym} 2070 440 2 0 {name=l47 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 440 0 0 {name=Mc2_b w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2280 390 2 0 {name=l48 lab=vcmfb}
-C {devices/lab_pin.sym} 2280 490 2 0 {name=l49 lab=ct}
-C {devices/lab_pin.sym} 2220 440 0 0 {name=l50 lab=vcm}
-C {devices/lab_pin.sym} 2370 440 2 0 {name=l51 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 730 0 0 {name=Mct_a w=14.033u l=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 680 2 0 {name=l52 lab=ct}
-C {devices/lab_pin.sym} 1380 780 2 0 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 1320 730 0 0 {name=l54 lab=vbn}
-C {devices/lab_pin.sym} 1470 730 2 0 {name=l55 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 730 0 0 {name=Mct_b w=14.033u l=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1680 680 2 0 {name=l56 lab=ct}
-C {devices/lab_pin.sym} 1680 780 2 0 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 1620 730 0 0 {name=l58 lab=vbn}
-C {devices/lab_pin.sym} 1770 730 2 0 {name=l59 lab=vss}
-C {devices/capa.sym} 2680 150 0 0 {name=Cw1 value=3f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 2680 100 2 0 {name=l60 lab=mid}
-C {devices/lab_pin.sym} 2680 200 2 0 {name=l61 lab=vss}
-C {devices/capa.sym} 2980 150 0 0 {name=Cw2 value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 2980 100 2 0 {name=l62 lab=vcmfb}
-C {devices/lab_pin.sym} 2980 200 2 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 300 100 0 0 {name=l1 lab=outp}
+C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=Rcm_pa w=0.5e-6 l=1969e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=Rcm_pb w=0.5e-6 l=1969e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 350 2 0 {name=Rcm_nb w=0.5e-6 l=1969e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 450 2 0 {name=Rcm_na w=0.5e-6 l=1969e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 180 2 0 {name=l2 lab=rpm}
+C {devices/lab_pin.sym} 300 420 2 0 {name=l3 lab=rnm}
+C {devices/lab_pin.sym} 300 500 0 0 {name=l4 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 450 200 0 0 {name=Ccm_p model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 400 2 0 {name=Ccm_n model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 300 2 0 {name=l5 lab=mid}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 170 0 0 {name=Md1_a w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 170 2 0 {name=l6 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 170 0 0 {name=Md1_b w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 2 0 {name=l7 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 170 0 1 {name=Md2_b w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 170 0 0 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 170 0 1 {name=Md2_a w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 170 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 760 110 0 0 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 1380 230 2 0 {name=l11 lab=vcmfb}
+C {devices/lab_pin.sym} 920 230 2 0 {name=l12 lab=d1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 330 0 0 {name=Mc1_a w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 330 2 0 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 740 330 0 0 {name=l14 lab=mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 330 0 0 {name=Mc1_b w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 330 2 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 880 330 0 0 {name=l16 lab=mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 330 0 1 {name=Mc2_b w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 330 0 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 1180 330 2 0 {name=l18 lab=vcm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 330 0 1 {name=Mc2_a w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 330 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 1320 330 2 0 {name=l20 lab=vcm}
+C {devices/lab_pin.sym} 1280 400 2 0 {name=l21 lab=ct}
+C {sg13g2_pr/sg13_lv_nmos.sym} 990 470 0 0 {name=Mct_a w=14.033u l=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1010 470 2 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 970 470 0 0 {name=l23 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1070 470 0 1 {name=Mct_b w=14.033u l=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1050 470 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 1090 470 2 0 {name=l25 lab=vbn}
+C {devices/lab_pin.sym} 760 560 0 0 {name=l26 lab=vss}
+C {devices/capa.sym} 1560 150 0 0 {name=Cw1 value=3f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1560 100 2 0 {name=l27 lab=mid}
+C {devices/lab_pin.sym} 1560 200 2 0 {name=l28 lab=vss}
+C {devices/capa.sym} 1710 150 0 0 {name=Cw2 value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1710 100 2 0 {name=l29 lab=vcmfb}
+C {devices/lab_pin.sym} 1710 200 2 0 {name=l30 lab=vss}

@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each failure met while the first cut was designed, with its cause and the fix.
-Figures name the run or table they came from. All runs are on the schematic
-netlists.
+Each failure met while the design was built, with its cause and the fix.
+Figures name the run or table they came from, and whether it simulated the
+schematic or the extracted layout of biquad_a.
 
 Narrow-width effect in the mirrors
 ----------------------------------
@@ -104,3 +104,122 @@ came out a full turn high. The measurement now reads a crossing phase above
 (``buffer`` bench), and a test with such a step covers it. A transient with a
 50 mV common-mode step at the input, ff_cold in the 4 MHz range, settles at node
 ya within 4 us with no ringing left.
+
+Common-mode error from the load mirror
+--------------------------------------
+
+The filter nodes sat up to 40 mV above vcm at ff_hot (whole filter's operating
+point, schematic): the fixed PMOS loads were mirrored from a diode at 0.45 V of
+VSD while they sat at 0.21 to 0.27 V. A cascoded reference (``Mprc_a/b`` over
+``Mpr``) brought the mirror to the loads' VSD, which left 10 to 15 mV at the
+fast corners from the channel-length modulation of the NMOS sink that feeds the
+reference. A cascode on that sink (``Mn1c_a/b``, and ``Mnrc_a/b`` on its
+diode) took the node errors to 6.8 mV or less at the five corners
+(``headroom`` bench, schematic, commit cedeb95).
+
+Buffer gain above one without its input cascode
+-----------------------------------------------
+
+With the buffer's own cascode line added, removing the input-side cascode
+``Mbc`` to win headroom gave a follower gain above one: the input and
+feedback devices ``Mbi`` and ``Mbf`` then sat at different VDS and their gm no
+longer matched (``buffer`` bench, ``follower_low``, schematic). ``Mbc`` stays,
+gated from ``vbbc``.
+
+Leaf layouts: generator and rule traps
+--------------------------------------
+
+Met while the leaf cells were drawn (Magic, the kit's generators, signoff's
+drc and lvs on each cell alone):
+
+- The kit's Magic wiring section gives TopVia2 as a 1.9 um contact, so the
+  bank's TopMetal2 risers and their vias are 2.2 um wide.
+- Spare gate contacts of the range inverter are widened to the minimum Metal2
+  area (M2.d).
+- At full length the generator's gate contacts of the narrow 20 um keeper sit
+  within 0.18 um of its source and drain contacts; ``polycov 80`` and
+  ``viagate 80`` hold them back.
+- A source fed only through the well or substrate is open to LVS: the vss trunk
+  of capbank_a must reach the switches' source contacts in metal.
+
+Plate parasitics of the first drawn bank
+----------------------------------------
+
+The first drawn capbank_a interleaved the units of all eight caps in one array,
+with Metal4 slots of every plate net running under every row and the node
+tracks (TopMetal1) in channels between rows. Extracted, each switched plate
+carried 1.0 to 1.5 pF to vss and to the other plates, and each node 0.5 to
+0.7 pF. In the 4 MHz range the plates float, so that capacitance sits in series
+with the switched caps on every node, and the core's natural frequency came to
+0.629 of nominal at tt in the 4 MHz range (``core`` bench, extracted), against
+1.02 on the schematic. The bank is now drawn in columns, each holding the units
+of one node and one plate, so a column's bottom plates are one Metal5 strip and
+its top plates one TopMetal1 strap, and no wire of another net runs under a
+plate. Plates leave at the bottom on Metal4 to Metal3 buses, nodes at the top on
+TopMetal2 risers to TopMetal1 buses. In biquad_a the filter nodes' Metal3
+tracks sit two pitches apart and are 0.6 um wide, and the x and y tracks of the
+two channels are joined in the gaps between the units, not at the left edge.
+
+Each node's extracted wiring (biquad_a's extraction, sum of the coupling
+capacitances to every other net, ``signoff run signoff/biquad_a.toml``) against
+the wire-load estimate that the schematic carried for it before the layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Schematic estimate
+     - Extracted
+     - Main parts of the extraction
+   * - xp, xn
+     - 10 fF (5 fF at each of two gm outputs)
+     - 360 fF
+     - 148 fF to vss, 77 fF to the other x node, 66 fF to its own plate
+   * - yp, yn
+     - 10 fF (5 fF at each of two gm outputs)
+     - 202 to 212 fF
+     - 99 fF to vss, 28 fF to the other y node, 22 fF to its plate, 31 fF to x
+   * - pxp, pxn (x plates)
+     - none
+     - 321 to 327 fF
+     - 183 to 190 fF to vss, 66 fF to its node, 48 fF between the two
+   * - pyp, pyn (y plates)
+     - none
+     - 128 to 134 fF
+     - 67 to 84 fF to vss, 22 fF to its node
+
+The estimates were low by 20 to 35 times at the nodes. The trims of capbank_a
+now absorb the drawn wiring: the fixed x cap went from 8 units and a
+13.36 um trim to 7 units and 8.54 um, the fixed y cap from 16.01 um to
+12.05 um, and the switched trims from 2.5 to 11.92 um (x) and 9.05 to 10.0 um
+(y). The natural frequency and Q came back to those of the schematic before the
+layout: 1.014 and 0.521 (1 MHz), 1.028 and 0.497 (4 MHz), against 1.013 and
+0.522, 1.022 and 0.501 (``core`` bench at tt, extracted against schematic).
+The trims hold for the drawn core only; biquad_a's schematic for LVS carries
+none of the wiring, so a schematic run of biquad_a reads the 4 MHz cutoff about
+18% high.
+
+Extracted core runs slow without KLU
+------------------------------------
+
+The first extracted runs of the core took 96 s for the operating point and
+163 s for the ac sweep at tt, with the extraction's many small capacitors and
+the default sparse solver. ngspice's KLU solver (``option klu``, in the
+``[spice]`` options of both configurations) took them to 0.7 s and 1.7 s. The
+noise bench goes back to the default solver (``option sparse`` in its deck),
+since this ngspice stops a .noise run under KLU with "Noise simulation is not
+(yet) supported with 'option KLU'".
+
+Operating points that the solver could not find
+-----------------------------------------------
+
+At the crossings, single mismatch samples of the ``offset`` bench gave no
+operating point (ss, 1.32 V, -40 C, bcs passives, sample 8 in the 4 MHz range,
+and two more): KLU reported a singular matrix at the middle node of a 2 MOhm
+sense resistor, and gmin stepping, source stepping and the transient fallback
+all failed. The same sample converged under the sparse solver in 74 s, with an
+offset of -1.048909 mV. With ngspice's ``rshunt=1e13`` (0.1 pS from every node to
+ground) in the ``[spice]`` options of both configurations it converges under KLU
+in 5 s and reads -1.048916 mV. The same option took the noise bench at ff_hot,
+which runs under the sparse solver, from 12 minutes to 5 s, with the same result
+(181.061 and 181.062 uVrms). All runs with the extracted core.

@@ -114,3 +114,116 @@ named beside them.
      - VDS of 0.15, 0.2, 0.25, 0.3, 0.45 and 0.6 V, with each device looked up
        at its own VDS.
      - tests/test_gmid.tcl (VDS refusals and lookups); ``make size``.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed as netlists and waveforms: leaf netlists,
+SPICE levels, every bench, a clean-clone CI run, the main transient, the whole
+filter's operating point at seven corners and the ac and thd benches at
+crossings of the locked corners. Figures in this table name their bench; those
+of the drawn core come from its extraction, the rest from the schematic.
+Crossing figures are in doc/records.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12
+     - serious
+     - DC gain -1.16 dB and -1.20 dB at ff, 85 C, wcs passives (1.32 V and
+       1.08 V): the NMOS cascode ``Mnc`` was in triode, the input pair taking
+       most of the input Vgs.
+     - The input pair went from gm/ID 12 to 10 (5.415/3 um per instance), with
+       Rs at 14.58 um to keep Gm near 80 uS. In ``bias``, vcm sits on
+       ``Mrep``, a diode copy of the input device, over ``Rb``, and ``vbnc`` on
+       ``Mncr_a/b``, diodes at the cascode's density, over ``Rnc``, fed by
+       ``Mpn_a/b`` through ``Rbc``; pair and cascode split the input Vgs
+       along with process and temperature.
+     - ``lazgmc:spec:dc_gain`` and ``lazgmc:spec:thd`` at the crossings of
+       ``make crossings`` (doc/records.rst); the ``headroom`` bench. What is
+       still short is in doc/records.rst and the pending row
+       ``headroom:nmos_cascode``.
+   * - R13
+     - serious
+     - Filter nodes' common mode up to +40 mV from vcm (ff_hot): the fixed PMOS
+       loads were mirrored at 0.45 V of VSD and sat at 0.21 to 0.27 V.
+     - A cascoded load reference (``Mpr`` under ``Mprc_a/b``, gate ``vbpc``)
+       holds the mirror at the loads' own VSD, and the reference sink is
+       cascoded (``Mn1c_a/b``) against its channel-length modulation.
+     - The ``headroom`` bench prints ``xa_cm_mv``, ``ya_cm_mv``, ``xb_cm_mv``,
+       ``yb_cm_mv`` and ``out_cm_mv`` from the whole filter's operating point,
+       at every corner (2.6 mV at tt for xa; the ac bench was left as it is).
+   * - R14
+     - minor
+     - Noise stretch row at 256 uVrms at ss_hot.
+     - Not worked yet: the .noise contributions are to be listed before a
+       change is chosen.
+     - ``lazgmc:spec:noise`` (stretch), printed as missed.
+   * - R15
+     - minor
+     - The plan asked for the project's own LU.b and wide-metal scripts.
+     - No rule script of the project's own: the kit's deck that signoff's drc
+       runs holds LU.b and the wide-metal spacing rules. The README says so.
+     - ``biquad_a:drc`` (signoff/biquad_a.toml).
+   * - R16
+     - minor
+     - Start-up time and disabled supply current were not figures.
+     - The main bench prints ``settle_us`` (enable until the output common mode
+       stays within 10 mV of its settled value) and ``idle_ua`` (supply current
+       before enable).
+     - ``main`` bench figures in the README table.
+   * - R17
+     - minor
+     - Offset stretch row 3.50 mV at tt against 3 mV.
+     - The input pair at gm/ID 10 with its longer gate (R12) gave 2.43 mV at tt
+       (``offset`` bench, 30 samples, 4 MHz).
+     - ``lazgmc:spec:offset_stretch`` (stretch).
+   * - R18
+     - serious
+     - Devices out of saturation that the sizing rows could not show: bias
+       cascode ``Mpsc`` at 34 mV of VDS (ss_cold), buffer cascodes ``Mbc`` and
+       ``Mbg`` under their Vdsat hot.
+     - The ``headroom`` bench reads VDS and Vdsat of every device from the
+       whole filter's operating point. The buffer cascodes have their own gate
+       line ``vbbc`` from ``bias``, and the vcm string its own cascode
+       (``Mps``, ``Mpsc``) with room. The input-side NMOS cascode stays short
+       (see R12).
+     - ``headroom`` bench at the five corners and the crossings; the pending
+       row ``headroom:nmos_cascode``.
+   * - R19
+     - minor
+     - Buffer closed-loop bandwidth 35.9 MHz at ss_hot.
+     - Buffer currents 15% up, with its own cascode line: 40.7 MHz at ss_hot,
+       the least of the five corners (``buffer`` bench, ``closed_bw_hz``).
+     - ``buffer`` bench, ``closed_bw_hz`` at every corner.
+   * - R20
+     - minor
+     - ``cmfb_pm`` judged node ya alone.
+     - ``meas/tian.tcl -least`` prints ``pm_deg`` as the least margin of the
+       four nodes and names its node in the bench's post log.
+     - ``lazgmc:spec:cmfb_pm``; tests ``tian_least_*`` in tests/test_meas.tcl.
+   * - R21
+     - minor
+     - Power and common mode averaged before the output had settled.
+     - The main bench averages from ``tquiet`` = 6 us after enable, above the
+       settle time (3.04 us at tt in the 1 MHz range).
+     - ``main`` bench (``quiet_us`` printed beside ``settle_us``).
+   * - R22
+     - minor
+     - A range change before the keepers have discharged the plates.
+     - ``make range-change`` steps the range at 30 us and at 1.5 ms after
+       power-up at ss_cold. The keepers are kept as sized: after 1.5 ms the
+       plates sit within 11 mV of vss and every node moves by 60 mV or less,
+       while a stronger keeper would load the 4 MHz range (design notes).
+     - ``make range-change``, doc/records.rst.
+   * - R23
+     - minor
+     - Leaf schematics drawn as grids of devices joined by labels.
+     - Not done yet: each leaf is to be redrawn as its circuit.
+     - Open.
