@@ -89,7 +89,11 @@ latched at a rail and the loop gain there never reached 1, so the ``cmfb`` bench
 gave no margin at all. Each node in that bench is now tied to vcm through 1 MH,
 which fixes the DC level and is open from 1 kHz up, and the loop-gain
 measurement reads a loop that is positive feedback at DC as a margin of zero or
-less. The fault then reads -88 to -110 degrees.
+less. The fault then read -88 to -110 degrees on the schematic. Since the
+``cmfb`` units of biquad_a are simulated from their extraction, the fault latches
+their loops too, the loop gain at node xa stays near 1e-9 and the bench gives no
+margin at all, so the fault is now held to the ``dc_gain`` row, which reads
+-58 dB under it at tt (``ac`` bench on a patched copy, extracted core).
 
 Loop-gain margin a turn too high
 --------------------------------

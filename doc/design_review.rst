@@ -50,8 +50,8 @@ named beside them.
        ``make size``. At tt and the hot corners the NMOS cascode falls below
        its Vdsat instead (see the design notes), which is left open.
      - ``make size`` headroom report; ``lazgmc:spec:thd`` and
-       ``lazgmc:spec:function`` at ss_cold; the ss_cold crossing run (not run
-       yet, open in signoff/pending).
+       ``lazgmc:spec:function`` at ss_cold; the crossings of ``make
+       crossings`` (doc/records.rst) and the ``headroom`` bench.
    * - R4
      - serious
      - The 1 MHz banks gave the wrong ratio: about 60% of node ya's 4 MHz
@@ -76,24 +76,27 @@ named beside them.
      - serious
      - The drawn core had no locked limits of its own, and ``signoff lock``
        passes ordinary pending rows when no pending list is locked.
-     - signoff/biquad_a.limits.toml is locked when the core is drawn. Until
-       then the core's rows stand in signoff/pending.
-     - ``lazgmc:lock`` in every run; signoff/biquad_a.toml once drawn (open).
+     - signoff/biquad_a.limits.toml is locked, and signoff/biquad_a.toml
+       includes it.
+     - ``lazgmc:lock`` and ``biquad_a:lock`` in every run.
    * - R7
      - serious
      - A planted degeneration fault would stop failing once biquad_a is drawn.
-     - The circuit faults sit in cells that stay schematic: a unit count slip
-       in ``capbank_b`` and swapped amplifier inputs in ``cmfb``.
-     - ``lazgmc:faults`` (faults ``capbank_b_unit_count`` and
-       ``cmfb_swapped_sense``).
+     - The circuit faults sit in cells that stay schematic in biquad_b: a unit
+       count slip in ``capbank_b`` and swapped amplifier inputs in ``cmfb``.
+       Since ``cmfb`` is drawn in biquad_a too, the swapped inputs latch its
+       loops as well, and that fault is held to ``dc_gain``. The drawn core has
+       its own fault, a gate of the common-centroid pair on the wrong input.
+     - ``lazgmc:faults`` (faults ``capbank_b_unit_count`` on ``cutoff`` and
+       ``cmfb_swapped_sense`` on ``dc_gain``); ``biquad_a:faults`` (fault
+       ``gm_input_gate_swap`` on ``lvs``).
    * - R8
      - minor
      - A range change after power-up in the 4 MHz range dumps the floating
        plates' charge and drops every node's common mode to about 0.2 V.
      - A keeper on every switched plate. It is gated from ``vbn`` so it works
        in weak inversion and loads the 4 MHz nodes by under 0.5% of Gm.
-     - A range-change transient at ss_cold as a make target (not built yet,
-       open in signoff/pending).
+     - ``make range-change`` at ss_cold, recorded in doc/records.rst (see R22).
    * - R9
      - serious
      - The cutoff margin was about 6%, not 10%: rppd's TC, the ss/ff oxide and a
@@ -162,8 +165,14 @@ Crossing figures are in doc/records.rst.
    * - R14
      - minor
      - Noise stretch row at 256 uVrms at ss_hot.
-     - Not worked yet: the .noise contributions are to be listed before a
-       change is chosen.
+     - Still missed: 253.4 uVrms at ss_hot against 250 (``make check`` on
+       commit 5d2532b, extracted biquad_a). The .noise contributions at ss_hot
+       (the bench's deck with a per-device summary, same run) put biquad_b at
+       55% of the noise power and biquad_a at 43%, the buffer at 2%; within
+       biquad_b the PMOS loads ``Mp`` and ``Mpf`` of g1 and g3 alone give 27%,
+       all loads 40%, the tails 8%, the input pairs under 6%. Lower load
+       gm/ID is the lever, at the cost of the loads' VSD headroom; no changed
+       circuit has been simulated yet, so no attempt is recorded.
      - ``lazgmc:spec:noise`` (stretch), printed as missed.
    * - R15
      - minor
@@ -181,9 +190,19 @@ Crossing figures are in doc/records.rst.
    * - R17
      - minor
      - Offset stretch row 3.50 mV at tt against 3 mV.
-     - The input pair at gm/ID 10 with its longer gate (R12) gave 2.43 mV at tt
-       (``offset`` bench, 30 samples, 4 MHz).
-     - ``lazgmc:spec:offset_stretch`` (stretch).
+     - Still missed: 3.31 mV at tt (30 samples, ``make check`` on commit
+       5d2532b). The budget (``tclsh sizing/budgets.tcl``) gives 3.23 mV, of
+       which one gm unit is 1.54 mV (input 0.98, loads 0.92, tails 0.77) and
+       the buffer 0.94 mV. With the rows changed by hand and put back, a buffer
+       pair at L = 5 um gives 3.18 mV, and loads at L = 5 um on top of it
+       2.71 mV. The
+       input pair cannot grow, since node y of biquad_a keeps only 0.23 pF of
+       its own in the 4 MHz range after the drawn wiring, and loads at
+       L = 5 um would make the gm's load row about five times longer, which
+       the drawn core's node capacitance cannot take without a new floorplan.
+       These are budget figures; no changed circuit has been simulated yet, so
+       no attempt is recorded.
+     - ``lazgmc:spec:offset_stretch`` (stretch), printed as missed.
    * - R18
      - serious
      - Devices out of saturation that the sizing rows could not show: bias
@@ -225,5 +244,12 @@ Crossing figures are in doc/records.rst.
    * - R23
      - minor
      - Leaf schematics drawn as grids of devices joined by labels.
-     - Not done yet: each leaf is to be redrawn as its circuit.
-     - Open.
+     - Every leaf sheet is redrawn as its circuit: each branch a column from
+       vdd to vss joined by wires, the differential halves mirrored about the
+       sheet's axis, gate and bias lines as labels, the ports at the left edge
+       and the reason for each size beside its group. The placement is kept in
+       cells/sheets/ (one script a sheet, reading the sizes from the sheet), and
+       each redrawn sheet gave the same netlist as before, line for line after
+       sorting, in both the simulation and the LVS view.
+     - tests/test_sheets.tcl (each sheet equals what its script places);
+       ``biquad_a:lvs`` and the netlist tests.

@@ -1,13 +1,29 @@
 #!/usr/bin/env tclsh
 # Types out the README's results table from a sign-off run's spec/values.csv
-#   tclsh doc/results_table.tcl build/signoff/lazgmc/spec/values.csv
+#   tclsh doc/results_table.tcl build/signoff/lazgmc/spec/values.csv ?signoff/lazgmc.toml?
+# With the configuration, a row is marked "extracted core" where that configuration
+# gives biquad_a a layout, since every filter bench instantiates biquad_a; signoff's
+# own column still says schematic while other cells have no layout.
 
 package require csv
 
-set path [lindex $argv 0]
+lassign $argv path config
 if {$path eq "" || ![file readable $path]} {
-    puts stderr "usage: tclsh doc/results_table.tcl build/signoff/lazgmc/spec/values.csv"
+    puts stderr "usage: tclsh doc/results_table.tcl build/signoff/lazgmc/spec/values.csv ?signoff/lazgmc.toml?"
     exit 1
+}
+set core_drawn 0
+if {$config ne ""} {
+    if {![file readable $config]} {
+        puts stderr "$config: cannot read"
+        exit 1
+    }
+    set handle [open $config]
+    set text [read $handle]
+    close $handle
+    if {[regexp {name = "biquad_a"\s*\nschematic = "[^"]*"\s*\nlayout = "([^"]+)"} $text -> layout]} {
+        set core_drawn 1
+    }
 }
 set handle [open $path]
 set lines [split [string trim [read $handle]] \n]
@@ -42,5 +58,6 @@ foreach row $order {
         }
         lappend cells [join $pair " / "]
     }
-    puts "| $row ($source($row)) | $units($row) | [join $cells { | }] |"
+    set label [expr {$core_drawn && $source($row) eq "schematic" ? "extracted core" : $source($row)}]
+    puts "| $row ($label) | $units($row) | [join $cells { | }] |"
 }

@@ -7,10 +7,16 @@ held low without trim. Every transistor is sized from gm/ID tables that the
 project characterizes itself in ngspice over length, VDS, VSB and corner, and
 `make size` checks each schematic against those tables.
 
-This is the first cut: all blocks are transistors, the whole filter works at
-every locked corner on the schematic, and the layout of the first biquad, the
-real-number model and the crossing runs are still to come (see
+All blocks are transistors. The first biquad (four `gm` units with their
+`cmfb` and capbank_a) is drawn in Magic with the kit's generators, passes DRC
+and LVS, and every filter bench simulates its extraction; the other blocks are
+simulated from their schematics. The real-number model is still to come (see
 [Open items](#open-items)).
+
+![biquad_a, drawn: capbank_a below, the four gm units, their cmfb above](doc/biquad_a_layout.png)
+
+The picture is typed out by `make layout-png` (doc/layout_png.py, KLayout's
+Python module, the kit's layer colours).
 
 ## Block diagram
 
@@ -84,11 +90,18 @@ make          # netlists, gm/ID tables, the sizing report and the main bench at 
 make check    # the tests, the sizing check, then signoff run signoff/lazgmc.toml
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). The sign-off tool
-`signoff` is required: it is installed on the project's machines and is not
-part of this repository. Its last line is the verdict, and only `SIGNOFF PASS`
-is signed off. Today it ends in `SIGNOFF OPEN`, which means that everything that
-failed is listed in signoff/pending.
+`make check` is the test command that CI runs (`.ci/run`): the tests, the
+sizing check, the layout, then `signoff run signoff/biquad_a.toml` (the drawn
+core: DRC, LVS, extraction and its cutoff row) and `signoff run
+signoff/lazgmc.toml` (the whole filter). The sign-off tool `signoff` is
+required: it is installed on the project's machines and is not part of this
+repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+Today both end in `SIGNOFF OPEN`, which means that everything that failed is
+listed in signoff/pending.
+
+The project writes no design-rule script of its own: the kit's KLayout deck
+that signoff's drc runs holds the latch-up rule LU.b and the wide-metal spacing
+rules, so the drawn core is checked against them there.
 
 Other targets:
 
@@ -98,6 +111,10 @@ Other targets:
 | `make lookup DEV=sg13_lv_nmos L=0.5 GMID=12 ID=20u` | prints W, W per finger (NF=), gm/gds, fT, VGS and Vdsat; takes CORNER=, VDS=, VSB= and NF= |
 | `make size` | sizes every device of sizing/devices.tcl, fails on a schematic more than 1% off, prints the headroom report |
 | `make netlists` | writes build/netlists/CELL.spice and CELL.lvs.spice from the xschem schematics |
+| `make layout` | draws gm, cmfb, capbank_a and biquad_a (Magic Tcl scripts in layout/) into build/layout/ |
+| `make layout-png` | the picture of biquad_a in doc/ |
+| `make crossings` | each block's shortest benches at the crossings of records/crossings.toml, summary in build/crossings/ |
+| `make range-change` | the range-change transient at ss_cold (records/range_change.toml) |
 | `make main BENCH=ac` | runs one bench at typical (`signoff sim`) |
 | `make test` | the project's own tests, ending in `N passed, N failed` |
 
@@ -142,7 +159,9 @@ The per-bench figures are from single runs at tt.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf schematics (xschem): `gm`, `cmfb`, `capbank_a`, `capbank_b`, `bias`, `buffer` |
+| cells/ | leaf schematics (xschem): `gm`, `cmfb`, `capbank_a`, `capbank_b`, `bias`, `buffer`; cells/sheets/ places each sheet's symbols and wires (the sizes live on the sheet) |
+| layout/ | Magic Tcl scripts of the drawn cells, and their own DRC and LVS configurations in layout/check/ |
+| records/ | configurations and runner of the crossing and range-change records |
 | spice/ | hand-written SPICE above them: `gm_unit`, `biquad_a`, `biquad_b`, `lazgmc` |
 | sizing/ | gm/ID rows of every transistor, and the budget script |
 | gmid/ | characterization, lookup and sizing check (Tcl) |
@@ -150,12 +169,14 @@ The per-bench figures are from single runs at tt.
 | meas/ | loop-gain, THD, tone and noise measurements (Tcl) |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the open items |
 | tests/ | the project's tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | budgets, design review and design notes |
+| doc/ | budgets, design review, design notes, records of the crossing and range-change runs, the layout picture |
 
 ## Open items
 
 signoff/pending lists what is not met or not built yet, one row each with its
 reason, and CI prints it. Today that is the real-number model and its agreement
-row, the layout of biquad_a with its own analog sign-off, the layout fault and
-rule scripts, the crossing runs, the range-change transient, and the NMOS
-cascode's headroom at tt and the hot corners.
+row; the two cutoff rows, which signoff holds to the schematic while the bias,
+biquad_b and the buffer are not drawn, though the benches simulate biquad_a
+extracted; and the NMOS cascode's headroom at tt and the hot corners. The
+stretch rows (offset at tt, noise) gate nothing and are printed as missed where
+they are.
