@@ -227,3 +227,26 @@ ground) in the ``[spice]`` options of both configurations it converges under KLU
 in 5 s and reads -1.048916 mV. The same option took the noise bench at ff_hot,
 which runs under the sparse solver, from 12 minutes to 5 s, with the same result
 (181.061 and 181.062 uVrms). All runs with the extracted core.
+
+Longer loads against the common-mode loop
+------------------------------------------
+
+Failure: of four attempts at the offset stretch row (records, "Stretch
+attempts", schematic runs), the one that met it, every PMOS load with its bias
+and cmfb mirrors at L = 5 um (2.48 mV at tt), took the least cmfb margin in the
+4 MHz range to 35 to 39 degrees against the binding 45, and its gm unit no
+longer fitted the drawn top cell (``make layout`` stopped where g1's vcmfb
+track met a vdd stub).
+
+Cause: the common-mode loop sets the gates of the feedback loads ``Mpf`` from
+the cmfb's diode ``Md2`` (mirrored 8:3), beside ``Md1``; at L = 5 um the gate
+area on that node grows about six times and brings its pole inside the loop's
+crossover in the 4 MHz range. The
+load row of the gm unit grows about four times in length. Keeping ``Mpf`` and
+the cmfb pair short keeps the margin (58.8 deg at ss_cold) but gives back the
+offset (3.23 mV), since they carry as much of the load mismatch as ``Mp``.
+
+Fix: none taken; the stretch rows stay printed as missed. The route known from
+these runs is long loads in folded rows under a new gm floorplan, with the cmfb
+loop compensated for the larger gate load, then extraction and new trims of
+capbank_a.

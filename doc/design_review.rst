@@ -170,9 +170,11 @@ Crossing figures are in doc/records.rst.
        (the bench's deck with a per-device summary, same run) put biquad_b at
        55% of the noise power and biquad_a at 43%, the buffer at 2%; within
        biquad_b the PMOS loads ``Mp`` and ``Mpf`` of g1 and g3 alone give 27%,
-       all loads 40%, the tails 8%, the input pairs under 6%. Lower load
-       gm/ID is the lever, at the cost of the loads' VSD headroom; no changed
-       circuit has been simulated yet, so no attempt is recorded.
+       all loads 40%, the tails 8%, the input pairs under 6%. Four recorded
+       attempts with longer loads (records, "Stretch attempts", schematic
+       runs) read 239.2 to 243.9 uVrms at ss_hot against 249.7 without a
+       change; none is taken into the drawn core, for the reasons given
+       under R17, and the extracted core stays above the row.
      - ``lazgmc:spec:noise`` (stretch), printed as missed.
    * - R15
      - minor
@@ -200,8 +202,13 @@ Crossing figures are in doc/records.rst.
        its own in the 4 MHz range after the drawn wiring, and loads at
        L = 5 um would make the gm's load row about five times longer, which
        the drawn core's node capacitance cannot take without a new floorplan.
-       These are budget figures; no changed circuit has been simulated yet, so
-       no attempt is recorded.
+       Four attempts are recorded (records, "Stretch attempts", schematic
+       runs, 30 samples): loads at L = 3 um 3.06 mV; loads at L = 5 um
+       2.73 mV; loads with their bias and cmfb mirrors at L = 5 um 2.48 mV,
+       but the cmfb margin falls to 35 to 39 degrees in the 4 MHz range
+       against the binding 45; ``Mp`` alone at L = 5 um 3.23 mV. The row
+       stays missed: the one attempt that meets it breaks a binding row and
+       the drawn floorplan.
      - ``lazgmc:spec:offset_stretch`` (stretch), printed as missed.
    * - R18
      - serious

@@ -531,3 +531,80 @@ stay as sized (0.15/20 um, gated from vbn): a stronger keeper would discharge
 the plates sooner but loads the 4 MHz range through the switched caps (design
 notes, "Plate keepers loading the 4 MHz range"), while the step after an early
 change is set by the common-mode loops and is over in 2.4 us.
+
+Stretch attempts
+----------------
+
+Commands: ``signoff sim signoff/lazgmc.toml offset --corner tt --samples 30
+--schematic``, ``signoff sim signoff/lazgmc.toml noise --corner ss_hot
+--schematic`` and, where the loop changed, ``signoff sim signoff/lazgmc.toml
+cmfb --corner C --schematic`` at tt, ss_cold and ff_cold, each in a scratch copy
+of commit a6f6775 with only the rows named below changed (``make size`` reports
+no device off its row in each copy), 2026-12-25. These runs simulate every
+block from its schematic, biquad_a too, so they compare with each other and not
+with the extracted figures of the README (offset 3.31 mV at tt, noise
+253.4 uVrms at ss_hot). The offset is the sigma of 30 fixed-seed samples, which
+itself scatters by about 13% (one sigma) from one set of seeds to another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - rows changed (in every gm unit, and where named in bias and cmfb)
+     - offset sigma at tt, mV (at most 3)
+     - noise at ss_hot, uVrms (at most 250)
+     - least cmfb margin, deg (at least 45)
+   * - none (a6f6775)
+     - none
+     - 3.131
+     - 249.69
+     - not run here
+   * - 1
+     - loads ``Mp`` and ``Mpf`` at L = 3 um (W 31.87 um in 9 fingers, 21.24 um
+       in 6); the bias and cmfb mirrors at L = 2 um
+     - 3.058
+     - 243.15
+     - not run
+   * - 2
+     - loads at L = 5 um (W 52.89 um in 15 fingers, 35.26 um in 10); mirrors at
+       L = 2 um
+     - 2.730
+     - 239.77
+     - not run
+   * - 3
+     - loads at L = 5 um (``Mp`` 52.89 um in 11, ``Mpf`` 35.26 um in 7), with
+       the mirrors that set their current matched to them: bias ``Mpr``,
+       ``Mps`` at L = 5 um (44.08 um in 9) and cmfb ``Md1``, ``Md2`` at
+       L = 5 um (12.9 um in 3)
+     - 2.479
+     - 239.17
+     - 37.0 (tt), 35.4 (ss_cold), 35.8 (ff_cold), 38.6 (ss_hot), all in the
+       4 MHz range: missed
+   * - 4
+     - ``Mp`` and the bias mirrors ``Mpr``, ``Mps`` at L = 5 um as in
+       attempt 3; ``Mpf`` and ``Md1``, ``Md2`` kept at L = 2 um
+     - 3.231
+     - 243.91
+     - 62.1 (tt), 58.8 (ss_cold), 59.9 (ff_cold), all in the 4 MHz range:
+       met
+
+Attempt 3 also ran the ac bench at the five corners: the cutoff stayed within
+0.776 to 1.350 of nominal (1.3497 at ff_cold in the 4 MHz range, on the edge of
+the 1.35 limit) and the DC gain within -0.34 to -0.52 dB. ``make layout`` of
+attempt 3 stops at the top cell ("vcmfb of g1 meets the vdd stub at x
+234.31"): the gm unit's load row grows about four times, to a cell about 400 um
+wide.
+
+What it shows: only longer loads move the offset far enough, and only with the
+feedback load ``Mpf`` and the cmfb pair long as well (attempts 2 and 3). That
+load and pair raise the gate area on the common-mode loop's output about six
+times (``Mpf`` 28.5 to 176 um2, ``Md1`` 10.3 to 64.5 um2 in the sizing rows),
+which takes the least cmfb margin in the 4 MHz range from 58.8 to 62.1 degrees
+(attempt 4) to 35 to 39 degrees, below the binding 45. With ``Mpf`` and the cmfb pair short
+(attempt 4) the loop keeps its margin but the offset is back where it started:
+the feedback load and the pair that drives it carry as much of the load
+mismatch as ``Mp``. The noise row is met on the schematic in every attempt and
+without one (249.69 uVrms); the extracted core adds the drawn wiring and reads
+253.4 uVrms. No attempt is taken into the drawn core: each needs the gm unit's
+load row folded into a new floorplan, and attempt 3 a compensated cmfb loop, and
+both stretch rows stay printed as missed.
