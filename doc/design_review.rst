@@ -187,8 +187,10 @@ Crossing figures are in doc/records.rst.
      - Start-up time and disabled supply current were not figures.
      - The main bench prints ``settle_us`` (enable until the output common mode
        stays within 10 mV of its settled value) and ``idle_ua`` (supply current
-       before enable).
-     - ``main`` bench figures in the README table.
+       before enable). In the clean-clone CI run on commit c8a49a6 (extracted
+       core) they read 2.20 to 3.56 us and 10.0 to 12.4 uA over the five
+       corners and both ranges, of which 10 uA is iref itself.
+     - ``main`` bench, extra figures ``settle_us`` and ``idle_ua``.
    * - R17
      - minor
      - Offset stretch row 3.50 mV at tt against 3 mV.
@@ -226,7 +228,8 @@ Crossing figures are in doc/records.rst.
      - minor
      - Buffer closed-loop bandwidth 35.9 MHz at ss_hot.
      - Buffer currents 15% up, with its own cascode line: 40.7 MHz at ss_hot,
-       the least of the five corners (``buffer`` bench, ``closed_bw_hz``).
+       the least of the five corners (``buffer`` bench, ``closed_bw_hz``);
+       41.7 MHz at ss_hot with the extracted core (CI run on commit c8a49a6).
      - ``buffer`` bench, ``closed_bw_hz`` at every corner.
    * - R20
      - minor
@@ -238,7 +241,8 @@ Crossing figures are in doc/records.rst.
      - minor
      - Power and common mode averaged before the output had settled.
      - The main bench averages from ``tquiet`` = 6 us after enable, above the
-       settle time (3.04 us at tt in the 1 MHz range).
+       settle time (3.06 us at tt in the 1 MHz range, 3.56 us at the most,
+       ss_hot, in the CI run on commit c8a49a6).
      - ``main`` bench (``quiet_us`` printed beside ``settle_us``).
    * - R22
      - minor

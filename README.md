@@ -51,37 +51,40 @@ in the 1 MHz range.
 ## Results
 
 Every locked row at every corner that was run, as "1 MHz range / 4 MHz range".
-All figures come from the schematic netlists (no layout is drawn yet), from the
-sign-off run named below each table.
+Every filter bench simulates biquad_a from its extraction (Magic, capacitance
+only) and the other blocks from their schematics, so each figure is marked
+"extracted core"; signoff itself labels them "on the schematic", because bias,
+biquad_b and the buffer are not drawn.
 
-Run: `bash .ci/run` on commit 3541c77 in a fresh clone with an empty HOME, 2026-12-25, build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`.
+Run: `bash .ci/run` on commit c8a49a6 in a fresh clone with an empty HOME, 2026-12-25 (26 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| cutoff (schematic) | x nominal | 0.9732 / 0.9756 | 0.8948 / 0.9046 | 0.7698 / 0.7749 | 1.262 / 1.256 | 1.051 / 1.024 |
-| rejection (schematic) | dB | 71.87 / 73.49 | 74.67 / 75.21 | 79.74 / 81.81 | 63.09 / 64.6 | 68.46 / 71.77 |
-| dc_gain (schematic) | dB | -0.4295 / -0.4296 | -0.3918 / -0.3919 | -0.561 / -0.5611 | -0.3571 / -0.3571 | -0.7267 / -0.7267 |
-| offset (schematic) | mV | 3.498 / 3.498 | 3.871 / 3.871 | 3.441 / 3.441 | 3.623 / 3.623 | 3.318 / 3.318 |
-| thd (schematic) | dBc | -52.09 / -49.99 | -57.65 / -57.13 | -48.14 / -46.44 | -56.34 / -54.35 | -44.03 / -41.63 |
-| cmfb_pm (schematic) | deg | 87.64 / 68.15 | 90.77 / 65.42 | 89.41 / 70.93 | 86.63 / 66.03 | 82.28 / 70.75 |
-| power (schematic) | mW | 0.6926 / 0.6918 | - / - | - / - | - / - | - / - |
-| offset_stretch (schematic) | mV | 3.498 / 3.498 | - / - | - / - | - / - | - / - |
-| noise (schematic) | uVrms | 186.8 / - | 187.1 / - | 256.5 / - | 137.4 / - | 184.3 / - |
-| function_tt (schematic) | dB | -0.5157 / -0.559 | - / - | - / - | - / - | - / - |
-| function_rejection_tt (schematic) | dB | 72.27 / 73.8 | - / - | - / - | - / - | - / - |
-| function (schematic) | dB | -0.5157 / -0.559 | -0.4691 / -0.5464 | -0.6982 / -0.7725 | -0.417 / -0.4392 | -0.8483 / -0.8564 |
-| function_rejection (schematic) | dB | 72.27 / 73.8 | 75 / 75.36 | 80.08 / 82.14 | 63.49 / 64.87 | 69.42 / 72.44 |
-| buffer_pm_dm (schematic) | deg | 80.02 / 80.49 | 80.51 / 81.03 | 81.34 / 81.74 | 77.98 / 78.65 | 79.61 / 80.04 |
-| buffer_pm_cm (schematic) | deg | 58.35 / 59.94 | 58.54 / 60.16 | 60.6 / 62.09 | 55.27 / 57.12 | 58.65 / 60.19 |
+| cutoff (extracted core) | x nominal | 0.9687 / 0.9733 | 0.9081 / 0.9242 | 0.7664 / 0.7779 | 1.259 / 1.248 | 1.044 / 1.02 |
+| rejection (extracted core) | dB | 71.72 / 72.09 | 73.88 / 73.09 | 79.64 / 80.13 | 62.83 / 63.39 | 68.83 / 70.73 |
+| dc_gain (extracted core) | dB | -0.4238 / -0.4238 | -0.4039 / -0.404 | -0.5298 / -0.53 | -0.3526 / -0.3527 | -0.4503 / -0.4503 |
+| offset (extracted core) | mV | 3.309 / 3.309 | 3.631 / 3.631 | 3.323 / 3.323 | 3.343 / 3.343 | 3.125 / 3.125 |
+| thd (extracted core) | dBc | -52.69 / -51.36 | -56.67 / -56.39 | -49.76 / -48.37 | -54.35 / -52.9 | -42.91 / -41.68 |
+| cmfb_pm (extracted core) | deg | 68.47 / 63.27 | 72.67 / 58.69 | 69.86 / 66.1 | 67.16 / 60.85 | 64.39 / 68.51 |
+| power (extracted core) | mW | 0.7232 / 0.7233 | - / - | - / - | - / - | - / - |
+| offset_stretch (extracted core) | mV | 3.309 / 3.309 | - / - | - / - | - / - | - / - |
+| noise (extracted core) | uVrms | 183.2 / - | 180 / - | 253.4 / - | 133.6 / - | 181.1 / - |
+| function_tt (extracted core) | dB | -0.5125 / -0.5743 | - / - | - / - | - / - | - / - |
+| function_rejection_tt (extracted core) | dB | 72.16 / 72.37 | - / - | - / - | - / - | - / - |
+| function (extracted core) | dB | -0.5125 / -0.5743 | -0.4839 / -0.5687 | -0.6624 / -0.7496 | -0.4261 / -0.4679 | -0.6148 / -0.6569 |
+| function_rejection (extracted core) | dB | 72.16 / 72.37 | 74.23 / 73.26 | 79.99 / 80.26 | 63.27 / 63.67 | 71.16 / 72.63 |
+| buffer_pm_dm (extracted core) | deg | 78.01 / 78.7 | 78.48 / 79.24 | 79.69 / 80.27 | 75.64 / 76.57 | 77.44 / 78.07 |
+| buffer_pm_cm (extracted core) | deg | 55.58 / 57.37 | 55.98 / 57.84 | 58.07 / 59.75 | 52.51 / 54.55 | 55.52 / 57.26 |
 
 The power row and the two `_tt` rows are judged at typical only, and the noise
 row in the 1 MHz range only. `offset` is the sigma of 30 fixed-seed mismatch
 samples. `offset_stretch` and `noise` are stretch rows and gate nothing; both are
-missed at some corner (3.50 mV at tt, 256 uVrms at ss_hot). `model_cutoff` has no
-figure because the model is not built yet. In that run one offset sample
-(ss_cold, 1 MHz range, sample 27) reached its operating point only through
-ngspice's transient fallback; it read 3.2656 mV, and the same sample in the
-4 MHz range, which converged directly, read 3.2657 mV.
+missed at one corner (3.31 mV at tt, 253.4 uVrms at ss_hot), and the attempts at
+them are in doc/records.rst. `model_cutoff` has no figure because the model was
+not built at that commit. In that run the cmfb bench at ss_cold reached its
+operating point in both ranges only through ngspice's transient fallback; the
+four node common modes it prints read within 0.7 mV of vcm (0.6491 V), so the
+loops had settled where they belong before the loop gain was taken.
 
 ## Commands
 
@@ -151,9 +154,10 @@ Measured on this 8-core machine, one thread per ngspice run.
 | buffer, one range | 2.9 to 4.4 s |
 | noise | 1.6 s |
 | main, 1 MHz and 4 MHz | 33 s and 51 s |
-| `signoff run signoff/lazgmc.toml`, whole, with the faults | 4.5 min wall, 24.5 CPU minutes (the run above) |
+| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 1418 s and faults 78 s as signoff reports them, in the run above |
 
-The per-bench figures are from single runs at tt.
+The per-bench figures are from single runs at tt on the schematic netlists,
+before biquad_a was drawn; the extracted core makes each operating point slower.
 
 ## Repository
 
