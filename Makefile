@@ -13,7 +13,7 @@ BENCH ?= main
 TABLES := build/gmid
 TABLE_STAMP := $(TABLES)/.done
 
-.PHONY: all netlists gmid lookup size layout layout-png main test check clean crossings range-change
+.PHONY: all netlists gmid lookup size layout layout-png main test check clean crossings range-change model-records datasheet
 
 all: netlists $(TABLE_STAMP) size main
 
@@ -81,6 +81,14 @@ range-change: netlists layout
 	@mkdir -p build
 	set -o pipefail; signoff sim records/range_change.toml range_change --corner ss_cold \
 		--at tchange=$(RANGE_CHANGES) 2>&1 | tee build/range_change.log
+
+# long records on the model at tt, tables in build/records/model/records.rst
+model-records: netlists layout
+	tclsh records/model_records.tcl
+
+# the datasheet's plots, from the last sign-off run and the model records (gnuplot)
+datasheet:
+	tclsh doc/plots.tcl
 
 test: netlists
 	tclsh tests/run.tcl

@@ -34,11 +34,15 @@ let out_cm_v = (v(outp) + v(outn)) / 2
 print vcm_v out_cm_v
 let fnom = v(nominal)
 let f8 = 8 * fnom
+let f10 = fnom / 10
 set fnom = "$&fnom"
 set f8 = "$&f8"
+set f10 = "$&f10"
 
 ac dec 50 100 200meg
 let response = vdb(outp, outn)
+set wr_singlescale
+wrdata response.dat response
 meas ac gain_db find response at=100
 let corner_level = gain_db - 3
 meas ac f3db when response=corner_level fall=1
@@ -46,5 +50,10 @@ meas ac stop_db find response at=$f8
 let fc_ratio = f3db / $fnom
 let rejection_db = gain_db - stop_db
 print fc_ratio rejection_db gain_db
+
+* group delay, -d(phase)/d(omega), at fc/10 and its largest value from there to fc
+let delay_us = -deriv(cph(v(outp) - v(outn))) / (2 * pi) * 1e6
+meas ac group_delay_us find delay_us at=$f10
+meas ac group_delay_peak_us max delay_us from=$f10 to=$fnom
 .endc
 .end

@@ -250,3 +250,45 @@ Fix: none taken; the stretch rows stay printed as missed. The route known from
 these runs is long loads in folded rows under a new gm floorplan, with the cmfb
 loop compensated for the larger gate load, then extraction and new trims of
 capbank_a.
+
+Buffer cascodes short of their saturation voltage
+-------------------------------------------------
+
+Failure: the ``headroom`` bench at the five corners (2026-12-25) finds the
+buffer's NMOS cascodes under their Vdsat at tt (``Mbg``, -17.7 mV), ss_cold and
+ss_hot (``Mbc``, -37.4 and -45.9 mV) and ff_hot (``Mbg``, -57.1 mV, with the
+feedback device ``Mbf`` at -6.9 mV). The buffer rows still hold, because the
+loop gain has margin, but the devices are not where their sizing rows put them.
+
+Cause: each follower's output sits at its input's common mode, so between the
+tail node and the output there is only the input device's VGS, 0.24 V at ff_hot
+in weak inversion, while the input device and the cascode need 0.31 V of Vdsat
+together. The gate line ``vbbc`` can only move the shortfall from one device to
+the other.
+
+Fix: not made yet; the row ``headroom:buffer_cascode`` in signoff/pending holds
+it. The routes are a level shift in the feedback path, so the input pair sits
+lower than the output, or input devices at a lower gm/ID for more VGS, each a
+redesign of the buffer's loop and its margins.
+
+Model THD short of the transistors'
+-----------------------------------
+
+Failure: the first model, with only the input curve odd, read -58.8 dBc at
+200 mVpp out in the 1 MHz range at tt against -52.7 dBc for the transistors
+(``model`` bench). Fourier tables of each node in a copy of the ``thd`` deck
+put the third harmonic at -63.5, -59.7, -53.7 and -53.2 dBc on xa, ya, xb and
+yb, against -66.9, -64.2, -60.4 and -58.8 dBc in the model: every unit
+distorted about 3 to 4 dB more in the filter than its DC sweep said.
+
+Cause: the sweep held the unit's outputs at vcm, while in the filter they swing
+as far as the inputs. A sweep of the output with the input at vcm shows the
+current that the output draws growing faster than linearly, by about 4 uA/V^3,
+a quarter of the input curve's cubic term.
+
+Fix: the model takes that odd cubic term of the output (``gout_a3``) from the
+output sweep, and the input curve is fitted on its relative error, so small
+swings count. The model then reads -54.8 dBc (1 MHz) and -54.9 dBc (4 MHz)
+against -52.7 and -51.4 dBc (``model`` bench at tt, extracted core). The 2 to
+3.5 dB left are not modelled; the records on the model say so beside their
+figures.

@@ -87,8 +87,12 @@ named beside them.
        Since ``cmfb`` is drawn in biquad_a too, the swapped inputs latch its
        loops as well, and that fault is held to ``dc_gain``. The drawn core has
        its own fault, a gate of the common-centroid pair on the wrong input.
-     - ``lazgmc:faults`` (faults ``capbank_b_unit_count`` on ``cutoff`` and
-       ``cmfb_swapped_sense`` on ``dc_gain``); ``biquad_a:faults`` (fault
+       The unit count slip also moves the model, whose bank capacitances come
+       from the blocks: its own 1 MHz cutoff goes from 0.98 to 0.87 of nominal
+       at tt, still inside the window, and from 0.77 to 0.69 at ss_hot, outside.
+     - ``lazgmc:faults`` (faults ``capbank_b_unit_count`` on ``cutoff``,
+       ``capbank_b_unit_count_model`` running ``tclsh model/window.tcl ss_hot 1``,
+       and ``cmfb_swapped_sense`` on ``dc_gain``); ``biquad_a:faults`` (fault
        ``gm_input_gate_swap`` on ``lvs``).
    * - R8
      - minor
@@ -221,9 +225,15 @@ Crossing figures are in doc/records.rst.
        whole filter's operating point. The buffer cascodes have their own gate
        line ``vbbc`` from ``bias``, and the vcm string its own cascode
        (``Mps``, ``Mpsc``) with room. The input-side NMOS cascode stays short
-       (see R12).
+       (see R12). The buffer cascodes are still short: a ``headroom`` run at
+       the five corners on 2026-12-25 (``signoff sim signoff/lazgmc.toml
+       headroom``, extracted core's schematic operating point) finds ``Mbg``
+       at -17.7 mV (tt) and -57.1 mV (ff_hot) and ``Mbc`` at -37.4 mV (ss_cold)
+       and -45.9 mV (ss_hot) against their Vdsat. In a unity-gain follower the
+       output sits at the input's common mode, so the input device's VGS must
+       hold its own Vdsat and the cascode's, and vbbc only splits what there is.
      - ``headroom`` bench at the five corners and the crossings; the pending
-       row ``headroom:nmos_cascode``.
+       rows ``headroom:nmos_cascode`` and ``headroom:buffer_cascode``.
    * - R19
      - minor
      - Buffer closed-loop bandwidth 35.9 MHz at ss_hot.

@@ -1,0 +1,137 @@
+#!/usr/bin/env tclsh
+# Command bench: the model's parameters from the blocks at this corner, then its cutoff against the transistors'
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root meas model_decks.tcl]
+source [file join $root meas model_fit.tcl]
+source [file join $root meas thd.tcl]
+source [file join $root model icarus.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_FC_MHZ} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "model: $name is not set"
+        exit 1
+    }
+}
+set folder $::env(SIGNOFF_DIR)
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set corner $::env(SIGNOFF_CORNER)
+set fc_mhz [::meas::number $::env(SIGNOFF_FC_MHZ) SIGNOFF_FC_MHZ]
+if {$fc_mhz != 1 && $fc_mhz != 4} {
+    puts stderr "model: fc_mhz is $fc_mhz, expected 1 or 4"
+    exit 1
+}
+set range [expr {$fc_mhz > 2 ? 1 : 0}]
+set levels {}
+foreach level {gm_unit biquad_b lazgmc} { lappend levels [file join $root spice $level.spice] }
+
+# unit sweep range, and the part of it that the odd polynomial covers
+set vsweep 0.5
+set vstep 0.005
+set vfit 0.4
+set vout 0.2
+
+proc figure {name value} { puts [format "%s = %.6g" $name $value] }
+
+if {[catch {
+    set figures [dict create]
+
+    # unit: Gm, offset and curve, output conductance
+    ::modeldecks::run $folder unit [::modeldecks::unit $header $netlist $levels $range $vsweep $vstep $vout]
+    set curve [::meas::read_table [file join $folder unit_curve.dat]]
+    set output [::meas::read_table [file join $folder unit_gout.dat]]
+    set unit [::modelfit::unit_curve [dict get $curve rows] $vfit]
+    set output_fit [::modelfit::unit_gout [dict get $output rows]]
+    set gout [dict get $output_fit gout]
+
+    # node capacitances in both ranges, with the filter's own wiring and loads
+    set opened [file join $folder nodes_opened.spice]
+    set handle [open $opened w]
+    puts $handle [::modeldecks::open_nodes [::meas::slurp $netlist] biquad_a biquad_a_nodes]
+    puts $handle [::modeldecks::open_nodes [::meas::slurp [file join $root spice biquad_b.spice]] biquad_b biquad_b_nodes]
+    close $handle
+    set nodes {}
+    foreach band {0 1} frequency {1e6 4e6} tag {1mhz 4mhz} {
+        set log [::modeldecks::run $folder nodes_$tag \
+            [::modeldecks::nodes $header $netlist $levels $opened $band $frequency]]
+        set names {vcm_v out_cm_v c_xa g_xa c_ya g_ya c_xb g_xb c_yb g_yb buf_gain_db buf_bw_hz}
+        dict set nodes $band [::modeldecks::printed $log $names nodes_$tag]
+    }
+    set here [dict get $nodes $range]
+
+    # disabled filter: only leakage holds its nodes, so a transient fallback is taken as it comes
+    set log [::modeldecks::run $folder disabled [::modeldecks::disabled $header $netlist $levels] allowed]
+    set off [::modeldecks::printed $log {off_p_v off_n_v off_vcm_v} disabled]
+
+    # parameters of this run; every unit gets the unit's own offset, as no mismatch is drawn here
+    set params [file join $folder lazgmc.params]
+    set handle [open $params w]
+    puts $handle "# lazgmc model parameters at $corner, written by benches/model.tcl from the block simulations in this folder"
+    puts $handle "gm [dict get $unit gm]"
+    puts $handle "gout $gout"
+    puts $handle "gout_a3 [dict get $output_fit gout_a3]"
+    puts $handle "curve_a3 [dict get $unit a3]"
+    puts $handle "curve_a5 [dict get $unit a5]"
+    puts $handle "curve_a7 [dict get $unit a7]"
+    puts $handle "curve_vmax $vfit"
+    foreach name {a1 a2 a3 aq b1 b2 b3 bq} { puts $handle "vos_$name [dict get $unit vos]" }
+    foreach band {0 1} tag {1mhz 4mhz} {
+        foreach node {xa ya xb yb} { puts $handle "c_${node}_$tag [dict get $nodes $band c_$node]" }
+    }
+    puts $handle "buf_gain [expr {10 ** ([dict get $here buf_gain_db] / 20.0)}]"
+    puts $handle "buf_bw_hz [dict get $here buf_bw_hz]"
+    puts $handle "buf_vos 0"
+    puts $handle "vcm_v [dict get $here vcm_v]"
+    puts $handle "out_cm_v [dict get $here out_cm_v]"
+    dict for {name value} $off { puts $handle "$name $value" }
+    close $handle
+
+    # the model with a swept tone
+    set swept [::model::figures [::model::simulate [file join $root model tb_sweep.sv] \
+        [file join $folder model_sweep] [dict create PARAM_FILE $params RANGE $range]]]
+    set model_fc [dict get $swept fc_ratio]
+
+    # the transistors' AC, as the ac bench runs it
+    set body [regsub -all -line {^\.include\s+.*$} [::meas::slurp [file join $root benches ac.sp]] ""]
+    set body [regsub {^[^\n]*\n} $body ""]
+    set log [::modeldecks::run $folder transistor_ac \
+        "[::modeldecks::preamble {lazgmc model: transistor AC} $header $netlist $levels]$body"]
+    set transistor [::modeldecks::printed $log {fc_ratio gain_db} transistor_ac]
+    set transistor_fc [dict get $transistor fc_ratio]
+
+    figure fc_error_pct [::modelfit::fc_error_pct $model_fc $transistor_fc]
+    figure fc_ratio_model $model_fc
+    figure fc_ratio_transistor $transistor_fc
+    figure gain_db_model [dict get $swept gain_db]
+    figure gain_db_transistor [dict get $transistor gain_db]
+    figure unit_gm_us [expr {[dict get $unit gm] * 1e6}]
+    figure unit_gout_us [expr {$gout * 1e6}]
+    figure unit_gout_a3_ua [expr {[dict get $output_fit gout_a3] * 1e6}]
+    figure unit_vos_mv [expr {[dict get $unit vos] * 1e3}]
+    figure curve_misfit_pct [expr {[dict get $unit misfit] * 100}]
+    foreach node {xa ya xb yb} {
+        figure c_${node}_pf [expr {[dict get $here c_$node] * 1e12}]
+        figure g_${node}_us [expr {[dict get $here g_$node] * 1e6}]
+    }
+    figure buf_gain_db [dict get $here buf_gain_db]
+    figure buf_bw_mhz [expr {[dict get $here buf_bw_hz] / 1e6}]
+
+    # at typical, the model's THD against the transistors' at 200 mVpp out
+    if {$corner eq "tt"} {
+        set ftone [expr {$fc_mhz * 1e6 / 5}]
+        set tone [::model::figures [::model::simulate [file join $root model tb_tone.sv] \
+            [file join $folder model_tone] [dict create PARAM_FILE $params RANGE $range \
+            AMPLITUDE 0.114 FREQ $ftone SETTLE_US [expr {12.0 / $fc_mhz}] WINDOW_US [expr {1e6 / $ftone}]]]]
+        set body [regsub -all -line {^\.include\s+.*$} [::meas::slurp [file join $root benches thd.sp]] ""]
+        set body [regsub {^[^\n]*\n} $body ""]
+        ::modeldecks::run $folder transistor_thd \
+            "[::modeldecks::preamble {lazgmc model: transistor THD} $header $netlist $levels]$body"
+        figure thd_dbc_model [dict get $tone thd_dbc]
+        figure thd_dbc_transistor [::thd::measure [file join $folder fourier.txt]]
+        figure out_vpp_model [dict get $tone out_vpp]
+    }
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}

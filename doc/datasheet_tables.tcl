@@ -1,0 +1,121 @@
+#!/usr/bin/env tclsh
+# Types out the datasheet's figure tables (reStructuredText) from the files of one
+# sign-off run, the headroom bench run beside it and the model records
+#   tclsh doc/datasheet_tables.tcl RUN HEADROOM RECORDS
+# RUN is a signoff run folder (build/signoff/lazgmc), HEADROOM the --out folder of
+# `signoff sim signoff/lazgmc.toml headroom`, RECORDS build/records/model
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root meas common.tcl]
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh doc/datasheet_tables.tcl RUN HEADROOM RECORDS"
+    exit 2
+}
+lassign $argv run headroom records
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
+
+# "name = value" figures of one run's log
+proc figures_of {path names} {
+    set text [::meas::slurp $path]
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} { error "$path: no $name" }
+        dict set values $name [::meas::number $value "$path $name"]
+    }
+    return $values
+}
+
+proc cell {value digits} { format "%.${digits}f" $value }
+
+proc table {title header rows} {
+    set lines [list $title "" ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [concat [list $header] $rows] {
+        set lead "   * - "
+        foreach item $row {
+            lappend lines "$lead$item"
+            set lead "     - "
+        }
+    }
+    lappend lines ""
+    puts [join $lines \n]
+}
+
+if {[catch {
+    set spec [file join $run spec]
+
+    # extra figures of the benches, at every corner, "1 MHz / 4 MHz"
+    set rows {}
+    foreach {bench name label digits} {
+        main settle_us "settle time after enable, us" 2
+        main idle_ua "supply current disabled (iref included), uA" 2
+        ac group_delay_us "group delay at fc/10, us" 4
+        ac group_delay_peak_us "largest group delay up to fc, us" 4
+        buffer closed_bw_hz "buffer closed-loop bandwidth, MHz" 1
+    } {
+        set row [list $label]
+        foreach corner $corners {
+            set pair {}
+            foreach fc_mhz {1 4} {
+                set value [dict get [figures_of [file join $spec $bench ${corner}_fc_mhz_$fc_mhz run.log] $name] $name]
+                if {$name eq "closed_bw_hz"} { set value [expr {$value / 1e6}] }
+                lappend pair [cell $value $digits]
+            }
+            lappend row [join $pair " / "]
+        }
+        lappend rows $row
+    }
+    table "Extra figures (extracted core), as 1 MHz / 4 MHz range" [concat figure $corners] $rows
+
+    # node common-mode error against vcm, whole filter's operating point
+    set rows {}
+    foreach node {xa ya xb yb out} {
+        set row [list "$node, mV"]
+        foreach corner $corners {
+            set found [glob -nocomplain [file join $headroom spec headroom ${corner}_fc_mhz_* command.log]]
+            if {[llength $found] == 0} { error "no headroom run at $corner under $headroom" }
+            lappend row [cell [dict get [figures_of [lindex [lsort $found] 0] ${node}_cm_mv] ${node}_cm_mv] 1]
+        }
+        lappend rows $row
+    }
+    table "Common-mode error of each node against vcm (headroom bench, extracted core's schematic operating point)" \
+        [concat node $corners] $rows
+
+    # model against transistors
+    set rows {}
+    foreach corner $corners {
+        set row [list $corner]
+        foreach fc_mhz {1 4} {
+            set values [figures_of [file join $spec model ${corner}_fc_mhz_$fc_mhz command.log] \
+                {fc_ratio_model fc_ratio_transistor fc_error_pct}]
+            lappend row [cell [dict get $values fc_ratio_model] 4] [cell [dict get $values fc_ratio_transistor] 4] \
+                [cell [dict get $values fc_error_pct] 2]
+        }
+        lappend rows $row
+    }
+    table "Model cutoff against the transistors (model bench)" \
+        {corner "model, 1 MHz" "transistors, 1 MHz" "error, %" "model, 4 MHz" "transistors, 4 MHz" "error, %"} $rows
+
+    # model records at tt
+    set summary [dict create]
+    foreach line [split [string trim [::meas::slurp [file join $records summary.txt]]] \n] {
+        if {[llength $line] != 2} { error "summary.txt: '$line'" }
+        dict set summary [lindex $line 0] [::meas::number [lindex $line 1] "summary [lindex $line 0]"]
+    }
+    set rows {}
+    foreach {key label digits source} {
+        thd_200mvpp_transistor_dbc "THD at 200 mVpp out, fc/5, dBc" 2 "transistors, extracted core"
+        thd_200mvpp_model_dbc "THD at 200 mVpp out, fc/5, dBc" 2 model
+        thd_1pct_out_vpp "output at 1% THD, Vpp differential" 3 model
+        im3_dbc "IM3, two tones of 114 mVpp in at 0.45 and 0.55 fc, dBc" 2 model
+        oip3_vpp "output IP3, Vpp differential" 2 model
+        noise_uvrms "input-referred noise over 1 kHz to fc, uVrms" 1 "transistors, extracted core"
+        dynamic_range_db "dynamic range, dB" 1 "model and transistors"
+    } {
+        lappend rows [list $label [cell [dict get $summary ${key}_1] $digits] [cell [dict get $summary ${key}_4] $digits] $source]
+    }
+    table "Figures at tt from the model records" {figure "1 MHz" "4 MHz" source} $rows
+} message]} {
+    puts stderr "datasheet_tables: $message"
+    exit 1
+}

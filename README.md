@@ -10,8 +10,11 @@ project characterizes itself in ngspice over length, VDS, VSB and corner, and
 All blocks are transistors. The first biquad (four `gm` units with their
 `cmfb` and capbank_a) is drawn in Magic with the kit's generators, passes DRC
 and LVS, and every filter bench simulates its extraction; the other blocks are
-simulated from their schematics. The real-number model is still to come (see
-[Open items](#open-items)).
+simulated from their schematics. A timed real-number model of the filter
+(model/lazgmc.sv, for Icarus) takes its parameters from block simulations at
+the corner being judged, and its cutoff agrees with the transistors' at every
+corner. The [datasheet](doc/datasheet.rst) gives every figure with the run that
+made it.
 
 ![biquad_a, drawn: capbank_a below, the four gm units, their cmfb above](doc/biquad_a_layout.png)
 
@@ -119,7 +122,9 @@ Other targets:
 | `make crossings` | each block's shortest benches at the crossings of records/crossings.toml, summary in build/crossings/ |
 | `make range-change` | the range-change transient at ss_cold (records/range_change.toml) |
 | `make main BENCH=ac` | runs one bench at typical (`signoff sim`) |
-| `make test` | the project's own tests, ending in `N passed, N failed` |
+| `make model-records` | the long records on the model at tt (THD against amplitude, two tones, the spectrum with the blocker, range and enable events, dynamic range), tables in build/records/model/records.rst |
+| `make datasheet` | the datasheet's plots in doc/, from the last `signoff run` and `make model-records` (needs gnuplot, Debian's gnuplot-nox) |
+| `make test` | the project's own tests, the model's in Icarus among them, ending in `N passed, N failed` |
 
 The tables are swept at VDS of 0.15, 0.2, 0.25, 0.3, 0.45 and 0.6 V (the two
 extra points let each device be looked up near its own VDS) and VSB of 0 and
@@ -132,6 +137,8 @@ inversion.
 | tool | version used |
 |---|---|
 | signoff | 1.6c (the project's sign-off, on the machine) |
+| Icarus Verilog | 13 (`iverilog -g2012`, `vvp`), for the model |
+| gnuplot | from Debian, for `make datasheet` only |
 | ngspice | 45, with the kit's OSDI models |
 | xschem | 3.4.7 |
 | tclsh | 8.6 with tcllib |
@@ -154,6 +161,7 @@ Measured on this 8-core machine, one thread per ngspice run.
 | buffer, one range | 2.9 to 4.4 s |
 | noise | 1.6 s |
 | main, 1 MHz and 4 MHz | 33 s and 51 s |
+| model, one range, extracted core | about 2 minutes, 3 at tt with the THD comparison; each of its seven operating points needs gmin stepping |
 | `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 1418 s and faults 78 s as signoff reports them, in the run above |
 
 The per-bench figures are from single runs at tt on the schematic netlists,
@@ -165,22 +173,22 @@ before biquad_a was drawn; the extracted core makes each operating point slower.
 |---|---|
 | cells/ | leaf schematics (xschem): `gm`, `cmfb`, `capbank_a`, `capbank_b`, `bias`, `buffer`; cells/sheets/ places each sheet's symbols and wires (the sizes live on the sheet) |
 | layout/ | Magic Tcl scripts of the drawn cells, and their own DRC and LVS configurations in layout/check/ |
-| records/ | configurations and runner of the crossing and range-change records |
+| records/ | configurations and runners of the crossing, range-change and model records |
 | spice/ | hand-written SPICE above them: `gm_unit`, `biquad_a`, `biquad_b`, `lazgmc` |
 | sizing/ | gm/ID rows of every transistor, and the budget script |
 | gmid/ | characterization, lookup and sizing check (Tcl) |
 | benches/ | ngspice testbenches |
-| meas/ | loop-gain, THD, tone and noise measurements (Tcl) |
+| meas/ | loop-gain, THD, tone, noise and spectrum measurements, and the model bench's decks and fits (Tcl) |
+| model/ | the real-number model (SystemVerilog), its testbenches, the Icarus runner and the window check of its cutoff |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the open items |
 | tests/ | the project's tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | budgets, design review, design notes, records of the crossing and range-change runs, the layout picture |
+| doc/ | datasheet with its plots and their generators, budgets, design review, design notes, records, the layout picture |
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, one row each with its
-reason, and CI prints it. Today that is the real-number model and its agreement
-row; the two cutoff rows, which signoff holds to the schematic while the bias,
-biquad_b and the buffer are not drawn, though the benches simulate biquad_a
-extracted; and the NMOS cascode's headroom at tt and the hot corners. The
-stretch rows (offset at tt, noise) gate nothing and are printed as missed where
-they are.
+signoff/pending lists what is not met, one row each with its reason and its
+best figure, and CI prints it. Today that is the core's cutoff row, which
+signoff holds to the schematic while the bias is not drawn, though the core
+bench simulates biquad_a extracted; and the NMOS cascode's headroom at tt and
+the hot corners, with the attempts made at it. The stretch rows (offset at tt,
+noise at ss_hot) gate nothing and are printed as missed where they are.
