@@ -69,7 +69,56 @@ Operating conditions
 Specification and results
 -------------------------
 
-RESULTS
+The specification's limits hold at the five corners and in both ranges unless
+the row says otherwise. Stretch rows are goals and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - measured as
+   * - ``cutoff``
+     - 0.7 to 1.35 x nominal
+     - -3 dB frequency over the nominal cutoff
+   * - ``rejection``
+     - at least 40 dB
+     - attenuation at 8 fc, relative to the DC gain
+   * - ``dc_gain``
+     - -1 dB to 1 dB
+     - from the mixer model's open-circuit voltage to the output
+   * - ``offset``
+     - at most 6 mV
+     - untrimmed input-referred offset, sigma of 30 fixed-seed mismatch samples
+   * - ``thd``
+     - at most -38 dBc
+     - at 200 mVpp differential output, tone at fc/5
+   * - ``cmfb_pm``
+     - at least 45 deg
+     - least phase margin of the four filter nodes' common-mode loops
+   * - ``power``
+     - at most 0.8 mW
+     - enabled, settled, at tt
+   * - ``function``, ``function_tt``
+     - -1 dB to 1 dB
+     - in-band tone gain in a transient from power-up, blocker at 8 fc present
+   * - ``function_rejection``, ``function_rejection_tt``
+     - at least 40 dB
+     - blocker attenuation relative to the tone, same transient
+   * - ``buffer_pm_dm``, ``buffer_pm_cm``
+     - at least 45 deg
+     - buffer loop margins, differential and common mode, 1 pF load
+   * - ``model_cutoff``
+     - -5% to 5%
+     - model cutoff against the transistors' at the same corner
+   * - ``offset_stretch`` (stretch)
+     - at most 3 mV
+     - as offset, at tt
+   * - ``noise`` (stretch)
+     - at most 250 uVrms
+     - input-referred, 1 kHz to 1 MHz, 1 MHz range
+
+RESULTS_TABLE
 
 Extra figures
 -------------

@@ -72,7 +72,7 @@ if {[catch {
     foreach node {xa ya xb yb out} {
         set row [list "$node, mV"]
         foreach corner $corners {
-            set found [glob -nocomplain [file join $headroom spec headroom ${corner}_fc_mhz_* command.log]]
+            set found [glob -nocomplain [file join $headroom spec headroom $corner command.log] [file join $headroom spec headroom ${corner}_fc_mhz_* command.log]]
             if {[llength $found] == 0} { error "no headroom run at $corner under $headroom" }
             lappend row [cell [dict get [figures_of [lindex [lsort $found] 0] ${node}_cm_mv] ${node}_cm_mv] 1]
         }

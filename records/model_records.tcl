@@ -71,7 +71,7 @@ foreach range {0 1} fc_mhz {1 4} {
     set rows {}
     set previous {}
     set data [open [file join $out thd_$fc_mhz.dat] w]
-    foreach amplitude {0.057 0.114 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2} {
+    foreach amplitude {0.02 0.04 0.057 0.08 0.114 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 1.0 1.2} {
         say "thd $fc_mhz MHz, input $amplitude V peak"
         set figures [tone_run thd_${fc_mhz}_$amplitude $range [dict create AMPLITUDE $amplitude FREQ $ftone \
             SETTLE_US [expr {12.0 / $fc_mhz}] WINDOW_US [expr {1e6 / $ftone}]]]
@@ -171,7 +171,7 @@ foreach range {0 1} fc_mhz {1 4} {
 table "Tone at fc/5 and blocker at 8 fc together, 200 mVpp each, 16384 points over 160 / fc (model)" \
     {"range, MHz" "tone gain, dB" "blocker gain, dB" "largest other line below fc, dBc" "largest other line up to 51 fc, dBc"} $rows
 
-# range change and enable toggle with a 100 mVpp tone at 200 kHz
+# range change and enable toggle with a 200 mVpp tone at 200 kHz
 say "range and enable events"
 set capture [file join $out events.txt]
 set events {30 60 90 100}
@@ -186,7 +186,7 @@ foreach event {0 30 60 90 100} until {30 60 90 100 130} what {"enable, 1 MHz ran
     lappend rows [list $event $what [format %.4f [expr {2 * $final}]] \
         [expr {$settled < 0 ? "not within 1 mV" : [format %.0f [expr {$settled * 1e6}]]}]]
 }
-table "Range and enable events with a 100 mVpp tone at 200 kHz, parameters of the 1 MHz run (model)" \
+table "Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 MHz run (model)" \
     {"event at, us" "event" "output after, Vpp" "settled within 1 mV peak by the end of period, us"} $rows
 
 # dynamic range: the 1% THD amplitude against the input-referred noise over each band
