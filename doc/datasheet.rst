@@ -118,12 +118,273 @@ the row says otherwise. Stretch rows are goals and gate nothing.
      - at most 250 uVrms
      - input-referred, 1 kHz to 1 MHz, 1 MHz range
 
-RESULTS_TABLE
+Results as "1 MHz range / 4 MHz range" from ``bash .ci/run`` on commit 6a8969c in
+a fresh clone (2026-12-25), the sign-off run's values.csv typed out by
+``tclsh doc/results_table.tcl`` (the README's table, here in this document's
+table form). Every filter bench of that run simulates biquad_a from its
+extraction. The run ended in ``SIGNOFF PASS`` for the filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - cutoff (extracted core)
+     - x nominal
+     - 0.9687 / 0.9733
+     - 0.9081 / 0.9242
+     - 0.7664 / 0.7779
+     - 1.259 / 1.248
+     - 1.044 / 1.02
+   * - rejection (extracted core)
+     - dB
+     - 71.72 / 72.09
+     - 73.88 / 73.09
+     - 79.64 / 80.13
+     - 62.83 / 63.39
+     - 68.83 / 70.73
+   * - dc_gain (extracted core)
+     - dB
+     - -0.4238 / -0.4238
+     - -0.4039 / -0.404
+     - -0.5298 / -0.53
+     - -0.3526 / -0.3527
+     - -0.4503 / -0.4503
+   * - offset (extracted core)
+     - mV
+     - 3.309 / 3.309
+     - 3.631 / 3.631
+     - 3.323 / 3.323
+     - 3.343 / 3.343
+     - 3.125 / 3.125
+   * - thd (extracted core)
+     - dBc
+     - -52.69 / -51.36
+     - -56.67 / -56.39
+     - -49.76 / -48.37
+     - -54.35 / -52.9
+     - -42.91 / -41.68
+   * - cmfb_pm (extracted core)
+     - deg
+     - 68.47 / 63.27
+     - 72.67 / 58.69
+     - 69.86 / 66.1
+     - 67.16 / 60.85
+     - 64.39 / 68.51
+   * - power (extracted core)
+     - mW
+     - 0.7232 / 0.7233
+     - - / -
+     - - / -
+     - - / -
+     - - / -
+   * - offset_stretch (extracted core)
+     - mV
+     - 3.309 / 3.309
+     - - / -
+     - - / -
+     - - / -
+     - - / -
+   * - noise (extracted core)
+     - uVrms
+     - 183.2 / -
+     - 180 / -
+     - 253.4 / -
+     - 133.6 / -
+     - 181.1 / -
+   * - function_tt (extracted core)
+     - dB
+     - -0.5125 / -0.5743
+     - - / -
+     - - / -
+     - - / -
+     - - / -
+   * - function_rejection_tt (extracted core)
+     - dB
+     - 72.16 / 72.37
+     - - / -
+     - - / -
+     - - / -
+     - - / -
+   * - function (extracted core)
+     - dB
+     - -0.5125 / -0.5743
+     - -0.4839 / -0.5687
+     - -0.6624 / -0.7496
+     - -0.4261 / -0.4679
+     - -0.6148 / -0.6569
+   * - function_rejection (extracted core)
+     - dB
+     - 72.16 / 72.37
+     - 74.23 / 73.26
+     - 79.99 / 80.26
+     - 63.27 / 63.67
+     - 71.16 / 72.63
+   * - buffer_pm_dm (extracted core)
+     - deg
+     - 78.01 / 78.7
+     - 78.48 / 79.24
+     - 79.69 / 80.27
+     - 75.64 / 76.57
+     - 77.44 / 78.07
+   * - buffer_pm_cm (extracted core)
+     - deg
+     - 55.58 / 57.37
+     - 55.98 / 57.84
+     - 58.07 / 59.75
+     - 52.51 / 54.55
+     - 55.52 / 57.26
+   * - model_cutoff (extracted core)
+     - %
+     - 0.8824 / 0.8566
+     - 1.214 / 1.609
+     - 1.091 / 1.208
+     - 0.7324 / 0.4719
+     - 1.045 / 1.19
+
+The offset row is the sigma of 30 fixed-seed mismatch samples. The stretch rows
+are missed at one corner each: offset 3.31 mV at tt and noise 253.4 uVrms at
+ss_hot (doc/records.rst, "Stretch attempts").
 
 Extra figures
 -------------
 
-EXTRAS
+The tables below are typed out by ``tclsh doc/datasheet_tables.tcl`` from the
+same sign-off run (``main``, ``ac`` and ``buffer`` benches, extracted core),
+from ``signoff sim signoff/lazgmc.toml headroom`` in the same clone, and from
+``make model-records`` on commit c8f7f4b there (doc/records.rst, "Model
+records").
+
+Extra figures (extracted core), as 1 MHz / 4 MHz range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - settle time after enable, us
+     - 3.06 / 2.56
+     - 3.40 / 2.87
+     - 3.56 / 2.95
+     - 3.26 / 2.23
+     - 2.69 / 2.20
+   * - supply current disabled (iref included), uA
+     - 10.10 / 10.11
+     - 10.01 / 10.01
+     - 10.25 / 10.28
+     - 10.05 / 10.04
+     - 12.34 / 12.44
+   * - group delay at fc/10, us
+     - 0.4293 / 0.1129
+     - 0.4565 / 0.1174
+     - 0.5421 / 0.1405
+     - 0.3305 / 0.0884
+     - 0.3978 / 0.1079
+   * - largest group delay from fc/10 to fc, us
+     - 0.6006 / 0.1533
+     - 0.6376 / 0.1578
+     - 0.7503 / 0.1887
+     - 0.4395 / 0.1149
+     - 0.5478 / 0.1456
+   * - buffer closed-loop bandwidth, MHz
+     - 55.6 / 55.6
+     - 60.9 / 60.9
+     - 41.7 / 41.7
+     - 78.1 / 78.1
+     - 51.1 / 51.1
+
+Common-mode error of each node against vcm (headroom bench, extracted core's schematic operating point). The headroom bench takes the operating point of the whole filter
+with biquad_a from its schematic, since the extraction adds capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - xa, mV
+     - 2.6
+     - -0.5
+     - 0.4
+     - 4.3
+     - 6.4
+   * - ya, mV
+     - 2.4
+     - -0.5
+     - 0.3
+     - 4.0
+     - 5.7
+   * - xb, mV
+     - 2.4
+     - -0.5
+     - 0.4
+     - 4.0
+     - 5.7
+   * - yb, mV
+     - 2.4
+     - -0.5
+     - 0.4
+     - 4.0
+     - 5.7
+   * - out, mV
+     - 4.2
+     - -1.6
+     - -0.0
+     - 7.2
+     - 10.8
+
+Figures at tt from the model records. The noise over 1 kHz to 4 MHz is a copy of the ``noise`` bench
+swept to 5 MHz; the dynamic range is the input at 1% THD (model) over that noise,
+both rms. The transistors distort 2 to 3.5 dB more than the model at 200 mVpp,
+so the dynamic range of the transistors is 1 to 2 dB lower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 1 MHz
+     - 4 MHz
+     - source
+   * - THD at 200 mVpp out, fc/5, dBc
+     - -52.69
+     - -51.36
+     - transistors, extracted core
+   * - THD at 200 mVpp out, fc/5, dBc
+     - -54.76
+     - -54.87
+     - model
+   * - output at 1% THD, Vpp differential
+     - 0.448
+     - 0.449
+     - model
+   * - IM3, two tones of 114 mVpp in at 0.45 and 0.55 fc, dBc
+     - -56.63
+     - -56.85
+     - model
+   * - output IP3, Vpp differential
+     - 2.77
+     - 2.77
+     - model
+   * - input-referred noise over 1 kHz to fc, uVrms
+     - 183.2
+     - 350.6
+     - transistors, extracted core
+   * - dynamic range, dB
+     - 59.2
+     - 53.5
+     - model and transistors
 
 Model
 -----
@@ -161,7 +422,56 @@ bandwidth, and the disabled levels. It then compares the model's cutoff with
 the transistors' AC at the same corner. Compile with
 ``iverilog -g2012 model/lazgmc.sv your_testbench.sv``.
 
-MODEL
+Model cutoff against the transistors (model bench) in the same sign-off run, which judges the row ``model_cutoff``.
+The model's cutoff comes from a swept tone in Icarus, the transistors' from the
+``ac`` bench's deck, both at the corner whose block simulations made the
+parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model, 1 MHz
+     - transistors, 1 MHz
+     - error, %
+     - model, 4 MHz
+     - transistors, 4 MHz
+     - error, %
+   * - tt
+     - 0.9772
+     - 0.9687
+     - 0.88
+     - 0.9816
+     - 0.9733
+     - 0.86
+   * - ss_cold
+     - 0.9191
+     - 0.9081
+     - 1.21
+     - 0.9391
+     - 0.9242
+     - 1.61
+   * - ss_hot
+     - 0.7747
+     - 0.7664
+     - 1.09
+     - 0.7873
+     - 0.7779
+     - 1.21
+   * - ff_cold
+     - 1.2679
+     - 1.2587
+     - 0.73
+     - 1.2543
+     - 1.2485
+     - 0.47
+   * - ff_hot
+     - 1.0545
+     - 1.0435
+     - 1.05
+     - 1.0325
+     - 1.0204
+     - 1.19
 
 Plots
 -----

@@ -50,7 +50,7 @@ if {[catch {
         main settle_us "settle time after enable, us" 2
         main idle_ua "supply current disabled (iref included), uA" 2
         ac group_delay_us "group delay at fc/10, us" 4
-        ac group_delay_peak_us "largest group delay up to fc, us" 4
+        ac group_delay_peak_us "largest group delay from fc/10 to fc, us" 4
         buffer closed_bw_hz "buffer closed-loop bandwidth, MHz" 1
     } {
         set row [list $label]

@@ -31,7 +31,7 @@ proc gnuplot {name script} {
     puts "doc/$name.png"
 }
 
-set style "set terminal pngcairo size 640,420 font 'sans,9'\nset grid\nset key outside right\n"
+set style "set terminal pngcairo size 640,420 font 'sans,9' noenhanced\nset grid\nset key outside right\nset format x '%g'\n"
 
 if {[catch {
     # magnitude response, both ranges, five corners

@@ -608,3 +608,261 @@ without one (249.69 uVrms); the extracted core adds the drawn wiring and reads
 253.4 uVrms. No attempt is taken into the drawn core: each needs the gm unit's
 load row folded into a new floorplan, and attempt 3 a compensated cmfb loop, and
 both stretch rows stay printed as missed.
+
+Model records
+-------------
+
+Command: ``make model-records`` (``tclsh records/model_records.tcl``), on commit
+c8f7f4b in the clean clone of the CI run on commit 6a8969c (the two differ in
+documents and in this script's amplitude grid only), 2026-12-25. The script runs
+the ``model`` bench at tt, takes the parameter file it wrote for each range
+(block simulations with the extracted core), and runs the model in Icarus. The
+transistor figures beside them come from the same ``model`` bench run (THD) and
+from the ``noise`` bench at tt (1 MHz band) and a copy of it swept to 5 MHz
+(4 MHz band). Tables are typed out by the script.
+
+THD at fc/5 against amplitude, 1 MHz range (model; the transistors read -52.69 dBc at 200 mVpp, the model -54.76 dBc)
+
+.. list-table::
+   :header-rows: 1
+
+   * - input, Vpp differential
+     - output, Vpp differential
+     - THD, dBc
+     - H3, dBc
+     - H5, dBc
+   * - 0.040
+     - 0.0379
+     - -85.54
+     - -85.54
+     - -149.85
+   * - 0.080
+     - 0.0758
+     - -73.45
+     - -73.45
+     - -125.78
+   * - 0.114
+     - 0.1080
+     - -67.22
+     - -67.22
+     - -113.50
+   * - 0.160
+     - 0.1515
+     - -61.20
+     - -61.20
+     - -101.76
+   * - 0.228
+     - 0.2156
+     - -54.76
+     - -54.77
+     - -89.54
+   * - 0.300
+     - 0.2831
+     - -49.59
+     - -49.60
+     - -80.10
+   * - 0.400
+     - 0.3760
+     - -43.87
+     - -43.88
+     - -70.25
+   * - 0.500
+     - 0.4675
+     - -39.09
+     - -39.10
+     - -62.61
+
+1% THD at 0.448 Vpp differential at the output (interpolated on log amplitude).
+
+THD at fc/5 against amplitude, 4 MHz range (model; the transistors read -51.36 dBc at 200 mVpp, the model -54.87 dBc)
+
+.. list-table::
+   :header-rows: 1
+
+   * - input, Vpp differential
+     - output, Vpp differential
+     - THD, dBc
+     - H3, dBc
+     - H5, dBc
+   * - 0.040
+     - 0.0378
+     - -85.64
+     - -85.64
+     - -149.98
+   * - 0.080
+     - 0.0756
+     - -73.55
+     - -73.55
+     - -125.92
+   * - 0.114
+     - 0.1076
+     - -67.33
+     - -67.33
+     - -113.63
+   * - 0.160
+     - 0.1510
+     - -61.31
+     - -61.31
+     - -101.89
+   * - 0.228
+     - 0.2148
+     - -54.87
+     - -54.88
+     - -89.66
+   * - 0.300
+     - 0.2821
+     - -49.71
+     - -49.71
+     - -80.22
+   * - 0.400
+     - 0.3747
+     - -43.99
+     - -44.00
+     - -70.37
+   * - 0.500
+     - 0.4658
+     - -39.21
+     - -39.23
+     - -62.72
+
+1% THD at 0.449 Vpp differential at the output (interpolated on log amplitude).
+
+Two tones at 0.45 fc and 0.55 fc (model)
+
+.. list-table::
+   :header-rows: 1
+
+   * - range, MHz
+     - each tone in, Vpp
+     - each tone out, Vpp
+     - IM3 at 0.35 fc, dBc
+     - IM3 at 0.65 fc, dBc
+     - output IP3, Vpp (extrapolated)
+   * - 1
+     - 0.114
+     - 0.1061
+     - -60.43
+     - -56.63
+     - 2.77
+   * - 1
+     - 0.228
+     - 0.2106
+     - -47.35
+     - -43.20
+     - 2.53
+   * - 1
+     - 0.400
+     - 0.3590
+     - -33.40
+     - -28.04
+     - 1.80
+   * - 4
+     - 0.114
+     - 0.1049
+     - -60.54
+     - -56.85
+     - 2.77
+   * - 4
+     - 0.228
+     - 0.2081
+     - -47.46
+     - -43.46
+     - 2.54
+   * - 4
+     - 0.400
+     - 0.3550
+     - -33.72
+     - -28.56
+     - 1.84
+
+Tone at fc/5 and blocker at 8 fc together, 200 mVpp each, 16384 points over 160 / fc (model)
+
+.. list-table::
+   :header-rows: 1
+
+   * - range, MHz
+     - tone gain, dB
+     - blocker gain, dB
+     - largest other line below fc, dBc
+     - largest other line up to 51 fc, dBc
+   * - 1
+     - -0.512
+     - -72.52
+     - -56.39 at 0.6 MHz
+     - -56.39 at 0.6 MHz
+   * - 4
+     - -0.543
+     - -73.21
+     - -56.48 at 2.4 MHz
+     - -56.48 at 2.4 MHz
+
+Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 MHz run (model)
+
+.. list-table::
+   :header-rows: 1
+
+   * - event at, us
+     - event
+     - output after, Vpp
+     - settled within 1 mV peak by the end of period, us
+   * - 0
+     - enable, 1 MHz range
+     - 0.1893
+     - 10
+   * - 30
+     - range to 4 MHz
+     - 0.1900
+     - 5
+   * - 60
+     - range to 1 MHz
+     - 0.1893
+     - 10
+   * - 90
+     - enable low
+     - 0.0000
+     - 5
+   * - 100
+     - enable high
+     - 0.1893
+     - 10
+
+Dynamic range at tt: input at 1% THD (model) against the input-referred noise (transistors, extracted core)
+
+.. list-table::
+   :header-rows: 1
+
+   * - range, MHz
+     - noise band
+     - noise, uVrms
+     - input at 1% THD, Vpp differential
+     - dynamic range, dB
+   * - 1
+     - 1 kHz to 1 MHz
+     - 183.2
+     - 0.471
+     - 59.2
+   * - 4
+     - 1 kHz to 4 MHz
+     - 350.6
+     - 0.472
+     - 53.5
+
+What it shows: the model passes 1% THD at about 0.45 Vpp differential out in
+both ranges, with the third harmonic rising 2 dB per dB of signal as a cubic
+term should. At 200 mVpp the transistors read 2.1 dB (1 MHz) and 3.5 dB
+(4 MHz) more distortion than the model (design notes, "Model THD short of the
+transistors'"). With the third harmonic growing as the square of the
+amplitude, the transistors' own 1% point would lie near 0.40 Vpp (1 MHz) and
+0.37 Vpp (4 MHz) if the gap holds, and the dynamic ranges above are 1 to 2 dB
+optimistic. The two third-order products of the two-tone test differ by about
+4 dB, most likely because they arise at inner nodes and reach the output with
+different gain at 0.35 fc and 0.65 fc; each grows by 3 dB per dB of tone (2 dB
+relative to the tones), as a cubic term should. With the blocker at 8 fc beside the tone, the
+blocker leaves at -72.5 dB (1 MHz) and -73.2 dB (4 MHz), and the largest other
+line is the tone's third harmonic; no mixing product of tone and blocker comes
+above it. The range change and the enable toggle settle in one or two periods
+of the tone: the model keeps each node's voltage across a change of its
+capacitance, so it shows the filter's own transient only. The charge that the
+switched plates bring to the nodes in the transistors is in the range-change
+record above (``make range-change``), and the enable start-up of the transistors
+is the ``main`` bench's ``settle_us`` (2.2 to 3.6 us).

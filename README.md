@@ -59,7 +59,7 @@ only) and the other blocks from their schematics, so each figure is marked
 "extracted core"; signoff itself labels them "on the schematic", because bias,
 biquad_b and the buffer are not drawn.
 
-Run: `bash .ci/run` on commit c8a49a6 in a fresh clone with an empty HOME, 2026-12-25 (26 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`.
+Run: `bash .ci/run` on commit 6a8969c in a fresh clone with an empty HOME, 2026-12-25 (30 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for lazgmc and `SIGNOFF OPEN` for biquad_a.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -78,16 +78,19 @@ Run: `bash .ci/run` on commit c8a49a6 in a fresh clone with an empty HOME, 2026-
 | function_rejection (extracted core) | dB | 72.16 / 72.37 | 74.23 / 73.26 | 79.99 / 80.26 | 63.27 / 63.67 | 71.16 / 72.63 |
 | buffer_pm_dm (extracted core) | deg | 78.01 / 78.7 | 78.48 / 79.24 | 79.69 / 80.27 | 75.64 / 76.57 | 77.44 / 78.07 |
 | buffer_pm_cm (extracted core) | deg | 55.58 / 57.37 | 55.98 / 57.84 | 58.07 / 59.75 | 52.51 / 54.55 | 55.52 / 57.26 |
+| model_cutoff (extracted core) | % | 0.8824 / 0.8566 | 1.214 / 1.609 | 1.091 / 1.208 | 0.7324 / 0.4719 | 1.045 / 1.19 |
 
 The power row and the two `_tt` rows are judged at typical only, and the noise
 row in the 1 MHz range only. `offset` is the sigma of 30 fixed-seed mismatch
-samples. `offset_stretch` and `noise` are stretch rows and gate nothing; both are
-missed at one corner (3.31 mV at tt, 253.4 uVrms at ss_hot), and the attempts at
-them are in doc/records.rst. `model_cutoff` has no figure because the model was
-not built at that commit. In that run the cmfb bench at ss_cold reached its
-operating point in both ranges only through ngspice's transient fallback; the
-four node common modes it prints read within 0.7 mV of vcm (0.6491 V), so the
-loops had settled where they belong before the loop gain was taken.
+samples. `model_cutoff` is the real-number model's cutoff against the
+transistors' (extracted core) at the same corner, with the model's parameters
+from that corner's block simulations. `offset_stretch` and `noise` are stretch
+rows and gate nothing; both are missed at one corner (3.31 mV at tt,
+253.4 uVrms at ss_hot), and the attempts at them are in doc/records.rst. In that
+run the cmfb bench at ss_cold reached its operating point in both ranges only
+through ngspice's transient fallback; the four node common modes it prints read
+within 0.7 mV of vcm (0.6491 V), so the loops had settled where they belong
+before the loop gain was taken.
 
 ## Commands
 
@@ -102,8 +105,9 @@ core: DRC, LVS, extraction and its cutoff row) and `signoff run
 signoff/lazgmc.toml` (the whole filter). The sign-off tool `signoff` is
 required: it is installed on the project's machines and is not part of this
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-Today both end in `SIGNOFF OPEN`, which means that everything that failed is
-listed in signoff/pending.
+In the CI run of the results above the whole filter's sign-off ended in `SIGNOFF PASS` and the
+core's in `SIGNOFF OPEN`, which means that everything that failed in the core's
+run is listed in signoff/pending.
 
 The project writes no design-rule script of its own: the kit's KLayout deck
 that signoff's drc runs holds the latch-up rule LU.b and the wide-metal spacing
@@ -162,7 +166,7 @@ Measured on this 8-core machine, one thread per ngspice run.
 | noise | 1.6 s |
 | main, 1 MHz and 4 MHz | 33 s and 51 s |
 | model, one range, extracted core | about 2 minutes, 3 at tt with the THD comparison; each of its seven operating points needs gmin stepping |
-| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 1418 s and faults 78 s as signoff reports them, in the run above |
+| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 1485 s and faults 128 s as signoff reports them, in the run above |
 
 The per-bench figures are from single runs at tt on the schematic netlists,
 before biquad_a was drawn; the extracted core makes each operating point slower.
