@@ -473,6 +473,21 @@ parameters.
      - 1.0204
      - 1.19
 
+Known limitations
+-----------------
+
+Two groups of cascodes sit below their saturation voltage at some corners in the
+whole filter's operating point (``headroom`` bench, 2026-12-25): the NMOS
+cascode of the ``gm`` units at tt, ss_hot and ff_hot (-53.5 mV at ff_hot), and
+the buffer's cascodes at tt, ss_cold, ss_hot and ff_hot (-57.1 mV at ff_hot).
+Every row of the specification holds with them there, but the DC gain, THD and
+loop gains at those corners rest on devices out of their sized region. The
+offset stretch row (3.31 mV at tt against 3 mV) and the noise stretch row
+(253.4 uVrms at ss_hot against 250 uVrms) are missed. The model reads 2 to
+3.5 dB less THD than the transistors at 200 mVpp and does not carry the charge
+that the switched plates bring to the nodes at a range change. doc/records.rst
+holds the attempts at each.
+
 Plots
 -----
 

@@ -266,10 +266,13 @@ in weak inversion, while the input device and the cascode need 0.31 V of Vdsat
 together. The gate line ``vbbc`` can only move the shortfall from one device to
 the other.
 
-Fix: not made yet; the row ``headroom:buffer_cascode`` in signoff/pending holds
-it. The routes are a level shift in the feedback path, so the input pair sits
-lower than the output, or input devices at a lower gm/ID for more VGS, each a
-redesign of the buffer's loop and its margins.
+Fix: not made. Three attempts are recorded (records, "Buffer cascode
+attempts"): shorter input devices give the feedback device more VDS but not the
+cascodes, and a lower vbbc on top of them brings the worst case from -57.1 to
+-44.1 mV at ff_hot, at 0.6 mV more offset sigma. The row
+``headroom:buffer_cascode`` in signoff/pending holds it. The route left is a
+level shift in the feedback path, so that the input pair sits lower than the
+output, which is a redesign of the buffer's loop and its margins.
 
 Model THD short of the transistors'
 -----------------------------------

@@ -232,6 +232,8 @@ Crossing figures are in doc/records.rst.
        and -45.9 mV (ss_hot) against their Vdsat. In a unity-gain follower the
        output sits at the input's common mode, so the input device's VGS must
        hold its own Vdsat and the cascode's, and vbbc only splits what there is.
+       Three attempts (records, "Buffer cascode attempts") bring the worst case
+       to -44.1 mV at ff_hot at best.
      - ``headroom`` bench at the five corners and the crossings; the pending
        rows ``headroom:nmos_cascode`` and ``headroom:buffer_cascode``.
    * - R19

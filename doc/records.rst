@@ -866,3 +866,52 @@ capacitance, so it shows the filter's own transient only. The charge that the
 switched plates bring to the nodes in the transistors is in the range-change
 record above (``make range-change``), and the enable start-up of the transistors
 is the ``main`` bench's ``settle_us`` (2.2 to 3.6 us).
+
+Buffer cascode attempts
+-----------------------
+
+Commands: ``signoff sim signoff/lazgmc.toml headroom`` (five corners),
+``signoff sim signoff/lazgmc.toml buffer --corner ss_hot,ff_hot,tt`` and
+``signoff sim signoff/lazgmc.toml offset --corner tt --samples 30``, each in a
+scratch copy of commit b2328fe with only the named rows and sheet sizes changed
+(``make size`` reports no device off its row in each copy), extracted core,
+2026-12-25. Without a change, the ``headroom`` bench on that commit reads the
+buffer cascodes at -17.7 (tt), -37.4 (ss_cold), -45.9 (ss_hot), +1.8 (ff_cold)
+and -57.1 mV (ff_hot), the buffer's closed-loop bandwidth is 41.7 MHz at ss_hot
+and the offset sigma 3.31 mV at tt (CI run on commit 6a8969c).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - least buffer VDS - Vdsat, mV (tt / ss_cold / ss_hot / ff_cold / ff_hot)
+     - closed-loop bandwidth at ss_hot, MHz
+     - offset sigma at tt, mV
+   * - 1
+     - input and feedback devices ``Mbi``, ``Mbf`` at L = 1 um (22.88 um in 5
+       fingers, gm/ID 18)
+     - -17.8 / -37.0 / -45.6 / +1.8 / -57.2
+     - 45.8
+     - 3.44
+   * - 2
+     - ``Mbi``, ``Mbf`` at L = 0.5 um (12.7 um in 3 fingers)
+     - -18.0 / -36.4 / -45.1 / +1.7 / -57.2
+     - 46.8
+     - 3.93
+   * - 3
+     - as attempt 2, with ``Rbc`` halved to 7 um, so vbbc sits 18 mV over
+       vbnc instead of 36 mV
+     - -3.5 / -25.1 / -32.0 / +15.4 / -44.1
+     - 46.8
+     - 3.93
+
+What it shows: a shorter input device raises its VGS (0.30 V at L = 2 um, 0.35 V
+at L = 0.5 um at tt, from the tables) and that goes to the feedback device
+``Mbf`` alone (at ff_hot from -6.9 to +31 mV or more), because vbbc fixes the
+drain of ``Mbf`` and the output fixes the drain of the cascode. Lowering vbbc
+then hands part of it to the cascodes, but at ff_hot the input device and
+cascode together are still about 40 mV short, and the smaller input devices cost
+0.6 mV of offset sigma. No attempt is taken into the circuit; the row
+``headroom:buffer_cascode`` stays open with its best figure, -44.1 mV at ff_hot
+(attempt 3).

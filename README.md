@@ -193,6 +193,7 @@ before biquad_a was drawn; the extracted core makes each operating point slower.
 signoff/pending lists what is not met, one row each with its reason and its
 best figure, and CI prints it. Today that is the core's cutoff row, which
 signoff holds to the schematic while the bias is not drawn, though the core
-bench simulates biquad_a extracted; and the NMOS cascode's headroom at tt and
-the hot corners, with the attempts made at it. The stretch rows (offset at tt,
+bench simulates biquad_a extracted; and the headroom of the NMOS cascodes in the
+`gm` units and in the buffer, each short of its Vdsat at some corners, with the
+attempts made at them. The stretch rows (offset at tt,
 noise at ss_hot) gate nothing and are printed as missed where they are.
