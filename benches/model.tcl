@@ -75,7 +75,7 @@ if {[catch {
     puts $handle "curve_a5 [dict get $unit a5]"
     puts $handle "curve_a7 [dict get $unit a7]"
     puts $handle "curve_vmax $vfit"
-    foreach name {a1 a2 a3 aq b1 b2 b3 bq} { puts $handle "vos_$name [dict get $unit vos]" }
+    foreach name {a_g1 a_g2 a_g3 a_gq b_g1 b_g2 b_g3 b_gq} { puts $handle "vos_$name [dict get $unit vos]" }
     foreach band {0 1} tag {1mhz 4mhz} {
         foreach node {xa ya xb yb} { puts $handle "c_${node}_$tag [dict get $nodes $band c_$node]" }
     }

@@ -26,7 +26,7 @@ module lazgmc #(
 
     // parameters, in SI units
     real gm, gout, gout_a3, curve_a3, curve_a5, curve_a7, curve_vmax;
-    real vos_a1, vos_a2, vos_a3, vos_aq, vos_b1, vos_b2, vos_b3, vos_bq;
+    real vos_a_g1, vos_a_g2, vos_a_g3, vos_a_gq, vos_b_g1, vos_b_g2, vos_b_g3, vos_b_gq;
     real c_xa_1mhz, c_ya_1mhz, c_xb_1mhz, c_yb_1mhz;
     real c_xa_4mhz, c_ya_4mhz, c_xb_4mhz, c_yb_4mhz;
     real buf_gain, buf_bw_hz, buf_vos;
@@ -65,7 +65,7 @@ module lazgmc #(
         real value, c_min;
         names = '{
             "gm", "gout", "gout_a3", "curve_a3", "curve_a5", "curve_a7", "curve_vmax",
-            "vos_a1", "vos_a2", "vos_a3", "vos_aq", "vos_b1", "vos_b2", "vos_b3", "vos_bq",
+            "vos_a_g1", "vos_a_g2", "vos_a_g3", "vos_a_gq", "vos_b_g1", "vos_b_g2", "vos_b_g3", "vos_b_gq",
             "c_xa_1mhz", "c_ya_1mhz", "c_xb_1mhz", "c_yb_1mhz",
             "c_xa_4mhz", "c_ya_4mhz", "c_xb_4mhz", "c_yb_4mhz",
             "buf_gain", "buf_bw_hz", "buf_vos",
@@ -98,10 +98,10 @@ module lazgmc #(
         curve_a3 = values[position("curve_a3")];     curve_a5 = values[position("curve_a5")];
         curve_a7 = values[position("curve_a7")];
         curve_vmax = values[position("curve_vmax")];
-        vos_a1 = values[position("vos_a1")];  vos_a2 = values[position("vos_a2")];
-        vos_a3 = values[position("vos_a3")];  vos_aq = values[position("vos_aq")];
-        vos_b1 = values[position("vos_b1")];  vos_b2 = values[position("vos_b2")];
-        vos_b3 = values[position("vos_b3")];  vos_bq = values[position("vos_bq")];
+        vos_a_g1 = values[position("vos_a_g1")];  vos_a_g2 = values[position("vos_a_g2")];
+        vos_a_g3 = values[position("vos_a_g3")];  vos_a_gq = values[position("vos_a_gq")];
+        vos_b_g1 = values[position("vos_b_g1")];  vos_b_g2 = values[position("vos_b_g2")];
+        vos_b_g3 = values[position("vos_b_g3")];  vos_b_gq = values[position("vos_b_gq")];
         c_xa_1mhz = values[position("c_xa_1mhz")];  c_ya_1mhz = values[position("c_ya_1mhz")];
         c_xb_1mhz = values[position("c_xb_1mhz")];  c_yb_1mhz = values[position("c_yb_1mhz")];
         c_xa_4mhz = values[position("c_xa_4mhz")];  c_ya_4mhz = values[position("c_ya_4mhz")];
@@ -143,11 +143,13 @@ module lazgmc #(
         c_yb = range ? c_yb_4mhz : c_yb_1mhz;
         u = inp - inn;
 
+        // in each biquad g1 drives x from its input, g2 drives y from x, g3 feeds y
+        // back to x crossed, and gq damps y crossed
         if (enable === 1'b1) begin
-            xa = xa + DT / c_xa * (unit(u  - vos_a1) - unit(ya - vos_a3) - 2 * load(xa));
-            ya = ya + DT / c_ya * (unit(xa - vos_a2) - unit(ya - vos_aq) - 2 * load(ya));
-            xb = xb + DT / c_xb * (unit(ya - vos_b1) - unit(yb - vos_b3) - 2 * load(xb));
-            yb = yb + DT / c_yb * (unit(xb - vos_b2) - unit(yb - vos_bq) - 2 * load(yb));
+            xa = xa + DT / c_xa * (unit(u  - vos_a_g1) - unit(ya - vos_a_g3) - 2 * load(xa));
+            ya = ya + DT / c_ya * (unit(xa - vos_a_g2) - unit(ya - vos_a_gq) - 2 * load(ya));
+            xb = xb + DT / c_xb * (unit(ya - vos_b_g1) - unit(yb - vos_b_g3) - 2 * load(xb));
+            yb = yb + DT / c_yb * (unit(xb - vos_b_g2) - unit(yb - vos_b_gq) - 2 * load(yb));
             vb = vb + buf_step * (buf_gain * (yb - buf_vos) - vb);
             outp = out_cm_v + vb / 2;
             outn = out_cm_v - vb / 2;

@@ -102,16 +102,16 @@ test model_disabled_outputs_sit_at_their_parameters {
 }
 
 # Offsets of g1 and g3 reach the output with opposite signs; g2 and gq only move x
-foreach {unit sign} {a1 -1 a3 1 b1 -1 b3 1} {
+foreach {unit sign} {a_g1 -1 a_g3 1 b_g1 -1 b_g3 1} {
     test model_offset_${unit}_at_output {
         set params [::modeltest::params offset_$unit [dict create vos_$unit 0.002]]
         set figures [::modeltest::probe offset_$unit $params {T_US 40}]
         near [dict get $figures out_dc] [expr {$sign * 0.002}] 2e-5
     }
 }
-test model_offset_a2_stays_inside {
-    set params [::modeltest::params offset_a2 {vos_a2 0.002}]
-    set figures [::modeltest::probe offset_a2 $params {T_US 40}]
+test model_offset_a_g2_stays_inside {
+    set params [::modeltest::params offset_a_g2 {vos_a_g2 0.002}]
+    set figures [::modeltest::probe offset_a_g2 $params {T_US 40}]
     near [dict get $figures out_dc] 0.0 2e-6
 }
 
