@@ -59,7 +59,7 @@ only) and the other blocks from their schematics, so each figure is marked
 "extracted core"; signoff itself labels them "on the schematic", because bias,
 biquad_b and the buffer are not drawn.
 
-Run: `bash .ci/run` on commit 6a8969c in a fresh clone with an empty HOME, 2026-12-25 (30 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for lazgmc and `SIGNOFF OPEN` for biquad_a.
+Run: `bash .ci/run` on commit d76de29 in a fresh clone with an empty HOME, 2026-12-25 (28 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for lazgmc and `SIGNOFF OPEN` for biquad_a. The same command on commit 6a8969c, whose files the datasheet's tables and plots were made from, gave the same table.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -166,7 +166,7 @@ Measured on this 8-core machine, one thread per ngspice run.
 | noise | 1.6 s |
 | main, 1 MHz and 4 MHz | 33 s and 51 s |
 | model, one range, extracted core | about 2 minutes, 3 at tt with the THD comparison; each of its seven operating points needs gmin stepping |
-| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 1485 s and faults 128 s as signoff reports them, in the run above |
+| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 1254 s and faults 92 s as signoff reports them, in the run above |
 
 The per-bench figures are from single runs at tt on the schematic netlists,
 before biquad_a was drawn; the extracted core makes each operating point slower.
