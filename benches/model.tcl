@@ -34,9 +34,15 @@ set vout 0.2
 
 proc figure {name value} { puts [format "%s = %.6g" $name $value] }
 
-if {[catch {
-    set figures [dict create]
+# a bench deck of the project under this corner's header, its own includes and title dropped
+proc bench_deck {name title} {
+    global root header netlist levels
+    set body [regsub -all -line {^\.include\s+.*$} [::meas::slurp [file join $root benches $name.sp]] ""]
+    set body [regsub {^[^\n]*\n} $body ""]
+    return "[::modeldecks::preamble $title $header $netlist $levels]$body"
+}
 
+if {[catch {
     # unit: Gm, offset and curve, output conductance
     ::modeldecks::run $folder unit [::modeldecks::unit $header $netlist $levels $range $vsweep $vstep $vout]
     set curve [::meas::read_table [file join $folder unit_curve.dat]]
@@ -53,9 +59,11 @@ if {[catch {
     close $handle
     set nodes {}
     foreach band {0 1} frequency {1e6 4e6} tag {1mhz 4mhz} {
+        set buffer [expr {$band == $range}]
         set log [::modeldecks::run $folder nodes_$tag \
-            [::modeldecks::nodes $header $netlist $levels $opened $band $frequency]]
-        set names {vcm_v out_cm_v c_xa g_xa c_ya g_ya c_xb g_xb c_yb g_yb buf_gain_db buf_bw_hz}
+            [::modeldecks::nodes $header $netlist $levels $opened $band $frequency $buffer]]
+        set names {vcm_v out_cm_v c_xa g_xa c_ya g_ya c_xb g_xb c_yb g_yb}
+        if {$buffer} { lappend names buf_gain_db buf_bw_hz }
         dict set nodes $band [::modeldecks::printed $log $names nodes_$tag]
     }
     set here [dict get $nodes $range]
@@ -93,10 +101,7 @@ if {[catch {
     set model_fc [dict get $swept fc_ratio]
 
     # the transistors' AC, as the ac bench runs it
-    set body [regsub -all -line {^\.include\s+.*$} [::meas::slurp [file join $root benches ac.sp]] ""]
-    set body [regsub {^[^\n]*\n} $body ""]
-    set log [::modeldecks::run $folder transistor_ac \
-        "[::modeldecks::preamble {lazgmc model: transistor AC} $header $netlist $levels]$body"]
+    set log [::modeldecks::run $folder transistor_ac [bench_deck ac {lazgmc model: transistor AC}]]
     set transistor [::modeldecks::printed $log {fc_ratio gain_db} transistor_ac]
     set transistor_fc [dict get $transistor fc_ratio]
 
@@ -123,10 +128,7 @@ if {[catch {
         set tone [::model::figures [::model::simulate [file join $root model tb_tone.sv] \
             [file join $folder model_tone] [dict create PARAM_FILE $params RANGE $range \
             AMPLITUDE 0.114 FREQ $ftone SETTLE_US [expr {12.0 / $fc_mhz}] WINDOW_US [expr {1e6 / $ftone}]]]]
-        set body [regsub -all -line {^\.include\s+.*$} [::meas::slurp [file join $root benches thd.sp]] ""]
-        set body [regsub {^[^\n]*\n} $body ""]
-        ::modeldecks::run $folder transistor_thd \
-            "[::modeldecks::preamble {lazgmc model: transistor THD} $header $netlist $levels]$body"
+        ::modeldecks::run $folder transistor_thd [bench_deck thd {lazgmc model: transistor THD}]
         figure thd_dbc_model [dict get $tone thd_dbc]
         figure thd_dbc_transistor [::thd::measure [file join $folder fourier.txt]]
         figure out_vpp_model [dict get $tone out_vpp]

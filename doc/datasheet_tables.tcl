@@ -6,7 +6,7 @@
 # `signoff sim signoff/lazgmc.toml headroom`, RECORDS build/records/model
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root meas common.tcl]
+source [file join $root meas model_decks.tcl]
 
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh doc/datasheet_tables.tcl RUN HEADROOM RECORDS"
@@ -17,13 +17,7 @@ set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
 # "name = value" figures of one run's log
 proc figures_of {path names} {
-    set text [::meas::slurp $path]
-    set values [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} { error "$path: no $name" }
-        dict set values $name [::meas::number $value "$path $name"]
-    }
-    return $values
+    ::modeldecks::printed [::meas::slurp $path] $names $path
 }
 
 proc cell {value digits} { format "%.${digits}f" $value }

@@ -93,7 +93,8 @@ wrdata unit_gout.dat io
 # Driving one source at a time gives that node's admittance with the others held:
 # its two sides swing by +-1/2, so each side's capacitance is 2 Im(I) / w and its
 # conductance 2 Re(I), where I is the current that the source drives into the p side.
-proc ::modeldecks::nodes {header netlist levels opened range frequency} {
+# With BUFFER set, the deck also sweeps the buffer from node yb for its gain and bandwidth.
+proc ::modeldecks::nodes {header netlist levels opened range frequency {buffer 0}} {
     set text [preamble "lazgmc model: node admittances" $header $netlist $levels]
     append text ".include $opened\n"
     append text [supply $range 1]
@@ -125,15 +126,16 @@ print c_$node g_$node
 alter v$node acmag=0
 "
     }
-    append text "alter vyb acmag=1
+    if {$buffer} {
+        append text "alter vyb acmag=1
 ac dec 40 10k 2g
 let follower = vdb(outp, outn)
 meas ac buf_gain_db find follower at=10k
 let buf_corner = buf_gain_db - 3
 meas ac buf_bw_hz when follower=buf_corner fall=1
-.endc
-.end
 "
+    }
+    append text ".endc\n.end\n"
     return $text
 }
 
