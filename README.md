@@ -165,7 +165,7 @@ Measured on this 8-core machine, one thread per ngspice run.
 | buffer, one range | 2.9 to 4.4 s |
 | noise | 1.6 s |
 | main, 1 MHz and 4 MHz | 33 s and 51 s |
-| model, one range, extracted core | about 2 minutes, 3 at tt with the THD comparison; each of its seven operating points needs gmin stepping |
+| model, one range, extracted core | about 1.5 minutes at tt with the THD comparison (94 s, 4 MHz range); each of its six operating points needs gmin stepping |
 | `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 1254 s and faults 92 s as signoff reports them, in the run above |
 
 The per-bench figures are from single runs at tt on the schematic netlists,
