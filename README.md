@@ -59,7 +59,7 @@ only) and the other blocks from their schematics, so each figure is marked
 "extracted core"; signoff itself labels them "on the schematic", because bias,
 biquad_b and the buffer are not drawn.
 
-Run: `bash .ci/run` on commit d76de29 in a fresh clone with an empty HOME, 2026-12-25 (28 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for lazgmc and `SIGNOFF OPEN` for biquad_a. The same command on commit 6a8969c, whose files the datasheet's tables and plots were made from, gave the same table.
+Run: `bash .ci/run` on commit c9a9781 in a fresh clone with an empty HOME, 2026-12-25 (27 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for lazgmc and `SIGNOFF OPEN` for biquad_a. The same command on commit 6a8969c, whose files the datasheet's tables and plots were made from, gave the same table.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -165,8 +165,8 @@ Measured on this 8-core machine, one thread per ngspice run.
 | buffer, one range | 2.9 to 4.4 s |
 | noise | 1.6 s |
 | main, 1 MHz and 4 MHz | 33 s and 51 s |
-| model, one range, extracted core | about 1.5 minutes at tt with the THD comparison (94 s, 4 MHz range); each of its six operating points needs gmin stepping |
-| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 1254 s and faults 92 s as signoff reports them, in the run above |
+| model, one range, extracted core | 94 s at tt in the 4 MHz range with the THD comparison (`signoff sim` on commit 08d6121); each of its six operating points needs gmin stepping |
+| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 1145 s and faults 90 s as signoff reports them, in the run above |
 
 The per-bench figures are from single runs at tt on the schematic netlists,
 before biquad_a was drawn; the extracted core makes each operating point slower.
