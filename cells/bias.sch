@@ -4,11 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by cells/sheets/bias.py from the sizes on this sheet (edit sizes here, placement there)} 10 -110 0 0 0.3 0.3 {layer=8}
 T {ports} 10 -20 0 0 0.4 0.4 {}
 T {bias: gate lines and vcm from iref, every branch from vdd to vss} 300 -60 0 0 0.4 0.4 {}
 T {enable} 260 -20 0 0 0.4 0.4 {}
-T {Mi, Men, Mep: minimum size; Men and Mep pull vbn and vbp off when disabled} 260 700 0 0 0.3 0.3 {layer=4}
+T {Mi, Men, Mep, Mc*: minimum size; with enable low they put vbn, vbnc, vbbc and vcm at vss, vbp and vbpc at vdd} 260 700 0 0 0.3 0.3 {layer=4}
 T {reference} 520 -20 0 0 0.4 0.4 {}
 T {Mnrc: gm/ID 18 at L 1, 5 uA each, sets the sinks' cascode gate} 520 10 0 0 0.3 0.3 {layer=4}
 T {Mnr: from iref, gm/ID 18 at L 5, 5 uA each} 520 40 0 0 0.3 0.3 {layer=4}
@@ -21,11 +20,11 @@ T {cascode gate} 1600 -20 0 0 0.4 0.4 {}
 T {Mpb: copy of Mpc at 5 uA; Rpc 42 kOhm: vbpc sits one Mpc VSG and Rpc below vdd} 1600 10 0 0 0.3 0.3 {layer=4}
 T {Mn2: copy of Mnr, 5 uA} 1600 40 0 0 0.3 0.3 {layer=4}
 T {vcm} 2020 -20 0 0 0.4 0.4 {}
-T {Mps: copies Mpr; Mpsc: cascode gm/ID 18 at L 0.5} 2020 10 0 0 0.3 0.3 {layer=4}
+T {Mps: copies Mpr finger for finger; Mpsc: cascode gm/ID 18 at L 0.5} 2020 10 0 0 0.3 0.3 {layer=4}
 T {Rb: vcm about 0.2 V above the replica, the tail room; Mrep: diode at gm/ID 10 and L 3 like Min, 10 uA} 2020 40 0 0 0.3 0.3 {layer=4}
 T {Cvcm: 1.8 pF decoupling} 2020 70 0 0 0.3 0.3 {layer=4}
 T {cascode lines} 2660 -20 0 0 0.4 0.4 {}
-T {Mpn: copy of Mp density, 2.5 uA each; Rbc lifts vbbc about 35 mV over vbnc, the buffer's own split} 2660 10 0 0 0.3 0.3 {layer=4}
+T {Mpn: copy of Mp density at Mpr finger width, 2 and 3 uA; Rbc lifts vbbc about 35 mV over vbnc, the buffer's own split} 2660 10 0 0 0.3 0.3 {layer=4}
 T {Mncr: diodes at gm/ID 22 and L 0.5 like Mnc, 2.5 uA each; Rnc sets the input drains about 0.24 V over their sources} 2660 40 0 0 0.3 0.3 {layer=4}
 T {wire load} 3300 -20 0 0 0.4 0.4 {}
 T {layout estimates, left out of LVS} 3300 10 0 0 0.3 0.3 {layer=4}
@@ -219,10 +218,10 @@ C {devices/lab_pin.sym} 1620 410 0 0 {name=l48 lab=vbn}
 C {devices/lab_pin.sym} 1660 460 0 0 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 1660 260 2 0 {name=l50 lab=pb}
 C {devices/lab_pin.sym} 1660 360 2 0 {name=l51 lab=vbpc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2060 210 0 0 {name=Mps_a w=17.843u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 210 0 0 {name=Mps_a w=17.843u l=2u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 210 2 0 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 2040 210 0 0 {name=l53 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 210 0 0 {name=Mps_b w=17.843u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 210 0 0 {name=Mps_b w=17.843u l=2u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2200 210 2 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 2160 210 0 0 {name=l55 lab=vbp}
 C {devices/lab_pin.sym} 2080 160 0 0 {name=l56 lab=vdd}
@@ -241,10 +240,10 @@ C {devices/lab_pin.sym} 2200 360 2 0 {name=l64 lab=vcm}
 C {devices/lab_pin.sym} 2080 460 2 0 {name=l65 lab=q}
 C {sg13g2_pr/cap_cmim.sym} 2360 520 0 0 {name=Cvcm model=cap_cmim w=35e-6 l=35e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 580 2 0 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 210 0 0 {name=Mpn_a w=8.921u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 210 0 0 {name=Mpn_a w=7.137u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 210 2 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 2680 210 0 0 {name=l68 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2820 210 0 0 {name=Mpn_b w=8.921u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 210 0 0 {name=Mpn_b w=10.706u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2840 210 2 0 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 2800 210 0 0 {name=l70 lab=vbp}
 C {devices/lab_pin.sym} 2720 160 0 0 {name=l71 lab=vdd}
@@ -273,3 +272,24 @@ C {devices/lab_pin.sym} 3810 200 2 0 {name=l85 lab=vss}
 C {devices/capa.sym} 3960 150 0 0 {name=Cw5 value=20f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 3960 100 2 0 {name=l86 lab=vbbc}
 C {devices/lab_pin.sym} 3960 200 2 0 {name=l87 lab=vss}
+T {clamps} 260 740 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 820 0 0 {name=Mcn w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 790 0 0 {name=l201 lab=vbnc}
+C {devices/lab_pin.sym} 280 820 0 0 {name=l202 lab=enb}
+C {devices/lab_pin.sym} 320 820 2 0 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 320 850 2 0 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 950 0 0 {name=Mcb w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 920 0 0 {name=l205 lab=vbbc}
+C {devices/lab_pin.sym} 280 950 0 0 {name=l206 lab=enb}
+C {devices/lab_pin.sym} 320 950 2 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 320 980 2 0 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1080 0 0 {name=Mcv w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1050 0 0 {name=l209 lab=vcm}
+C {devices/lab_pin.sym} 280 1080 0 0 {name=l210 lab=enb}
+C {devices/lab_pin.sym} 320 1080 2 0 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 320 1110 2 0 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1210 0 0 {name=Mcp w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1180 0 0 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 280 1210 0 0 {name=l214 lab=enable}
+C {devices/lab_pin.sym} 320 1210 2 0 {name=l215 lab=vdd}
+C {devices/lab_pin.sym} 320 1240 2 0 {name=l216 lab=vbpc}

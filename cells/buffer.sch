@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by cells/sheets/buffer.py from the sizes on this sheet (edit sizes here, placement there)} 10 -110 0 0 0.3 0.3 {layer=8}
 T {ports} 10 -20 0 0 0.4 0.4 {}
 T {buffer: two unity-gain followers, each a cascoded pair into a PMOS mirror} 300 -60 0 0 0.4 0.4 {}
 T {Mbl, Mbo: PMOS mirror, gm/ID 15 at L 0.5, 23 uA each, low VSG leaves the cascodes room at 1.08 V} 1900 100 0 0 0.3 0.3 {layer=4}

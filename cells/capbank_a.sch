@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by cells/sheets/capbank.py from the sizes on this sheet (edit sizes here, placement there)} 10 -110 0 0 0.3 0.3 {layer=8}
 T {ports} 10 -20 0 0 0.4 0.4 {}
 T {capbank_a: per node a fixed cap to vss and a switched cap to its plate; the switch grounds the plate in the 1 MHz range} 300 -60 0 0 0.4 0.4 {}
 T {range inverter} 240 -20 0 0 0.4 0.4 {}

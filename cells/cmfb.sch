@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by cells/sheets/cmfb.py from the sizes on this sheet (edit sizes here, placement there)} 10 -110 0 0 0.3 0.3 {layer=8}
 T {ports} 10 -20 0 0 0.4 0.4 {}
 T {cmfb: sense resistors to mid, then a gain of 0.7 against vcm into vcmfb} 300 -60 0 0 0.4 0.4 {}
 T {sense resistors and bypass} 240 -20 0 0 0.4 0.4 {}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by cells/sheets/gm.py from the sizes on this sheet (edit sizes here, placement there)} 10 -110 0 0 0.3 0.3 {layer=8}
 T {ports} 10 -20 0 0 0.4 0.4 {}
 T {gm: split-tail NMOS pair, Rs between the sources, cascoded to PMOS loads} 500 -60 0 0 0.4 0.4 {}
 T {Mp: gm/ID 14 at L 2, 6 uA each, 60% of the load; Mpf: same, 4 uA each, 40%, from the cmfb (its Md2 mirrored 8:3)} 2160 110 0 0 0.3 0.3 {layer=4}

@@ -41,12 +41,14 @@ foreach half {a b} {
     device bias Mnrc_$half sg13_lv_nmos 1 18 5u 0.25 0.2 1
     device bias Mn1c_$half sg13_lv_nmos 1 18 5u 0.25 0.2 1
     device bias Mpr_$half sg13_lv_pmos 2 14 5u 0.2 0 5
-    device bias Mps_$half sg13_lv_pmos 2 14 5u 0.2 0 4
+    device bias Mps_$half sg13_lv_pmos 2 14 5u 0.2 0 5
     device bias Mpsc_$half sg13_lv_pmos 0.5 18 5u 0.3 0.2 2
     device bias Mprc_$half sg13_lv_pmos 0.5 18 5u 0.25 0.2 2
-    device bias Mpn_$half sg13_lv_pmos 2 14 2.5u 0.2 0 2
     device bias Mncr_$half sg13_lv_nmos 0.5 22 2.5u 0.3 0.2 1
 }
+# Mpn in two and three fingers at Mpr's finger width, 5 uA in all
+device bias Mpn_a sg13_lv_pmos 2 14 2u 0.2 0 2
+device bias Mpn_b sg13_lv_pmos 2 14 3u 0.2 0 3
 device bias Mrep sg13_lv_nmos 3 10 10u 0.3 0 1
 device bias Mpb sg13_lv_pmos 0.5 18 5u 0.25 0.2 2
 device bias Mn2 sg13_lv_nmos 5 18 5u 0.25 0 5
@@ -54,6 +56,10 @@ fixed bias Mi_n sg13_lv_nmos 0.13 1 1
 fixed bias Mi_p sg13_lv_pmos 0.13 2 1
 fixed bias Men sg13_lv_nmos 0.13 1 1
 fixed bias Mep sg13_lv_pmos 0.13 1 1
+fixed bias Mcn sg13_lv_nmos 0.13 1 1
+fixed bias Mcb sg13_lv_nmos 0.13 1 1
+fixed bias Mcv sg13_lv_nmos 0.13 1 1
+fixed bias Mcp sg13_lv_pmos 0.13 1 1
 
 # buffer: tails, input and feedback devices, cascodes and mirror
 foreach side {p n} {
