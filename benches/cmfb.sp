@@ -94,6 +94,10 @@ idm_xbn 0 xbn dc 0 ac 0
 idm_ybp 0 ybp dc 0 ac 0
 idm_ybn 0 ybn dc 0 ac 0
 
+* KLU fails on the 1 MH hold inductors (every gmin step fails and ngspice falls back
+* to a transient op), so this bench solves with the sparse solver
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale

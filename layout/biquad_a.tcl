@@ -107,9 +107,11 @@ set cmfb_offset [expr {($gx1 + $gx2) / 2.0 - ($cx1 + $cx2) / 2.0}]
 # and the cmfb's. Within a channel, nets of the lower cells only sit low, nets of
 # the upper cells only sit high, and shared nets between them, so that no pin
 # stub crosses another stub's track span.
-# A - leaves a track empty, so that the filter nodes sit two pitches apart.
-set channel1 {range vdd vss vbn xp - xn - yp - yn - inp inn vbnc}
-set channel2 {vbp vbpc vdd xp - xn - yp - yn - vss vbn vcm}
+# A - leaves a track empty, so that the filter nodes sit two pitches apart. The
+# halves are mirrored about the channel centre (xp yp | yn xn), each with a gap to
+# the supply beside it, so that both sides of a node see the same neighbours.
+set channel1 {range vdd vss - xp - yp - yn - xn - vbn inp inn vbnc}
+set channel2 {vbp vbpc vdd - xp - yp - yn - xn - vss vbn vcm}
 
 set channel1_y [expr {$bank_height + $channel_margin}]
 set gm_y [expr {$channel1_y + [llength $channel1] * $track_pitch + $channel_margin}]
@@ -182,7 +184,7 @@ foreach net $risers {
 if {$riser_x > $margin - 1.0} { error "risers reach the gm row" }
 foreach {gap nets} {1 {xp xn} 2 {yp yn}} {
     set gap_x [expr {$margin + $gap * ($gm_width + $unit_gap) - $unit_gap / 2.0}]
-    set offset [expr {-($track_pitch) * ([llength $nets] - 1) / 2.0}]
+    set offset [expr {-$track_pitch * ([llength $nets] - 1)}]
     foreach net $nets {
         lappend stubs [list $net [expr {$gap_x + $offset}] $track(1,$net) $track(2,$net) riser]
         set offset [expr {$offset + 2 * $track_pitch}]
