@@ -915,3 +915,48 @@ cascode together are still about 40 mV short, and the smaller input devices cost
 0.6 mV of offset sigma. No attempt is taken into the circuit; the row
 ``headroom:buffer_cascode`` stays open with its best figure, -44.1 mV at ff_hot
 (attempt 3).
+
+Gm stack attempts
+-----------------
+
+Commands: ``signoff sim signoff/lazgmc.toml headroom`` at the five corners and
+``signoff sim signoff/lazgmc.toml thd --corner ff_hot``, on commit 75e90df
+with only the named resistor lengths of cells/bias.sch changed, extracted core
+(the headroom bench takes its operating point from the core's schematic, since
+the extraction adds capacitance only), 2026-12-25. Without a change the unit's
+devices at ff_hot read, as VDS less Vdsat: tail ``Mt`` +8.2 mV, input ``Min``
++48.8 mV, cascode ``Mnc`` -55.8 mV, loads ``Mp`` +35.6 mV and PMOS cascode
+``Mpc`` +441 mV, and THD at ff_hot is -43.2 dBc (1 MHz) and -42.1 dBc (4 MHz).
+The least margin of every device, the buffer's included, reads -20.8 (tt),
+-41.6 (ss_cold), -50.6 (ss_hot), -2.3 (ff_cold) and -60.3 mV (ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - gm unit at ff_hot, mV (Mt / Min / Mnc)
+     - least of every device, mV (tt / ss_cold / ss_hot / ff_cold / ff_hot)
+     - THD at ff_hot, dBc (1 / 4 MHz)
+   * - 1
+     - ``Rb`` 40 to 48 um, so vcm rises 37 to 44 mV (0.627 V at tt)
+     - +38.6 / +19.8 / -25.3
+     - +14.6 / -42.3 / -51.3 / +30.1 / -29.3
+     - -40.2 / -38.4
+   * - 2
+     - as attempt 1, with ``Rnc`` 182 to 196 um, so the input drains rise with
+       the sources
+     - +39.6 / +47.9 / -55.1
+     - -17.9 / -59.2 / -73.7 / -0.5 / -59.7
+     - -42.8 / -41.9
+
+What it shows: a higher vcm moves VDS into the tail and the cascode, both from
+the input device (the input drains are held from vss by ``Rnc``), and the input
+device's VDS is what THD follows at ff_hot: 29 mV less of it costs 3.7 dB,
+leaving 0.4 dB to the -38 dBc row. Raising the input drains with the sources
+(attempt 2) keeps THD and gives the tails 31 mV more, but the taller cascode
+line takes the PMOS source ``Mpn`` of the vbbc line to -22 mV at ss_cold and
+ss_hot. In the 4 MHz range at ff_hot the input device's VGS (0.363 V) is 7 mV
+short of its own Vdsat and the cascode's together, so no split of it between
+the two gives both 50 mV. Neither attempt is taken into the circuit; the row
+``lazgmc:spec:headroom`` stays open with the figures of the unchanged circuit.
