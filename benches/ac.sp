@@ -1,10 +1,10 @@
-* lazgmc ac: cutoff, rejection at 8 fc and DC gain
+* lazgmc ac: cutoff, rejection at 8 fc, DC gain, section f0 and Q, Butterworth deviation, PSRR and CMRR
 .include spice/gm_unit.spice
 .include spice/biquad_b.spice
 .include spice/lazgmc.spice
 
 * supply, reference, pins through 1 kOhm
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} ac 0
 iref vdd iref 10u
 venable enable_drive 0 {vdd}
 renable enable_drive enable 1k
@@ -55,5 +55,70 @@ print fc_ratio rejection_db gain_db
 let delay_us = -deriv(cph(v(outp) - v(outn))) / (2 * pi) * 1e6
 meas ac group_delay_us find delay_us at=$f10
 meas ac group_delay_peak_us max delay_us from=$f10 to=$fnom
+
+* each section's f0 at its -90 degree point, where a second-order low-pass has |H| = Q |H(0)|
+let section_a = v(xdut.yap, xdut.yan) / v(sp, sn)
+let section_b = v(xdut.ybp, xdut.ybn) / v(xdut.yap, xdut.yan)
+let phase_a_deg = 180 / pi * cph(section_a)
+let phase_b_deg = 180 / pi * cph(section_b)
+let gain_a = db(section_a)
+let gain_b = db(section_b)
+meas ac a_dc_db find gain_a at=100
+meas ac b_dc_db find gain_b at=100
+meas ac f0_a_hz when phase_a_deg=-90 cross=1
+meas ac f0_b_hz when phase_b_deg=-90 cross=1
+set f0a = "$&f0_a_hz"
+set f0b = "$&f0_b_hz"
+meas ac a_f0_db find gain_a at=$f0a
+meas ac b_f0_db find gain_b at=$f0b
+let f0_a_ratio = f0_a_hz / $fnom
+let f0_b_ratio = f0_b_hz / $fnom
+let q_a = 10^((a_f0_db - a_dc_db) / 20)
+let q_b = 10^((b_f0_db - b_dc_db) / 20)
+print f0_a_ratio q_a f0_b_ratio q_b
+
+* deviation from a fourth-order Butterworth at the response's own cutoff
+let f3 = f3db
+set f3 = "$&f3"
+let f3x2 = 2 * f3db
+set f3x2 = "$&f3x2"
+let f3half = f3db / 2
+set f3half = "$&f3half"
+let ideal_db = -10 * log10(1 + (real(frequency) / f3db)^8)
+let deviation = response - gain_db - ideal_db
+let deviation_size = abs(deviation)
+meas ac bw_dev_db max deviation_size from=100 to=$f3
+meas ac bw_dev_half_db find deviation at=$f3half
+meas ac bw_dev_2fc_db find deviation at=$f3x2
+
+* differential gain at 100 kHz and at the nominal cutoff, for the rejection ratios
+meas ac dm_100k_db find response at=100k
+meas ac dm_fc_db find response at=$fnom
+set dm_100k = "$&dm_100k_db"
+set dm_fc = "$&dm_fc_db"
+
+* supply: 1 V on vdd, inputs quiet
+alter vsp acmag=0
+alter vsn acmag=0
+alter vdd acmag=1
+ac dec 50 100 200meg
+let supply_db = vdb(outp, outn)
+meas ac supply_100k_db find supply_db at=100k
+meas ac supply_fc_db find supply_db at=$fnom
+let psrr_100k_db = $dm_100k - supply_100k_db
+let psrr_fc_db = $dm_fc - supply_fc_db
+print psrr_100k_db psrr_fc_db
+
+* input common mode: 1 V on both sources
+alter vdd acmag=0
+alter vsp acmag=1
+alter vsn acmag=1
+ac dec 50 100 200meg
+let common_db = vdb(outp, outn)
+meas ac common_100k_db find common_db at=100k
+meas ac common_fc_db find common_db at=$fnom
+let cmrr_100k_db = $dm_100k - common_100k_db
+let cmrr_fc_db = $dm_fc - common_fc_db
+print cmrr_100k_db cmrr_fc_db
 .endc
 .end
