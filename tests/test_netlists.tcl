@@ -15,7 +15,7 @@ namespace eval ::netlisttest {
     variable wire_loads {gm 4 cmfb 2 capbank_a 0 capbank_b 0 bias 5 buffer 2}
     variable units {
         capbank_a {xp 28 xn 28 yp 8 yn 8}
-        capbank_b {xp 11 xn 11 yp 19 yn 19}
+        capbank_b {xp 10 xn 10 yp 21 yn 21}
     }
 }
 
