@@ -9,19 +9,19 @@ T {capbank_b: per node a fixed cap to vss and a switched cap to its plate; the s
 T {range inverter} 240 -20 0 0 0.4 0.4 {}
 T {Mi: minimum size, drives rngb to the switches} 240 10 0 0 0.3 0.3 {layer=4}
 T {node xp} 660 -20 0 0 0.4 0.4 {}
-T {Cf: 1.45 pF, sets the 4 MHz total with the node parasitics and, with node y, Q in that range} 660 420 0 0 0.3 0.3 {layer=4}
+T {Cf: 1.55 pF, sets the 4 MHz total with the node parasitics and, with node y, Q in that range} 660 420 0 0 0.3 0.3 {layer=4}
 T {Cs, Ct: 10 units of 20 um x 20 um plus trim, about 3x the node total at 4 MHz, Q = 1.307 in the 1 MHz range} 660 450 0 0 0.3 0.3 {layer=4}
 T {Ms, Mk: Ron Cs pole far above 8 fc, keeper on vbn, weak inversion, so it adds under 0.5% of Gm at 4 MHz} 660 480 0 0 0.3 0.3 {layer=4}
 T {node xn} 1660 -20 0 0 0.4 0.4 {}
-T {Cf: 1.45 pF, sets the 4 MHz total with the node parasitics and, with node y, Q in that range} 1660 420 0 0 0.3 0.3 {layer=4}
+T {Cf: 1.55 pF, sets the 4 MHz total with the node parasitics and, with node y, Q in that range} 1660 420 0 0 0.3 0.3 {layer=4}
 T {Cs, Ct: 10 units of 20 um x 20 um plus trim, about 3x the node total at 4 MHz, Q = 1.307 in the 1 MHz range} 1660 450 0 0 0.3 0.3 {layer=4}
 T {Ms, Mk: Ron Cs pole far above 8 fc, keeper on vbn, weak inversion, so it adds under 0.5% of Gm at 4 MHz} 1660 480 0 0 0.3 0.3 {layer=4}
 T {node yp} 2660 -20 0 0 0.4 0.4 {}
-T {Cf: 2.81 pF, sets the 4 MHz total with the node parasitics and, with node x, Q in that range} 2660 420 0 0 0.3 0.3 {layer=4}
+T {Cf: 2.99 pF, sets the 4 MHz total with the node parasitics and, with node x, Q in that range} 2660 420 0 0 0.3 0.3 {layer=4}
 T {Cs, Ct: 21 units of 20 um x 20 um plus trim, about 3x the node total at 4 MHz, Q = 1.307 in the 1 MHz range} 2660 450 0 0 0.3 0.3 {layer=4}
 T {Ms, Mk: Ron Cs pole far above 8 fc, keeper on vbn, weak inversion, so it adds under 0.5% of Gm at 4 MHz} 2660 480 0 0 0.3 0.3 {layer=4}
 T {node yn} 3660 -20 0 0 0.4 0.4 {}
-T {Cf: 2.81 pF, sets the 4 MHz total with the node parasitics and, with node x, Q in that range} 3660 420 0 0 0.3 0.3 {layer=4}
+T {Cf: 2.99 pF, sets the 4 MHz total with the node parasitics and, with node x, Q in that range} 3660 420 0 0 0.3 0.3 {layer=4}
 T {Cs, Ct: 21 units of 20 um x 20 um plus trim, about 3x the node total at 4 MHz, Q = 1.307 in the 1 MHz range} 3660 450 0 0 0.3 0.3 {layer=4}
 T {Ms, Mk: Ron Cs pole far above 8 fc, keeper on vbn, weak inversion, so it adds under 0.5% of Gm at 4 MHz} 3660 480 0 0 0.3 0.3 {layer=4}
 N 320 60 320 80 {lab=vdd}
@@ -94,10 +94,10 @@ C {devices/lab_pin.sym} 280 210 0 0 {name=l5 lab=range}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 320 160 2 0 {name=l7 lab=rngb}
 C {devices/lab_pin.sym} 700 100 0 0 {name=l8 lab=xp}
-C {sg13g2_pr/cap_cmim.sym} 700 150 0 0 {name=Cfxp model=cap_cmim w=30.98e-6 l=30.98e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 150 0 0 {name=Cfxp model=cap_cmim w=32.09e-6 l=32.09e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l9 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 850 150 0 0 {name=Csxp[9:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1000 150 0 0 {name=Ctxp model=cap_cmim w=19.2e-6 l=19.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 150 0 0 {name=Ctxp model=cap_cmim w=24.0e-6 l=24.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 240 2 0 {name=l10 lab=pxp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 830 300 0 0 {name=Msxp w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 850 350 2 0 {name=l11 lab=vss}
@@ -108,10 +108,10 @@ C {devices/lab_pin.sym} 1000 350 2 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 960 300 0 0 {name=l15 lab=vbn}
 C {devices/lab_pin.sym} 1000 300 2 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 1700 100 0 0 {name=l17 lab=xn}
-C {sg13g2_pr/cap_cmim.sym} 1700 150 0 0 {name=Cfxn model=cap_cmim w=30.98e-6 l=30.98e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 150 0 0 {name=Cfxn model=cap_cmim w=32.09e-6 l=32.09e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 200 0 0 {name=l18 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1850 150 0 0 {name=Csxn[9:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2000 150 0 0 {name=Ctxn model=cap_cmim w=19.2e-6 l=19.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 150 0 0 {name=Ctxn model=cap_cmim w=24.0e-6 l=24.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 240 2 0 {name=l19 lab=pxn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1830 300 0 0 {name=Msxn w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1850 350 2 0 {name=l20 lab=vss}
@@ -122,10 +122,10 @@ C {devices/lab_pin.sym} 2000 350 2 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1960 300 0 0 {name=l24 lab=vbn}
 C {devices/lab_pin.sym} 2000 300 2 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 2700 100 0 0 {name=l26 lab=yp}
-C {sg13g2_pr/cap_cmim.sym} 2700 150 0 0 {name=Cfyp model=cap_cmim w=43.27e-6 l=43.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 150 0 0 {name=Cfyp model=cap_cmim w=44.62e-6 l=44.62e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 200 0 0 {name=l27 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2850 150 0 0 {name=Csyp[20:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3000 150 0 0 {name=Ctyp model=cap_cmim w=5.18e-6 l=5.18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 150 0 0 {name=Ctyp model=cap_cmim w=19.56e-6 l=19.56e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 240 2 0 {name=l28 lab=pyp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2830 300 0 0 {name=Msyp w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2850 350 2 0 {name=l29 lab=vss}
@@ -136,10 +136,10 @@ C {devices/lab_pin.sym} 3000 350 2 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 2960 300 0 0 {name=l33 lab=vbn}
 C {devices/lab_pin.sym} 3000 300 2 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 3700 100 0 0 {name=l35 lab=yn}
-C {sg13g2_pr/cap_cmim.sym} 3700 150 0 0 {name=Cfyn model=cap_cmim w=43.27e-6 l=43.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3700 150 0 0 {name=Cfyn model=cap_cmim w=44.62e-6 l=44.62e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3700 200 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3850 150 0 0 {name=Csyn[20:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4000 150 0 0 {name=Ctyn model=cap_cmim w=5.18e-6 l=5.18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4000 150 0 0 {name=Ctyn model=cap_cmim w=19.56e-6 l=19.56e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4000 240 2 0 {name=l37 lab=pyn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3830 300 0 0 {name=Msyn w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3850 350 2 0 {name=l38 lab=vss}

@@ -17,12 +17,12 @@ set netlist [file join $here .. build netlists capbank_a.lvs.spice]
 set columns {
     {xp pxp 10 {}}
     {xn pxn 10 {}}
-    {xp vss  7 {Ctfxp}}
+    {xp vss  6 {Ctfxp}}
     {yp pyp  8 {Ctyp Cfyp}}
     {xp pxp  8 {Ctxp}}
     {xn pxn  8 {Ctxn}}
     {yn pyn  8 {Ctyn Cfyn}}
-    {xn vss  7 {Ctfxn}}
+    {xn vss  6 {Ctfxn}}
     {xp pxp 10 {}}
     {xn pxn 10 {}}
 }
