@@ -51,7 +51,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
 LAYOUT_LEAVES := gm cmfb capbank_a
 
-$(LAYOUT_DIR)/%.gds: layout/%.tcl build/netlists/%.lvs.spice
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl build/netlists/%.lvs.spice
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \

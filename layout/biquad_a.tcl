@@ -3,27 +3,12 @@
 if {[catch {
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
 set netlist [file join $here .. build netlists biquad_a.lvs.spice]
 
 units microns
 snap internal
 drc off
-
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# Via3 with its landing pads, Metal3 below and Metal4 above
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
 
 # leaf cells: outline and pins, read from the cells themselves
 
@@ -58,16 +43,11 @@ load biquad_a
 # is {x1 y1 x2 y2}. The outline's lower-left corner goes to x y, and flip mirrors
 # the cell about a horizontal line. The transform is taken from where Magic put
 # the outline, so the cell's own origin does not matter.
-proc place {cell instance x y {flip 0}} {
+proc place_leaf {cell instance x y {flip 0}} {
     global cells pins
     lassign [dict get $cells $cell bbox] lx1 ly1 lx2 ly2
-    box values [grid [expr {$x - $lx1}]]um [grid [expr {$y - $ly1}]]um \
-        [grid [expr {$x - $lx1}]]um [grid [expr {$y - $ly1}]]um
-    set id [getcell $cell [expr {$flip ? "v" : "0"}]]
-    select cell $id
-    identify $instance
-    lassign [box values] bx1 by1 bx2 by2
-    select clear
+    lassign [place $cell $instance [expr {$x - $lx1}] [expr {$y - $ly1}] \
+        [expr {$flip ? "v" : "0"}]] bx1 by1 bx2 by2
     if {abs(($bx2 - $bx1) - ($lx2 - $lx1)) > 0.003 || abs(($by2 - $by1) - ($ly2 - $ly1)) > 0.003} {
         error "$instance: outline $bx1 $by1 $bx2 $by2 does not match the cell's $lx1 $ly1 $lx2 $ly2"
     }
@@ -135,13 +115,13 @@ set units {
 set index 0
 foreach {unit inputs outputs} $units {
     set x [expr {$margin + $index * ($gm_width + $unit_gap)}]
-    place gm x${unit}_gm $x $gm_y
-    place cmfb x${unit}_cmfb [expr {$x + $cmfb_offset}] $cmfb_y 1
+    place_leaf gm x${unit}_gm $x $gm_y
+    place_leaf cmfb x${unit}_cmfb [expr {$x + $cmfb_offset}] $cmfb_y 1
     incr index
 }
 set row_end [expr {$margin + 4 * $gm_width + 3 * $unit_gap}]
 set bank_x [expr {$margin + 1.5 * ($gm_width + $unit_gap) - 190.0}]
-place capbank_a xbank $bank_x 0
+place_leaf capbank_a xbank $bank_x 0
 
 # connections: every pin lands on its net's track in the channel it faces
 
@@ -210,8 +190,8 @@ set stacked {cmfb.outp cmfb.outn}
 foreach stub $stubs {
     lassign $stub net x y1 y2 name
     rect metal4 [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.3}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.3}]
-    if {[regsub {^x[a-z0-9]+_} $name ""] ni $stacked} { via3 $x $y1 }
-    via3 $x $y2
+    if {[regsub {^x[a-z0-9]+_} $name ""] ni $stacked} { pad_via3 $x $y1 }
+    pad_via3 $x $y2
 }
 
 # the vcmfb line of each unit runs straight up from the gm to its cmfb
@@ -224,8 +204,8 @@ foreach {unit inputs outputs} $units {
         if {abs($sx - $x) < 1.2} { error "vcmfb of $unit meets the $net stub at x $sx" }
     }
     rect metal4 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] [expr {$bottom + 0.6}]
-    via3 $x [expr {$top - 0.5}]
-    via3 $x [expr {$bottom + 0.5}]
+    pad_via3 $x [expr {$top - 0.5}]
+    pad_via3 $x [expr {$bottom + 0.5}]
 }
 
 # tracks, each from its first to its last stub

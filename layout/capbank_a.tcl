@@ -8,6 +8,7 @@
 # strip's capacitance to the substrate.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
 set netlist [file join $here .. build netlists capbank_a.lvs.spice]
 
 # Columns between the dummy columns, left to right: the node on the top plates,
@@ -56,94 +57,9 @@ set nodepitch 5.0
 set nodewidth 2.2
 set riserw 2.2
 
-proc fmt {v} { return [format %.3f $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    paint $layer
-}
-
 proc lower {name key value} {
     upvar $name low
     if {![dict exists $low $key] || $value < [dict get $low $key]} { dict set low $key $value }
-}
-
-# Netlist devices
-proc read_netlist {path} {
-    set devices [dict create]
-    set f [open $path]
-    foreach line [split [read $f] \n] {
-        if {![string match {X*} $line]} continue
-        set words [regexp -all -inline {\S+} $line]
-        set params [dict create]
-        set nodes {}
-        set model ""
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                dict set params $key [magic::spice2float $value]
-            } elseif {$model eq "" && [regexp {^(sg13_|cap_)} $word]} {
-                set model $word
-            } else {
-                lappend nodes $word
-            }
-        }
-        dict set devices [string range [lindex $words 0] 1 end] \
-            [dict create model $model nodes $nodes params $params]
-    }
-    close $f
-    return $devices
-}
-
-proc microns {value} { return [expr {round($value * 1e6 * 1000) / 1000.0}] }
-
-# Paint of a saved subcell, in um about its origin
-proc read_mag {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set scale 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> num den]} {
-        set scale [expr {0.01 * $num / $den}]
-    }
-    set shapes [dict create]
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
-        }
-    }
-    return $shapes
-}
-
-proc bounds {rects} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach r $rects {
-        lassign $r a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# Touching rectangles grouped, as bounding boxes sorted by x
-proc clusters {rects} {
-    set groups {}
-    foreach r [lsort -real -index 0 $rects] {
-        set placed 0
-        for {set i 0} {$i < [llength $groups]} {incr i} {
-            lassign [lindex $groups $i] a b c d
-            lassign $r p q s t
-            if {$p <= $c && $s >= $a && $q <= $d && $t >= $b} {
-                lset groups $i [bounds [list [lindex $groups $i] $r]]
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} { lappend groups $r }
-    }
-    return [lsort -real -index 0 $groups]
 }
 
 # A shape drawn below a unit, turned to face side dir of it
@@ -154,56 +70,6 @@ proc facing {dir x1 y1 x2 y2 plate} {
         w { return [list $y1 $x1 $y2 $x2] }
         e { return [list [expr {$plate - $y2}] $x1 [expr {$plate - $y1}] $x2] }
     }
-}
-
-proc shift {r dx dy} {
-    lassign $r x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-# A MOS with its guard ring, centred at x y. Returns the drawn strips, gate
-# contacts and ring sides in the top cell's um.
-proc place_mos {name device x y {options {}}} {
-    set model [dict get $device model]
-    set params [dict get $device params]
-    set fingers [expr {int([dict get $params ng])}]
-    set p [sg13g2::${model}_defaults]
-    dict set p w [microns [expr {[dict get $params w] / $fingers}]]
-    dict set p l [microns [dict get $params l]]
-    dict set p nf $fingers
-    dict set p guard 1
-    set p [dict merge $p $options]
-    box 0 0 0 0
-    magic::gencell sg13g2::$model $name {*}$p
-    select cell $name
-    set cell [instance list celldef]
-    lassign [box values] x1 y1 x2 y2
-    move to [fmt [expr {$x - ($x2 - $x1) / 2.0}]]um [fmt [expr {$y - ($y2 - $y1) / 2.0}]]um
-    select clear
-    writeall force $cell
-    set shapes [read_mag $cell.mag]
-
-    set strips {}
-    set gtop {}
-    set gbot {}
-    foreach r [clusters [dict get $shapes via1]] {
-        lassign $r a b c d
-        if {$b < 0 && $d > 0} {
-            lappend strips [shift $r $x $y]
-        } elseif {$b > 0} {
-            lappend gtop $r
-        } else {
-            lappend gbot $r
-        }
-    }
-    set tapkind [expr {[dict exists $shapes psubdiffcont] ? "psubdiffcont" : "nsubdiffcont"}]
-    set ring [dict get $shapes $tapkind]
-    set right [lindex [lsort -real -index 0 $ring] end]
-    set top [lindex [lsort -real -index 1 $ring] end]
-    set bottom [lindex [lsort -real -index 1 $ring] 0]
-    return [dict create strips $strips \
-        gtop [shift [bounds $gtop] $x $y] gbot [shift [bounds $gbot] $x $y] \
-        right [shift $right $x $y] top [shift $top $x $y] bottom [shift $bottom $x $y]]
 }
 
 # Metal3 line from x1 to a left trunk, then up through Metal4 onto it
@@ -255,14 +121,13 @@ proc strip_via2 {r {y1 ""} {y2 ""}} {
 }
 
 if {[catch {
-    set devices [read_netlist $netlist]
-    set ports {xp xn yp yn range vbn vdd vss}
+    read_netlist $netlist capbank_a
 
     # Unit size: the most common cap side in the netlist
     set sizes [dict create]
     dict for {name device} $devices {
         if {[dict get $device model] ne "cap_cmim"} continue
-        dict incr sizes [microns [dict get $device params w]]
+        dict incr sizes [microns [dict get $device params w] 0.001]
     }
     set unit [lindex [lsort -stride 2 -index 1 -integer -decreasing $sizes] 0]
 
@@ -272,7 +137,7 @@ if {[catch {
     set others [dict create]
     dict for {name device} $devices {
         if {[dict get $device model] ne "cap_cmim"} continue
-        if {[microns [dict get $device params w]] == $unit} {
+        if {[microns [dict get $device params w] 0.001] == $unit} {
             dict incr want [join [dict get $device nodes] /]
         } else {
             dict set others $name 1
@@ -371,7 +236,7 @@ if {[catch {
             if {$g > 0 && $g < $rows - 1 && $c > 0 && $c < $cols - 1} continue
             set x0 [lindex $colx $c]
             set y0 [lindex $rowy $g]
-            box [fmt $x0]um [fmt $y0]um [fmt $x0]um [fmt $y0]um
+            box [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
             getcell $unitcell child ll
             if {$g == 0} {
                 set dir s
@@ -411,7 +276,7 @@ if {[catch {
         for {set r 0} {$r < $count} {incr r} { lappend stack [list "" $unit $bottom] }
         foreach name $extras {
             set device [dict get $devices $name]
-            lappend stack [list $name [microns [dict get $device params w]] [lindex [dict get $device nodes] 1]]
+            lappend stack [list $name [microns [dict get $device params w] 0.001] [lindex [dict get $device nodes] 1]]
         }
         set previous ""
         set g 1
@@ -422,7 +287,7 @@ if {[catch {
             set half [expr {($side + 1.2) / 2.0}]
             set contact [expr {$side / 2.0 - 0.2}]
             if {$name eq ""} {
-                box [fmt $x0]um [fmt $y0]um [fmt $x0]um [fmt $y0]um
+                box [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
                 getcell $unitcell child ll
             } else {
                 set p [sg13g2::cap_cmim_defaults]
@@ -430,7 +295,7 @@ if {[catch {
                 dict set p l $side
                 set lx [expr {round(($xc - $half) * 200) / 200.0}]
                 set ly [expr {round(($yc - $half) * 200) / 200.0}]
-                box [fmt $lx]um [fmt $ly]um [fmt $lx]um [fmt $ly]um
+                box [grid $lx]um [grid $ly]um [grid $lx]um [grid $ly]um
                 magic::gencell sg13g2::cap_cmim $name {*}$p
             }
             if {$previous ne ""} {
@@ -517,7 +382,7 @@ if {[catch {
     foreach entry $switches g {1 3 5 7} {
         lassign $entry net switch keeper
         set cy0 [expr {[lindex $rowy $g] + 2.0}]
-        set m [place_mos $switch [dict get $devices $switch] $xswitch [expr {$cy0 + 4.5}] {conn_gates 1}]
+        set m [place_guarded_mos $switch $xswitch [expr {$cy0 + 4.5}] {conn_gates 1}]
         set strips [dict get $m strips]
         lassign [bounds $strips] sx1 sy1 sx2 sy2
         if {$sy2 - $sy1 < 1.3} { error "$switch fingers too short for two Metal3 bars" }
@@ -537,7 +402,7 @@ if {[catch {
 
         # Gate contacts and vias are held back from the ends. At full length the
         # generator puts them within 0.18 um of the contacts of a narrow keeper.
-        set m [place_mos $keeper [dict get $devices $keeper] $xkeeper [expr {$cy0 + 13.0}] {polycov 80 viagate 80}]
+        set m [place_guarded_mos $keeper $xkeeper [expr {$cy0 + 13.0}] {polycov 80 viagate 80}]
         lassign [dict get $m strips] drain source
         foreach r [list $drain $source] {
             lassign $r a b c d
@@ -567,9 +432,9 @@ if {[catch {
 
     # Range inverter near the range pin
     set yinv [expr {[lindex $rowy end] + 2.0}]
-    set n [place_mos Mi_n [dict get $devices Mi_n] $xinv $yinv {conn_gates 1}]
+    set n [place_guarded_mos Mi_n $xinv $yinv {conn_gates 1}]
     lassign [dict get $n top] a b c ntop
-    set p [place_mos Mi_p [dict get $devices Mi_p] $xinv [expr {$ntop + 5.0}] {conn_gates 1}]
+    set p [place_guarded_mos Mi_p $xinv [expr {$ntop + 5.0}] {conn_gates 1}]
     set pl [expr {[lindex [dict get $p bottom] 1]}]
     set ny [expr {($ntop + $pl) / 2.0}]
     lassign [dict get $n strips] nd ns
@@ -651,7 +516,7 @@ if {[catch {
         incr index
     }
 
-    property FIXED_BBOX "0 0 [fmt $width] [fmt $height]"
+    property FIXED_BBOX "0 0 [grid $width] [grid $height]"
     select clear
     save capbank_a
     writeall force
@@ -659,9 +524,9 @@ if {[catch {
 
     foreach net $ports {
         lassign [dict get $pins $net] x1 y1 x2 y2
-        puts "PORT $net Metal3 [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]"
+        puts "PORT $net Metal3 [grid $x1] [grid $y1] [grid $x2] [grid $y2]"
     }
-    puts "SIZE [fmt $width] [fmt $height]"
+    puts "SIZE [grid $width] [grid $height]"
 } err]} {
     puts stderr "capbank_a: $err"
     puts stderr $errorInfo

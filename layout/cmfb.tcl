@@ -1,20 +1,12 @@
 # Layout of cmfb, the sense resistors, bypass MIMs and diode-loaded amplifier of one gm unit
 
-set netlist [file join [file dirname [file normalize [info script]]] .. build netlists cmfb.lvs.spice]
-set ports {outp outn vcm vcmfb vbn vdd vss}
-
-# geometry helpers (um, snapped to the 5 nm grid)
-
-proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-
-proc rect {type x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $type
-}
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+set netlist [file join $here .. build netlists cmfb.lvs.spice]
 
 proc centred {x y hw hh} {
-    box [snap [expr {$x - $hw}]]um [snap [expr {$y - $hh}]]um \
-        [snap [expr {$x + $hw}]]um [snap [expr {$y + $hh}]]um
+    box [grid [expr {$x - $hw}]]um [grid [expr {$y - $hh}]]um \
+        [grid [expr {$x + $hw}]]um [grid [expr {$y + $hh}]]um
 }
 
 # The kit's via procedures read the box in internal units
@@ -36,12 +28,6 @@ proc tap {kind x1 y1 x2 y2} {
     rect $cont $x1 $y1 $x2 $y2
     rect $diff [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-}
-
-proc place {cell name x y} {
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell child 0 0
-    identify $name
 }
 
 # Bounding box of one layer inside a generated cell, in the cell's own coordinates
@@ -102,66 +88,20 @@ proc link {s1 s2 end level} {
     rect m1 $x1 $y1 $x2 $y2
 }
 
-# SPICE netlist
-
-proc si_value {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {[regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $text -> number suffix]} {
-        if {$suffix eq ""} { return $number }
-        return [expr {$number * [dict get $scale [string tolower $suffix]]}]
-    }
-    error "cannot read the value '$text'"
-}
-
-proc read_devices {path} {
-    set file [open $path]
-    set text [string map {"\n+" " "} [read $file]]
-    close $file
-    set devices [dict create]
-    foreach line [split $text "\n"] {
-        if {![string match -nocase x* $line]} continue
-        set nodes {}
-        set params [dict create]
-        foreach word [lrange $line 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                dict set params [string tolower $key] $value
-            } else {
-                lappend nodes $word
-            }
-        }
-        set model [lindex $nodes end]
-        set nodes [lrange $nodes 0 end-1]
-        set name [string range [lindex $line 0] 1 end]
-        dict set devices $name [dict create model $model nodes $nodes params $params]
-    }
-    return $devices
-}
-
-# Width, length and finger count in um, as the generator takes them (w per finger, 10 nm steps
-# so that the half-width stays on the grid)
-proc mos_size {devices name} {
-    set params [dict get $devices $name params]
-    set fingers 1
-    if {[dict exists $params ng]} { set fingers [dict get $params ng] }
-    set total [expr {[si_value [dict get $params w]] * 1e6}]
-    set width [expr {round($total / $fingers / 0.01) * 0.01}]
-    set length [expr {[si_value [dict get $params l]] * 1e6}]
-    return [list [format %.2f $width] [snap $length] $fingers]
-}
-
-proc same_size {devices names} {
-    set first [mos_size $devices [lindex $names 0]]
+# Width per finger, length and finger count of matched devices
+proc same_size {names} {
+    set first [dict filter [mos_size [lindex $names 0]] key w l nf]
     foreach name $names {
-        if {[mos_size $devices $name] ne $first} {
+        if {[dict filter [mos_size $name] key w l nf] ne $first} {
             error "$name differs from [lindex $names 0]; the placement assumes matched devices"
         }
     }
-    return $first
+    return [dict values $first]
 }
 
 if {[catch {
 
-    set devices [read_devices $netlist]
+    read_netlist $netlist
     set models {rppd {Rcm_pa Rcm_pb Rcm_na Rcm_nb} cap_cmim {Ccm_p Ccm_n}
         sg13_lv_pmos {Md1_a Md1_b Md2_a Md2_b} sg13_lv_nmos {Mc1_a Mc1_b Mc2_a Mc2_b Mct_a Mct_b}}
     dict for {model names} $models {
@@ -177,15 +117,15 @@ if {[catch {
     # the top of the array), each a multiple of 10 nm and no longer than max_segment.
     set max_segment 90.0
     set res_params [dict get $devices Rcm_pa params]
-    set res_w [expr {[si_value [dict get $res_params w]] * 1e6}]
-    set res_l [expr {[si_value [dict get $res_params l]] * 1e6}]
+    set res_w [microns [dict get $res_params w]]
+    set res_l [microns [dict get $res_params l]]
     foreach name {Rcm_pb Rcm_na Rcm_nb} {
         set params [dict get $devices $name params]
         if {[dict get $params w] ne [dict get $res_params w] || [dict get $params l] ne [dict get $res_params l]} {
             error "$name differs from Rcm_pa; the interleaved array needs four equal resistors"
         }
     }
-    set res_w [snap $res_w]
+    set res_w [grid $res_w]
     set length_steps [expr {round($res_l / 0.01)}]
     set segments 0
     for {set k [expr {2 * int(ceil($res_l / $max_segment / 2.0))}]} {$k <= 400} {incr k 2} {
@@ -206,15 +146,15 @@ if {[catch {
     cellname rename $gname rppd_cmfb
 
     set mos_options {guard 0 viasrc 0 viadrn 0 viagate 0 doports 0}
-    lassign [same_size $devices {Md1_a Md1_b Md2_a Md2_b}] w l nf
+    lassign [same_size {Md1_a Md1_b Md2_a Md2_b}] w l nf
     set params [dict merge [sg13g2::sg13_lv_pmos_defaults] $mos_options \
         [dict create w $w l $l nf $nf topc 0 botc 1]]
     cellname rename [magic::gencell_makecell sg13g2::sg13_lv_pmos {*}$params] cmfb_load
-    lassign [same_size $devices {Mc1_a Mc1_b Mc2_a Mc2_b}] w l nf
+    lassign [same_size {Mc1_a Mc1_b Mc2_a Mc2_b}] w l nf
     set params [dict merge [sg13g2::sg13_lv_nmos_defaults] $mos_options \
         [dict create w $w l $l nf $nf topc 1 botc 0]]
     cellname rename [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}$params] cmfb_pair
-    lassign [same_size $devices {Mct_a Mct_b}] w l tail_nf
+    lassign [same_size {Mct_a Mct_b}] w l tail_nf
     set params [dict merge [sg13g2::sg13_lv_nmos_defaults] $mos_options \
         [dict create w $w l $l nf $tail_nf topc 1 botc 0 conn_gates 1]]
     cellname rename [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}$params] cmfb_tail
@@ -222,8 +162,8 @@ if {[catch {
     set cap_params [dict get $devices Ccm_p params]
     if {$cap_params ne [dict get $devices Ccm_n params]} { error "Ccm_p and Ccm_n differ" }
     set params [dict merge [sg13g2::cap_cmim_defaults] [dict create \
-        w [snap [expr {[si_value [dict get $cap_params w]] * 1e6}]] \
-        l [snap [expr {[si_value [dict get $cap_params l]] * 1e6}]] doports 0]]
+        w [grid [microns [dict get $cap_params w]]] \
+        l [grid [microns [dict get $cap_params l]]] doports 0]]
     cellname rename [magic::gencell_makecell sg13g2::cap_cmim {*}$params] cmfb_mim
 
     # Terminal positions follow from the gate (or resistor body) box and the kit's contact
@@ -250,7 +190,7 @@ if {[catch {
     set strip0 2.07
     set body_y1 3.4
     set body_y2 [expr {$body_y1 + $seg_l}]
-    place rppd_cmfb r_array [expr {$strip0 - $res_w / 2.0 - $rb_x1}] [expr {$body_y1 - $rb_y1}]
+    place rppd_cmfb r_array [expr {$strip0 - $res_w / 2.0 - $rb_x1}] [expr {$body_y1 - $rb_y1}] 0 origin
     set last [expr {$strips - 1}]
     set tap_xr [expr {$strip0 + $last * $pitch + ($strip0 - $tap_x)}]
 
@@ -312,11 +252,11 @@ if {[catch {
     set tail_width [expr {$tg_x2 - $tg_x1 + 0.76}]
     set tail_gap 1.0
     set x_midv [expr {$mim_x2 + 1.2}]
-    set tail_a [snap [expr {$x_midv + 1.0 + ($tail_width / 2.0) - ($tg_x1 + $tg_x2) / 2.0}]]
-    set tail_b [snap [expr {$tail_a + $tail_width + $tail_gap}]]
+    set tail_a [grid [expr {$x_midv + 1.0 + ($tail_width / 2.0) - ($tg_x1 + $tg_x2) / 2.0}]]
+    set tail_b [grid [expr {$tail_a + $tail_width + $tail_gap}]]
     set amp_c [expr {($tail_a + $tail_b) / 2.0}]
     set col_pitch 5.0
-    for {set i 0} {$i < 4} {incr i} { set col($i) [snap [expr {$amp_c + $col_pitch * ($i - 1.5)}]] }
+    for {set i 0} {$i < 4} {incr i} { set col($i) [grid [expr {$amp_c + $col_pitch * ($i - 1.5)}]] }
     set pin_vcm [expr {($col(1) + $col(2)) / 2.0}]
     set l_load [expr {$lg_x2 - $lg_x1}]
     set l_pair [expr {$pg_x2 - $pg_x1}]
@@ -332,14 +272,14 @@ if {[catch {
 
     set amp_y $y_mid
     set rail_y2 [expr {$amp_y + 0.8}]
-    set tail_y [snap [expr {$rail_y2 + 0.8 - $tg_y1}]]
+    set tail_y [grid [expr {$rail_y2 + 0.8 - $tg_y1}]]
     set tail_bar [expr {$tail_y + $tg_y2 + 0.22}]
     set ct_y [expr {$tail_bar + 0.08 + 0.45}]
-    set pair_y [snap [expr {$ct_y + 0.15 + 0.6 - $pg_y1}]]
+    set pair_y [grid [expr {$ct_y + 0.15 + 0.6 - $pg_y1}]]
     set pair_bar [expr {$pair_y + $pg_y2 + 0.22}]
     set bus_base [expr {$pair_bar + 0.08 + 0.45}]
     foreach {net j} {mid 0 vcm 1 d1 2 vcmfb 3} { set bus($net) [expr {$bus_base + 0.6 * $j}] }
-    set load_y [snap [expr {$bus(vcmfb) + 0.15 + 0.6 + 0.3 - ($lg_y1 - 0.22)}]]
+    set load_y [grid [expr {$bus(vcmfb) + 0.15 + 0.6 + 0.3 - ($lg_y1 - 0.22)}]]
     set load_bar [expr {$load_y + $lg_y1 - 0.22}]
     set ntap_y [expr {$load_y + $lg_y2 + 0.6 + 0.15}]
     set top_y [expr {$ntap_y + 0.4 + 1.0 + 1.4}]
@@ -350,8 +290,8 @@ if {[catch {
     set pin_y [expr {$top_y - 0.7}]
 
     # tails, strips vss ct vss ct in Mct_a and ct vss ct vss in Mct_b
-    place cmfb_tail Mct_a $tail_a $tail_y
-    place cmfb_tail Mct_b $tail_b $tail_y
+    place cmfb_tail Mct_a $tail_a $tail_y 0 origin
+    place cmfb_tail Mct_b $tail_b $tail_y 0 origin
     set strip_step [expr {($tg_x2 - $tg_x1 + 0.38) / $tail_nf}]
     set strip_y1 [expr {$tail_y + $tg_y1 + 0.07}]
     set strip_y2 [expr {$tail_y + $tg_y2 - 0.07}]
@@ -389,7 +329,7 @@ if {[catch {
     set drain_net {d1 vcmfb vcmfb d1}
     for {set i 0} {$i < 4} {incr i} {
         set x $col($i)
-        place cmfb_pair [lindex $pair_names $i] $x $pair_y
+        place cmfb_pair [lindex $pair_names $i] $x $pair_y 0 origin
         # source down to ct
         rect m1 [expr {$x - $pair_d - 0.13}] [expr {$ct_y - 0.15}] [expr {$x - $pair_d + 0.13}] [expr {$pair_y + $pg_y1 + 0.07}]
         # drain up to its bus
@@ -407,7 +347,7 @@ if {[catch {
     # diode loads in one n-well
     for {set i 0} {$i < 4} {incr i} {
         set x $col($i)
-        place cmfb_load [lindex $load_names $i] $x $load_y
+        place cmfb_load [lindex $load_names $i] $x $load_y 0 origin
         # source up to the n-tap rail
         rect m1 [expr {$x - $load_d - 0.13}] [expr {$load_y + $lg_y2 - 0.1}] [expr {$x - $load_d + 0.13}] $ntap_y
         # drain to gate, then down to its bus
@@ -461,8 +401,8 @@ if {[catch {
     via1 $x_midv $bus(mid)
 
     # MIMs with top plates up to the outp and outn pins and joined bottom plates down to mid
-    place cmfb_mim Ccm_p [expr {$mimp_x1 - $mb_x1}] [expr {$mim_y1 - $mb_y1}]
-    place cmfb_mim Ccm_n [expr {$mimn_x1 - $mb_x1}] [expr {$mim_y1 - $mb_y1}]
+    place cmfb_mim Ccm_p [expr {$mimp_x1 - $mb_x1}] [expr {$mim_y1 - $mb_y1}] 0 origin
+    place cmfb_mim Ccm_n [expr {$mimn_x1 - $mb_x1}] [expr {$mim_y1 - $mb_y1}] 0 origin
     set plate_top [expr {$mim_y1 - $mb_y1 + $mt_y2}]
     rect m5 [expr {$mimp_x1 + $mim_w - 0.1}] $mim_y1 [expr {$mimn_x1 + 0.1}] [expr {$mim_y1 + $mim_h}]
     rect m5 [expr {$stack_x - 0.6}] [expr {$y_mid - 0.5}] [expr {$stack_x + 0.6}] [expr {$mim_y1 + 0.1}]
@@ -487,7 +427,7 @@ if {[catch {
     foreach net $ports {
         set x [dict get $pin_x $net]
         via2 $x $pin_y
-        set pin [list [snap [expr {$x - 0.6}]] [snap [expr {$top_y - 1.4}]] [snap [expr {$x + 0.6}]] [snap $top_y]]
+        set pin [list [grid [expr {$x - 0.6}]] [grid [expr {$top_y - 1.4}]] [grid [expr {$x + 0.6}]] [grid $top_y]]
         rect m3 {*}$pin
         box [lindex $pin 0]um [lindex $pin 1]um [lindex $pin 2]um [lindex $pin 3]um
         label $net c metal3
@@ -505,8 +445,8 @@ if {[catch {
     gds write cmfb.gds
 
     foreach {net pin} $pin_boxes { puts "PORT $net metal3 [join $pin { }]" }
-    puts "SIZE [snap $x2] [snap $y2]"
-    puts "MIM keep-out (Metal4, Metal5, TopMetal1): 0 [snap [expr {$y_mid - 0.5}]] [snap [expr {$mim_x2 + 0.1}]] [snap $top_y]"
+    puts "SIZE [grid $x2] [grid $y2]"
+    puts "MIM keep-out (Metal4, Metal5, TopMetal1): 0 [grid [expr {$y_mid - 0.5}]] [grid [expr {$mim_x2 + 0.1}]] [grid $top_y]"
     puts "resistor segments: $segments x $seg_l um per resistor, $strips strips"
 
 } err]} {
