@@ -61,7 +61,7 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl build/netlists/%.lvs.spice
 
 $(LAYOUT_DIR)/biquad_a.gds: $(LAYOUT_LEAVES:%=$(LAYOUT_DIR)/%.gds)
 
-layout: $(LAYOUT_DIR)/biquad_a.gds
+layout: $(LAYOUT_DIR)/biquad_a.gds $(LAYOUT_DIR)/bias.gds
 
 # the datasheet's picture of the drawn core
 layout-png: $(LAYOUT_DIR)/biquad_a.gds

@@ -4,41 +4,12 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 set netlist [file join $here .. build netlists cmfb.lvs.spice]
 
-proc centred {x y hw hh} {
-    box [grid [expr {$x - $hw}]]um [grid [expr {$y - $hh}]]um \
-        [grid [expr {$x + $hw}]]um [grid [expr {$y + $hh}]]um
-}
-
-# The kit's via procedures read the box in internal units
-proc via {level x y {dir horz}} {
-    if {$level == 5} { centred $x $y 0.31 0.31 } else { centred $x $y 0.1 0.1 }
-    units internal
-    if {$level == 1} { sg13g2::via1_draw $dir } else { sg13g2::via${level}_draw }
-    units microns
-}
-proc via1 {x y {dir horz}} { via 1 $x $y $dir }
-proc via2 {x y} { via 2 $x $y }
-proc via3 {x y} { via 3 $x $y }
-proc via4 {x y} { via 4 $x $y }
-proc via5 {x y} { via 5 $x $y }
-
 # Tap stripe. The box is the contact area, and diffusion and Metal1 are grown around it.
 proc tap {kind x1 y1 x2 y2} {
     if {$kind eq "p"} { set cont psc; set diff psd } else { set cont nsc; set diff nsd }
     rect $cont $x1 $y1 $x2 $y2
     rect $diff [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-}
-
-# Bounding box of one layer inside a generated cell, in the cell's own coordinates
-proc layer_bbox {cell type} {
-    load $cell
-    select top cell
-    select clear
-    select area $type
-    set bbox [select bbox]
-    select clear
-    return $bbox
 }
 
 # resistor array helpers

@@ -46,6 +46,26 @@ proc pad_via3 {x y} {
     cut via3 $x $y
 }
 
+# Cuts drawn by the kit's own via procedures, centred at x y
+
+proc centred {x y hw hh} {
+    box [grid [expr {$x - $hw}]]um [grid [expr {$y - $hh}]]um \
+        [grid [expr {$x + $hw}]]um [grid [expr {$y + $hh}]]um
+}
+
+# They read the box in internal units.
+proc via {level x y {dir horz}} {
+    if {$level == 5} { centred $x $y 0.31 0.31 } else { centred $x $y 0.1 0.1 }
+    units internal
+    if {$level == 1} { sg13g2::via1_draw $dir } else { sg13g2::via${level}_draw }
+    units microns
+}
+proc via1 {x y {dir horz}} { via 1 $x $y $dir }
+proc via2 {x y} { via 2 $x $y }
+proc via3 {x y} { via 3 $x $y }
+proc via4 {x y} { via 4 $x $y }
+proc via5 {x y} { via 5 $x $y }
+
 # Substrate (p) or n-well (n) tie: diffusion and Metal1 fill the box, contacts inside
 proc tap_rail {kind x1 y1 x2 y2} {
     if {$kind eq "p"} {
@@ -308,6 +328,17 @@ proc place_guarded_mos {name x y {options {}}} {
         right [shift $right $x $y] top [shift $top $x $y] bottom [shift $bottom $x $y]]
 }
 
+# Bounding box of one layer inside a generated cell, in the cell's own coordinates
+proc layer_bbox {cell type} {
+    load $cell
+    select top cell
+    select clear
+    select area $type
+    set bbox [select bbox]
+    select clear
+    return $bbox
+}
+
 # rows
 
 # Size of a row entry {instance template ?fingers?}: the template's, with the
@@ -366,8 +397,32 @@ proc place_row {entries centre y0 side gap} {
 
 # Dummies: one Metal1 plate shorts gate, source and drain
 proc dummy_plate {dev} {
-    rect metal1 [expr {[dict get $dev x0] + 0.02}] [expr {[dict get $dev y0] + 0.07}] \
-        [expr {[dict get $dev x1] - 0.02}] [expr {[dict get $dev y1] + 0.5}]
+    if {[dict get $dev side] eq "top"} {
+        set y0 [expr {[dict get $dev y0] + 0.07}]
+        set y1 [expr {[dict get $dev y1] + 0.5}]
+    } else {
+        set y0 [expr {[dict get $dev y0] - 0.5}]
+        set y1 [expr {[dict get $dev y1] - 0.07}]
+    }
+    rect metal1 [expr {[dict get $dev x0] + 0.02}] $y0 [expr {[dict get $dev x1] - 0.02}] $y1
+    return [list $y0 $y1]
+}
+
+# A dummy at the left or right end of its row, tied through its plate to a
+# tap column beside it that runs to the rail edge at height y
+proc tie_dummy {dev kind end y {width 0.6}} {
+    lassign [dummy_plate $dev] y0 y1
+    if {$end eq "left"} {
+        set x1 [expr {[dict get $dev x0] - 0.6}]
+        set x0 [expr {$x1 - $width}]
+        set bridge [list $x0 [expr {[dict get $dev x0] + 0.02}]]
+    } else {
+        set x0 [expr {[dict get $dev x1] + 0.6}]
+        set x1 [expr {$x0 + $width}]
+        set bridge [list [expr {[dict get $dev x1] - 0.02}] $x1]
+    }
+    tap_rail $kind $x0 [expr {min([dict get $dev y0], $y)}] $x1 [expr {max([dict get $dev y1], $y)}]
+    rect metal1 [lindex $bridge 0] $y0 [lindex $bridge 1] $y1
 }
 
 # Metal1 strap over the gate contacts of the given devices
@@ -489,6 +544,9 @@ proc land {net kind y {channel ""}} {
         metal2 {
             rect metal2 [expr {$x - 0.18}] [expr {$y - 0.3}] [expr {$x + 0.18}] [expr {$y + 0.3}]
             cut via2 $x $y
+        }
+        metal4 {
+            pad_via3 $x $y
         }
     }
     lappend riser_landings($net) $y

@@ -112,21 +112,8 @@ tap_rail p [expr {$cx - $nmos_half}] [expr {$rail_input - 0.3}] \
 
 # Dummies tie to a tap column at each end of the row, which runs up
 # into the rail above.
-foreach dev [list [lindex $inputs 0] [lindex $inputs end]] {
-    dummy_plate $dev
-    if {$dev eq [lindex $inputs 0]} {
-        set x1 [expr {[dict get $dev x0] - 0.6}]
-        set x0 [expr {$x1 - 0.6}]
-        set bridge [list $x0 [expr {[dict get $dev x0] + 0.02}]]
-    } else {
-        set x0 [expr {[dict get $dev x1] + 0.6}]
-        set x1 [expr {$x0 + 0.6}]
-        set bridge [list [expr {[dict get $dev x1] - 0.02}] $x1]
-    }
-    tap_rail p $x0 [dict get $dev y0] $x1 [expr {$rail_input + 0.3}]
-    rect metal1 [lindex $bridge 0] [expr {[dict get $dev y0] + 0.07}] \
-        [lindex $bridge 1] [expr {[dict get $dev y1] + 0.5}]
-}
+tie_dummy [lindex $inputs 0] p left [expr {$rail_input + 0.3}]
+tie_dummy [lindex $inputs end] p right [expr {$rail_input + 0.3}]
 
 # nmos cascodes
 
