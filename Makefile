@@ -63,9 +63,10 @@ $(LAYOUT_DIR)/biquad_a.gds: $(LAYOUT_LEAVES:%=$(LAYOUT_DIR)/%.gds)
 
 layout: $(LAYOUT_DIR)/biquad_a.gds $(LAYOUT_DIR)/bias.gds
 
-# the datasheet's picture of the drawn core
-layout-png: $(LAYOUT_DIR)/biquad_a.gds
-	$(PYTHON_EXE) doc/layout_png.py $< doc/biquad_a_layout.png 900
+# the datasheet's pictures of the drawn core and the bias
+layout-png: $(LAYOUT_DIR)/biquad_a.gds $(LAYOUT_DIR)/bias.gds
+	$(PYTHON_EXE) doc/layout_png.py $(LAYOUT_DIR)/biquad_a.gds doc/biquad_a_layout.png 900
+	$(PYTHON_EXE) doc/layout_png.py $(LAYOUT_DIR)/bias.gds doc/bias_layout.png 900
 
 # one bench at typical, ending in its results table
 main: netlists layout

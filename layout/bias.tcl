@@ -68,6 +68,15 @@ proc channel {name y} {
     return [expr {$y - $pitch_track}]
 }
 
+proc groups_width {groups} {
+    global gap group_gap
+    set width [expr {-$group_gap}]
+    foreach group $groups {
+        set width [expr {$width + [row_width $group $gap] + $group_gap}]
+    }
+    return $width
+}
+
 # Groups of one row side by side from x, each centred on itself
 proc place_groups {groups x y0 side} {
     global gap group_gap
@@ -90,17 +99,8 @@ proc top_of {rows} {
     return $y
 }
 
-proc right_of {rows} {
-    set x 0
-    foreach row $rows {
-        foreach dev $row {
-            set x [expr {max($x, [dict get $dev x1])}]
-        }
-    }
-    return $x
-}
-
-# Dummies at both ends of a group tie to taps of their own kind reaching the rail edge at y
+# Dummies at both ends of a group tie to taps reaching the rail edge at y. N-well
+# taps are 1 um wide, as the kit's ntap1 must be (NBL.a).
 proc tie_ends {row kind y} {
     set width [expr {$kind eq "n" ? 1.0 : 0.6}]
     if {[dict get [lindex $row 0] dummy]} {
@@ -114,12 +114,8 @@ proc tie_ends {row kind y} {
 # outline of the left block, which holds rows above the sinks
 
 set left_width 0
-foreach {groups} [list [list $mirror_row] $ncasc_groups $pcasc_groups] {
-    set width [expr {-$group_gap}]
-    foreach group $groups {
-        set width [expr {$width + [row_width $group $gap] + $group_gap}]
-    }
-    set left_width [expr {max($left_width, $width)}]
+foreach groups [list [list $mirror_row] $ncasc_groups $pcasc_groups] {
+    set left_width [expr {max($left_width, [groups_width $groups])}]
 }
 set block_x0 0.5
 set block_x1 [expr {$left + $left_width + 2.0}]
@@ -133,9 +129,9 @@ foreach name [lsort [dict keys $devices]] {
         lappend resistors $name
     }
 }
-set resistors [lsort -command {apply {{a b} {
-    expr {[lindex [res_size $a] 1] < [lindex [res_size $b] 1] ? -1 : 1}
-}}} $resistors]
+set resistors [lmap entry [lsort -real -index 1 [lmap name $resistors {
+    list $name [lindex [res_size $name] 1]
+}]] {lindex $entry 0}]
 set arrays {}
 foreach name $resistors {
     lassign [res_size $name] w l

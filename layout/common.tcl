@@ -46,14 +46,14 @@ proc pad_via3 {x y} {
     cut via3 $x $y
 }
 
-# Cuts drawn by the kit's own via procedures, centred at x y
+# vias drawn by the kit's own procedures, centred at x y
 
 proc centred {x y hw hh} {
     box [grid [expr {$x - $hw}]]um [grid [expr {$y - $hh}]]um \
         [grid [expr {$x + $hw}]]um [grid [expr {$y + $hh}]]um
 }
 
-# They read the box in internal units.
+# The kit's procedures read the box in internal units.
 proc via {level x y {dir horz}} {
     if {$level == 5} { centred $x $y 0.31 0.31 } else { centred $x $y 0.1 0.1 }
     units internal
@@ -185,8 +185,8 @@ proc res_size {name} {
 
 set mos_cells [dict create]
 
-# A bare device with its source and drain contacts on the top or bottom side
-# of the diffusion, one generated cell for every size
+# A bare device with its gate contacts above (top) or below (bottom) the
+# diffusion, one generated cell for every size
 proc mos_cell {model w l nf side} {
     global mos_cells
     set key [list $model $w $l $nf $side]
