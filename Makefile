@@ -51,7 +51,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
 LAYOUT_LEAVES := gm cmfb capbank_a
 
-$(LAYOUT_DIR)/%.gds: layout/%.tcl build/netlists/%.lvs.spice
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl build/netlists/%.lvs.spice
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
@@ -61,11 +61,12 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl build/netlists/%.lvs.spice
 
 $(LAYOUT_DIR)/biquad_a.gds: $(LAYOUT_LEAVES:%=$(LAYOUT_DIR)/%.gds)
 
-layout: $(LAYOUT_DIR)/biquad_a.gds
+layout: $(LAYOUT_DIR)/biquad_a.gds $(LAYOUT_DIR)/bias.gds
 
-# the datasheet's picture of the drawn core
-layout-png: $(LAYOUT_DIR)/biquad_a.gds
-	$(PYTHON_EXE) doc/layout_png.py $< doc/biquad_a_layout.png 900
+# the datasheet's pictures of the drawn core and the bias
+layout-png: $(LAYOUT_DIR)/biquad_a.gds $(LAYOUT_DIR)/bias.gds
+	$(PYTHON_EXE) doc/layout_png.py $(LAYOUT_DIR)/biquad_a.gds doc/biquad_a_layout.png 900
+	$(PYTHON_EXE) doc/layout_png.py $(LAYOUT_DIR)/bias.gds doc/bias_layout.png 900
 
 # one bench at typical, ending in its results table
 main: netlists layout
