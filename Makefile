@@ -94,11 +94,12 @@ datasheet:
 test: netlists
 	tclsh tests/run.tcl
 
-# both sign-offs run, the drawn core's first; either failing fails the check
+# every sign-off runs, the drawn blocks' first; any one failing fails the check
 check: test size layout
-	signoff run signoff/biquad_a.toml; first=$$?; \
-	signoff run signoff/lazgmc.toml; second=$$?; \
-	test $$first -eq 0 -a $$second -eq 0
+	signoff run signoff/bias.toml; bias=$$?; \
+	signoff run signoff/biquad_a.toml; core=$$?; \
+	signoff run signoff/lazgmc.toml; filter=$$?; \
+	test $$bias -eq 0 -a $$core -eq 0 -a $$filter -eq 0
 
 clean:
 	rm -rf build

@@ -12,30 +12,35 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set run_dir $::env(SIGNOFF_DIR)
 
-# device list from the hierarchy. Where biquad_a comes extracted, its devices are
+# device list from the hierarchy. A drawn cell comes extracted, with its devices
 # renumbered and its drawn dummies added, so its operating point is taken from its
 # schematic: the extraction adds capacitance only, which leaves DC as it is.
 set netlist $::env(SIGNOFF_NETLIST)
-set given [::headroom::subcircuits [::meas::slurp $netlist]]
-if {![dict exists $given biquad_a]} {
-    puts stderr "headroom: no subcircuit biquad_a in $netlist"
-    exit 1
-}
-if {[lsearch -index 1 [dict get $given biquad_a] gm_unit] < 0} {
-    set kept [open [file join $run_dir cells_schematic_core.spice] w]
+set text [::meas::slurp $netlist]
+set given [::headroom::subcircuits $text]
+set levels {}
+foreach {cell marker} {biquad_a xg1 bias xmnr_a} {
+    if {![dict exists $given $cell]} {
+        puts stderr "headroom: no subcircuit $cell in $netlist"
+        exit 1
+    }
+    if {[lsearch -index 0 [dict get $given $cell] $marker] >= 0} { continue }
+    set kept ""
     set skip 0
-    foreach line [split [::meas::slurp $netlist] \n] {
-        if {[regexp -nocase {^\.subckt\s+biquad_a\s} $line]} { set skip 1 }
-        if {!$skip} { puts $kept $line }
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set skip 1 }
+        if {!$skip} { append kept $line \n }
         if {$skip && [regexp -nocase {^\.ends} $line]} { set skip 0 }
     }
-    close $kept
-    set netlist [file join $run_dir cells_schematic_core.spice]
-    set levels [list $netlist [file join $root build netlists biquad_a.lvs.spice]]
-    puts stderr "headroom: biquad_a is extracted; its operating point comes from its schematic"
-} else {
-    set levels [list $netlist]
+    set text $kept
+    lappend levels [file join $root build netlists $cell.lvs.spice]
+    puts stderr "headroom: $cell is extracted; its operating point comes from its schematic"
 }
+set schematic_core [file join $run_dir cells_schematic_core.spice]
+set handle [open $schematic_core w]
+puts -nonewline $handle $text
+close $handle
+set levels [linsert $levels 0 $schematic_core]
 foreach level {gm_unit biquad_b lazgmc} { lappend levels [file join $root spice $level.spice] }
 set text ""
 foreach path $levels { append text [::meas::slurp $path] \n }
