@@ -10,9 +10,9 @@ T {sense resistors and bypass} 240 -20 0 0 0.4 0.4 {}
 T {Rcm: 2 MOhm per side in two halves, node loss under 3% of Gm} 240 10 0 0 0.3 0.3 {layer=4}
 T {Ccm: 0.2 pF each, keeps the sense path flat} 240 40 0 0 0.3 0.3 {layer=4}
 T {amplifier, gain about 0.7} 700 -20 0 0 0.4 0.4 {}
-T {Md: diode loads, gm/ID 14 at L 2, 1.5 uA each} 700 10 0 0 0.3 0.3 {layer=4}
-T {Mc: pair, gm/ID 15 at L 1, 1.5 uA each} 700 40 0 0 0.3 0.3 {layer=4}
-T {Mct: tail, gm/ID 18 at L 5, 3 uA each, vbn density} 700 70 0 0 0.3 0.3 {layer=4}
+T {Md: diode loads, gm/ID 14 at L 2, 1.39 uA each, one finger of the Mpf width} 700 10 0 0 0.3 0.3 {layer=4}
+T {Mc: pair, gm/ID 15 at L 1, 1.39 uA each} 700 40 0 0 0.3 0.3 {layer=4}
+T {Mct: tail, gm/ID 18 at L 5, 2.77 uA each, vbn density} 700 70 0 0 0.3 0.3 {layer=4}
 T {wire load} 1500 -20 0 0 0.4 0.4 {}
 T {layout estimates, left out of LVS} 1500 10 0 0 0.3 0.3 {layer=4}
 N 300 100 300 120 {lab=outp}
@@ -85,34 +85,34 @@ C {devices/lab_pin.sym} 300 500 0 0 {name=l4 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 450 200 0 0 {name=Ccm_p model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 450 400 2 0 {name=Ccm_n model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 300 2 0 {name=l5 lab=mid}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 170 0 0 {name=Md1_a w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 170 0 0 {name=Md1_a w=4.757u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 170 2 0 {name=l6 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 170 0 0 {name=Md1_b w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 170 0 0 {name=Md1_b w=4.757u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 2 0 {name=l7 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 170 0 1 {name=Md2_b w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 170 0 1 {name=Md2_b w=4.757u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 170 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 170 0 1 {name=Md2_a w=5.145u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 170 0 1 {name=Md2_a w=4.757u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 170 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 760 110 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 1380 230 2 0 {name=l11 lab=vcmfb}
 C {devices/lab_pin.sym} 920 230 2 0 {name=l12 lab=d1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 330 0 0 {name=Mc1_a w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 330 0 0 {name=Mc1_a w=0.778u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 330 2 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 740 330 0 0 {name=l14 lab=mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 330 0 0 {name=Mc1_b w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 330 0 0 {name=Mc1_b w=0.778u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 330 2 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 880 330 0 0 {name=l16 lab=mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 330 0 1 {name=Mc2_b w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 330 0 1 {name=Mc2_b w=0.778u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 330 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 1180 330 2 0 {name=l18 lab=vcm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 330 0 1 {name=Mc2_a w=0.842u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 330 0 1 {name=Mc2_a w=0.778u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 330 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1320 330 2 0 {name=l20 lab=vcm}
 C {devices/lab_pin.sym} 1280 400 2 0 {name=l21 lab=ct}
-C {sg13g2_pr/sg13_lv_nmos.sym} 990 470 0 0 {name=Mct_a w=14.033u l=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 990 470 0 0 {name=Mct_a w=12.976u l=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1010 470 2 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 970 470 0 0 {name=l23 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1070 470 0 1 {name=Mct_b w=14.033u l=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1070 470 0 1 {name=Mct_b w=12.976u l=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1050 470 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 1090 470 2 0 {name=l25 lab=vbn}
 C {devices/lab_pin.sym} 760 560 0 0 {name=l26 lab=vss}

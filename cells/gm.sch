@@ -6,7 +6,7 @@ S {}
 E {}
 T {ports} 10 -20 0 0 0.4 0.4 {}
 T {gm: split-tail NMOS pair, Rs between the sources, cascoded to PMOS loads} 500 -60 0 0 0.4 0.4 {}
-T {Mp: gm/ID 14 at L 2, 6 uA each, 60% of the load; Mpf: same, 4 uA each, 40%, from the cmfb (its Md2 mirrored 8:3)} 2160 110 0 0 0.3 0.3 {layer=4}
+T {Mp: gm/ID 14 at L 2, 6 uA each, 60% of the load; Mpf: same, 4 uA each, 40%, from the cmfb, three fingers of its Md2 width (Md2 mirrored 12:1 per side pair)} 2160 110 0 0 0.3 0.3 {layer=4}
 T {Mpc: PMOS cascodes, gm/ID 18 at L 0.5, 10 uA each} 2160 240 0 0 0.3 0.3 {layer=4}
 T {Mnc: NMOS cascodes, gm/ID 22 at L 0.5, 10 uA each, keep gx small} 2160 370 0 0 0.3 0.3 {layer=4}
 T {Min: input pair, gm/ID 10 at L 3, 10 uA each, 17 um2 each, Vgs room for the cascode} 2160 500 0 0 0.3 0.3 {layer=4}
@@ -106,10 +106,10 @@ C {devices/lab_pin.sym} 660 120 2 0 {name=l2 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 120 0 0 {name=Mp_pb w=21.411u l=2u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 120 0 0 {name=l3 lab=vbp}
 C {devices/lab_pin.sym} 780 120 2 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 120 0 0 {name=Mpf_pa w=14.274u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 120 0 0 {name=Mpf_pa w=14.274u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 120 0 0 {name=l5 lab=vcmfb}
 C {devices/lab_pin.sym} 900 120 2 0 {name=l6 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 0 {name=Mpf_pb w=14.274u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 0 {name=Mpf_pb w=14.274u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 120 0 0 {name=l7 lab=vcmfb}
 C {devices/lab_pin.sym} 1020 120 2 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 1020 190 2 0 {name=l9 lab=un}
@@ -146,10 +146,10 @@ C {devices/lab_pin.sym} 1940 120 0 0 {name=l30 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 120 0 1 {name=Mp_nb w=21.411u l=2u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1860 120 2 0 {name=l31 lab=vbp}
 C {devices/lab_pin.sym} 1820 120 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 120 0 1 {name=Mpf_na w=14.274u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 120 0 1 {name=Mpf_na w=14.274u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1740 120 2 0 {name=l33 lab=vcmfb}
 C {devices/lab_pin.sym} 1700 120 0 0 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 120 0 1 {name=Mpf_nb w=14.274u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 120 0 1 {name=Mpf_nb w=14.274u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 120 2 0 {name=l35 lab=vcmfb}
 C {devices/lab_pin.sym} 1580 120 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 1580 190 0 0 {name=l37 lab=up}

@@ -20,17 +20,18 @@ foreach side {p n} {
         device gm Mnc_$side$half sg13_lv_nmos 0.5 22 10u 0.15 0.2 2
         device gm Mpc_$side$half sg13_lv_pmos 0.5 18 10u 0.25 0.2 4
         device gm Mp_$side$half  sg13_lv_pmos 2   14 6u  0.2  0   6
-        device gm Mpf_$side$half sg13_lv_pmos 2   14 4u  0.2  0   4
+        device gm Mpf_$side$half sg13_lv_pmos 2   14 4u  0.2  0   3
     }
 }
 
-# cmfb: tail, pair and diode loads of the gain-of-one amplifier
+# cmfb: tail, pair and diode loads of the gain-of-one amplifier. Md2 is one finger
+# of Mpf's width, so the vcmfb mirror has one finger width
 foreach half {a b} {
-    device cmfb Mct_$half sg13_lv_nmos 5 18 3u 0.2 0 3
-    device cmfb Mc1_$half sg13_lv_nmos 1 15 1.5u 0.45 0.2 1
-    device cmfb Mc2_$half sg13_lv_nmos 1 15 1.5u 0.45 0.2 1
-    device cmfb Md1_$half sg13_lv_pmos 2 14 1.5u 0.45 0 1
-    device cmfb Md2_$half sg13_lv_pmos 2 14 1.5u 0.45 0 1
+    device cmfb Mct_$half sg13_lv_nmos 5 18 2.774u 0.2 0 3
+    device cmfb Mc1_$half sg13_lv_nmos 1 15 1.387u 0.45 0.2 1
+    device cmfb Mc2_$half sg13_lv_nmos 1 15 1.387u 0.45 0.2 1
+    device cmfb Md1_$half sg13_lv_pmos 2 14 1.387u 0.45 0 1
+    device cmfb Md2_$half sg13_lv_pmos 2 14 1.387u 0.45 0 1
 }
 
 # bias: reference diode, sinks, cascoded load reference, the vcm stack and the
