@@ -21,7 +21,7 @@ rsn sn inn 500
 xbias iref enable vcm vbn vbnc vbp vbpc vbbc vdd 0 bias
 xa inp inn yap yan range vcm vbn vbnc vbp vbpc vdd 0 biquad_a
 xb yap yan ybp ybn range vcm vbn vbnc vbp vbpc vdd 0 biquad_b
-xbuf ybp ybn fbp fbn outp outn vbn vbbc vdd 0 buffer
+xbuf ybp ybn fbp fbn outp outn vbn vbbc enable vdd 0 buffer
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 
 vinj_p fbp outp dc 0 ac 1

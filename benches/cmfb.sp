@@ -80,7 +80,7 @@ vinj_ybn sense_ybn ybn dc 0 ac 1
 iinj_ybp 0 sense_ybp dc 0 ac 0
 iinj_ybn 0 sense_ybn dc 0 ac 0
 xl3_yb ybp ybn hold_yb hold_yb vcm_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 gm_unit
-xbuf_yb ybp ybn outp outn outp outn vbn_yb vbbc_yb vdd 0 buffer
+xbuf_yb ybp ybn outp outn outp outn vbn_yb vbbc_yb enable vdd 0 buffer
 xbank_yb hold_yb hold_yb ybp ybn range vbn_yb vdd 0 capbank_b
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 

@@ -11,6 +11,7 @@ T {Mbc, Mbg: NMOS cascodes, gm/ID 20 at L 0.5, 23 uA each, own gate line vbc, lo
 T {Mbi, Mbf: input and feedback, gm/ID 18 at L 2, 23 uA each, 40 MHz closed loop into 2.3 pF at 85 C} 1900 160 0 0 0.3 0.3 {layer=4}
 T {Mbt: tails, gm/ID 18 at L 5, 46 uA each, same density as vbn} 1900 190 0 0 0.3 0.3 {layer=4}
 T {Cop, Con: 0.3 pF each, set the common-mode loop crossover near 120 MHz} 1900 220 0 0 0.3 0.3 {layer=4}
+T {Mi, Mso, Msm: minimum size; with enable low they put outp and outn at vss, mp and mn at vdd} 1900 250 0 0 0.3 0.3 {layer=4}
 T {wire load} 3000 -20 0 0 0.4 0.4 {}
 T {layout estimates, left out of LVS} 3000 10 0 0 0.3 0.3 {layer=4}
 N 280 60 280 80 {lab=vdd}
@@ -115,6 +116,7 @@ C {devices/ipin.sym} 40 280 0 0 {name=p7 lab=vbn}
 C {devices/ipin.sym} 40 320 0 0 {name=p8 lab=vbc}
 C {devices/iopin.sym} 40 360 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 40 400 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} 40 440 0 0 {name=p11 lab=enable}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 110 0 0 {name=Mbl_pa w=25.48u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 110 2 0 {name=l1 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 110 0 0 {name=Mbl_pb w=25.48u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -227,3 +229,35 @@ C {devices/lab_pin.sym} 3060 200 2 0 {name=l78 lab=vss}
 C {devices/capa.sym} 3210 150 0 0 {name=Cw2 value=10f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 3210 100 2 0 {name=l79 lab=outn}
 C {devices/lab_pin.sym} 3210 200 2 0 {name=l80 lab=vss}
+T {enable} 260 640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 710 0 0 {name=Mi_p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 680 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 280 710 0 0 {name=l102 lab=enable}
+C {devices/lab_pin.sym} 320 710 2 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 320 740 2 0 {name=l104 lab=enb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 810 0 0 {name=Mi_n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 780 0 0 {name=l105 lab=enb}
+C {devices/lab_pin.sym} 280 810 0 0 {name=l106 lab=enable}
+C {devices/lab_pin.sym} 320 810 2 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 320 840 2 0 {name=l108 lab=vss}
+T {clamps} 560 640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 710 0 0 {name=Mso_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 680 0 0 {name=l109 lab=outp}
+C {devices/lab_pin.sym} 580 710 0 0 {name=l110 lab=enb}
+C {devices/lab_pin.sym} 620 710 2 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 620 740 2 0 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 840 0 0 {name=Mso_n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 810 0 0 {name=l113 lab=outn}
+C {devices/lab_pin.sym} 580 840 0 0 {name=l114 lab=enb}
+C {devices/lab_pin.sym} 620 840 2 0 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 620 870 2 0 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 710 0 0 {name=Msm_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 680 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 780 710 0 0 {name=l118 lab=enable}
+C {devices/lab_pin.sym} 820 710 2 0 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 820 740 2 0 {name=l120 lab=mp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 840 0 0 {name=Msm_n w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 810 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 780 840 0 0 {name=l122 lab=enable}
+C {devices/lab_pin.sym} 820 840 2 0 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 820 870 2 0 {name=l124 lab=mn}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 120 100 120 {}
-L 4 -100 -20 -100 120 {}
-L 4 100 -20 100 120 {}
+L 4 -100 140 100 140 {}
+L 4 -100 -20 -100 140 {}
+L 4 100 -20 100 140 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=inp dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=inn dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=fbp dir=in}
@@ -19,6 +19,7 @@ B 5 117.5 -2.5 122.5 2.5 {name=outp dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=outn dir=out}
 B 5 -122.5 77.5 -117.5 82.5 {name=vbn dir=in}
 B 5 -122.5 97.5 -117.5 102.5 {name=vbc dir=in}
+B 5 -122.5 117.5 -117.5 122.5 {name=enable dir=in}
 B 5 117.5 37.5 122.5 42.5 {name=vdd dir=inout}
 B 5 117.5 57.5 122.5 62.5 {name=vss dir=inout}
 L 4 -120 0 -100 0 {}
@@ -37,6 +38,8 @@ L 4 -120 80 -100 80 {}
 T {vbn} -95 74 0 0 0.2 0.2 {}
 L 4 -120 100 -100 100 {}
 T {vbc} -95 94 0 0 0.2 0.2 {}
+L 4 -120 120 -100 120 {}
+T {enable} -95 114 0 0 0.2 0.2 {}
 L 4 100 40 120 40 {}
 T {vdd} 95 34 0 1 0.2 0.2 {}
 L 4 100 60 120 60 {}

@@ -103,7 +103,7 @@ ehold inp 0 vcm 0 1
 eholdn inn 0 vcm 0 1
 xa inp inn yap yan range vcm vbn vbnc vbp vbpc vdd 0 xap xan biquad_a_nodes
 xb yap yan ybp ybn range vcm vbn vbnc vbp vbpc vdd 0 xbp xbn biquad_b_nodes
-xbuf ybp ybn outp outn outp outn vbn vbbc vdd 0 buffer
+xbuf ybp ybn outp outn outp outn vbn vbbc enable vdd 0 buffer
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 vxa xap xan dc 0 ac 0
 vya yap yan dc 0 ac 0

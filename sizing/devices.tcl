@@ -73,6 +73,13 @@ foreach side {p n} {
         device buffer Mbo_$side$half sg13_lv_pmos 0.5 15 23u 0.45 0 5
     }
 }
+# buffer power-down: enable inverter, output clamps to vss, mirror gates to vdd
+fixed buffer Mi_n sg13_lv_nmos 0.13 1 1
+fixed buffer Mi_p sg13_lv_pmos 0.13 2 1
+foreach side {p n} {
+    fixed buffer Mso_$side sg13_lv_nmos 0.13 1 1
+    fixed buffer Msm_$side sg13_lv_pmos 0.13 1 1
+}
 
 # capacitor banks: range inverter, switches and keepers
 foreach bank {capbank_a capbank_b} {

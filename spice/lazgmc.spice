@@ -4,5 +4,5 @@
 xbias iref enable vcm vbn vbnc vbp vbpc vbbc vdd vss bias
 xa inp inn yap yan range vcm vbn vbnc vbp vbpc vdd vss biquad_a
 xb yap yan ybp ybn range vcm vbn vbnc vbp vbpc vdd vss biquad_b
-xbuf ybp ybn outp outn outp outn vbn vbbc vdd vss buffer
+xbuf ybp ybn outp outn outp outn vbn vbbc enable vdd vss buffer
 .ends lazgmc

@@ -10,7 +10,7 @@ namespace eval ::netlisttest {
         capbank_a {xp xn yp yn range vbn vdd vss}
         capbank_b {xp xn yp yn range vbn vdd vss}
         bias      {iref enable vcm vbn vbnc vbp vbpc vbbc vdd vss}
-        buffer    {inp inn fbp fbn outp outn vbn vbc vdd vss}
+        buffer    {inp inn fbp fbn outp outn vbn vbc enable vdd vss}
     }
     variable wire_loads {gm 4 cmfb 2 capbank_a 0 capbank_b 0 bias 5 buffer 2}
     variable units {

@@ -38,7 +38,7 @@ rinn inn vss 1g
 .ends biquad_a
 
 * buffer: gain 0.8 through 1 kOhm per side into the bench's 1 pF between the outputs
-.subckt buffer inp inn outp outn fbp fbn vbn vbbc vdd vss
+.subckt buffer inp inn outp outn fbp fbn vbn vbbc enable vdd vss
 ep np vss inp vss 0.8
 en nn vss inn vss 0.8
 rp np outp 1k
