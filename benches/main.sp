@@ -52,7 +52,8 @@ set start = "$&start"
 set tstep = "$&tstep"
 set tenable = "$&tenable"
 set idle_from = "$&idle_from"
-save vdd outp outn sp sn vcm vdd#branch
+save vdd outp outn sp sn vcm vdd#branch xdut.vbn
+save xdut.xa.xp xdut.xa.xn xdut.yap xdut.yan xdut.xb.xp xdut.xb.xn xdut.ybp xdut.ybn
 tran $tstep $tstop 0 $tstep uic
 let vsource = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
@@ -78,6 +79,51 @@ meas tran settle_s when cm_error=0.01 cross=last from=$tenable to=$tstop
 let settle_us = 1e6 * (settle_s - $tenable)
 let quiet_us = $quiet_us
 print idle_ua settle_us quiet_us
+
+* start-up: time after enable until vbn and each node's common mode stay within
+* 10 mV of their settled values, and each node's common-mode peak above it
+let vbn_line = v(xdut.vbn)
+meas tran vbn_final avg vbn_line from=$start to=$tstop
+let vbn_error = abs(vbn_line - vbn_final)
+meas tran vbn_settle_s when vbn_error=0.01 cross=last from=$tenable to=$tstop
+let vbn_settle_us = 1e6 * (vbn_settle_s - $tenable)
+
+let xa_cm = (v(xdut.xa.xp) + v(xdut.xa.xn)) / 2
+meas tran xa_final avg xa_cm from=$start to=$tstop
+let xa_error = abs(xa_cm - xa_final)
+meas tran xa_settle_s when xa_error=0.01 cross=last from=$tenable to=$tstop
+meas tran xa_peak max xa_cm from=$tenable to=$tstop
+let xa_settle_us = 1e6 * (xa_settle_s - $tenable)
+let xa_overshoot_mv = 1000 * (xa_peak - xa_final)
+
+let ya_cm = (v(xdut.yap) + v(xdut.yan)) / 2
+meas tran ya_final avg ya_cm from=$start to=$tstop
+let ya_error = abs(ya_cm - ya_final)
+meas tran ya_settle_s when ya_error=0.01 cross=last from=$tenable to=$tstop
+meas tran ya_peak max ya_cm from=$tenable to=$tstop
+let ya_settle_us = 1e6 * (ya_settle_s - $tenable)
+let ya_overshoot_mv = 1000 * (ya_peak - ya_final)
+
+let xb_cm = (v(xdut.xb.xp) + v(xdut.xb.xn)) / 2
+meas tran xb_final avg xb_cm from=$start to=$tstop
+let xb_error = abs(xb_cm - xb_final)
+meas tran xb_settle_s when xb_error=0.01 cross=last from=$tenable to=$tstop
+meas tran xb_peak max xb_cm from=$tenable to=$tstop
+let xb_settle_us = 1e6 * (xb_settle_s - $tenable)
+let xb_overshoot_mv = 1000 * (xb_peak - xb_final)
+
+let yb_cm = (v(xdut.ybp) + v(xdut.ybn)) / 2
+meas tran yb_final avg yb_cm from=$start to=$tstop
+let yb_error = abs(yb_cm - yb_final)
+meas tran yb_settle_s when yb_error=0.01 cross=last from=$tenable to=$tstop
+meas tran yb_peak max yb_cm from=$tenable to=$tstop
+let yb_settle_us = 1e6 * (yb_settle_s - $tenable)
+let yb_overshoot_mv = 1000 * (yb_peak - yb_final)
+
+compose overshoots values $&xa_overshoot_mv $&ya_overshoot_mv $&xb_overshoot_mv $&yb_overshoot_mv
+let cm_overshoot_mv = maximum(overshoots)
+print vbn_settle_us xa_settle_us ya_settle_us xb_settle_us yb_settle_us
+print xa_overshoot_mv ya_overshoot_mv xb_overshoot_mv yb_overshoot_mv cm_overshoot_mv
 fourier $ftone vsource > fourier_source.txt
 fourier $ftone vout > fourier_output.txt
 .endc
