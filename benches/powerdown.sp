@@ -4,6 +4,7 @@
 .include spice/lazgmc.spice
 
 .param toff=10u
+.param fc_mhz=4
 
 * supply ramp with enable held low; the iref source is switched off at toff
 vdd vdd 0 pwl(0 0 2u {vdd})
