@@ -62,8 +62,11 @@ set drawn {}
 # tails: drains down to their tracks, sources into the bottom rail
 
 tap_rail p 0.5 0.4 [expr {$width - 0.5}] 1.0
-track tail sp 1.5
-track tail sn 2.2
+# sn next to the rail: sp's track spans the row, since the p tails sit at both
+# ends, and its input track lies lowest, so the two sources come out 5 fF apart
+# rather than 9 fF with sp here as well
+track tail sn 1.5
+track tail sp 2.2
 set tails [place_row $tail_row $cx 2.8 top $gap]
 route_contacts $tails tail down {vss 0.7}
 set tail_strap [strap $tails]
