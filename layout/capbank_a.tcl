@@ -36,6 +36,11 @@ set switches {{pxp Msxp Mkxp} {pxn Msxn Mkxn} {pyp Msyp Mkyp} {pyn Msyn Mkyn}}
 set slots {pxp pxn pyp pyn vss}
 set plates {pxp pxn pyp pyn}
 set nodes {xp xn yp yn}
+# Node buses from the array up: each x bus has one y neighbour, xp's yp and xn's
+# yn, and the buses of a pair start at the same column, so the halves' couplings
+# match
+set busorder {yp xp xn yn}
+set pair {xp {xp xn} xn {xp xn} yp {yp yn} yn {yp yn}}
 
 # Floorplan (um)
 set rowgap 1.0
@@ -201,11 +206,11 @@ if {[catch {
     set ytop [expr {[lindex $rowy end] + $plate}]
     set nodey [dict create]
     set i 0
-    foreach net $nodes {
+    foreach net $busorder {
         dict set nodey $net [expr {$ytop + $tab + 2.0 + $nodewidth / 2.0 + $i * $nodepitch}]
         incr i
     }
-    set height [expr {[dict get $nodey [lindex $nodes end]] + $nodewidth / 2.0 + 4.0}]
+    set height [expr {[dict get $nodey [lindex $busorder end]] + $nodewidth / 2.0 + 4.0}]
 
     set xarray [expr {$xleft + [llength $slots] * $leftpitch + $tab + 1.0}]
     set colx {}
@@ -357,10 +362,11 @@ if {[catch {
         lower leftlow $net [expr {$by - $b}]
     }
 
-    # Node buses, from the first riser to the right trunk, onto it through TopVia1
+    # Node buses, from the pair's first riser to the right trunk, onto it through TopVia1
     set rightlow [dict create]
     foreach net $nodes {
-        set xs [column_xs $risers $net node]
+        set xs {}
+        foreach other [dict get $pair $net] { lappend xs {*}[column_xs $risers $other node] }
         set ny [dict get $nodey $net]
         set xt [dict get $rightx $net]
         set b [expr {$nodewidth / 2.0}]
