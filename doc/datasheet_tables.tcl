@@ -22,6 +22,20 @@ proc figures_of {path names} {
 
 proc cell {value digits} { format "%.${digits}f" $value }
 
+# one figure of a bench at every corner, each cell "1 MHz / 4 MHz range"
+proc range_cells {spec bench name digits scale} {
+    set cells {}
+    foreach corner $::corners {
+        set pair {}
+        foreach fc_mhz {1 4} {
+            set value [dict get [figures_of [file join $spec $bench ${corner}_fc_mhz_$fc_mhz run.log] $name] $name]
+            lappend pair [cell [expr {$value * $scale}] $digits]
+        }
+        lappend cells [join $pair " / "]
+    }
+    return $cells
+}
+
 proc table {title header rows} {
     set lines [list $title "" ".. list-table::" "   :header-rows: 1" ""]
     foreach row [concat [list $header] $rows] {
@@ -46,20 +60,62 @@ if {[catch {
         ac group_delay_us "group delay at fc/10, us" 4
         ac group_delay_peak_us "largest group delay from fc/10 to fc, us" 4
         buffer closed_bw_hz "buffer closed-loop bandwidth, MHz" 1
+        ac f0_a_ratio "biquad A f0, x nominal" 4
+        ac q_a "biquad A Q (ideal 0.541)" 3
+        ac f0_b_ratio "biquad B f0, x nominal" 4
+        ac q_b "biquad B Q (ideal 1.307)" 3
+        ac bw_dev_db "largest deviation from Butterworth up to fc, own cutoff, dB" 3
+        ac bw_dev_2fc_db "deviation from Butterworth at 2 fc, own cutoff, dB" 3
+        ac psrr_100k_db "PSRR at 100 kHz, dB" 1
+        ac psrr_fc_db "PSRR at fc, dB" 1
+        ac cmrr_100k_db "CMRR at 100 kHz, dB" 1
+        ac cmrr_fc_db "CMRR at fc, dB" 1
+    } {
+        set scale [expr {$name eq "closed_bw_hz" ? 1e-6 : 1.0}]
+        lappend rows [concat [list $label] [range_cells $spec $bench $name $digits $scale]]
+    }
+    table "Extra figures (extracted core), as 1 MHz / 4 MHz range" [concat figure $corners] $rows
+
+    # start-up after enable, main bench
+    set rows {}
+    foreach {name label digits} {
+        vbn_settle_us "vbn within 10 mV, us" 2
+        xa_settle_us "xa common mode within 10 mV, us" 2
+        ya_settle_us "ya common mode within 10 mV, us" 2
+        xb_settle_us "xb common mode within 10 mV, us" 2
+        yb_settle_us "yb common mode within 10 mV, us" 2
+        settle_us "output common mode within 10 mV, us" 2
+        cm_overshoot_mv "largest node common-mode overshoot, mV" 0
+    } {
+        lappend rows [concat [list $label] [range_cells $spec main $name $digits 1.0]]
+    }
+    table "Start-up after enable (main bench, extracted core), as 1 MHz / 4 MHz range" [concat figure $corners] $rows
+
+    # enable low, power-down bench, 4 MHz range
+    set rows {}
+    foreach {names label digits} {
+        idd_off_ua "supply current, iref source off, uA" 3
+        idd_ua "supply current, iref source on, uA" 2
+        {outp_mv outn_mv} "outp, outn above vss, mV" 3
+        vcm_mv "vcm above vss, mV" 3
+        {vbn_mv vbnc_mv vbbc_mv} "NMOS gate lines vbn, vbnc, vbbc above vss, largest, mV" 3
+        {vbp_off_mv vbpc_off_mv buffer_mp_off_mv buffer_mn_off_mv} "PMOS gate lines vbp, vbpc and the buffer's below vdd, largest, mV" 3
+        {xap_mv xan_mv yap_mv yan_mv xbp_mv xbn_mv ybp_mv ybn_mv} "filter nodes, held by leakage only, highest, mV" 1
+        driven_slew_uv_us "largest slew of the driven lines in the windows, uV/us" 2
     } {
         set row [list $label]
         foreach corner $corners {
-            set pair {}
-            foreach fc_mhz {1 4} {
-                set value [dict get [figures_of [file join $spec $bench ${corner}_fc_mhz_$fc_mhz run.log] $name] $name]
-                if {$name eq "closed_bw_hz"} { set value [expr {$value / 1e6}] }
-                lappend pair [cell $value $digits]
+            set values [figures_of [file join $spec powerdown $corner run.log] $names]
+            set worst {}
+            foreach name $names {
+                set value [dict get $values $name]
+                if {$worst eq "" || abs($value) > abs($worst)} { set worst $value }
             }
-            lappend row [join $pair " / "]
+            lappend row [cell $worst $digits]
         }
         lappend rows $row
     }
-    table "Extra figures (extracted core), as 1 MHz / 4 MHz range" [concat figure $corners] $rows
+    table "Enable low (power-down bench, extracted core, 4 MHz range)" [concat figure $corners] $rows
 
     # node common-mode error against vcm, whole filter's operating point
     set rows {}

@@ -270,7 +270,7 @@ Fix: not made. Three attempts are recorded (records, "Buffer cascode
 attempts"): shorter input devices give the feedback device more VDS but not the
 cascodes, and a lower vbbc on top of them brings the worst case from -57.1 to
 -44.1 mV at ff_hot, at 0.6 mV more offset sigma. The row
-``headroom:buffer_cascode`` in signoff/pending holds it. The route left is a
+``lazgmc:spec:headroom`` in signoff/pending holds it. The route left is a
 level shift in the feedback path, so that the input pair sits lower than the
 output, which is a redesign of the buffer's loop and its margins.
 
@@ -295,3 +295,143 @@ swings count. The model then reads -54.8 dBc (1 MHz) and -54.9 dBc (4 MHz)
 against -52.7 and -51.4 dBc (``model`` bench at tt, extracted core). The 2 to
 3.5 dB left are not modelled; the records on the model say so beside their
 figures.
+
+Common-mode bench on the fallback at ss_cold
+--------------------------------------------
+
+Failure: the ``cmfb`` bench holds each node's DC point through 1 MH inductors
+that open the loop above DC. At ss_cold it reached an operating point only
+through ngspice's transient fallback: dynamic gmin stepping failed under KLU
+at every corner, and the nodes read 0.6 mV below vcm, so the point was not a DC
+solution of the circuit.
+
+Cause: KLU fails on the matrix that the 1 MH inductors make; the sparse solver
+does not.
+
+Fix: the bench runs on the sparse solver (``.options sparse`` in
+benches/cmfb.sp). Gmin stepping then converges at every corner with the nodes at
+vcm, and the bench runs in 7 s instead of 60 s at ss_cold (least margin
+59.8 deg there, ``signoff sim signoff/lazgmc.toml cmfb --corner ss_cold`` on
+commit 75e90df). The bench builds its nodes from the schematics of gm, cmfb and
+capbank_a, so its figure is a schematic figure and is labelled so.
+
+Response below Butterworth in the 4 MHz range
+---------------------------------------------
+
+Failure: normalised to its own cutoff, the 4 MHz response lay 0.47 to 0.53 dB
+below an ideal fourth-order Butterworth at 0.5 and 0.8 fc and 1.0 to 1.6 dB
+above it at 2 fc at every corner, and the 1 MHz response 0.16 to 0.22 dB low at
+0.5 fc (ac bench against the ideal response, extracted core).
+
+Cause: the Q of both sections was low, more so in the 4 MHz range. Each node
+carries two cmfb sense networks of long rppd strips; at 4 MHz those strips act
+as distributed RC lines, and the conductance they load a node with rises from
+0.74 uS at DC to about 2 uS per unit, which damps both sections. The trims of
+C2/C1 had been set from capacitance alone, with the drawn wiring counted in x
+but not the loss.
+
+Fix: the ac bench prints each biquad's f0 and Q (``f0_a_ratio``, ``q_a``,
+``f0_b_ratio``, ``q_b``) and the largest deviation from the ideal response up
+to fc, at half fc and at 2 fc. Q is then set by C2/C1 in both banks from those
+figures: capbank_a has one fixed x unit fewer with new trims from the
+extraction, and capbank_b sets Q = 1.307 with fixed caps for 4 MHz and 10 and
+21 switched units for 1 MHz. Both banks' trims were scaled so that the typical
+cutoff sits at 0.97 of nominal again. The deviation up to fc is then at most
+0.2 dB in both ranges at the five corners (datasheet, "Extra figures").
+
+Mirror finger widths
+--------------------
+
+Failure: mirrors mixed finger widths (the cmfb diode ``Md2`` 5.145 um against
+the gm's ``Mpf`` 3.57 um; the bias's ``Mps`` and ``Mpn`` 4.46 um against
+``Mpr`` 3.57 um), while the kit's ID/W moves by about 25% between 4 and 8 um
+fingers in weak inversion, so a mirror's ratio was not its width ratio.
+
+Fix: one finger width within every mirror. ``Mps`` has five fingers and ``Mpn``
+is split into a 2 uA and a 3 uA row (``Mpn_a``, ``Mpn_b``) at ``Mpr``'s finger;
+in the cmfb-to-gm mirror ``Md`` and ``Mc`` are single 1.387 um rows sized with
+the ``Mpf`` finger, ``Mct`` has three 2.774 um fingers and ``Mpf`` three fingers
+of the same width as ``Md``. Two trials failed on the way: ``Md`` at 1.04 uA
+with 3.24 um ``Mct`` fingers left the node common modes 15 to 22 mV below vcm,
+and ``Md`` with two fingers, or ``Mct`` with an even finger count, failed the
+cmfb layout's DRC or LVS as layout/cmfb.tcl draws it, so those rows stayed as
+above. With the fix the
+node common-mode errors read -4.1 mV (tt), -7.2 mV (ss_cold) and -1.1 mV
+(ff_hot) (``headroom`` bench, commit 898ef4a), and ``make size`` passes.
+
+Outputs and gate lines floating with enable low
+-----------------------------------------------
+
+Failure: with enable low the outputs read 0.483 V in an operating point and
+0.08 V in the main transient before enable, the filter nodes 21 to 28 mV, vcm
+1.6 mV and vbpc 1.02 V, each held by leakage only.
+
+Fix: enable-gated switches in the cells that own those nets: in ``bias``,
+vbnc, vbbc and vcm to vss and vbpc to vdd; in the buffer, its own enable
+inverter, the outputs to vss and its mirror gates to vdd. The power-down bench
+(benches/powerdown.sp) first tried an operating point with everything off,
+which ngspice could not find at ss_cold and replaced by a transient state
+without a word; the bench therefore reads every level from the last 2 us of a
+settled transient, once with the iref source on and once after it is switched
+off, and prints the largest slew in those windows as proof of rest. It reads
+0.034 uA of supply current at tt without the iref source, every pin within
+0.03 mV of vss and every gate line within 0.4 mV of its rail at the five
+corners (``signoff sim signoff/lazgmc.toml
+powerdown``, commit ac7caa6); the filter nodes, which no switch holds, sit 7 to
+42 mV above vss.
+
+Drawn halves that differ
+------------------------
+
+Failure: in biquad_a's extraction xp had 13.8 fF to vdd against 3.5 fF on xn,
+xn-yp coupling 13.6 fF against 1.15 fF for xp-yn, yp 211.9 fF against yn
+202.3 fF, and every unit's source node sp 38.5 fF against 26.9 fF on sn.
+
+Cause and fix, one at a time (``signoff sim signoff/biquad_a.toml core``, then
+the extraction it writes, summed by net):
+
+- biquad_a's two channels are mirrored about their centre and the x and y gap
+  risers centred: xp-vdd 13.8 to 7.6 fF, vbn-xp 6.5 to 1.0 fF.
+- capbank_a's node buses ran xp, xn, yp, yn up from the array, each from its
+  own first column, so xn ran beside yp over most of the array and xp beside
+  no y bus. A first trial, the buses as yp, xp, xn, yn with the end columns
+  mirrored, left the x totals 20 fF apart and was put back. The buses are now
+  yp, xp, xn, yn with each pair starting at its pair's first column, so that
+  each x bus runs beside its own y bus over the same length: xp and xn
+  358.3 and 359.7 fF, yp and yn 211.6 and 211.0 fF, xn-yp 2.2 fF against
+  xp-yn 1.2 fF (commit ddb5a6a). Both x-y couplings of a half rose from
+  about 20 to 29 fF, which moved the core's 4 MHz cutoff from 0.983 to 0.988
+  of nominal at tt.
+- In each gm the p tails and p inputs sit at both ends of their rows, so the sp
+  tracks span the rows while the sn tracks span the middle, and the sp tail
+  track lay next to the vss rail. Drawing the sn tracks as long balanced the
+  totals (44.7 and 45.2 fF in the gm cell alone) but doubled the sp-sn
+  coupling to 24 fF, which lies across the degeneration resistor and would add
+  phase lead to every Gm; it was not kept. The sn tail track now lies next to
+  the rail instead: sp 36.0 fF and sn 29.3 fF in biquad_a's extraction.
+
+What remains is xp 7.6 fF to vdd against 3.5 fF on xn, in the channels
+between the units.
+
+Tail and cascode headroom at ff_hot
+-----------------------------------
+
+Failure: at ff_hot the gm tails sat 4.2 to 9.3 mV above their Vdsat and the
+NMOS cascode ``Mnc`` 53.5 mV below its own, so every tail leaves saturation on
+each negative signal peak, at the corner where THD is worst.
+
+Cause: a gm unit's output common mode equals its input's, since every node is
+the input of the next unit, so the input device's VGS is all there is for the
+input device's and the cascode's VDS together. In the 4 MHz range at ff_hot
+that VGS is 0.363 V, 7 mV short of the two Vdsat alone. vcm and vbnc only move
+the shortfall between the tail, the input device and the cascode.
+
+Fix: not found. Two attempts are recorded (records, "Gm stack attempts"): vcm
+up by 37 to 44 mV gives the tails 30 mV more but costs THD 3.7 dB at ff_hot,
+because the input device's VDS is what THD follows there; raising the input
+drains with it keeps THD but takes the bias's ``Mpn`` 22 mV below its Vdsat at
+ss_cold and ss_hot. The R31 mirror change moved THD at ff_hot from -43.2 and
+-42.1 dBc to -43.4 and -42.7 dBc (1 and 4 MHz, ``signoff sim
+signoff/lazgmc.toml thd --corner ff_hot``, commit 898ef4a), with the tails at
++7.3 mV. The project row ``headroom`` (50 mV) stays open in signoff/pending
+with its figures.

@@ -155,7 +155,7 @@ Crossing figures are in doc/records.rst.
      - ``lazgmc:spec:dc_gain`` and ``lazgmc:spec:thd`` at the crossings of
        ``make crossings`` (doc/records.rst); the ``headroom`` bench. What is
        still short is in doc/records.rst and the pending row
-       ``headroom:nmos_cascode``.
+       ``lazgmc:spec:headroom`` (see R27 and R28).
    * - R13
      - serious
      - Filter nodes' common mode up to +40 mV from vcm (ff_hot): the fixed PMOS
@@ -234,8 +234,8 @@ Crossing figures are in doc/records.rst.
        hold its own Vdsat and the cascode's, and vbbc only splits what there is.
        Three attempts (records, "Buffer cascode attempts") bring the worst case
        to -44.1 mV at ff_hot at best.
-     - ``headroom`` bench at the five corners and the crossings; the pending
-       rows ``headroom:nmos_cascode`` and ``headroom:buffer_cascode``.
+     - ``headroom`` bench at the five corners and the crossings; the row
+       ``lazgmc:spec:headroom``, pending with its figures (see R28).
    * - R19
      - minor
      - Buffer closed-loop bandwidth 35.9 MHz at ss_hot.
@@ -270,9 +270,159 @@ Crossing figures are in doc/records.rst.
      - Every leaf sheet is redrawn as its circuit: each branch a column from
        vdd to vss joined by wires, the differential halves mirrored about the
        sheet's axis, gate and bias lines as labels, the ports at the left edge
-       and the reason for each size beside its group. The placement is kept in
-       cells/sheets/ (one script a sheet, reading the sizes from the sheet), and
-       each redrawn sheet gave the same netlist as before, line for line after
-       sorting, in both the simulation and the LVS view.
-     - tests/test_sheets.tcl (each sheet equals what its script places);
-       ``biquad_a:lvs`` and the netlist tests.
+       and the reason for each size beside its group. Each redrawn sheet gave
+       the same netlist as before, line for line after sorting, in both the
+       simulation and the LVS view. The placement scripts that first drew the
+       sheets are gone (R30); the sheets are the sources.
+     - ``biquad_a:lvs``, ``bias:lvs`` and the netlist tests
+       (tests/test_netlists.tcl).
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed core and the model were reviewed as netlists, layout and waveforms.
+Each finding below is listed with the case that failed, its fix and the bench,
+row or record that covers it. "CI run" is ``bash .ci/run`` on commit ddb5a6a in
+a fresh clone with an empty HOME (2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R24
+     - serious
+     - The drawn core's cutoff row was judged on the schematic: a cell of its
+       bench, ``bias``, had no layout, so signoff held every row of
+       signoff/biquad_a.toml to the schematic and the specification's first
+       row, with the extracted core, was not signed off.
+     - ``bias`` is drawn (layout/bias.tcl, 157.4 x 55.6 um: each mirror's
+       devices interleaved in one row with dummies at both ends, the vcm
+       replica beside the devices it copies, the enable clamps, a substrate
+       tap rail along each NMOS row) and has its own configuration, signoff/bias.toml,
+       with the row ``tail_current`` (the tail line's current against iref,
+       0.988 to 1.040 at the five corners in the CI run). signoff/biquad_a.toml
+       and signoff/lazgmc.toml give bias its layout, so the core bench and
+       every filter bench simulate it extracted. In the CI run the cutoff row
+       of biquad_a is met on the layout at the five corners, 0.776 (ss_hot,
+       1 MHz) to 1.253 (ff_cold, 1 MHz) of nominal, and that sign-off ends in
+       ``SIGNOFF PASS`` with no pending row.
+     - ``signoff run signoff/biquad_a.toml`` (``biquad_a:spec:cutoff``);
+       ``signoff run signoff/bias.toml`` (``bias:spec:tail_current``, DRC,
+       LVS); both run by ``make check``.
+   * - R25
+     - serious
+     - The cmfb figure was labelled "extracted core" although the cmfb bench
+       builds its nodes from the schematics of gm, cmfb and capbank_a; and at
+       ss_cold the bench reached its operating point only through ngspice's
+       transient fallback, since the 1 MH hold inductors fail under KLU.
+     - The bench runs on the sparse solver (``.options sparse``), where gmin
+       stepping converges at every corner with the nodes at vcm; its figure is
+       labelled schematic in the README and the datasheet (design notes,
+       "Common-mode bench on the fallback at ss_cold").
+     - ``lazgmc:spec:cmfb_pm`` at the five corners, in the CI run with no
+       fallback note in signoff's output.
+   * - R26
+     - serious
+     - With enable low the outputs read 0.483 V in an operating point and
+       0.08 V in the transient, and the filter nodes, vcm and every gate line
+       were held by leakage only.
+     - Enable-gated clamps: in ``bias`` vbnc, vbbc and vcm to vss and vbpc to
+       vdd; in the buffer its own inverter, outp and outn to vss and its
+       mirror gates to vdd (design notes, "Outputs and gate lines floating
+       with enable low"). The power-down bench prints every pin, gate line and
+       filter node and the supply current with and without the iref source.
+     - Project rows ``lazgmc:spec:idd_off`` (at most 1 uA at tt, printed at
+       five corners), ``off_outp``, ``off_outn`` and ``off_vcm`` (within
+       10 mV of vss at five corners), on the ``powerdown`` bench; datasheet,
+       "Enable low".
+   * - R27
+     - serious
+     - The gm tails sat 4.2 to 9.3 mV above their Vdsat at ff_hot and ``Mnc``
+       53.5 mV below its own, so each tail leaves saturation on the negative
+       signal peaks where THD is worst.
+     - Not repaired. A unit's output common mode equals its input's, so the
+       input device's VGS (0.363 V at ff_hot, 4 MHz range) must hold the input
+       device's and the cascode's Vdsat together and is 7 mV short of them.
+       Two attempts at vcm and the input drains are recorded (records, "Gm
+       stack attempts"); neither was taken. THD at ff_hot is -43.4 and
+       -42.7 dBc (1 and 4 MHz) against -43.2 and -42.1 dBc before the R31
+       change, with the tails at +7.3 mV (design notes, "Tail and cascode
+       headroom at ff_hot").
+     - ``lazgmc:spec:thd`` at ff_hot; the row of R28, pending.
+   * - R28
+     - serious
+     - Headroom was never judged in CI: no row used the headroom bench, and
+       the pending rows' figures came from runs outside CI.
+     - A row of the project's own, ``headroom``, on the headroom bench's least
+       VDS less Vdsat of every transistor (at least 50 mV, five corners). It
+       stands in signoff/pending with its figures and attempts: -26.3 mV (tt),
+       -41.5 (ss_cold), -50.5 (ss_hot), -7.8 (ff_cold) and -65.7 mV (ff_hot),
+       each the buffer's cascode; the gm cascode ``Mnc`` reads -61.7 mV at
+       ff_hot. It replaces the two pending rows ``headroom:nmos_cascode`` and
+       ``headroom:buffer_cascode``.
+     - ``lazgmc:spec:headroom`` in ``signoff run signoff/lazgmc.toml``, printed
+       as pending.
+   * - R29
+     - serious
+     - The 4 MHz response lay 0.47 to 0.53 dB below an ideal fourth-order
+       Butterworth at 0.5 and 0.8 fc and 1.0 to 1.6 dB above it at 2 fc at
+       every corner; the 1 MHz response 0.16 to 0.22 dB low at 0.5 fc.
+     - The ac bench prints each biquad's f0 and Q and the largest deviation
+       from the ideal response up to fc, at 0.5 fc and at 2 fc. The 4 MHz loss
+       is the cmfb sense strips acting as distributed RC lines (about 2 uS per
+       unit at 4 MHz against 0.74 uS at DC); Q is set by C2/C1 in both banks
+       from those figures (design notes, "Response below Butterworth in the
+       4 MHz range"). CI run: @R29@
+     - ``ac`` bench figures ``q_a``, ``q_b``, ``bw_dev_db``,
+       ``bw_dev_half_db`` and ``bw_dev_2fc_db`` at the five corners, printed
+       in signoff's output; datasheet, "Extra figures".
+   * - R30
+     - minor
+     - The leaf sheets were written by Python placement scripts in
+       cells/sheets/, a schematic writer the project does not keep.
+     - The scripts and their test are removed; the .sch files are the
+       sources, edited as text or in xschem.
+     - ``biquad_a:lvs``, ``bias:lvs`` and tests/test_netlists.tcl on the
+       sheets as committed.
+   * - R31
+     - minor
+     - Finger widths differed inside mirrors: ``Md2`` 5.145 um against
+       ``Mpf`` 3.57 um, ``Mps`` and ``Mpn`` 4.46 um against ``Mpr`` 3.57 um.
+     - One finger width within every mirror: ``Mps`` at five fingers,
+       ``Mpn`` split into 2 uA and 3 uA rows at ``Mpr``'s finger, and in the
+       cmfb-to-gm mirror ``Md``, ``Mc`` and the fingers of ``Mct`` and
+       ``Mpf`` at one width (design notes, "Mirror finger widths"). The node
+       common-mode errors read -4.1 mV (tt), -7.2 mV (ss_cold) and -1.1 mV
+       (ff_hot).
+     - ``make size`` (0 devices failed); node common-mode errors of the
+       ``headroom`` bench, datasheet.
+   * - R32
+     - minor
+     - The drawn halves differed: xp 13.8 fF to vdd against 3.5 fF on xn,
+       xn-yp 13.6 fF against 1.15 fF for xp-yn, yp 211.9 fF against yn
+       202.3 fF, and each unit's sp 38.5 fF against 26.9 fF on sn.
+     - biquad_a's channels mirrored, capbank_a's node buses in the order yp,
+       xp, xn, yn with each pair starting together, and each gm's sn tail track
+       next to the rail: xp-vdd 7.6 fF, xn-yp 2.2 against xp-yn 1.2 fF, yp and
+       yn 211.6 and 211.0 fF, sp and sn 36.0 and 29.3 fF (design notes, "Drawn
+       halves that differ"). PSRR and CMRR at 100 kHz and at fc are figures of
+       the ac bench, on the extracted core. CI run: @R32@
+     - ``ac`` bench figures ``psrr_100k_db``, ``psrr_fc_db``,
+       ``cmrr_100k_db`` and ``cmrr_fc_db`` at the five corners; datasheet,
+       "Extra figures".
+   * - R33
+     - minor
+     - vbn took 1.5 us to rise after enable and ya overshot to 0.853 V before
+       the filter settled by about 8 us (main bench at tt, 1 MHz); the
+       start-up was not recorded.
+     - The main bench prints the time from enable until vbn and each node's
+       common mode stay within 10 mV of their settled values, the output
+       common mode's, and each node's largest common-mode overshoot. CI run:
+       @R33@
+     - ``main`` bench at the five corners; datasheet, "Start-up after
+       enable".

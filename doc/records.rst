@@ -418,8 +418,9 @@ nominal at the least. THD is least at ff, 85 C, bcs passives and 1.08 V:
 is missed at every crossing (3.06 to 3.69 mV); it binds nothing there. The
 headroom bench still finds the NMOS cascode ``Mnc`` below its Vdsat at the fast
 crossings (-104 mV at ff, 85 C, wcs, 1.32 V, the least; -38 to -57 mV at the
-others with fast MOS), which stands in signoff/pending as
-``headroom:nmos_cascode``; at the slow crossings every device keeps 0.9 mV or
+others with fast MOS), which stood in signoff/pending as
+``headroom:nmos_cascode`` and is now part of the project row
+``lazgmc:spec:headroom``; at the slow crossings every device keeps 0.9 mV or
 more. An earlier run of the same target on commit 476827e had two mismatch
 samples of the offset bench with no operating point (ff, -40 C, wcs, 1.08 V,
 sample 22; ss, -40 C, bcs, 1.32 V, sample 8); the design notes give the cause
@@ -912,9 +913,9 @@ at L = 0.5 um at tt, from the tables) and that goes to the feedback device
 drain of ``Mbf`` and the output fixes the drain of the cascode. Lowering vbbc
 then hands part of it to the cascodes, but at ff_hot the input device and
 cascode together are still about 40 mV short, and the smaller input devices cost
-0.6 mV of offset sigma. No attempt is taken into the circuit; the row
-``headroom:buffer_cascode`` stays open with its best figure, -44.1 mV at ff_hot
-(attempt 3).
+0.6 mV of offset sigma. No attempt is taken into the circuit; the pending row
+``headroom:buffer_cascode`` held its best figure, -44.1 mV at ff_hot
+(attempt 3), and the project row ``lazgmc:spec:headroom`` now holds it.
 
 Gm stack attempts
 -----------------

@@ -37,9 +37,13 @@ set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set order {}
 foreach line [lrange $lines 1 end] {
     lassign [::csv::split $line] row where value unit netlist
-    if {![regexp {^(\S+) fc_mhz=(\d+)} $where -> corner range]} {
-        puts stderr "$path: cannot read '$where'"
-        exit 1
+    # a bench run in both ranges gives "CORNER fc_mhz=N", one run a corner "CORNER"
+    if {![regexp {^(\S+) fc_mhz=(\d+)$} $where -> corner range]} {
+        if {![regexp {^(\S+)$} $where -> corner]} {
+            puts stderr "$path: cannot read '$where'"
+            exit 1
+        }
+        set range one
     }
     if {$row ni $order} { lappend order $row }
     set units($row) $unit
@@ -52,6 +56,10 @@ puts "|---|---|[string repeat ---| [llength $corners]]"
 foreach row $order {
     set cells {}
     foreach corner $corners {
+        if {[info exists figure($row,$corner,one)]} {
+            lappend cells $figure($row,$corner,one)
+            continue
+        }
         set pair {}
         foreach range {1 4} {
             lappend pair [expr {[info exists figure($row,$corner,$range)] ? $figure($row,$corner,$range) : "-"}]

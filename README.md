@@ -8,9 +8,9 @@ project characterizes itself in ngspice over length, VDS, VSB and corner, and
 `make size` checks each schematic against those tables.
 
 All blocks are transistors. The first biquad (four `gm` units with their
-`cmfb` and capbank_a) is drawn in Magic with the kit's generators, passes DRC
-and LVS, and every filter bench simulates its extraction; the other blocks are
-simulated from their schematics. A timed real-number model of the filter
+`cmfb` and capbank_a) and the `bias` are drawn in Magic with the kit's
+generators, pass DRC and LVS, and every filter bench simulates their
+extraction; biquad_b and the buffer are simulated from their schematics. A timed real-number model of the filter
 (model/lazgmc.sv, for Icarus) takes its parameters from block simulations at
 the corner being judged, and its cutoff agrees with the transistors' at every
 corner. The [datasheet](doc/datasheet.rst) gives every figure with the run that
@@ -18,7 +18,9 @@ made it.
 
 ![biquad_a, drawn: capbank_a below, the four gm units, their cmfb above](doc/biquad_a_layout.png)
 
-The picture is typed out by `make layout-png` (doc/layout_png.py, KLayout's
+![bias, drawn: its mirror rows with dummies at both ends, the enable clamps, the vcm replica, the rppd strips and Cvcm](doc/bias_layout.png)
+
+The pictures are typed out by `make layout-png` (doc/layout_png.py, KLayout's
 Python module, the kit's layer colours).
 
 ## Block diagram
@@ -29,7 +31,7 @@ Python module, the kit's layer colours).
    inp/inn -->[ biquad_a  Q = 0.541 ]--ya-->[ biquad_b  Q = 1.307 ]--yb-->[ buffer ]--> outp/outn
                   |  capbank_a                 |  capbank_b                          (1 pF differential)
    range -------->+----------------------------+
-   iref, enable -->[ bias ]--> vbn, vbnc, vbp, vbpc gate lines, vcm (pin)
+   iref, enable -->[ bias ]--> vbn, vbnc, vbp, vbpc, vbbc gate lines, vcm (pin)
 ```
 
 Each biquad holds four `gm_unit`s (a `gm` transconductor with its own `cmfb`)
@@ -47,7 +49,7 @@ in the 1 MHz range.
 | `outp`, `outn` | out | differential output into the next stage's 1 pF |
 | `vcm` | out | common-mode reference for the mixer (gate load only), decoupled on chip |
 | `range` | in | 0 selects 1 MHz, 1 selects 4 MHz |
-| `enable` | in | 1 turns the filter on |
+| `enable` | in | 1 turns the filter on; 0 puts outp, outn and vcm at vss and every gate line at its off rail |
 | `iref` | in | 10 uA reference, drawn from vdd |
 | `vdd`, `vss` | supply | 1.08 V to 1.32 V |
 
@@ -96,13 +98,15 @@ before the loop gain was taken.
 
 ```
 make          # netlists, gm/ID tables, the sizing report and the main bench at typical
-make check    # the tests, the sizing check, then signoff run signoff/lazgmc.toml
+make check    # the tests, the sizing check, the layout, then the three sign-offs
 ```
 
 `make check` is the test command that CI runs (`.ci/run`): the tests, the
-sizing check, the layout, then `signoff run signoff/biquad_a.toml` (the drawn
-core: DRC, LVS, extraction and its cutoff row) and `signoff run
-signoff/lazgmc.toml` (the whole filter). The sign-off tool `signoff` is
+sizing check, the layout, then `signoff run signoff/bias.toml` (the drawn bias:
+DRC, LVS, extraction and its tail-current row), `signoff run
+signoff/biquad_a.toml` (the drawn core: DRC, LVS, extraction and its cutoff
+row, with the bias extracted) and `signoff run signoff/lazgmc.toml` (the whole
+filter); it fails if any of the three fails. The sign-off tool `signoff` is
 required: it is installed on the project's machines and is not part of this
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 In the CI run of the results above the whole filter's sign-off ended in `SIGNOFF PASS` and the
@@ -121,8 +125,8 @@ Other targets:
 | `make lookup DEV=sg13_lv_nmos L=0.5 GMID=12 ID=20u` | prints W, W per finger (NF=), gm/gds, fT, VGS and Vdsat; takes CORNER=, VDS=, VSB= and NF= |
 | `make size` | sizes every device of sizing/devices.tcl, fails on a schematic more than 1% off, prints the headroom report |
 | `make netlists` | writes build/netlists/CELL.spice and CELL.lvs.spice from the xschem schematics |
-| `make layout` | draws gm, cmfb, capbank_a and biquad_a (Magic Tcl scripts in layout/) into build/layout/ |
-| `make layout-png` | the picture of biquad_a in doc/ |
+| `make layout` | draws gm, cmfb, capbank_a, biquad_a and bias (Magic Tcl scripts in layout/, primitives shared in layout/common.tcl) into build/layout/ |
+| `make layout-png` | the pictures of biquad_a and bias in doc/ |
 | `make crossings` | each block's shortest benches at the crossings of records/crossings.toml, summary in build/crossings/ |
 | `make range-change` | the range-change transient at ss_cold (records/range_change.toml) |
 | `make main BENCH=ac` | runs one bench at typical (`signoff sim`) |
@@ -175,7 +179,7 @@ before biquad_a was drawn; the extracted core makes each operating point slower.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf schematics (xschem): `gm`, `cmfb`, `capbank_a`, `capbank_b`, `bias`, `buffer`; cells/sheets/ places each sheet's symbols and wires (the sizes live on the sheet) |
+| cells/ | leaf schematics (xschem), the sources, edited as text or in xschem: `gm`, `cmfb`, `capbank_a`, `capbank_b`, `bias`, `buffer` |
 | layout/ | Magic Tcl scripts of the drawn cells, and their own DRC and LVS configurations in layout/check/ |
 | records/ | configurations and runners of the crossing, range-change and model records |
 | spice/ | hand-written SPICE above them: `gm_unit`, `biquad_a`, `biquad_b`, `lazgmc` |
@@ -186,7 +190,7 @@ before biquad_a was drawn; the extracted core makes each operating point slower.
 | model/ | the real-number model (SystemVerilog), its testbenches, the Icarus runner and the window check of its cutoff |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the open items |
 | tests/ | the project's tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | datasheet with its plots and their generators, budgets, design review, design notes, records, the layout picture |
+| doc/ | datasheet with its plots and their generators, budgets, design review, design notes, records, the layout pictures |
 
 ## Open items
 
