@@ -14,15 +14,15 @@ Power
 Every branch is counted once, at its device to vss (the reference diode counts
 the 10 uA that the bench feeds into ``iref``).
 
-=========  =====  ==========  ========
-block      count  per block   total
-=========  =====  ==========  ========
-``gm``     8      40 uA       320 uA
-``cmfb``   8      6 uA        48 uA
-``bias``   1      30 uA       30 uA
-``buffer`` 1      160 uA      160 uA
-total                         558 uA
-=========  =====  ==========  ========
+==========  =====  ==========  ========
+block       count  per block   total
+==========  =====  ==========  ========
+``gm``      8      40 uA       320 uA
+``cmfb``    8      6 uA        48 uA
+``bias``    1      30 uA       30 uA
+``buffer``  1      160 uA      160 uA
+total                          558 uA
+==========  =====  ==========  ========
 
 That is 0.67 mW at 1.2 V against 0.8 mW. The buffer takes twice the plan's
 current because its closed-loop bandwidth must stay above 40 MHz into 2.3 pF
@@ -99,14 +99,14 @@ corner, with k = gm Rs/2 and Rs at its corner factor and TC, and the MIM
 share of each node (about 75%) follows the MIM corner. With the typical placed at
 0.97 of nominal:
 
-========  ==============  ====================
+========  ===============  ====================
 corner    fc over typical  fc over nominal
-========  ==============  ====================
-ss_cold   0.933           0.90
-ss_hot    0.810           0.79
-ff_cold   1.261           1.22
-ff_hot    1.079           1.05
-========  ==============  ====================
+========  ===============  ====================
+ss_cold   0.933            0.90
+ss_hot    0.810            0.79
+ff_cold   1.261            1.22
+ff_hot    1.079            1.05
+========  ===============  ====================
 
 That leaves about 9% below 0.7 at ss_hot and 10% above 1.35 at ff_cold
 before the buffer pole and the parasitics that do not follow the MIM corner.

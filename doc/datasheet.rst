@@ -11,9 +11,10 @@ and the offset stays low without trim because every device that reaches the
 output is sized for matching from the project's own gm/ID tables.
 
 Every figure below names the run that made it and whether it comes from the
-transistors with the first biquad extracted from its layout (marked *extracted
-core*; the bias, the second biquad and the buffer are simulated from their
-schematics) or from the real-number model.
+transistors with the first biquad and the bias extracted from their layouts
+(marked *extracted core*; the second biquad and the buffer are simulated from
+their schematics), from the transistors' schematics alone (marked *schematic*),
+or from the real-number model.
 
 Pins
 ----
@@ -38,7 +39,8 @@ Pins
      - 0 selects 1 MHz, 1 selects 4 MHz (CMOS levels)
    * - ``enable``
      - in
-     - 1 turns the filter on
+     - 1 turns the filter on; 0 puts ``outp``, ``outn`` and ``vcm`` at vss
+       and every internal gate line at its off rail
    * - ``iref``
      - in
      - 10 uA reference current, drawn from vdd
@@ -111,6 +113,16 @@ the row says otherwise. Stretch rows are goals and gate nothing.
    * - ``model_cutoff``
      - -5% to 5%
      - model cutoff against the transistors' at the same corner
+   * - ``idd_off`` (project's own)
+     - at most 1 uA
+     - supply current with enable low and the iref source off, at tt
+   * - ``off_outp``, ``off_outn``, ``off_vcm`` (project's own)
+     - -10 mV to 10 mV
+     - the pin above vss with enable low
+   * - ``headroom`` (project's own)
+     - at least 50 mV
+     - least VDS less Vdsat of every transistor in the whole filter's
+       operating point, 4 MHz range (schematics)
    * - ``offset_stretch`` (stretch)
      - at most 3 mV
      - as offset, at tt
@@ -118,11 +130,16 @@ the row says otherwise. Stretch rows are goals and gate nothing.
      - at most 250 uVrms
      - input-referred, 1 kHz to 1 MHz, 1 MHz range
 
-Results as "1 MHz range / 4 MHz range" from ``bash .ci/run`` on commit 6a8969c in
+Results as "1 MHz range / 4 MHz range" from ``bash .ci/run`` on commit 8075063 in
 a fresh clone (2026-12-25), the sign-off run's values.csv typed out by
 ``tclsh doc/results_table.tcl`` (the README's table, here in this document's
-table form). Every filter bench of that run simulates biquad_a from its
-extraction. The run ended in ``SIGNOFF PASS`` for the filter.
+table form). Every filter bench of that run simulates biquad_a and the bias
+from their extractions; the cmfb bench builds its nodes from the schematics of
+gm, cmfb and capbank_a and the headroom bench takes the whole filter's
+operating point from the schematics, so those two rows are marked schematic.
+The run ended in ``SIGNOFF OPEN`` for the filter, with ``headroom`` the one row
+in signoff/pending, and in ``SIGNOFF PASS`` for biquad_a, whose cutoff row is
+met on the layout at the five corners (0.776 to 1.253 of nominal).
 
 .. list-table::
    :header-rows: 1
@@ -136,131 +153,167 @@ extraction. The run ended in ``SIGNOFF PASS`` for the filter.
      - ff_hot
    * - cutoff (extracted core)
      - x nominal
-     - 0.9687 / 0.9733
-     - 0.9081 / 0.9242
-     - 0.7664 / 0.7779
-     - 1.259 / 1.248
-     - 1.044 / 1.02
+     - 0.9662 / 0.9697
+     - 0.9063 / 0.9233
+     - 0.7653 / 0.7767
+     - 1.255 / 1.243
+     - 1.042 / 1.016
    * - rejection (extracted core)
      - dB
-     - 71.72 / 72.09
-     - 73.88 / 73.09
-     - 79.64 / 80.13
-     - 62.83 / 63.39
-     - 68.83 / 70.73
+     - 73.21 / 73.64
+     - 75.4 / 74.71
+     - 81.14 / 81.75
+     - 64.29 / 64.83
+     - 70.19 / 72.07
    * - dc_gain (extracted core)
      - dB
-     - -0.4238 / -0.4238
-     - -0.4039 / -0.404
-     - -0.5298 / -0.53
-     - -0.3526 / -0.3527
-     - -0.4503 / -0.4503
+     - -0.4448 / -0.4449
+     - -0.4012 / -0.4014
+     - -0.5492 / -0.5494
+     - -0.3614 / -0.3614
+     - -0.6195 / -0.6195
    * - offset (extracted core)
      - mV
-     - 3.309 / 3.309
-     - 3.631 / 3.631
-     - 3.323 / 3.323
-     - 3.343 / 3.343
-     - 3.125 / 3.125
+     - 2.963 / 2.963
+     - 3.261 / 3.261
+     - 2.972 / 2.972
+     - 2.999 / 2.999
+     - 2.82 / 2.82
    * - thd (extracted core)
      - dBc
-     - -52.69 / -51.36
-     - -56.67 / -56.39
-     - -49.76 / -48.37
-     - -54.35 / -52.9
-     - -42.91 / -41.68
-   * - cmfb_pm (extracted core)
+     - -51.11 / -50.01
+     - -56.07 / -55.6
+     - -49.46 / -48.09
+     - -52.02 / -50.72
+     - -43.39 / -42.73
+   * - cmfb_pm (schematic)
      - deg
-     - 68.47 / 63.27
-     - 72.67 / 58.69
-     - 69.86 / 66.1
-     - 67.16 / 60.85
-     - 64.39 / 68.51
+     - 67.98 / 65.34
+     - 72.02 / 63.78
+     - 69.49 / 68.24
+     - 66.52 / 62.27
+     - 64.13 / 69.16
    * - power (extracted core)
      - mW
-     - 0.7232 / 0.7233
+     - 0.7176 / 0.7177
      - - / -
      - - / -
      - - / -
      - - / -
    * - offset_stretch (extracted core)
      - mV
-     - 3.309 / 3.309
+     - 2.963 / 2.963
      - - / -
      - - / -
      - - / -
      - - / -
    * - noise (extracted core)
      - uVrms
-     - 183.2 / -
-     - 180 / -
-     - 253.4 / -
-     - 133.6 / -
-     - 181.1 / -
+     - 182.7 / -
+     - 179.6 / -
+     - 253.7 / -
+     - 133.1 / -
+     - 181 / -
    * - function_tt (extracted core)
      - dB
-     - -0.5125 / -0.5743
+     - -0.4883 / -0.504
      - - / -
      - - / -
      - - / -
      - - / -
    * - function_rejection_tt (extracted core)
      - dB
-     - 72.16 / 72.37
+     - 73.78 / 74.07
      - - / -
      - - / -
      - - / -
      - - / -
    * - function (extracted core)
      - dB
-     - -0.5125 / -0.5743
-     - -0.4839 / -0.5687
-     - -0.6624 / -0.7496
-     - -0.4261 / -0.4679
-     - -0.6148 / -0.6569
+     - -0.4883 / -0.504
+     - -0.4167 / -0.4509
+     - -0.6012 / -0.6213
+     - -0.4134 / -0.426
+     - -0.7457 / -0.7476
    * - function_rejection (extracted core)
      - dB
-     - 72.16 / 72.37
-     - 74.23 / 73.26
-     - 79.99 / 80.26
-     - 63.27 / 63.67
-     - 71.16 / 72.63
+     - 73.78 / 74.07
+     - 75.82 / 75.01
+     - 81.68 / 82.07
+     - 64.81 / 65.26
+     - 72.29 / 73.9
    * - buffer_pm_dm (extracted core)
      - deg
-     - 78.01 / 78.7
-     - 78.48 / 79.24
-     - 79.69 / 80.27
-     - 75.64 / 76.57
-     - 77.44 / 78.07
+     - 78.05 / 78.75
+     - 78.39 / 79.17
+     - 79.69 / 80.28
+     - 75.65 / 76.59
+     - 77.51 / 78.19
    * - buffer_pm_cm (extracted core)
      - deg
-     - 55.58 / 57.37
-     - 55.98 / 57.84
-     - 58.07 / 59.75
-     - 52.51 / 54.55
-     - 55.52 / 57.26
+     - 55.64 / 57.42
+     - 56.03 / 57.89
+     - 58.16 / 59.84
+     - 52.53 / 54.56
+     - 55.52 / 57.27
    * - model_cutoff (extracted core)
      - %
-     - 0.8824 / 0.8566
-     - 1.214 / 1.609
-     - 1.091 / 1.208
-     - 0.7324 / 0.4719
-     - 1.045 / 1.19
+     - 0.7753 / 0.6814
+     - 1.094 / 1.254
+     - 0.8716 / 0.8715
+     - 0.7045 / 0.4131
+     - 0.5948 / 0.6977
+   * - headroom (schematic)
+     - mV
+     - -26.32
+     - -41.45
+     - -50.51
+     - -7.758
+     - -65.66
+   * - idd_off (extracted core)
+     - uA
+     - 0.03408
+     - -
+     - -
+     - -
+     - -
+   * - off_outp (extracted core)
+     - mV
+     - 0.0004955
+     - 2.127e-5
+     - 0.002372
+     - 0.0001462
+     - 0.02677
+   * - off_outn (extracted core)
+     - mV
+     - 0.0004955
+     - 2.127e-5
+     - 0.002372
+     - 0.0001462
+     - 0.02677
+   * - off_vcm (extracted core)
+     - mV
+     - 2.362e-5
+     - 6.419e-6
+     - 0.0001597
+     - 6.829e-5
+     - 0.001598
 
-The offset row is the sigma of 30 fixed-seed mismatch samples. The stretch rows
-are missed at one corner each: offset 3.31 mV at tt and noise 253.4 uVrms at
-ss_hot (doc/records.rst, "Stretch attempts").
+The offset row is the sigma of 30 fixed-seed mismatch samples. The offset
+stretch row is met at tt (2.96 mV against 3 mV); the noise stretch row is
+missed at ss_hot (253.7 uVrms against 250 uVrms; doc/records.rst, "Stretch
+attempts"). The headroom row is missed at every corner (Known limitations).
 
 Extra figures
 -------------
 
 The tables below are typed out by ``tclsh doc/datasheet_tables.tcl`` from the
-same sign-off run (``main``, ``ac`` and ``buffer`` benches, extracted core),
-from ``signoff sim signoff/lazgmc.toml headroom`` in the same clone, and from
-``make model-records`` on commit c8f7f4b there (doc/records.rst, "Model
-records").
+same sign-off run (``main``, ``ac``, ``buffer``, ``powerdown``, ``headroom`` and
+``model`` benches) and from ``make model-records`` in the first CI clone of
+the same day, on commit e34f294, whose sources differ from 8075063 only in two
+planted-fault patches (doc/records.rst, "Model records").
 
-Extra figures (extracted core), as 1 MHz / 4 MHz range.
+Extra figures (extracted core), as 1 MHz / 4 MHz range
 
 .. list-table::
    :header-rows: 1
@@ -272,38 +325,214 @@ Extra figures (extracted core), as 1 MHz / 4 MHz range.
      - ff_cold
      - ff_hot
    * - settle time after enable, us
-     - 3.06 / 2.56
-     - 3.40 / 2.87
-     - 3.56 / 2.95
-     - 3.26 / 2.23
-     - 2.69 / 2.20
+     - 3.17 / 2.58
+     - 3.54 / 2.93
+     - 3.69 / 2.96
+     - 3.39 / 2.27
+     - 2.79 / 2.21
    * - supply current disabled (iref included), uA
-     - 10.10 / 10.11
-     - 10.01 / 10.01
-     - 10.25 / 10.28
-     - 10.05 / 10.04
-     - 12.34 / 12.44
+     - 10.04 / 10.05
+     - 10.00 / 10.00
+     - 10.14 / 10.15
+     - 10.02 / 10.01
+     - 11.30 / 11.32
    * - group delay at fc/10, us
-     - 0.4293 / 0.1129
-     - 0.4565 / 0.1174
-     - 0.5421 / 0.1405
-     - 0.3305 / 0.0884
-     - 0.3978 / 0.1079
+     - 0.4316 / 0.1116
+     - 0.4590 / 0.1160
+     - 0.5457 / 0.1392
+     - 0.3318 / 0.0871
+     - 0.3994 / 0.1066
    * - largest group delay from fc/10 to fc, us
-     - 0.6006 / 0.1533
-     - 0.6376 / 0.1578
-     - 0.7503 / 0.1887
-     - 0.4395 / 0.1149
-     - 0.5478 / 0.1456
+     - 0.6462 / 0.1621
+     - 0.6890 / 0.1674
+     - 0.8075 / 0.1998
+     - 0.4788 / 0.1249
+     - 0.5854 / 0.1527
    * - buffer closed-loop bandwidth, MHz
      - 55.6 / 55.6
      - 60.9 / 60.9
-     - 41.7 / 41.7
+     - 41.8 / 41.8
      - 78.1 / 78.1
-     - 51.1 / 51.1
+     - 51.9 / 51.9
+   * - biquad A f0, x nominal
+     - 0.9725 / 0.9897
+     - 0.9179 / 0.9707
+     - 0.7768 / 0.8062
+     - 1.2541 / 1.2469
+     - 1.0557 / 1.0220
+   * - biquad A Q (ideal 0.541)
+     - 0.542 / 0.541
+     - 0.538 / 0.525
+     - 0.539 / 0.535
+     - 0.545 / 0.548
+     - 0.544 / 0.555
+   * - biquad B f0, x nominal
+     - 0.9624 / 0.9605
+     - 0.9030 / 0.9193
+     - 0.7663 / 0.7731
+     - 1.2447 / 1.2255
+     - 1.0515 / 1.0185
+   * - biquad B Q (ideal 1.307)
+     - 1.303 / 1.297
+     - 1.304 / 1.291
+     - 1.292 / 1.286
+     - 1.310 / 1.307
+     - 1.274 / 1.268
+   * - largest deviation from Butterworth up to fc, own cutoff, dB
+     - 0.092 / 0.060
+     - 0.087 / 0.108
+     - 0.048 / 0.098
+     - 0.133 / 0.079
+     - 0.032 / 0.143
+   * - deviation from Butterworth at 2 fc, own cutoff, dB
+     - 0.028 / 0.391
+     - 0.020 / 0.605
+     - 0.171 / 0.623
+     - -0.102 / 0.149
+     - 0.404 / 0.620
+   * - PSRR at 100 kHz, dB
+     - 89.4 / 89.6
+     - 89.8 / 90.0
+     - 88.3 / 88.6
+     - 90.8 / 90.9
+     - 89.3 / 89.4
+   * - PSRR at fc, dB
+     - 69.4 / 58.6
+     - 69.8 / 58.7
+     - 68.4 / 57.8
+     - 70.6 / 59.9
+     - 69.2 / 59.0
+   * - CMRR at 100 kHz, dB
+     - 95.1 / 97.9
+     - 94.1 / 96.3
+     - 94.6 / 98.1
+     - 95.8 / 97.9
+     - 97.1 / 101.8
+   * - CMRR at fc, dB
+     - 76.3 / 70.5
+     - 75.3 / 67.9
+     - 75.7 / 70.4
+     - 77.1 / 70.0
+     - 78.6 / 72.7
 
-Common-mode error of each node against vcm (headroom bench, extracted core's schematic operating point). The headroom bench takes the operating point of the whole filter
-with biquad_a from its schematic, since the extraction adds capacitance only.
+Start-up after enable (main bench, extracted core), as 1 MHz / 4 MHz range
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - vbn within 10 mV, us
+     - 1.40 / 1.31
+     - 1.53 / 1.43
+     - 1.52 / 1.41
+     - 1.30 / 1.24
+     - 1.26 / 1.20
+   * - xa common mode within 10 mV, us
+     - 4.78 / 3.18
+     - 5.22 / 3.07
+     - 5.51 / 3.07
+     - 4.08 / 2.87
+     - 4.22 / 2.78
+   * - ya common mode within 10 mV, us
+     - 3.45 / 2.34
+     - 3.93 / 2.62
+     - 3.97 / 2.70
+     - 3.00 / 2.04
+     - 2.92 / 2.09
+   * - xb common mode within 10 mV, us
+     - 2.84 / 2.61
+     - 3.10 / 2.91
+     - 3.26 / 3.05
+     - 2.46 / 2.24
+     - 2.49 / 2.19
+   * - yb common mode within 10 mV, us
+     - 3.70 / 2.59
+     - 3.54 / 2.93
+     - 3.69 / 2.96
+     - 3.40 / 2.27
+     - 2.79 / 2.20
+   * - output common mode within 10 mV, us
+     - 3.17 / 2.58
+     - 3.54 / 2.93
+     - 3.69 / 2.96
+     - 3.39 / 2.27
+     - 2.79 / 2.21
+   * - largest node common-mode overshoot, mV
+     - 490 / 375
+     - 387 / 371
+     - 364 / 316
+     - 534 / 398
+     - 332 / 232
+
+Enable low (power-down bench, extracted core, 4 MHz range)
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - supply current, iref source off, uA
+     - 0.034
+     - 0.000
+     - 0.108
+     - 0.007
+     - 1.147
+   * - supply current, iref source on, uA
+     - 10.04
+     - 10.00
+     - 10.14
+     - 10.01
+     - 11.32
+   * - outp, outn above vss, mV
+     - 0.000
+     - 0.000
+     - 0.002
+     - 0.000
+     - 0.027
+   * - vcm above vss, mV
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.002
+   * - NMOS gate lines vbn, vbnc, vbbc above vss, largest, mV
+     - 0.000
+     - 0.001
+     - 0.000
+     - 0.000
+     - 0.002
+   * - PMOS gate lines vbp, vbpc and the buffer's below vdd, largest, mV
+     - 0.016
+     - 0.000
+     - 0.065
+     - 0.002
+     - 0.383
+   * - filter nodes, held by leakage only, highest, mV
+     - 18.2
+     - 37.0
+     - 7.8
+     - 42.1
+     - 8.0
+   * - largest slew of the driven lines in the windows, uV/us
+     - 0.73
+     - 0.91
+     - 1.19
+     - 1.18
+     - 0.40
+
+The filter nodes are held by leakage only with enable low; every pin and gate
+line is driven.
+
+Common-mode error of each node against vcm (headroom bench, whole filter's operating point from the schematics, 4 MHz range)
 
 .. list-table::
    :header-rows: 1
@@ -315,35 +544,38 @@ with biquad_a from its schematic, since the extraction adds capacitance only.
      - ff_cold
      - ff_hot
    * - xa, mV
-     - 2.6
-     - -0.5
-     - 0.4
-     - 4.3
-     - 6.4
+     - -4.1
+     - -7.2
+     - -6.8
+     - -2.2
+     - -1.1
    * - ya, mV
-     - 2.4
-     - -0.5
-     - 0.3
-     - 4.0
-     - 5.7
+     - -3.8
+     - -6.6
+     - -6.2
+     - -2.0
+     - -1.0
    * - xb, mV
-     - 2.4
-     - -0.5
-     - 0.4
-     - 4.0
-     - 5.7
+     - -3.8
+     - -6.6
+     - -6.2
+     - -2.0
+     - -1.0
    * - yb, mV
-     - 2.4
-     - -0.5
-     - 0.4
-     - 4.0
-     - 5.7
+     - -3.8
+     - -6.6
+     - -6.2
+     - -2.0
+     - -1.0
    * - out, mV
-     - 4.2
-     - -1.6
-     - -0.0
-     - 7.2
-     - 10.8
+     - -2.0
+     - -7.7
+     - -6.6
+     - 1.1
+     - 4.0
+
+The headroom bench takes the operating point of the whole filter from the
+schematics, since the extraction adds capacitance only.
 
 Figures at tt from the model records. The noise over 1 kHz to 4 MHz is a copy of the ``noise`` bench
 swept to 5 MHz; the dynamic range is the input at 1% THD (model) over that noise,
@@ -358,31 +590,31 @@ so the dynamic range of the transistors is 1 to 2 dB lower.
      - 4 MHz
      - source
    * - THD at 200 mVpp out, fc/5, dBc
-     - -52.69
-     - -51.36
+     - -51.11
+     - -50.01
      - transistors, extracted core
    * - THD at 200 mVpp out, fc/5, dBc
-     - -54.76
-     - -54.87
+     - -53.45
+     - -53.52
      - model
    * - output at 1% THD, Vpp differential
-     - 0.448
-     - 0.449
+     - 0.434
+     - 0.436
      - model
    * - IM3, two tones of 114 mVpp in at 0.45 and 0.55 fc, dBc
-     - -56.63
-     - -56.85
+     - -54.60
+     - -54.68
      - model
    * - output IP3, Vpp differential
-     - 2.77
-     - 2.77
+     - 2.52
+     - 2.55
      - model
    * - input-referred noise over 1 kHz to fc, uVrms
-     - 183.2
-     - 350.6
+     - 182.7
+     - 341.0
      - transistors, extracted core
    * - dynamic range, dB
-     - 59.2
+     - 58.9
      - 53.5
      - model and transistors
 
@@ -438,55 +670,57 @@ parameters.
      - transistors, 4 MHz
      - error, %
    * - tt
-     - 0.9772
-     - 0.9687
-     - 0.88
-     - 0.9816
-     - 0.9733
-     - 0.86
+     - 0.9737
+     - 0.9662
+     - 0.78
+     - 0.9763
+     - 0.9697
+     - 0.68
    * - ss_cold
-     - 0.9191
-     - 0.9081
-     - 1.21
-     - 0.9391
-     - 0.9242
-     - 1.61
-   * - ss_hot
-     - 0.7747
-     - 0.7664
+     - 0.9162
+     - 0.9063
      - 1.09
-     - 0.7873
-     - 0.7779
-     - 1.21
+     - 0.9349
+     - 0.9233
+     - 1.25
+   * - ss_hot
+     - 0.7720
+     - 0.7653
+     - 0.87
+     - 0.7834
+     - 0.7767
+     - 0.87
    * - ff_cold
-     - 1.2679
-     - 1.2587
-     - 0.73
-     - 1.2543
-     - 1.2485
-     - 0.47
+     - 1.2639
+     - 1.2551
+     - 0.70
+     - 1.2482
+     - 1.2430
+     - 0.41
    * - ff_hot
-     - 1.0545
-     - 1.0435
-     - 1.05
-     - 1.0325
-     - 1.0204
-     - 1.19
+     - 1.0479
+     - 1.0417
+     - 0.59
+     - 1.0229
+     - 1.0158
+     - 0.70
 
 Known limitations
 -----------------
 
-Two groups of cascodes sit below their saturation voltage at some corners in the
-whole filter's operating point (``headroom`` bench, 2026-12-25): the NMOS
-cascode of the ``gm`` units at tt, ss_hot and ff_hot (-53.5 mV at ff_hot), and
-the buffer's cascodes at tt, ss_cold, ss_hot and ff_hot (-57.1 mV at ff_hot).
-Every row of the specification holds with them there, but the DC gain, THD and
-loop gains at those corners rest on devices out of their sized region. The
-offset stretch row (3.31 mV at tt against 3 mV) and the noise stretch row
-(253.4 uVrms at ss_hot against 250 uVrms) are missed. The model reads 2 to
-3.5 dB less THD than the transistors at 200 mVpp and does not carry the charge
-that the switched plates bring to the nodes at a range change. doc/records.rst
-holds the attempts at each.
+The NMOS cascodes sit below their saturation voltage at some corners in the
+whole filter's operating point (``headroom`` row, headroom bench, schematics,
+in the run named above): the buffer's at every corner (-7.8 mV at ff_cold to
+-65.7 mV at ff_hot) and the ``gm`` units' at tt, ss_hot and ff_hot (-61.7 mV
+at ff_hot, design review R27 and R28). In a gm unit and in the unity-gain
+buffer the output common mode equals the input's, so the input device's VGS
+cannot hold its own Vdsat and the cascode's at the fast and hot corners. Every
+row of the specification holds with them there, but the DC gain, THD and loop
+gains at those corners rest on devices out of their sized region. The noise
+stretch row (253.7 uVrms at ss_hot against 250 uVrms) is missed. The model
+reads 2 to 3.5 dB less THD than the transistors at 200 mVpp and does not carry
+the charge that the switched plates bring to the nodes at a range change.
+doc/records.rst holds the attempts at each.
 
 Plots
 -----
@@ -516,6 +750,12 @@ core; ``noise`` bench of the same run).
 
 The drawn first biquad: capbank_a below, the four ``gm`` units, their ``cmfb``
 above (``make layout-png``).
+
+.. image:: bias_layout.png
+
+The drawn bias: its mirror rows with dummies at both ends, the enable clamps,
+the vcm replica, the rppd strips and the vcm decoupling capacitor (``make
+layout-png``).
 
 The plots are drawn by ``make datasheet`` (doc/plots.tcl and gnuplot) from the
 files of the last ``signoff run signoff/lazgmc.toml`` and ``make model-records``.

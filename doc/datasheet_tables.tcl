@@ -128,7 +128,7 @@ if {[catch {
         }
         lappend rows $row
     }
-    table "Common-mode error of each node against vcm (headroom bench, extracted core's schematic operating point)" \
+    table "Common-mode error of each node against vcm (headroom bench, whole filter's operating point from the schematics, 4 MHz range)" \
         [concat node $corners] $rows
 
     # model against transistors

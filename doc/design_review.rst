@@ -178,7 +178,8 @@ Crossing figures are in doc/records.rst.
        attempts with longer loads (records, "Stretch attempts", schematic
        runs) read 239.2 to 243.9 uVrms at ss_hot against 249.7 without a
        change; none is taken into the drawn core, for the reasons given
-       under R17, and the extracted core stays above the row.
+       under R17, and the extracted core stays above the row. The CI run
+       on commit 8075063 reads 253.7 uVrms at ss_hot.
      - ``lazgmc:spec:noise`` (stretch), printed as missed.
    * - R15
      - minor
@@ -214,8 +215,11 @@ Crossing figures are in doc/records.rst.
        but the cmfb margin falls to 35 to 39 degrees in the 4 MHz range
        against the binding 45; ``Mp`` alone at L = 5 um 3.23 mV. The row
        stays missed: the one attempt that meets it breaks a binding row and
-       the drawn floorplan.
-     - ``lazgmc:spec:offset_stretch`` (stretch), printed as missed.
+       the drawn floorplan. Later, after the repairs of R31 and R32, the CI
+       run on commit 8075063 (extracted core and bias) reads 2.96 mV at tt,
+       so the row is met without any of these attempts.
+     - ``lazgmc:spec:offset_stretch`` (stretch), printed by signoff as met
+       or missed.
    * - R18
      - serious
      - Devices out of saturation that the sizing rows could not show: bias
@@ -377,7 +381,12 @@ a fresh clone with an empty HOME (2026-12-25).
        is the cmfb sense strips acting as distributed RC lines (about 2 uS per
        unit at 4 MHz against 0.74 uS at DC); Q is set by C2/C1 in both banks
        from those figures (design notes, "Response below Butterworth in the
-       4 MHz range"). CI run: @R29@
+       4 MHz range"). In the CI run of
+       the README's results (commit 8075063, extracted core) the largest
+       deviation up to fc is 0.032 to 0.133 dB in the 1 MHz range and 0.060
+       to 0.143 dB in the 4 MHz range at the five corners, and at 2 fc -0.10
+       to +0.40 dB and +0.15 to +0.62 dB; Q of biquad A reads 0.525 to 0.555
+       and of biquad B 1.268 to 1.310.
      - ``ac`` bench figures ``q_a``, ``q_b``, ``bw_dev_db``,
        ``bw_dev_half_db`` and ``bw_dev_2fc_db`` at the five corners, printed
        in signoff's output; datasheet, "Extra figures".
@@ -411,7 +420,11 @@ a fresh clone with an empty HOME (2026-12-25).
        next to the rail: xp-vdd 7.6 fF, xn-yp 2.2 against xp-yn 1.2 fF, yp and
        yn 211.6 and 211.0 fF, sp and sn 36.0 and 29.3 fF (design notes, "Drawn
        halves that differ"). PSRR and CMRR at 100 kHz and at fc are figures of
-       the ac bench, on the extracted core. CI run: @R32@
+       the ac bench, on the extracted core. In the CI run of the README's results
+       (commit 8075063, extracted core) PSRR reads 88.3 to 90.9 dB at 100 kHz and
+       68.4 to 70.6 dB (1 MHz range) and 57.8 to 59.9 dB (4 MHz range) at fc;
+       CMRR 94.1 to 101.8 dB at 100 kHz and 75.3 to 78.6 dB and 67.9 to
+       72.7 dB at fc.
      - ``ac`` bench figures ``psrr_100k_db``, ``psrr_fc_db``,
        ``cmrr_100k_db`` and ``cmrr_fc_db`` at the five corners; datasheet,
        "Extra figures".
@@ -422,7 +435,11 @@ a fresh clone with an empty HOME (2026-12-25).
        start-up was not recorded.
      - The main bench prints the time from enable until vbn and each node's
        common mode stay within 10 mV of their settled values, the output
-       common mode's, and each node's largest common-mode overshoot. CI run:
-       @R33@
+       common mode's, and each node's largest common-mode overshoot. In the CI
+       run of the README's results (commit 8075063, extracted core) vbn settles
+       1.20 to 1.53 us after enable, the output common mode 2.21 to 3.69 us
+       and the slowest node, xa in the 1 MHz range, 5.51 us (ss_hot); the
+       largest node common-mode overshoot is 332 to 534 mV in the 1 MHz range
+       and 232 to 398 mV in the 4 MHz range, each ya's or xa's.
      - ``main`` bench at the five corners; datasheet, "Start-up after
        enable".

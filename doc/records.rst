@@ -610,72 +610,26 @@ without one (249.69 uVrms); the extracted core adds the drawn wiring and reads
 load row folded into a new floorplan, and attempt 3 a compensated cmfb loop, and
 both stretch rows stay printed as missed.
 
+Later figures: after the one-finger-width repair of the cmfb-to-gm mirror and
+the mirrored routing of biquad_a's halves (design review R31 and R32), the CI
+run on commit 8075063 (extracted core and bias) reads the offset sigma at
+2.96 mV at tt, so the offset stretch row is now met, and the noise at
+253.7 uVrms at ss_hot, still missed. Which of the two repairs moved the offset
+was not run apart.
+
 Model records
 -------------
 
 Command: ``make model-records`` (``tclsh records/model_records.tcl``), on commit
-c8f7f4b in the clean clone of the CI run on commit 6a8969c (the two differ in
-documents and in this script's amplitude grid only), 2026-12-25. The script runs
+e34f294 in the clean clone of its own CI run, 2026-12-25; the sources of the
+README's CI run differ from it in two planted-fault patches only. The script runs
 the ``model`` bench at tt, takes the parameter file it wrote for each range
-(block simulations with the extracted core), and runs the model in Icarus. The
-transistor figures beside them come from the same ``model`` bench run (THD) and
-from the ``noise`` bench at tt (1 MHz band) and a copy of it swept to 5 MHz
-(4 MHz band). Tables are typed out by the script.
+(block simulations with the extracted core and bias), and runs the model in
+Icarus. The transistor figures beside them come from the same ``model`` bench
+run (THD) and from the ``noise`` bench at tt (1 MHz band) and a copy of it
+swept to 5 MHz (4 MHz band). Tables are typed out by the script.
 
-THD at fc/5 against amplitude, 1 MHz range (model; the transistors read -52.69 dBc at 200 mVpp, the model -54.76 dBc)
-
-.. list-table::
-   :header-rows: 1
-
-   * - input, Vpp differential
-     - output, Vpp differential
-     - THD, dBc
-     - H3, dBc
-     - H5, dBc
-   * - 0.040
-     - 0.0379
-     - -85.54
-     - -85.54
-     - -149.85
-   * - 0.080
-     - 0.0758
-     - -73.45
-     - -73.45
-     - -125.78
-   * - 0.114
-     - 0.1080
-     - -67.22
-     - -67.22
-     - -113.50
-   * - 0.160
-     - 0.1515
-     - -61.20
-     - -61.20
-     - -101.76
-   * - 0.228
-     - 0.2156
-     - -54.76
-     - -54.77
-     - -89.54
-   * - 0.300
-     - 0.2831
-     - -49.59
-     - -49.60
-     - -80.10
-   * - 0.400
-     - 0.3760
-     - -43.87
-     - -43.88
-     - -70.25
-   * - 0.500
-     - 0.4675
-     - -39.09
-     - -39.10
-     - -62.61
-
-1% THD at 0.448 Vpp differential at the output (interpolated on log amplitude).
-
-THD at fc/5 against amplitude, 4 MHz range (model; the transistors read -51.36 dBc at 200 mVpp, the model -54.87 dBc)
+THD at fc/5 against amplitude, 1 MHz range (model; the transistors read -51.11 dBc at 200 mVpp, the model -53.45 dBc)
 
 .. list-table::
    :header-rows: 1
@@ -686,47 +640,100 @@ THD at fc/5 against amplitude, 4 MHz range (model; the transistors read -51.36 d
      - H3, dBc
      - H5, dBc
    * - 0.040
-     - 0.0378
-     - -85.64
-     - -85.64
-     - -149.98
+     - 0.0381
+     - -84.03
+     - -84.03
+     - -154.05
    * - 0.080
-     - 0.0756
-     - -73.55
-     - -73.55
-     - -125.92
+     - 0.0762
+     - -71.95
+     - -71.95
+     - -129.96
    * - 0.114
-     - 0.1076
-     - -67.33
-     - -67.33
-     - -113.63
+     - 0.1085
+     - -65.76
+     - -65.76
+     - -117.64
    * - 0.160
-     - 0.1510
-     - -61.31
-     - -61.31
-     - -101.89
+     - 0.1522
+     - -59.78
+     - -59.78
+     - -105.83
    * - 0.228
-     - 0.2148
-     - -54.87
-     - -54.88
-     - -89.66
+     - 0.2165
+     - -53.45
+     - -53.45
+     - -93.46
    * - 0.300
-     - 0.2821
-     - -49.71
-     - -49.71
-     - -80.22
+     - 0.2843
+     - -48.41
+     - -48.41
+     - -83.82
    * - 0.400
-     - 0.3747
-     - -43.99
-     - -44.00
-     - -70.37
+     - 0.3774
+     - -42.91
+     - -42.91
+     - -73.60
    * - 0.500
-     - 0.4658
-     - -39.21
-     - -39.23
-     - -62.72
+     - 0.4689
+     - -38.36
+     - -38.37
+     - -65.48
 
-1% THD at 0.449 Vpp differential at the output (interpolated on log amplitude).
+1% THD at 0.434 Vpp differential at the output (interpolated on log amplitude).
+
+THD at fc/5 against amplitude, 4 MHz range (model; the transistors read -50.01 dBc at 200 mVpp, the model -53.52 dBc)
+
+.. list-table::
+   :header-rows: 1
+
+   * - input, Vpp differential
+     - output, Vpp differential
+     - THD, dBc
+     - H3, dBc
+     - H5, dBc
+   * - 0.040
+     - 0.0382
+     - -84.10
+     - -84.10
+     - -153.97
+   * - 0.080
+     - 0.0763
+     - -72.03
+     - -72.03
+     - -129.87
+   * - 0.114
+     - 0.1087
+     - -65.83
+     - -65.83
+     - -117.55
+   * - 0.160
+     - 0.1524
+     - -59.86
+     - -59.86
+     - -105.75
+   * - 0.228
+     - 0.2169
+     - -53.52
+     - -53.52
+     - -93.38
+   * - 0.300
+     - 0.2847
+     - -48.48
+     - -48.49
+     - -83.74
+   * - 0.400
+     - 0.3780
+     - -42.98
+     - -42.98
+     - -73.52
+   * - 0.500
+     - 0.4698
+     - -38.42
+     - -38.43
+     - -65.42
+
+1% THD at 0.436 Vpp differential at the output (interpolated on log amplitude).
 
 Two tones at 0.45 fc and 0.55 fc (model)
 
@@ -741,40 +748,40 @@ Two tones at 0.45 fc and 0.55 fc (model)
      - output IP3, Vpp (extrapolated)
    * - 1
      - 0.114
-     - 0.1061
-     - -60.43
-     - -56.63
-     - 2.77
+     - 0.1089
+     - -58.77
+     - -54.60
+     - 2.52
    * - 1
      - 0.228
-     - 0.2106
-     - -47.35
-     - -43.20
-     - 2.53
+     - 0.2157
+     - -46.01
+     - -41.52
+     - 2.35
    * - 1
      - 0.400
-     - 0.3590
-     - -33.40
-     - -28.04
-     - 1.80
+     - 0.3659
+     - -30.43
+     - -23.91
+     - 1.45
    * - 4
      - 0.114
-     - 0.1049
-     - -60.54
-     - -56.85
-     - 2.77
+     - 0.1095
+     - -58.85
+     - -54.68
+     - 2.55
    * - 4
      - 0.228
-     - 0.2081
-     - -47.46
-     - -43.46
-     - 2.54
+     - 0.2170
+     - -46.09
+     - -41.59
+     - 2.38
    * - 4
      - 0.400
-     - 0.3550
-     - -33.72
-     - -28.56
-     - 1.84
+     - 0.3680
+     - -30.77
+     - -24.42
+     - 1.50
 
 Tone at fc/5 and blocker at 8 fc together, 200 mVpp each, 16384 points over 160 / fc (model)
 
@@ -787,15 +794,15 @@ Tone at fc/5 and blocker at 8 fc together, 200 mVpp each, 16384 points over 160 
      - largest other line below fc, dBc
      - largest other line up to 51 fc, dBc
    * - 1
-     - -0.512
-     - -72.52
-     - -56.39 at 0.6 MHz
-     - -56.39 at 0.6 MHz
+     - -0.473
+     - -74.03
+     - -55.30 at 0.6 MHz
+     - -55.30 at 0.6 MHz
    * - 4
-     - -0.543
-     - -73.21
-     - -56.48 at 2.4 MHz
-     - -56.48 at 2.4 MHz
+     - -0.458
+     - -74.74
+     - -55.37 at 2.4 MHz
+     - -55.37 at 2.4 MHz
 
 Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 MHz run (model)
 
@@ -808,15 +815,15 @@ Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 
      - settled within 1 mV peak by the end of period, us
    * - 0
      - enable, 1 MHz range
-     - 0.1893
+     - 0.1901
      - 10
    * - 30
      - range to 4 MHz
-     - 0.1900
+     - 0.1898
      - 5
    * - 60
      - range to 1 MHz
-     - 0.1893
+     - 0.1901
      - 10
    * - 90
      - enable low
@@ -824,7 +831,7 @@ Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 
      - 5
    * - 100
      - enable high
-     - 0.1893
+     - 0.1901
      - 10
 
 Dynamic range at tt: input at 1% THD (model) against the input-referred noise (transistors, extracted core)
@@ -839,34 +846,34 @@ Dynamic range at tt: input at 1% THD (model) against the input-referred noise (t
      - dynamic range, dB
    * - 1
      - 1 kHz to 1 MHz
-     - 183.2
-     - 0.471
-     - 59.2
+     - 182.7
+     - 0.456
+     - 58.9
    * - 4
      - 1 kHz to 4 MHz
-     - 350.6
-     - 0.472
+     - 341.0
+     - 0.459
      - 53.5
 
-What it shows: the model passes 1% THD at about 0.45 Vpp differential out in
+What it shows: the model passes 1% THD at about 0.435 Vpp differential out in
 both ranges, with the third harmonic rising 2 dB per dB of signal as a cubic
-term should. At 200 mVpp the transistors read 2.1 dB (1 MHz) and 3.5 dB
+term should. At 200 mVpp the transistors read 2.3 dB (1 MHz) and 3.5 dB
 (4 MHz) more distortion than the model (design notes, "Model THD short of the
 transistors'"). With the third harmonic growing as the square of the
-amplitude, the transistors' own 1% point would lie near 0.40 Vpp (1 MHz) and
-0.37 Vpp (4 MHz) if the gap holds, and the dynamic ranges above are 1 to 2 dB
+amplitude, the transistors' own 1% point would lie near 0.38 Vpp (1 MHz) and
+0.36 Vpp (4 MHz) if the gap holds, and the dynamic ranges above are 1 to 2 dB
 optimistic. The two third-order products of the two-tone test differ by about
 4 dB, most likely because they arise at inner nodes and reach the output with
 different gain at 0.35 fc and 0.65 fc; each grows by 3 dB per dB of tone (2 dB
 relative to the tones), as a cubic term should. With the blocker at 8 fc beside the tone, the
-blocker leaves at -72.5 dB (1 MHz) and -73.2 dB (4 MHz), and the largest other
+blocker leaves at -74.0 dB (1 MHz) and -74.7 dB (4 MHz), and the largest other
 line is the tone's third harmonic; no mixing product of tone and blocker comes
 above it. The range change and the enable toggle settle in one or two periods
 of the tone: the model keeps each node's voltage across a change of its
 capacitance, so it shows the filter's own transient only. The charge that the
 switched plates bring to the nodes in the transistors is in the range-change
 record above (``make range-change``), and the enable start-up of the transistors
-is the ``main`` bench's ``settle_us`` (2.2 to 3.6 us).
+is the ``main`` bench's ``settle_us`` (2.2 to 3.7 us in the README's CI run).
 
 Buffer cascode attempts
 -----------------------

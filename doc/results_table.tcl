@@ -3,7 +3,9 @@
 #   tclsh doc/results_table.tcl build/signoff/lazgmc/spec/values.csv ?signoff/lazgmc.toml?
 # With the configuration, a row is marked "extracted core" where that configuration
 # gives biquad_a a layout, since every filter bench instantiates biquad_a; signoff's
-# own column still says schematic while other cells have no layout.
+# own column still says schematic while other cells have no layout. The rows of the
+# benches that build their nodes from schematics (cmfb_pm on the cmfb bench, headroom
+# on the headroom bench) stay "schematic".
 
 package require csv
 
@@ -34,11 +36,12 @@ if {[lindex [::csv::split [lindex $lines 0]] 0] ne "row"} {
 }
 
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
+set schematic_rows {cmfb_pm headroom}
 set order {}
 foreach line [lrange $lines 1 end] {
     lassign [::csv::split $line] row where value unit netlist
     # a bench run in both ranges gives "CORNER fc_mhz=N", one run a corner "CORNER"
-    if {![regexp {^(\S+) fc_mhz=(\d+)$} $where -> corner range]} {
+    if {![regexp {^(\S+) fc_mhz=(\d+)(, .*)?$} $where -> corner range]} {
         if {![regexp {^(\S+)$} $where -> corner]} {
             puts stderr "$path: cannot read '$where'"
             exit 1
@@ -46,6 +49,7 @@ foreach line [lrange $lines 1 end] {
         set range one
     }
     if {$row ni $order} { lappend order $row }
+    if {$range eq "one"} { set one_run($row) 1 }
     set units($row) $unit
     set source($row) $netlist
     set figure($row,$corner,$range) [format %.4g $value]
@@ -56,8 +60,8 @@ puts "|---|---|[string repeat ---| [llength $corners]]"
 foreach row $order {
     set cells {}
     foreach corner $corners {
-        if {[info exists figure($row,$corner,one)]} {
-            lappend cells $figure($row,$corner,one)
+        if {[info exists one_run($row)]} {
+            lappend cells [expr {[info exists figure($row,$corner,one)] ? $figure($row,$corner,one) : "-"}]
             continue
         }
         set pair {}
@@ -66,6 +70,7 @@ foreach row $order {
         }
         lappend cells [join $pair " / "]
     }
-    set label [expr {$core_drawn && $source($row) eq "schematic" ? "extracted core" : $source($row)}]
+    set label $source($row)
+    if {$core_drawn && $source($row) eq "schematic" && $row ni $schematic_rows} { set label "extracted core" }
     puts "| $row ($label) | $units($row) | [join $cells { | }] |"
 }

@@ -55,44 +55,57 @@ in the 1 MHz range.
 
 ## Results
 
-Every locked row at every corner that was run, as "1 MHz range / 4 MHz range".
-Every filter bench simulates biquad_a from its extraction (Magic, capacitance
-only) and the other blocks from their schematics, so each figure is marked
-"extracted core"; signoff itself labels them "on the schematic", because bias,
-biquad_b and the buffer are not drawn.
+Every locked row at every corner that was run, as "1 MHz range / 4 MHz range",
+and the project's own rows on the enable-low state and the headroom. Every
+filter bench simulates biquad_a and the bias from their extractions (Magic,
+capacitance only) and biquad_b and the buffer from their schematics, so each
+figure is marked "extracted core"; signoff itself labels the filter's rows "on
+the schematic", because biquad_b and the buffer are not drawn. The cmfb bench
+builds its nodes from the schematics of gm, cmfb and capbank_a, so its row is
+marked "schematic", and the headroom bench takes the whole filter's operating
+point from the schematics.
 
-Run: `bash .ci/run` on commit c9a9781 in a fresh clone with an empty HOME, 2026-12-25 (27 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for lazgmc and `SIGNOFF OPEN` for biquad_a. The same command on commit 6a8969c, whose files the datasheet's tables and plots were made from, gave the same table.
+Run: `bash .ci/run` on commit 8075063 in a fresh clone with an empty HOME, 2026-12-25 (13 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for bias and for biquad_a, whose cutoff row is met on the layout at the five corners (0.776 to 1.253 of nominal, bias extracted too), and in `SIGNOFF OPEN` for lazgmc, whose one failing row, `headroom`, stands in signoff/pending.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| cutoff (extracted core) | x nominal | 0.9687 / 0.9733 | 0.9081 / 0.9242 | 0.7664 / 0.7779 | 1.259 / 1.248 | 1.044 / 1.02 |
-| rejection (extracted core) | dB | 71.72 / 72.09 | 73.88 / 73.09 | 79.64 / 80.13 | 62.83 / 63.39 | 68.83 / 70.73 |
-| dc_gain (extracted core) | dB | -0.4238 / -0.4238 | -0.4039 / -0.404 | -0.5298 / -0.53 | -0.3526 / -0.3527 | -0.4503 / -0.4503 |
-| offset (extracted core) | mV | 3.309 / 3.309 | 3.631 / 3.631 | 3.323 / 3.323 | 3.343 / 3.343 | 3.125 / 3.125 |
-| thd (extracted core) | dBc | -52.69 / -51.36 | -56.67 / -56.39 | -49.76 / -48.37 | -54.35 / -52.9 | -42.91 / -41.68 |
-| cmfb_pm (extracted core) | deg | 68.47 / 63.27 | 72.67 / 58.69 | 69.86 / 66.1 | 67.16 / 60.85 | 64.39 / 68.51 |
-| power (extracted core) | mW | 0.7232 / 0.7233 | - / - | - / - | - / - | - / - |
-| offset_stretch (extracted core) | mV | 3.309 / 3.309 | - / - | - / - | - / - | - / - |
-| noise (extracted core) | uVrms | 183.2 / - | 180 / - | 253.4 / - | 133.6 / - | 181.1 / - |
-| function_tt (extracted core) | dB | -0.5125 / -0.5743 | - / - | - / - | - / - | - / - |
-| function_rejection_tt (extracted core) | dB | 72.16 / 72.37 | - / - | - / - | - / - | - / - |
-| function (extracted core) | dB | -0.5125 / -0.5743 | -0.4839 / -0.5687 | -0.6624 / -0.7496 | -0.4261 / -0.4679 | -0.6148 / -0.6569 |
-| function_rejection (extracted core) | dB | 72.16 / 72.37 | 74.23 / 73.26 | 79.99 / 80.26 | 63.27 / 63.67 | 71.16 / 72.63 |
-| buffer_pm_dm (extracted core) | deg | 78.01 / 78.7 | 78.48 / 79.24 | 79.69 / 80.27 | 75.64 / 76.57 | 77.44 / 78.07 |
-| buffer_pm_cm (extracted core) | deg | 55.58 / 57.37 | 55.98 / 57.84 | 58.07 / 59.75 | 52.51 / 54.55 | 55.52 / 57.26 |
-| model_cutoff (extracted core) | % | 0.8824 / 0.8566 | 1.214 / 1.609 | 1.091 / 1.208 | 0.7324 / 0.4719 | 1.045 / 1.19 |
+| cutoff (extracted core) | x nominal | 0.9662 / 0.9697 | 0.9063 / 0.9233 | 0.7653 / 0.7767 | 1.255 / 1.243 | 1.042 / 1.016 |
+| rejection (extracted core) | dB | 73.21 / 73.64 | 75.4 / 74.71 | 81.14 / 81.75 | 64.29 / 64.83 | 70.19 / 72.07 |
+| dc_gain (extracted core) | dB | -0.4448 / -0.4449 | -0.4012 / -0.4014 | -0.5492 / -0.5494 | -0.3614 / -0.3614 | -0.6195 / -0.6195 |
+| offset (extracted core) | mV | 2.963 / 2.963 | 3.261 / 3.261 | 2.972 / 2.972 | 2.999 / 2.999 | 2.82 / 2.82 |
+| thd (extracted core) | dBc | -51.11 / -50.01 | -56.07 / -55.6 | -49.46 / -48.09 | -52.02 / -50.72 | -43.39 / -42.73 |
+| cmfb_pm (schematic) | deg | 67.98 / 65.34 | 72.02 / 63.78 | 69.49 / 68.24 | 66.52 / 62.27 | 64.13 / 69.16 |
+| power (extracted core) | mW | 0.7176 / 0.7177 | - / - | - / - | - / - | - / - |
+| offset_stretch (extracted core) | mV | 2.963 / 2.963 | - / - | - / - | - / - | - / - |
+| noise (extracted core) | uVrms | 182.7 / - | 179.6 / - | 253.7 / - | 133.1 / - | 181 / - |
+| function_tt (extracted core) | dB | -0.4883 / -0.504 | - / - | - / - | - / - | - / - |
+| function_rejection_tt (extracted core) | dB | 73.78 / 74.07 | - / - | - / - | - / - | - / - |
+| function (extracted core) | dB | -0.4883 / -0.504 | -0.4167 / -0.4509 | -0.6012 / -0.6213 | -0.4134 / -0.426 | -0.7457 / -0.7476 |
+| function_rejection (extracted core) | dB | 73.78 / 74.07 | 75.82 / 75.01 | 81.68 / 82.07 | 64.81 / 65.26 | 72.29 / 73.9 |
+| buffer_pm_dm (extracted core) | deg | 78.05 / 78.75 | 78.39 / 79.17 | 79.69 / 80.28 | 75.65 / 76.59 | 77.51 / 78.19 |
+| buffer_pm_cm (extracted core) | deg | 55.64 / 57.42 | 56.03 / 57.89 | 58.16 / 59.84 | 52.53 / 54.56 | 55.52 / 57.27 |
+| model_cutoff (extracted core) | % | 0.7753 / 0.6814 | 1.094 / 1.254 | 0.8716 / 0.8715 | 0.7045 / 0.4131 | 0.5948 / 0.6977 |
+| headroom (schematic) | mV | -26.32 | -41.45 | -50.51 | -7.758 | -65.66 |
+| idd_off (extracted core) | uA | 0.03408 | - | - | - | - |
+| off_outp (extracted core) | mV | 0.0004955 | 2.127e-5 | 0.002372 | 0.0001462 | 0.02677 |
+| off_outn (extracted core) | mV | 0.0004955 | 2.127e-5 | 0.002372 | 0.0001462 | 0.02677 |
+| off_vcm (extracted core) | mV | 2.362e-5 | 6.419e-6 | 0.0001597 | 6.829e-5 | 0.001598 |
 
-The power row and the two `_tt` rows are judged at typical only, and the noise
-row in the 1 MHz range only. `offset` is the sigma of 30 fixed-seed mismatch
-samples. `model_cutoff` is the real-number model's cutoff against the
-transistors' (extracted core) at the same corner, with the model's parameters
-from that corner's block simulations. `offset_stretch` and `noise` are stretch
-rows and gate nothing; both are missed at one corner (3.31 mV at tt,
-253.4 uVrms at ss_hot), and the attempts at them are in doc/records.rst. In that
-run the cmfb bench at ss_cold reached its operating point in both ranges only
-through ngspice's transient fallback; the four node common modes it prints read
-within 0.7 mV of vcm (0.6491 V), so the loops had settled where they belong
-before the loop gain was taken.
+The power row, the two `_tt` rows and `idd_off` are judged at typical only,
+and the noise row in the 1 MHz range only; `idd_off` (supply current with
+enable low and the iref source off, at most 1 uA) and `off_outp`, `off_outn`
+and `off_vcm` (each pin within 10 mV of vss with enable low) are rows of the
+project's own on the powerdown bench, and `headroom` (the least VDS less Vdsat
+of every transistor in the whole filter's operating point, at least 50 mV) on
+the headroom bench. `offset` is the sigma of 30 fixed-seed mismatch samples.
+`model_cutoff` is the real-number model's cutoff against the transistors'
+(extracted core) at the same corner, with the model's parameters from that
+corner's block simulations. `offset_stretch` and `noise` are stretch rows and
+gate nothing: the offset stretch row is met at tt (2.96 mV against 3 mV) and
+the noise row is missed at ss_hot (253.7 uVrms against 250 uVrms); the attempts
+at it are in doc/records.rst. The cmfb bench runs on the sparse solver and
+reached its operating point at every corner without ngspice's transient
+fallback.
 
 ## Commands
 
@@ -109,9 +122,9 @@ row, with the bias extracted) and `signoff run signoff/lazgmc.toml` (the whole
 filter); it fails if any of the three fails. The sign-off tool `signoff` is
 required: it is installed on the project's machines and is not part of this
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-In the CI run of the results above the whole filter's sign-off ended in `SIGNOFF PASS` and the
-core's in `SIGNOFF OPEN`, which means that everything that failed in the core's
-run is listed in signoff/pending.
+In the CI run of the results above the bias's and the core's sign-offs ended
+in `SIGNOFF PASS` and the whole filter's in `SIGNOFF OPEN`, which means that
+everything that failed in that run is listed in signoff/pending.
 
 The project writes no design-rule script of its own: the kit's KLayout deck
 that signoff's drc runs holds the latch-up rule LU.b and the wide-metal spacing
@@ -170,7 +183,8 @@ Measured on this 8-core machine, one thread per ngspice run.
 | noise | 1.6 s |
 | main, 1 MHz and 4 MHz | 33 s and 51 s |
 | model, one range, extracted core | 94 s at tt in the 4 MHz range with the THD comparison (`signoff sim` on commit 08d6121); each of its six operating points needs gmin stepping |
-| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 1145 s and faults 90 s as signoff reports them, in the run above |
+| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 621 s and faults 77 s as signoff reports them, in the run above |
+| `bash .ci/run`, whole | 13 minutes wall, 86 minutes CPU, in the run above |
 
 The per-bench figures are from single runs at tt on the schematic netlists,
 before biquad_a was drawn; the extracted core makes each operating point slower.
@@ -195,9 +209,12 @@ before biquad_a was drawn; the extracted core makes each operating point slower.
 ## Open items
 
 signoff/pending lists what is not met, one row each with its reason and its
-best figure, and CI prints it. Today that is the core's cutoff row, which
-signoff holds to the schematic while the bias is not drawn, though the core
-bench simulates biquad_a extracted; and the headroom of the NMOS cascodes in the
-`gm` units and in the buffer, each short of its Vdsat at some corners, with the
-attempts made at them. The stretch rows (offset at tt,
-noise at ss_hot) gate nothing and are printed as missed where they are.
+best figure, and CI prints it. Today that is one row of the project's own,
+`headroom`: in the whole filter's operating point the buffer's NMOS cascodes
+sit 7.8 to 65.7 mV below their Vdsat at every corner and the `gm` units' NMOS
+cascode at tt, ss_hot and ff_hot, because in a gm unit and in the unity-gain
+buffer the output common mode equals the input's and the input device's VGS
+cannot hold its own Vdsat and the cascode's at the fast and hot corners. Every
+row of the specification holds with them there. The row names the attempts
+made and the route left. The noise stretch row (ss_hot) gates nothing and is
+printed as missed.
