@@ -347,42 +347,7 @@ foreach fraction {0.2 0.5 0.8} {
     cut via4 $xs $rail_sink
 }
 
-foreach name [dict keys $devices] {
-    if {$name ni $drawn} {
-        error "$name is in the netlist but not drawn"
-    }
-}
-
-check_risers
-draw_tracks
-set pins [dict create]
-draw_risers
-
-# pins, in port order
-
-foreach port $ports {
-    if {![dict exists $pins $port]} {
-        error "port $port has no pin"
-    }
-    lassign [dict get $pins $port] x0 y0 x1 y1
-    rect metal3 $x0 $y0 $x1 $y1
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    label $port c metal3
-    port make
-}
-
-select top cell
-set bbox [box values]
-if {[lindex $bbox 0] < -0.001 || [lindex $bbox 1] < -0.001
-        || [lindex $bbox 2] > $width + 0.001 || [lindex $bbox 3] > $height + 0.001} {
-    error "drawing leaves the outline: $bbox"
-}
-property FIXED_BBOX "0 0 [grid $width] [grid $height]"
-
-foreach port $ports {
-    puts "PORT $port metal3 [join [lmap v [dict get $pins $port] {grid $v}]]"
-}
-puts "SIZE [grid $width] [grid $height]"
+finish_row_cell
 dict for {name array} $arrays {
     puts "RESISTOR $name [dict get $array strips] x [dict get $array segment] um"
 }
