@@ -54,24 +54,23 @@ if {[catch {
 
     # extra figures of the benches, at every corner, "1 MHz / 4 MHz"
     set rows {}
-    foreach {bench name label digits} {
-        main settle_us "settle time after enable, us" 2
-        main idle_ua "supply current disabled (iref included), uA" 2
-        ac group_delay_us "group delay at fc/10, us" 4
-        ac group_delay_peak_us "largest group delay from fc/10 to fc, us" 4
-        buffer closed_bw_hz "buffer closed-loop bandwidth, MHz" 1
-        ac f0_a_ratio "biquad A f0, x nominal" 4
-        ac q_a "biquad A Q (ideal 0.541)" 3
-        ac f0_b_ratio "biquad B f0, x nominal" 4
-        ac q_b "biquad B Q (ideal 1.307)" 3
-        ac bw_dev_db "largest deviation from Butterworth up to fc, own cutoff, dB" 3
-        ac bw_dev_2fc_db "deviation from Butterworth at 2 fc, own cutoff, dB" 3
-        ac psrr_100k_db "PSRR at 100 kHz, dB" 1
-        ac psrr_fc_db "PSRR at fc, dB" 1
-        ac cmrr_100k_db "CMRR at 100 kHz, dB" 1
-        ac cmrr_fc_db "CMRR at fc, dB" 1
+    foreach {bench name label digits scale} {
+        main settle_us "settle time after enable, us" 2 1
+        main idle_ua "supply current disabled (iref included), uA" 2 1
+        ac group_delay_us "group delay at fc/10, us" 4 1
+        ac group_delay_peak_us "largest group delay from fc/10 to fc, us" 4 1
+        buffer closed_bw_hz "buffer closed-loop bandwidth, MHz" 1 1e-6
+        ac f0_a_ratio "biquad A f0, x nominal" 4 1
+        ac q_a "biquad A Q (ideal 0.541)" 3 1
+        ac f0_b_ratio "biquad B f0, x nominal" 4 1
+        ac q_b "biquad B Q (ideal 1.307)" 3 1
+        ac bw_dev_db "largest deviation from Butterworth up to fc, own cutoff, dB" 3 1
+        ac bw_dev_2fc_db "deviation from Butterworth at 2 fc, own cutoff, dB" 3 1
+        ac psrr_100k_db "PSRR at 100 kHz, dB" 1 1
+        ac psrr_fc_db "PSRR at fc, dB" 1 1
+        ac cmrr_100k_db "CMRR at 100 kHz, dB" 1 1
+        ac cmrr_fc_db "CMRR at fc, dB" 1 1
     } {
-        set scale [expr {$name eq "closed_bw_hz" ? 1e-6 : 1.0}]
         lappend rows [concat [list $label] [range_cells $spec $bench $name $digits $scale]]
     }
     table "Extra figures (extracted core), as 1 MHz / 4 MHz range" [concat figure $corners] $rows
