@@ -337,7 +337,8 @@ figures: capbank_a has one fixed x unit fewer with new trims from the
 extraction, and capbank_b sets Q = 1.307 with fixed caps for 4 MHz and 10 and
 21 switched units for 1 MHz. Both banks' trims were scaled so that the typical
 cutoff sits at 0.97 of nominal again. The deviation up to fc is then at most
-0.2 dB in both ranges at the five corners (datasheet, "Extra figures").
+0.143 dB in both ranges at the five corners (CI run on commit 8075063,
+extracted core; datasheet, "Extra figures").
 
 Mirror finger widths
 --------------------

@@ -354,8 +354,8 @@ a fresh clone with an empty HOME (2026-12-25).
        device's and the cascode's Vdsat together and is 7 mV short of them.
        Two attempts at vcm and the input drains are recorded (records, "Gm
        stack attempts"); neither was taken. THD at ff_hot is -43.4 and
-       -42.7 dBc (1 and 4 MHz) against -43.2 and -42.1 dBc before the R31
-       change, with the tails at +7.3 mV (design notes, "Tail and cascode
+       -42.7 dBc (1 and 4 MHz; CI run on commit 8075063, extracted core)
+       against -43.2 and -42.1 dBc before the R31 change, with the tails at +7.3 mV (design notes, "Tail and cascode
        headroom at ff_hot").
      - ``lazgmc:spec:thd`` at ff_hot; the row of R28, pending.
    * - R28
@@ -364,7 +364,8 @@ a fresh clone with an empty HOME (2026-12-25).
        the pending rows' figures came from runs outside CI.
      - A row of the project's own, ``headroom``, on the headroom bench's least
        VDS less Vdsat of every transistor (at least 50 mV, five corners). It
-       stands in signoff/pending with its figures and attempts: -26.3 mV (tt),
+       stands in signoff/pending with its figures and attempts (CI run on
+       commit 8075063, schematics): -26.3 mV (tt),
        -41.5 (ss_cold), -50.5 (ss_hot), -7.8 (ff_cold) and -65.7 mV (ff_hot),
        each the buffer's cascode; the gm cascode ``Mnc`` reads -61.7 mV at
        ff_hot. It replaces the two pending rows ``headroom:nmos_cascode`` and
@@ -406,8 +407,9 @@ a fresh clone with an empty HOME (2026-12-25).
        ``Mpn`` split into 2 uA and 3 uA rows at ``Mpr``'s finger, and in the
        cmfb-to-gm mirror ``Md``, ``Mc`` and the fingers of ``Mct`` and
        ``Mpf`` at one width (design notes, "Mirror finger widths"). The node
-       common-mode errors read -4.1 mV (tt), -7.2 mV (ss_cold) and -1.1 mV
-       (ff_hot).
+       common-mode errors of xa read -4.1 mV (tt), -7.2 mV (ss_cold) and
+       -1.1 mV (ff_hot) in the CI run on commit 8075063 (headroom bench,
+       schematics).
      - ``make size`` (0 devices failed); node common-mode errors of the
        ``headroom`` bench, datasheet.
    * - R32
