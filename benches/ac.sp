@@ -2,6 +2,7 @@
 .include spice/gm_unit.spice
 .include spice/biquad_b.spice
 .include spice/lazgmc.spice
+.include benches/trim_code.spice
 
 * supply, reference, pins through 1 kOhm
 vdd vdd 0 dc {vdd} ac 0
@@ -18,7 +19,9 @@ vsn sn cm dc 0 ac -0.5
 rsp sp inp 500
 rsn sn inn 500
 
-xdut inp inn outp outn vcm range enable iref vdd 0 lazgmc
+* trim pins at the default code, the untuned filter
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
+xdut inp inn outp outn vcm range trim6 trim5 trim4 trim3 trim2 trim1 trim0 enable iref vdd 0 lazgmc
 
 * next stage: 1 pF differential
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1

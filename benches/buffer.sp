@@ -3,6 +3,7 @@
 * the outputs by Tian probes. The 1 pF differential load is the next stage.
 .include spice/gm_unit.spice
 .include spice/biquad_b.spice
+.include benches/trim_code.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -19,8 +20,10 @@ rsp sp inp 500
 rsn sn inn 500
 
 xbias iref enable vcm vbn vbnc vbp vbpc vbbc vdd 0 bias
-xa inp inn yap yan range vcm vbn vbnc vbp vbpc vdd 0 biquad_a
-xb yap yan ybp ybn range vcm vbn vbnc vbp vbpc vdd 0 biquad_b
+* trim pins at the default code, the untuned filter
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
+xa inp inn yap yan range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd 0 biquad_a
+xb yap yan ybp ybn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd 0 biquad_b
 xbuf ybp ybn fbp fbn outp outn vbn vbbc enable vdd 0 buffer
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 

@@ -6,6 +6,7 @@
 * 1 kHz up, so the probes see the loop about the balanced operating point even when
 * the loop is wrong in sign and would otherwise latch to a rail.
 .include spice/gm_unit.spice
+.include benches/trim_code.spice
 
 vdd vdd 0 {vdd}
 iref_xa vdd iref_xa 10u
@@ -17,13 +18,15 @@ renable enable_drive enable 1k
 vrange range_drive 0 {fc_mhz > 2 ? vdd : 0}
 rrange range_drive range 1k
 
-* node ya: g2 from xa (held), gq from ya itself; loads g3 of biquad_a and g1 of biquad_b
+* node ya: g2 from xa (held), gq and gq2 from ya itself; loads g3 of biquad_a and g1 of biquad_b
 xbias_ya iref_ya enable vcm_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vbbc_ya vdd 0 bias
 ehold_ya hold_ya 0 vcm_ya 0 1
 xg2_ya hold_ya hold_ya yap yan fb2_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm
 xc2_ya sense_yap sense_yan vcm_ya fb2_ya vbn_ya vdd 0 cmfb
 xgq_ya yap yan yan yap fbq_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm
 xcq_ya sense_yan sense_yap vcm_ya fbq_ya vbn_ya vdd 0 cmfb
+xgq2_ya yap yan yan yap fbr_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm
+xcr_ya sense_yan sense_yap vcm_ya fbr_ya vbn_ya vdd 0 cmfb
 lhold_yap yap hold_ya 1meg
 lhold_yan yan hold_ya 1meg
 vinj_yap sense_yap yap dc 0 ac 1
@@ -32,7 +35,9 @@ iinj_yap 0 sense_yap dc 0 ac 0
 iinj_yan 0 sense_yan dc 0 ac 0
 xl3_ya yap yan hold_ya hold_ya vcm_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm_unit
 xl1_ya yap yan hold_ya hold_ya vcm_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm_unit
-xbank_ya hold_ya hold_ya yap yan range vbn_ya vdd 0 capbank_a
+* trim pins at the default code, the untuned filter
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
+xbank_ya hold_ya hold_ya yap yan range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn_ya vdd 0 capbank_a
 
 * node xa: g1 from the mixer, g3 from ya (both held); load g2 of biquad_a
 xbias_xa iref_xa enable vcm_xa vbn_xa vbnc_xa vbp_xa vbpc_xa vbbc_xa vdd 0 bias
@@ -48,7 +53,7 @@ vinj_xan sense_xan xan dc 0 ac 1
 iinj_xap 0 sense_xap dc 0 ac 0
 iinj_xan 0 sense_xan dc 0 ac 0
 xl2_xa xap xan hold_xa hold_xa vcm_xa vbn_xa vbnc_xa vbp_xa vbpc_xa vdd 0 gm_unit
-xbank_xa xap xan hold_xa hold_xa range vbn_xa vdd 0 capbank_a
+xbank_xa xap xan hold_xa hold_xa range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn_xa vdd 0 capbank_a
 
 * node xb: g1 from ya, g3 from yb (both held); load g2 of biquad_b
 xbias_xb iref_xb enable vcm_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vbbc_xb vdd 0 bias
@@ -64,7 +69,7 @@ vinj_xbn sense_xbn xbn dc 0 ac 1
 iinj_xbp 0 sense_xbp dc 0 ac 0
 iinj_xbn 0 sense_xbn dc 0 ac 0
 xl2_xb xbp xbn hold_xb hold_xb vcm_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vdd 0 gm_unit
-xbank_xb xbp xbn hold_xb hold_xb range vbn_xb vdd 0 capbank_b
+xbank_xb xbp xbn hold_xb hold_xb range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn_xb vdd 0 capbank_b
 
 * node yb: g2 from xb (held), gq from yb itself; loads g3 of biquad_b and the buffer
 xbias_yb iref_yb enable vcm_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vbbc_yb vdd 0 bias
@@ -81,7 +86,7 @@ iinj_ybp 0 sense_ybp dc 0 ac 0
 iinj_ybn 0 sense_ybn dc 0 ac 0
 xl3_yb ybp ybn hold_yb hold_yb vcm_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 gm_unit
 xbuf_yb ybp ybn outp outn outp outn vbn_yb vbbc_yb enable vdd 0 buffer
-xbank_yb hold_yb hold_yb ybp ybn range vbn_yb vdd 0 capbank_b
+xbank_yb hold_yb hold_yb ybp ybn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn_yb vdd 0 capbank_b
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 
 * differential test currents for each node's capacitance in both ranges

@@ -1,5 +1,6 @@
 * lazgmc core: natural frequency of biquad_a alone, from its -90 degree phase point
 .include spice/gm_unit.spice
+.include benches/trim_code.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -16,7 +17,9 @@ rsp sp inp 500
 rsn sn inn 500
 
 xbias iref enable vcm vbn vbnc vbp vbpc vbbc vdd 0 bias
-xdut inp inn yap yan range vcm vbn vbnc vbp vbpc vdd 0 biquad_a
+* trim pins at the default code, the untuned filter
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
+xdut inp inn yap yan range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd 0 biquad_a
 
 * next stage: g1 of biquad_b, its outputs joined where biquad_b's x node would hold them
 xload yap yan xbl xbl vcm vbn vbnc vbp vbpc vdd 0 gm_unit

@@ -11,7 +11,9 @@ ecm cm 0 vcm 0 1
 rsp cm inp 500
 rsn cm inn 500
 
-xdut inp inn outp outn vcm range enable iref vdd 0 lazgmc
+* trim pins at the default code, the untuned filter
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
+xdut inp inn outp outn vcm range trim6 trim5 trim4 trim3 trim2 trim1 trim0 enable iref vdd 0 lazgmc
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 
 .control

@@ -42,6 +42,7 @@ puts -nonewline $handle $text
 close $handle
 set levels [linsert $levels 0 $schematic_core]
 foreach level {gm_unit biquad_b lazgmc} { lappend levels [file join $root spice $level.spice] }
+lappend levels [file join $root benches trim_code.spice]
 set text ""
 foreach path $levels { append text [::meas::slurp $path] \n }
 set devices [::headroom::devices [::headroom::subcircuits $text] lazgmc xdut]

@@ -2,6 +2,7 @@
 .include spice/gm_unit.spice
 .include spice/biquad_b.spice
 .include spice/lazgmc.spice
+.include benches/trim_code.spice
 
 .param ftone={fc_mhz * 1e6 / 5}
 .param fblocker={fc_mhz * 8e6}
@@ -25,7 +26,9 @@ vblocker_n sn tn sin(0 -50m {fblocker})
 rsp sp inp 500
 rsn sn inn 500
 
-xdut inp inn outp outn vcm range enable iref vdd 0 lazgmc
+* trim pins at the default code, the untuned filter
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
+xdut inp inn outp outn vcm range trim6 trim5 trim4 trim3 trim2 trim1 trim0 enable iref vdd 0 lazgmc
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 vtone tone 0 {ftone}
 vblocker blocker 0 {fblocker}

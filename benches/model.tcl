@@ -25,6 +25,7 @@ if {$fc_mhz != 1 && $fc_mhz != 4} {
 set range [expr {$fc_mhz > 2 ? 1 : 0}]
 set levels {}
 foreach level {gm_unit biquad_b lazgmc} { lappend levels [file join $root spice $level.spice] }
+lappend levels [file join $root benches trim_code.spice]
 
 # unit sweep range, and the part of it that the odd polynomial covers
 set vsweep 0.5

@@ -2,6 +2,7 @@
 .include spice/gm_unit.spice
 .include spice/biquad_b.spice
 .include spice/lazgmc.spice
+.include benches/trim_code.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -18,7 +19,9 @@ esn sn cm signal 0 -0.5
 rsp sp inp 500
 rsn sn inn 500
 
-xdut inp inn outp outn vcm range enable iref vdd 0 lazgmc
+* trim pins at the default code, the untuned filter
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
+xdut inp inn outp outn vcm range trim6 trim5 trim4 trim3 trim2 trim1 trim0 enable iref vdd 0 lazgmc
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 
 .control

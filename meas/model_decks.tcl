@@ -101,8 +101,9 @@ proc ::modeldecks::nodes {header netlist levels opened range frequency {buffer 0
     append text "
 ehold inp 0 vcm 0 1
 eholdn inn 0 vcm 0 1
-xa inp inn yap yan range vcm vbn vbnc vbp vbpc vdd 0 xap xan biquad_a_nodes
-xb yap yan ybp ybn range vcm vbn vbnc vbp vbpc vdd 0 xbp xbn biquad_b_nodes
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
+xa inp inn yap yan range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd 0 xap xan biquad_a_nodes
+xb yap yan ybp ybn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd 0 xbp xbn biquad_b_nodes
 xbuf ybp ybn outp outn outp outn vbn vbbc enable vdd 0 buffer
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 vxa xap xan dc 0 ac 0
@@ -147,7 +148,8 @@ proc ::modeldecks::disabled {header netlist levels} {
 ecm cm 0 vcm 0 1
 rsp cm inp 500
 rsn cm inn 500
-xdut inp inn outp outn vcm range enable iref vdd 0 lazgmc
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
+xdut inp inn outp outn vcm range trim6 trim5 trim4 trim3 trim2 trim1 trim0 enable iref vdd 0 lazgmc
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1
 
 .control

@@ -82,12 +82,30 @@ foreach side {p n} {
     fixed buffer Msm_$side sg13_lv_pmos 0.13 1 1
 }
 
-# capacitor banks: range inverter, switches and keepers
+# capacitor banks: range inverter, switches and keepers; per trim bit an input
+# inverter, a second inverter for the 4 MHz part's switches and a NOR with range for
+# the 1 MHz part's, all of the range inverter's size; trim switches by bit, Ron C of
+# bit 6 on the largest node (yb) at or under the range switch's time constant, halved
+# per bit down to the narrowest device (cells/capbank.tcl types out the same widths)
 foreach bank {capbank_a capbank_b} {
     fixed $bank Mi_n sg13_lv_nmos 0.13 1 1
     fixed $bank Mi_p sg13_lv_pmos 0.13 2 1
+    foreach k {0 1 2 3 4 5 6} {
+        fixed $bank Mtb_${k}_n sg13_lv_nmos 0.13 1 1
+        fixed $bank Mtb_${k}_p sg13_lv_pmos 0.13 2 1
+        fixed $bank Mt4_${k}_n sg13_lv_nmos 0.13 1 1
+        fixed $bank Mt4_${k}_p sg13_lv_pmos 0.13 2 1
+        fixed $bank Mt1_${k}_na sg13_lv_nmos 0.13 1 1
+        fixed $bank Mt1_${k}_nb sg13_lv_nmos 0.13 1 1
+        fixed $bank Mt1_${k}_pa sg13_lv_pmos 0.13 2 1
+        fixed $bank Mt1_${k}_pb sg13_lv_pmos 0.13 2 1
+    }
     foreach node {xp xn yp yn} {
         fixed $bank Ms$node sg13_lv_nmos 0.13 10 4
         fixed $bank Mk$node sg13_lv_nmos 20 0.15 1
+        foreach k {0 1 2 3 4 5 6} w {0.15 0.15 0.2 0.4 0.8 1.6 3.2} {
+            fixed $bank M4${node}_$k sg13_lv_nmos 0.13 $w 1
+            fixed $bank M1${node}_$k sg13_lv_nmos 0.13 $w 1
+        }
     }
 }

@@ -89,7 +89,7 @@ test model_deck_nodes_known {
     puts $handle [::modeldecks::open_nodes [::meas::slurp $::benchtest::cells] biquad_a biquad_a_nodes]
     puts $handle [::modeldecks::open_nodes [::meas::slurp [file join $::benchtest::cases fake_biquad_b.spice]] biquad_b biquad_b_nodes]
     close $handle
-    set log [::modeldecks::run $folder nodes [::modeldecks::nodes $::benchtest::header $::benchtest::cells {} $opened 0 1e6 1]]
+    set log [::modeldecks::run $folder nodes [::modeldecks::nodes $::benchtest::header $::benchtest::cells [list [file join [pwd] benches trim_code.spice]] $opened 0 1e6 1]]
     set names {vcm_v c_xa g_xa c_ya g_ya c_xb g_xb c_yb g_yb buf_gain_db buf_bw_hz}
     set values [::modeldecks::printed $log $names nodes]
     set ok [near [dict get $values vcm_v] 0.6 1e-6]

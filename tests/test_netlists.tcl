@@ -7,8 +7,8 @@ namespace eval ::netlisttest {
     variable ports {
         gm        {inp inn outp outn vcmfb vbn vbnc vbp vbpc vdd vss}
         cmfb      {outp outn vcm vcmfb vbn vdd vss}
-        capbank_a {xp xn yp yn range vbn vdd vss}
-        capbank_b {xp xn yp yn range vbn vdd vss}
+        capbank_a {xp xn yp yn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn vdd vss}
+        capbank_b {xp xn yp yn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn vdd vss}
         bias      {iref enable vcm vbn vbnc vbp vbpc vbbc vdd vss}
         buffer    {inp inn fbp fbn outp outn vbn vbc enable vdd vss}
     }

@@ -1,5 +1,5 @@
 * test input: second biquad with x at 4 pF and 250 kOhm per side, y at 5 pF and 200 kOhm
-.subckt biquad_b inp inn yp yn range vcm vbn vbnc vbp vbpc vdd vss
+.subckt biquad_b inp inn yp yn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd vss
 cxp xp vss 4p
 rxp xp vss 250k
 cxn xn vss 4p

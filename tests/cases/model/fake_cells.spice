@@ -24,7 +24,7 @@ rinn inn vss 1g
 .ends gm_unit
 
 * first biquad: x is 2 pF and 1 MOhm per side, y 3 pF and 500 kOhm
-.subckt biquad_a inp inn yp yn range vcm vbn vbnc vbp vbpc vdd vss
+.subckt biquad_a inp inn yp yn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd vss
 cxp xp vss 2p
 rxp xp vss 1meg
 cxn xn vss 2p
