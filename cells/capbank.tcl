@@ -44,12 +44,12 @@ namespace eval ::capbank {
 # x and y of one biquad: xp and xn take the x values, yp and yn the y values.
 set ::capbank::banks {
     capbank_a {
-        x {t4 2.803 t1 11.45 p4 1.42 p1 1.36}
-        y {t4 3.458 t1 14.13 p4 1.95 p1 1.92}
+        x {t4 2.940 t1 11.661 p4 1.46 p1 1.35}
+        y {t4 3.319 t1 13.813 p4 1.90 p1 1.81}
     }
     capbank_b {
-        x {t4 2.405 t1 9.343 p4 0.86 p1 0.893}
-        y {t4 4.209 t1 17.489 p4 1.22 p1 1.251}
+        x {t4 2.405 t1 9.343 p4 0.867 p1 0.905}
+        y {t4 4.209 t1 17.489 p4 1.228 p1 1.264}
     }
 }
 

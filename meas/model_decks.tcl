@@ -94,14 +94,16 @@ wrdata unit_gout.dat io
 # its two sides swing by +-1/2, so each side's capacitance is 2 Im(I) / w and its
 # conductance 2 Re(I), where I is the current that the source drives into the p side.
 # With BUFFER set, the deck also sweeps the buffer from node yb for its gain and bandwidth.
-proc ::modeldecks::nodes {header netlist levels opened range frequency {buffer 0}} {
+# CODE, when given, drives the trim pins in place of the default code.
+proc ::modeldecks::nodes {header netlist levels opened range frequency {buffer 0} {code ""}} {
     set text [preamble "lazgmc model: node admittances" $header $netlist $levels]
     append text ".include $opened\n"
     append text [supply $range 1]
+    set setting [expr {$code eq "" ? "" : " code=$code"}]
     append text "
 ehold inp 0 vcm 0 1
 eholdn inn 0 vcm 0 1
-xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code$setting
 xa inp inn yap yan range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd 0 xap xan biquad_a_nodes
 xb yap yan ybp ybn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd 0 xbp xbn biquad_b_nodes
 xbuf ybp ybn outp outn outp outn vbn vbbc enable vdd 0 buffer

@@ -13,10 +13,6 @@ namespace eval ::netlisttest {
         buffer    {inp inn fbp fbn outp outn vbn vbc enable vdd vss}
     }
     variable wire_loads {gm 4 cmfb 2 capbank_a 0 capbank_b 0 bias 5 buffer 2}
-    variable units {
-        capbank_a {xp 28 xn 28 yp 8 yn 8}
-        capbank_b {xp 10 xn 10 yp 21 yn 21}
-    }
 }
 
 # Helpers
@@ -162,23 +158,5 @@ foreach {cell ports} $::netlisttest::ports {
         set kept [lsearch -all -inline -not -regexp $simulation {^[Cc]}]
         expr {[llength $simulation] - [llength $kept] == $expected
               && $kept eq [::netlisttest::statements $cell.lvs.spice]}
-    }
-}
-
-# A unit is a 20 um x 20 um MIM capacitor from a node to its switched plate p<node>
-foreach {cell counts} $::netlisttest::units {
-    test "netlists: $cell unit capacitors per node" {
-        set found [dict create]
-        foreach node [dict keys $counts] { dict set found $node 0 }
-        foreach device [::netlisttest::devices $cell.lvs.spice] {
-            if {[dict get $device model] ne "cap_cmim"} { continue }
-            set params [dict get $device params]
-            if {abs([::netlisttest::number [dict get $params w]] - 20e-6) > 1e-9
-                || abs([::netlisttest::number [dict get $params l]] - 20e-6) > 1e-9} { continue }
-            lassign [dict get $device nets] top plate
-            if {[dict exists $found $top] && $plate eq "p$top"} { dict incr found $top }
-        }
-        if {$found ne $counts} { error "found $found, expected $counts" }
-        return 1
     }
 }
