@@ -14,6 +14,14 @@ drc off
 if {[file exists gm.mag]} {
     file delete gm.mag
 }
+
+# The MIM cell is measured before gm is loaded, since layer_bbox loads the cell it reads.
+set mim_params [dict get [device Cc] params]
+set mim_cell [magic::gencell_makecell sg13g2::cap_cmim {*}[dict merge [sg13g2::cap_cmim_defaults] \
+    [list w [grid [microns [dict get $mim_params w]]] l [grid [microns [dict get $mim_params l]]] \
+    doports 0]]]
+lassign [layer_bbox $mim_cell m5] plate_x1 plate_y1 plate_x2 plate_y2
+lassign [layer_bbox $mim_cell mimcap] mim_x1 - mim_x2 -
 load gm
 
 # rows
@@ -96,9 +104,16 @@ rect metal2 [expr {$right - 0.15}] [expr {$ymid - 0.15}] [expr {$right + 0.15}] 
 rect metal2 [expr {$left - 0.15}] [expr {$ymid - 0.15}] [expr {$right + 0.15}] [expr {$ymid + 0.15}]
 rect metal2 [expr {$left - 0.15}] $yb [expr {$left + 0.15}] [expr {$ymid + 0.15}]
 
+# Cc sits over Rs on the centre line, where only sp, sn and the Rs midpoint run
+# below it, and its plates reach the sp and sn risers on equal straps.
+set mim_y [expr {$rail_tail - $plate_y1}]
+place $mim_cell Cc $cx $mim_y 0 origin
+lappend drawn Cc
+set plate_top [expr {$mim_y + $plate_y2}]
+
 # input pair: dummy, Min_pa, Min_na, Min_nb, Min_pb, dummy
 
-set y [expr {$ra + $res_w + 0.9}]
+set y [expr {max($ra + $res_w, $plate_top) + 0.9}]
 foreach net {sp sn dn dp} {
     track input $net $y
     set y [expr {$y + 0.7}]
@@ -189,6 +204,19 @@ land sn track 0 tail
 land $b_right metal2 $yb
 land sn track 0 input
 land vbn metal1 [expr {([lindex $tail_strap 1] + [lindex $tail_strap 3]) / 2.0}]
+
+# Cc: top plate on TopMetal1 to sp, bottom plate on Metal5 to sn
+set x_sp $riser_column(sp)
+set x_sn $riser_column(sn)
+rect metal6 [expr {$x_sp - 0.82}] [expr {$mim_y - 0.82}] [expr {$cx + $mim_x1 + 1.0}] [expr {$mim_y + 0.82}]
+via5 $x_sp $mim_y
+rect metal5 [expr {$x_sp - 0.6}] [expr {$mim_y - 0.6}] [expr {$x_sp + 0.6}] [expr {$mim_y + 0.6}]
+rect metal5 [expr {$cx + $plate_x2 - 0.1}] [expr {$mim_y - 0.82}] [expr {$x_sn + 0.82}] [expr {$mim_y + 0.82}]
+foreach x [list $x_sp $x_sn] net {sp sn} {
+    via4 $x $mim_y
+    rect metal4 [expr {$x - 0.4}] [expr {$mim_y - 0.4}] [expr {$x + 0.4}] [expr {$mim_y + 0.4}]
+    land $net metal4 $mim_y
+}
 foreach net {inp inn} {
     land $net track 0 input_gate
 }
@@ -225,7 +253,7 @@ foreach y [list $rail_well $rail_top] {
 
 finish_row_cell
 
-writeall force gm $res_cell {*}[dict values $mos_cells]
+writeall force gm $res_cell $mim_cell {*}[dict values $mos_cells]
 gds write gm.gds
 
 } err]} {
