@@ -44,12 +44,12 @@ namespace eval ::capbank {
 # x and y of one biquad: xp and xn take the x values, yp and yn the y values.
 set ::capbank::banks {
     capbank_a {
-        x {t4 2.940 t1 11.661 p4 1.46 p1 1.35}
-        y {t4 3.319 t1 13.813 p4 1.90 p1 1.81}
+        x {t4 2.887 t1 11.660 p4 1.46 p1 1.33}
+        y {t4 3.730 t1 14.237 p4 1.93 p1 1.96}
     }
     capbank_b {
-        x {t4 2.405 t1 9.343 p4 0.867 p1 0.905}
-        y {t4 4.209 t1 17.489 p4 1.228 p1 1.264}
+        x {t4 2.248 t1 9.125 p4 0.868 p1 0.905}
+        y {t4 4.579 t1 17.714 p4 1.276 p1 1.311}
     }
 }
 

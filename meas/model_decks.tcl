@@ -175,18 +175,23 @@ proc ::modeldecks::run {folder name text {fallback refused}} {
     puts -nonewline $handle $text
     close $handle
     set log [file join $folder $name.log]
+    set notes [file join $folder $name.err]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log << ""}]
+    # ngspice's notes go to stderr, which would otherwise break into printed lines
+    set failed [catch {exec ngspice -b $deck > $log 2> $notes << ""}]
     cd $here
     set handle [open $log]
     set output [read $handle]
     close $handle
-    if {$failed || [regexp -line -nocase {^error\b.*$|^.*(simulation\(s\) aborted|no such vector|timestep too small).*$} $output line]} {
+    set handle [open $notes]
+    set messages [read $handle]
+    close $handle
+    if {$failed || [regexp -line -nocase {^error\b.*$|^.*(simulation\(s\) aborted|no such vector|timestep too small).*$} "$output\n$messages" line]} {
         if {![info exists line]} { set line "ngspice exited with an error" }
         error "$name: $line (see $log)"
     }
-    if {[regexp -line -nocase {^.*transient op.*$} $output line]} {
+    if {[regexp -line -nocase {^.*transient op.*$} "$output\n$messages" line]} {
         if {$fallback ne "allowed"} { error "$name: $line (see $log)" }
         puts stderr "model: $name reached its operating point only through the transient fallback"
     }
