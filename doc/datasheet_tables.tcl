@@ -75,6 +75,28 @@ if {[catch {
     }
     table "Extra figures (extracted core), as 1 MHz / 4 MHz range" [concat figure $corners] $rows
 
+    # trim code figures, ac bench
+    set rows {}
+    foreach {name label digits} {
+        fc_ratio_code0 "cutoff at code 0, x nominal" 4
+        fc_ratio "cutoff at code 59 (default), x nominal" 4
+        fc_ratio_code127 "cutoff at code 127, x nominal" 4
+        fc_track_code0_pct "code 0 cutoff against 1/C(code), %" 2
+        fc_track_code127_pct "code 127 cutoff against 1/C(code), %" 2
+        f0_a_ratio_code0 "biquad A f0 at code 0, x nominal" 4
+        f0_a_ratio_code127 "biquad A f0 at code 127, x nominal" 4
+        q_a_code0 "biquad A Q at code 0" 3
+        q_a_code127 "biquad A Q at code 127" 3
+        f0_b_ratio_code0 "biquad B f0 at code 0, x nominal" 4
+        f0_b_ratio_code127 "biquad B f0 at code 127, x nominal" 4
+        q_b_code0 "biquad B Q at code 0" 3
+        q_b_code127 "biquad B Q at code 127" 3
+        range_ratio "fc(1 MHz) / fc(4 MHz) at the default code" 4
+    } {
+        lappend rows [concat [list $label] [range_cells $spec ac $name $digits 1.0]]
+    }
+    table "Trim code figures (ac bench, extracted core), as 1 MHz / 4 MHz range" [concat figure $corners] $rows
+
     # start-up after enable, main bench
     set rows {}
     foreach {name label digits} {
