@@ -1,66 +1,47 @@
-# capbank_a layout: MIM unit array in columns, one node and one bottom-plate net a
-# column, a dummy ring, plate buses below the array, node buses above it, and the
-# plate switches, keepers and range inverter on the left.
+# capbank_a layout: one MIM array inside a dummy ring, holding every cap of the four
+# nodes with their trims, the plate switches in one row below it, and the trim gates
+# on the left.
 #
-# A column holds the units of one node and one plate, so its bottom plates (Metal5)
-# are one strip and its top plates (TopMetal1) one strap, and no wire of another
-# net runs under a plate: the floating plates of the 4 MHz range see only their own
-# strip's capacitance to the substrate.
+# The p nodes fill the left half of the array and the n nodes the right half, each
+# column a mirror image of its partner, so xp and xn (yp and yn) see the same wiring.
+# A column holds caps of one node only, so its top plates are one TopMetal1 strap and
+# one TopMetal2 riser, and no wire of another node runs under a plate. Its bottom
+# plates form at most two plate runs: the lower run leaves straight down through the
+# bottom dummy on Metal4, the upper run through a Metal4 lane in the column gap beside
+# the lower run. Fixed caps and dummy fillers sit at the top of a column and join the
+# top dummy. Every plate leaves the array within one row of its own caps and meets its
+# switch directly below, so an off trim's plate sees little besides its own caps.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 set netlist [file join $here .. build netlists capbank_a.lvs.spice]
 
-# Columns between the dummy columns, left to right: the node on the top plates,
-# the net on the bottom plates, the number of unit caps from the bottom row up,
-# then the node's other caps stacked above them. Each x plate's three columns
-# mirror the other side's about the middle.
-set columns {
-    {xp pxp 10 {}}
-    {xn pxn 10 {}}
-    {xp vss  6 {Ctfxp}}
-    {yp pyp  8 {Ctyp Cfyp}}
-    {xp pxp  8 {Ctxp}}
-    {xn pxn  8 {Ctxn}}
-    {yn pyn  8 {Ctyn Cfyn}}
-    {xn vss  6 {Ctfxn}}
-    {xp pxp 10 {}}
-    {xn pxn 10 {}}
-}
-
-# Plate switch and keeper of each switched plate, bottom first
-set switches {{pxp Msxp Mkxp} {pxn Msxn Mkxn} {pyp Msyp Mkyp} {pyn Msyn Mkyn}}
-
-# Left Metal5 trunks, plate buses (Metal3, below the array) and node buses
-# (TopMetal1, above it) with their right Metal5 trunks
-set slots {pxp pxn pyp pyn vss}
-set plates {pxp pxn pyp pyn}
-set nodes {xp xn yp yn}
-# Node buses from the array up: each x bus has one y neighbour, xp's yp and xn's
-# yn, and the buses of a pair start at the same column, so the halves' couplings
-# match
-set busorder {yp xp xn yn}
-set pair {xp {xp xn} xn {xp xn} yp {yp yn} yn {yp yn}}
-
 # Floorplan (um)
+set rows 4
 set rowgap 1.0
-set colgap 1.0
+set colgap 2.0
 set tab 2.5
-set xvbn 1.0
-set xrngb 3.0
-set xswitch 8.0
-set xkeeper 18.0
-set xinv 8.0
-set xrange 10.0
-set xleft 31.0
-set trunkw 2.0
-set leftpitch 3.0
-set rightpitch 3.5
-set buspitch 3.0
-set buswidth 1.0
-set nodepitch 5.0
-set nodewidth 2.2
+set lane_width 0.6
+set exit_width 1.0
+set bus_pitch 1.0
+set bus_width 0.4
+set device_gap 1.0
+set track_pitch 0.7
 set riserw 2.2
+set nodewidth 2.2
+set group_gap 4.0
+set row_gap 1.0
+set output_pitch 1.0
+set lead_pitch 1.2
+set trunkw 1.0
+
+# left edge: pins, then the vbn, vdd and vss trunks (Metal3)
+set trunkx {vbn 2.0 vdd 4.0 vss 6.0}
+set xlogic 10.0
+
+# Trim gates in two tiers, each a row of NMOS under a row of PMOS; inv is the range
+# inverter
+set tiers {{0 1 2 3} {4 5 6 inv}}
 
 proc lower {name key value} {
     upvar $name low
@@ -77,56 +58,185 @@ proc facing {dir x1 y1 x2 y2 plate} {
     }
 }
 
-# Metal3 line from x1 to a left trunk, then up through Metal4 onto it
-proc to_trunk {x1 y1 y2 xt} {
-    global trunkw
-    rect metal3 $x1 $y1 [expr {$xt + $trunkw}] $y2
-    rect via3 [expr {$xt + 0.4}] $y1 [expr {$xt + $trunkw - 0.4}] $y2
-    rect via4 [expr {$xt + 0.4}] $y1 [expr {$xt + $trunkw - 0.4}] $y2
+# Metal1 up to Metal5 at x y, on pads of the given half width
+proc stack_to_m5 {x y hw hh} {
+    via_stack $x $y
+    rect metal3 [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+    rect metal4 [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+    rect via3 [expr {$x - $hw + 0.2}] [expr {$y - $hh + 0.2}] [expr {$x + $hw - 0.2}] [expr {$y + $hh - 0.2}]
+    rect via4 [expr {$x - $hw + 0.2}] [expr {$y - $hh + 0.2}] [expr {$x + $hw - 0.2}] [expr {$y + $hh - 0.2}]
 }
 
-# Via1 and via2 at position at along a ring side, widened outward by Metal1
-proc ring_tie {side dir at} {
-    lassign $side x1 y1 x2 y2
-    switch $dir {
-        e {
-            rect metal1 $x1 [expr {$at - 0.2}] [expr {$x2 + 0.45}] [expr {$at + 0.2}]
-            set cx [expr {$x2 + 0.2}]; set cy $at
+# node caps
+
+# Caps with node on the top plate, grouped by the bottom plate's net, largest first
+proc node_caps {node} {
+    global devices
+    set groups [dict create]
+    dict for {name device} $devices {
+        if {[dict get $device model] ne "cap_cmim"} continue
+        lassign [dict get $device nodes] top bottom
+        if {$top ne $node} continue
+        dict lappend groups $bottom [list $name [microns [dict get $device params w] 0.001]]
+    }
+    dict for {net caps} $groups {
+        dict set groups $net [lsort -real -decreasing -index 1 [lsort -dictionary -index 0 $caps]]
+    }
+    return $groups
+}
+
+# Runs of at most rows caps, split as evenly as the count allows
+proc split_run {caps rows} {
+    set n [llength $caps]
+    set k [expr {($n + $rows - 1) / $rows}]
+    set pieces {}
+    set first 0
+    for {set i 0} {$i < $k} {incr i} {
+        set size [expr {$n / $k + ($i < $n % $k ? 1 : 0)}]
+        lappend pieces [lrange $caps $first [expr {$first + $size - 1}]]
+        incr first $size
+    }
+    return $pieces
+}
+
+# Columns of one node: the plate runs paired two to a column, largest first, the
+# shorter run of a pair below so that the lane beside it stays short; the fixed caps
+# and fillers on top. Columns that share a plate net are placed next to each other,
+# those of the switched plate first.
+proc pack_columns {node groups rows} {
+    set pieces {}
+    dict for {net caps} $groups {
+        if {$net eq "vss"} continue
+        foreach piece [split_run $caps $rows] { lappend pieces [list $net $piece] }
+    }
+    set pieces [lsort -command {apply {{a b} {
+        expr {[llength [lindex $b 1]] - [llength [lindex $a 1]]}
+    }}} $pieces]
+    set columns {}
+    while {[llength $pieces] > 0} {
+        set first [lindex $pieces 0]
+        set pieces [lrange $pieces 1 end]
+        set room [expr {$rows - [llength [lindex $first 1]]}]
+        set partner -1
+        for {set i 0} {$i < [llength $pieces]} {incr i} {
+            if {[llength [lindex $pieces $i 1]] <= $room} { set partner $i; break }
         }
-        n {
-            rect metal1 [expr {$at - 0.3}] $y1 [expr {$at + 0.3}] [expr {$y2 + 0.45}]
-            set cx $at; set cy [expr {$y2 + 0.2}]
-        }
-        s {
-            rect metal1 [expr {$at - 0.3}] [expr {$y1 - 0.45}] [expr {$at + 0.3}] $y2
-            set cx $at; set cy [expr {$y1 - 0.2}]
+        if {$partner < 0} {
+            lappend columns [dict create node $node bottom $first lane {} top {}]
+        } else {
+            set second [lindex $pieces $partner]
+            set pieces [lreplace $pieces $partner $partner]
+            lappend columns [dict create node $node bottom $second lane $first top {}]
         }
     }
-    switch $dir {
-        e { rect metal2 [expr {$cx - 0.1}] [expr {$cy - 0.15}] [expr {$cx + 0.4}] [expr {$cy + 0.15}] }
-        n { rect metal2 [expr {$cx - 0.15}] [expr {$cy - 0.1}] [expr {$cx + 0.15}] [expr {$cy + 0.4}] }
-        s { rect metal2 [expr {$cx - 0.15}] [expr {$cy - 0.4}] [expr {$cx + 0.15}] [expr {$cy + 0.1}] }
+
+    # fixed caps into the free tops, most room first, then columns of their own
+    set fixed [expr {[dict exists $groups vss] ? [dict get $groups vss] : {}}]
+    while {[llength $fixed] > 0} {
+        set best -1
+        set most 0
+        for {set i 0} {$i < [llength $columns]} {incr i} {
+            set room [expr {$rows - [column_used [lindex $columns $i]]}]
+            if {$room > $most} { set most $room; set best $i }
+        }
+        if {$best < 0} {
+            lappend columns [dict create node $node bottom {} lane {} top {}]
+            continue
+        }
+        set column [lindex $columns $best]
+        dict set column top [concat [dict get $column top] [lrange $fixed 0 [expr {$most - 1}]]]
+        lset columns $best $column
+        set fixed [lrange $fixed $most end]
     }
-    rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
-    rect via2 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+
+    # order: switched plate first, then each column beside one that shares a net
+    set switched p$node
+    set ordered {}
+    set rest {}
+    foreach column $columns {
+        if {$switched in [column_nets $column]} { lappend ordered $column } else { lappend rest $column }
+    }
+    while {[llength $rest] > 0} {
+        set pick 0
+        if {[llength $ordered] > 0} {
+            set last [column_nets [lindex $ordered end]]
+            for {set i 0} {$i < [llength $rest]} {incr i} {
+                foreach net [column_nets [lindex $rest $i]] {
+                    if {$net in $last} { set pick $i; break }
+                }
+                if {$pick == $i && $i > 0} break
+            }
+        }
+        lappend ordered [lindex $rest $pick]
+        set rest [lreplace $rest $pick $pick]
+    }
+    return $ordered
 }
 
-# x of every column entry {net x} of one net
-proc column_xs {entries net kind} {
-    set xs {}
-    foreach entry $entries { if {[lindex $entry 0] eq $net} { lappend xs [lindex $entry 1] } }
-    if {[llength $xs] == 0} { error "$kind $net has no column" }
-    return $xs
+proc column_used {column} {
+    set used [llength [dict get $column top]]
+    foreach part {bottom lane} {
+        set run [dict get $column $part]
+        if {[llength $run] > 0} { incr used [llength [lindex $run 1]] }
+    }
+    return $used
 }
 
-proc strip_via2 {r {y1 ""} {y2 ""}} {
-    lassign $r a b c d
-    if {$y1 eq ""} { set y1 $b; set y2 $d }
-    rect via2 $a $y1 $c $y2
+proc column_nets {column} {
+    set nets {}
+    foreach part {bottom lane} {
+        set run [dict get $column $part]
+        if {[llength $run] > 0} { lappend nets [lindex $run 0] }
+    }
+    return $nets
+}
+
+# The n node's column of a p node's column: names and nets mapped
+proc partner_column {column map} {
+    set out [dict create node [string map $map [dict get $column node]] top {}]
+    foreach part {bottom lane} {
+        set run [dict get $column $part]
+        if {[llength $run] == 0} { dict set out $part {}; continue }
+        dict set out $part [list [string map $map [lindex $run 0]] \
+            [lmap cap [lindex $run 1] {list [string map $map [lindex $cap 0]] [lindex $cap 1]}]]
+    }
+    dict set out top [lmap cap [dict get $column top] {list [string map $map [lindex $cap 0]] [lindex $cap 1]}]
+    return $out
+}
+
+# bare NMOS of the switch row, one generated cell for every size, with its contact
+# columns and gate contact in the cell's own coordinates
+set bare_cells [dict create]
+proc bare_nmos {w l nf} {
+    global bare_cells
+    set key [list $w $l $nf]
+    if {![dict exists $bare_cells $key]} {
+        set params [dict merge [sg13g2::sg13_lv_nmos_defaults] [list w $w l $l nf $nf \
+            guard 0 topc 1 botc 0 conn_gates 1 gate_ring 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
+        # The gate contact of a long gate is held back from the contacts, and its
+        # Metal1 stays over the poly contact only, 0.18 um from the diffusion contacts.
+        if {$l > 1.0} {
+            dict set params polycov 80
+            dict set params conn_gates 0
+        }
+        set top [cellname list self]
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}$params]
+        load $cell
+        writeall force $cell
+        load $top
+        set shapes [read_mag $cell.mag]
+        set all {}
+        foreach layer {ndiff poly metal1} { lappend all {*}[dict get $shapes $layer] }
+        dict set bare_cells $key [dict create cell $cell \
+            contacts [lsort -real -index 0 [clusters [dict get $shapes ndiffc]]] \
+            gate [bounds [dict get $shapes polycont]] bbox [bounds $all]]
+    }
+    return [dict get $bare_cells $key]
 }
 
 if {[catch {
     read_netlist $netlist capbank_a
+    set drawn {}
 
     # Unit size: the most common cap side in the netlist
     set sizes [dict create]
@@ -136,54 +246,60 @@ if {[catch {
     }
     set unit [lindex [lsort -stride 2 -index 1 -integer -decreasing $sizes] 0]
 
-    # The columns must hold every cap of the netlist once: units by node and
-    # plate, other caps by name with the column's node on their top plate
-    set want [dict create]
-    set others [dict create]
+    # Every cap sits on one of the four nodes, and each n node is its p node renamed
+    set ncaps 0
     dict for {name device} $devices {
-        if {[dict get $device model] ne "cap_cmim"} continue
-        if {[microns [dict get $device params w] 0.001] == $unit} {
-            dict incr want [join [dict get $device nodes] /]
-        } else {
-            dict set others $name 1
+        if {[dict get $device model] eq "cap_cmim"} { incr ncaps }
+    }
+    set drawn_caps 0
+    foreach {p n} {xp xn yp yn} {
+        set pg [node_caps $p]
+        set ng [node_caps $n]
+        dict for {net caps} $pg { incr drawn_caps [expr {2 * [llength $caps]}] }
+        set mapped [dict create]
+        dict for {net caps} $pg {
+            dict set mapped [string map [list $p $n] $net] \
+                [lmap cap $caps {list [string map [list $p $n] [lindex $cap 0]] [lindex $cap 1]}]
+        }
+        if {[lsort -stride 2 -index 0 $mapped] ne [lsort -stride 2 -index 0 $ng]} {
+            error "$n is not $p renamed: its caps differ"
         }
     }
-    set have [dict create]
-    set active 0
-    foreach column $columns {
-        lassign $column node bottom count extras
-        dict incr have $node/$bottom $count
-        set active [expr {max($active, $count + [llength $extras])}]
-        set k 0
-        foreach name $extras {
-            if {![dict exists $others $name]} { error "column cap $name is not a non-unit cap of the netlist" }
-            dict unset others $name
-            lassign [dict get $devices $name nodes] top low
-            if {$top ne $node} { error "$name has $top on its top plate, its column holds $node" }
-            incr k
-            if {$low ne $bottom && ($low ne "vss" || $count + $k != $active)} {
-                error "$name has its bottom plate on $low; only the top slot may differ, on vss"
-            }
-        }
+    if {$drawn_caps != $ncaps} { error "[expr {$ncaps - $drawn_caps}] caps sit on no node" }
+
+    # Columns: the left half x then y columns of the p nodes, the right half the
+    # mirror of the left with the n nodes
+    set half {}
+    foreach node {xp yp} {
+        lappend half {*}[pack_columns $node [node_caps $node] $rows]
     }
-    if {[dict size $others] > 0} { error "caps in no column: [dict keys $others]" }
-    foreach key [lsort [dict keys [dict merge $want $have]]] {
-        set w [expr {[dict exists $want $key] ? [dict get $want $key] : 0}]
-        set h [expr {[dict exists $have $key] ? [dict get $have $key] : 0}]
-        if {$w != $h} { error "columns hold $h units $key, the netlist $w" }
+    set interior {}
+    foreach column $half { lappend interior [dict merge $column {side p}] }
+    foreach column [lreverse $half] {
+        lappend interior [dict merge [partner_column $column {xp xn yp yn}] {side n}]
     }
-    foreach column $columns {
-        lassign $column node bottom count extras
-        if {$count + [llength $extras] > $active} { error "column of $node/$bottom too tall" }
+    set halfcount [llength $half]
+
+    # Plate devices: each plate net's switch, or range switch and keeper
+    set plate_devices [dict create]
+    dict for {name device} $devices {
+        if {[dict get $device model] ne "sg13_lv_nmos"} continue
+        set drain [lindex [dict get $device nodes] 0]
+        if {[regexp {^p(1|4)?(x|y)(p|n)(_\d+)?$} $drain]} { dict lappend plate_devices $drain $name }
     }
 
     set plate [expr {$unit + 1.2}]
+    set mid [expr {$plate / 2.0}]
     set px [expr {$plate + $colgap}]
     set py [expr {$plate + $rowgap}]
-    set rows [expr {$active + 2}]
-    set cols [expr {[llength $columns] + 2}]
+    set arrayrows [expr {$rows + 2}]
+    set cols [expr {[llength $interior] + 2}]
 
-    cellname rename (UNNAMED) capbank_a
+    units microns
+    snap internal
+    drc off
+    if {[file exists capbank_a.mag]} { file delete capbank_a.mag }
+    load capbank_a
     box 0 0 0 0
     set p [sg13g2::cap_cmim_defaults]
     dict set p w $unit
@@ -193,59 +309,203 @@ if {[catch {
     set unitcell [instance list celldef]
     delete
 
-    # Origins: plate buses at the bottom, then the array, then the node buses
-    set busy [dict create]
-    set i 0
-    foreach net $plates {
-        dict set busy $net [expr {2.0 + $i * $buspitch}]
-        incr i
+    # switch cells first, since their heights set the row below the array
+    set switch_sizes [dict create]
+    dict for {net names} $plate_devices {
+        foreach name $names {
+            set size [mos_size $name]
+            dict set switch_sizes $name [bare_nmos [dict get $size w] [dict get $size l] [dict get $size nf]]
+        }
     }
-    set ybase [expr {2.0 + [llength $plates] * $buspitch + $tab + 1.5}]
-    set rowy {}
-    for {set g 0} {$g < $rows} {incr g} { lappend rowy [expr {$ybase + $g * $py}] }
-    set ytop [expr {[lindex $rowy end] + $plate}]
-    set nodey [dict create]
-    set i 0
-    foreach net $busorder {
-        dict set nodey $net [expr {$ytop + $tab + 2.0 + $nodewidth / 2.0 + $i * $nodepitch}]
-        incr i
+    set gate_top 0
+    dict for {name geometry} $switch_sizes {
+        lassign [lindex [dict get $geometry contacts] 0] a b c d
+        lassign [dict get $geometry gate] ga gb gc gd
+        set gate_top [expr {max($gate_top, $gd - $b)}]
     }
-    set height [expr {[dict get $nodey [lindex $busorder end]] + $nodewidth / 2.0 + 4.0}]
 
-    set xarray [expr {$xleft + [llength $slots] * $leftpitch + $tab + 1.0}]
+    # Heights, bottom up: the switch row's vss rail, the switches, the gate channel,
+    # the landing of the plate wires, the plate buses, the array, the node buses
+    set ysrail 1.0
+    set ycontact [expr {$ysrail + 1.45}]
+    set gate_nets {}
+    for {set k 0} {$k < 7} {incr k} { lappend gate_nets on1_$k on4_$k }
+    lappend gate_nets rngb vbn
+    set y [expr {$ycontact + $gate_top + 0.9}]
+    foreach net $gate_nets {
+        track gates $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set yland [expr {$y + 0.6}]
+    set ybus0 [expr {$yland + 1.3}]
+
+    # x of the array
+    set ncorridor 15
+    set logic_width 0
+    foreach tier $tiers {
+        set w [expr {-$group_gap}]
+        foreach group $tier {
+            set w [expr {$w + ($group eq "inv" ? 0.81 : 4 * 0.81 + 3 * $row_gap) + $group_gap}]
+        }
+        set logic_width [expr {max($logic_width, $w)}]
+    }
+    set xrange [expr {$xlogic + 0.5}]
+    set xgroups [expr {$xrange + 3.0}]
+    set xcorridor [expr {$xgroups + $logic_width + 3.0}]
+    set xarray [expr {$xcorridor + $ncorridor * $output_pitch + $tab + 2.0}]
     set colx {}
     for {set c 0} {$c < $cols} {incr c} { lappend colx [expr {$xarray + $c * $px}] }
     set xarrayend [expr {[lindex $colx end] + $plate}]
-    set xright [expr {$xarrayend + $tab + 2.0}]
-    set width [expr {$xright + [llength $nodes] * $rightpitch + 1.5}]
+    set xm [expr {([lindex $colx 0] + $xarrayend) / 2.0}]
+    set width [expr {$xarrayend + $tab + 2.0}]
 
-    set leftx [dict create]
-    set i 0
-    foreach net $slots {
-        dict set leftx $net [expr {$xleft + $i * $leftpitch}]
-        incr i
+    # Exits of every column: {net x kind column}
+    set exits {}
+    set interior_x [dict create]
+    for {set i 0} {$i < [llength $interior]} {incr i} {
+        set column [lindex $interior $i]
+        set x0 [lindex $colx [expr {$i + 1}]]
+        set xc [expr {$x0 + $mid}]
+        set xl [expr {[dict get $column side] eq "p" ? $x0 - $colgap / 2.0 : $x0 + $plate + $colgap / 2.0}]
+        dict set interior_x $i [list $x0 $xc $xl]
+        foreach part {bottom lane} x [list $xc $xl] {
+            set run [dict get $column $part]
+            if {[llength $run] > 0} {
+                lappend exits [dict create net [lindex $run 0] x $x kind $part column $i]
+            }
+        }
     }
-    set rightx [dict create]
-    set i 0
-    foreach net $nodes {
-        dict set rightx $net [expr {$xright + $i * $rightpitch}]
-        incr i
+
+    # Switch row, p half: each device under its plate's exit, pushed right where it
+    # would overlap its neighbour. Cs plates hang their keeper under the first exit
+    # and their range switch under the second.
+    set wanted {}
+    dict for {net names} $plate_devices {
+        set xs {}
+        foreach exit $exits {
+            if {[dict get $exit net] eq $net && [dict get $exit column] < $halfcount} {
+                lappend xs [dict get $exit x]
+            }
+        }
+        if {[llength $xs] == 0} continue
+        set xs [lsort -real $xs]
+        set names [lsort $names]
+        foreach name $names {
+            set at [lindex $xs 0]
+            if {[string match Ms* $name] && [llength $xs] > 1} { set at [lindex $xs 1] }
+            lappend wanted [list $name $net $at]
+        }
     }
-    set leftlow [dict create]
+    set wanted [lsort -real -index 2 $wanted]
+    set placed {}
+    set right [expr {[lindex $colx 0]}]
+    foreach entry $wanted {
+        lassign $entry name net at
+        set geometry [dict get $switch_sizes $name]
+        set contacts [dict get $geometry contacts]
+        lassign [dict get $geometry bbox] bx1 by1 bx2 by2
+        set which [expr {[llength $contacts] > 2 ? [llength $contacts] / 2 : 0}]
+        if {$which % 2 == 1} { incr which }
+        lassign [lindex $contacts $which] a b c d
+        set ox [expr {$at - ($a + $c) / 2.0}]
+        if {$ox + $bx1 < $right + $device_gap} { set ox [expr {$right + $device_gap - $bx1}] }
+        set ox [expr {round($ox * 200.0) / 200.0}]
+        set right [expr {$ox + $bx2}]
+        lappend placed [list $name $net $ox]
+    }
+    if {$right > $xm - $device_gap / 2.0} { error "the p half's switches reach past the middle" }
+
+    # Both halves: devices with their plate contacts. An n device is its p partner
+    # placed at the mirrored origin; the cells are symmetric about their origin.
+    set switches {}
+    foreach entry $placed {
+        lassign $entry name net ox
+        foreach side {p n} {
+            if {$side eq "p"} {
+                set dname $name
+                set dnet $net
+                set dx $ox
+            } else {
+                set map [expr {[string match *x* $net] ? {xp xn} : {yp yn}}]
+                set dname [string map $map $name]
+                set dnet [string map $map $net]
+                set dx [expr {round((2.0 * $xm - $ox) * 200.0) / 200.0}]
+            }
+            set geometry [dict get $switch_sizes $name]
+            set oy [expr {$ycontact - [lindex [dict get $geometry contacts] 0 1]}]
+            set contacts [lmap r [dict get $geometry contacts] {shift $r $dx $oy}]
+            set n [llength $contacts]
+            set plates {}
+            set sources {}
+            for {set i 0} {$i < $n} {incr i} {
+                set index [expr {$side eq "p" ? $i : $n - 1 - $i}]
+                set r [lindex $contacts $i]
+                if {$index % 2 == 0} { lappend plates $r } else { lappend sources $r }
+            }
+            lappend switches [dict create name $dname net $dnet ox $dx oy $oy \
+                cell [dict get $geometry cell] plates $plates sources $sources \
+                gate [shift [dict get $geometry gate] $dx $oy] side $side]
+        }
+    }
+
+    # Plate wires: a net whose devices all sit under its only exit goes straight
+    # down; any other gets a Metal3 bus below the array, on a track of its own
+    # where it would meet another, the same track for both halves.
+    set devx [dict create]
+    set switch_at [dict create]
+    foreach switch $switches {
+        set r [lindex [dict get $switch plates] [expr {[llength [dict get $switch plates]] / 2}]]
+        dict set switch_at [dict get $switch name] [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+        dict lappend devx [dict get $switch net] [dict get $switch_at [dict get $switch name]]
+    }
+    set segments {}
+    dict for {net xs} $devx {
+        set exs {}
+        foreach exit $exits {
+            if {[dict get $exit net] eq $net} { lappend exs [dict get $exit x] }
+        }
+        set direct [expr {[llength $exs] == 1}]
+        foreach x $xs {
+            if {abs($x - [lindex $exs 0]) > 0.01} { set direct 0 }
+        }
+        if {!$direct} {
+            set all [concat $exs $xs]
+            lappend segments [list $net [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+        }
+    }
+    set tracks {}
+    set bustrack [dict create]
+    foreach segment [lsort -real -index 1 $segments] {
+        lassign $segment net x1 x2
+        if {$x1 > $xm} continue
+        set t 0
+        while {$t < [llength $tracks] && [lindex $tracks $t] > $x1 - 1.5} { incr t }
+        if {$t == [llength $tracks]} { lappend tracks $x2 } else { lset tracks $t $x2 }
+        dict set bustrack $net $t
+        set map [expr {[string match *x* $net] ? {xp xn} : {yp yn}}]
+        dict set bustrack [string map $map $net] $t
+    }
+    set nbus [llength $tracks]
+    set ybase [expr {$ybus0 + $nbus * $bus_pitch + $tab + 1.0}]
+
+    set rowy {}
+    for {set g 0} {$g < $arrayrows} {incr g} { lappend rowy [expr {$ybase + $g * $py}] }
+    set ytop [expr {[lindex $rowy end] + $plate}]
+    set nodey [expr {$ytop + $tab + 2.0 + $nodewidth / 2.0}]
+    set height [expr {$nodey + $nodewidth / 2.0 + 5.0}]
 
     # Dummy ring: both plates on vss, the top plate tied down on an outward tab,
     # neighbours joined by Metal5
-    set mid [expr {$plate / 2.0}]
-    for {set g 0} {$g < $rows} {incr g} {
+    for {set g 0} {$g < $arrayrows} {incr g} {
         for {set c 0} {$c < $cols} {incr c} {
-            if {$g > 0 && $g < $rows - 1 && $c > 0 && $c < $cols - 1} continue
+            if {$g > 0 && $g < $arrayrows - 1 && $c > 0 && $c < $cols - 1} continue
             set x0 [lindex $colx $c]
             set y0 [lindex $rowy $g]
             box [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
             getcell $unitcell child ll
             if {$g == 0} {
                 set dir s
-            } elseif {$g == $rows - 1} {
+            } elseif {$g == $arrayrows - 1} {
                 set dir n
             } elseif {$c == 0} {
                 set dir w
@@ -259,11 +519,10 @@ if {[catch {
                     via5 [expr {$mid - 0.31}] [expr {$via - 0.31}] [expr {$mid + 0.31}] [expr {$via + 0.31}]] {
                 rect $layer {*}[shift [facing $dir $x1 $y1 $x2 $y2 $plate] $x0 $y0]
             }
-            # join to the next dummy along the ring
-            if {($g == 0 || $g == $rows - 1) && $c < $cols - 1} {
+            if {($g == 0 || $g == $arrayrows - 1) && $c < $cols - 1} {
                 rect metal5 [expr {$x0 + $plate - 0.1}] [expr {$y0 + $mid - 3.0}] [expr {$x0 + $px + 0.1}] [expr {$y0 + $mid + 3.0}]
             }
-            if {($c == 0 || $c == $cols - 1) && $g < $rows - 1} {
+            if {($c == 0 || $c == $cols - 1) && $g < $arrayrows - 1} {
                 rect metal5 [expr {$x0 + $mid - 3.0}] [expr {$y0 + $plate - 0.1}] [expr {$x0 + $mid + 3.0}] [expr {$y0 + $py + 0.1}]
             }
         }
@@ -271,40 +530,53 @@ if {[catch {
 
     # Columns
     set risers {}
-    set straps {}
-    for {set c 1} {$c < $cols - 1} {incr c} {
-        lassign [lindex $columns [expr {$c - 1}]] node bottom count extras
-        set x0 [lindex $colx $c]
-        set xc [expr {$x0 + $mid}]
-        # each slot: device name, its side, its bottom net
+    set exit_top [dict create]
+    for {set i 0} {$i < [llength $interior]} {incr i} {
+        set column [lindex $interior $i]
+        lassign [dict get $interior_x $i] x0 xc xl
+        set node [dict get $column node]
+
+        # slots from the bottom: {name side bottom-net role}
         set stack {}
-        for {set r 0} {$r < $count} {incr r} { lappend stack [list "" $unit $bottom] }
-        foreach name $extras {
-            set device [dict get $devices $name]
-            lappend stack [list $name [microns [dict get $device params w] 0.001] [lindex [dict get $device nodes] 1]]
+        foreach part {bottom lane} {
+            set run [dict get $column $part]
+            if {[llength $run] == 0} continue
+            foreach cap [lindex $run 1] { lappend stack [list [lindex $cap 0] [lindex $cap 1] [lindex $run 0] $part] }
         }
+        foreach cap [dict get $column top] { lappend stack [list [lindex $cap 0] [lindex $cap 1] vss fixed] }
+        while {[llength $stack] < $rows} { lappend stack [list "" $unit vss filler] }
+
         set previous ""
-        set g 1
-        foreach slot $stack {
-            lassign $slot name side low
+        set landing ""
+        for {set r 0} {$r <= $rows} {incr r} {
+            set g [expr {$r + 1}]
             set y0 [lindex $rowy $g]
             set yc [expr {$y0 + $mid}]
+            if {$r == $rows} {
+                # the top dummy, for the joins of a filler or fixed cap below it
+                set slot [list "" $unit vss dummy]
+            } else {
+                set slot [lindex $stack $r]
+            }
+            lassign $slot name side low role
             set half [expr {($side + 1.2) / 2.0}]
             set contact [expr {$side / 2.0 - 0.2}]
-            if {$name eq ""} {
-                box [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
-                getcell $unitcell child ll
-            } else {
-                set p [sg13g2::cap_cmim_defaults]
-                dict set p w $side
-                dict set p l $side
-                set lx [expr {round(($xc - $half) * 200) / 200.0}]
-                set ly [expr {round(($yc - $half) * 200) / 200.0}]
-                box [grid $lx]um [grid $ly]um [grid $lx]um [grid $ly]um
-                magic::gencell sg13g2::cap_cmim $name {*}$p
+            if {$r < $rows} {
+                if {$name eq ""} {
+                    box [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
+                    getcell $unitcell child ll
+                } else {
+                    set p [sg13g2::cap_cmim_defaults]
+                    dict set p w $side
+                    dict set p l $side
+                    set lx [expr {round(($xc - $half) * 200) / 200.0}]
+                    set ly [expr {round(($yc - $half) * 200) / 200.0}]
+                    box [grid $lx]um [grid $ly]um [grid $lx]um [grid $ly]um
+                    magic::gencell sg13g2::cap_cmim $name {*}$p
+                }
             }
             if {$previous ne ""} {
-                lassign $previous phalf pcontact plow
+                lassign $previous phalf pcontact plow prole
                 set yb [expr {$yc - $py + $phalf - 0.1}]
                 set yt [expr {$yc - $half + 0.1}]
                 # bottom plates joined where they share a net
@@ -312,216 +584,396 @@ if {[catch {
                     set w [expr {min(12.0, 2.0 * $half, 2.0 * $phalf) / 2.0}]
                     rect metal5 [expr {$xc - $w}] $yb [expr {$xc + $w}] $yt
                 }
-                # top plates strapped on TopMetal1
-                set w [expr {min(6.0, 2.0 * $contact, 2.0 * $pcontact) / 2.0}]
-                rect metal6 [expr {$xc - $w}] [expr {$yc - $py + $pcontact - 0.1}] [expr {$xc + $w}] [expr {$yc - $contact + 0.1}]
+                # top plates strapped on TopMetal1, the node's and the fillers' apart
+                set node_pair [expr {$role ni {filler dummy} && $prole ni {filler dummy}}]
+                set dummy_pair [expr {$role in {filler dummy} && $prole eq "filler"}]
+                if {$node_pair || $dummy_pair} {
+                    set w [expr {min(6.0, 2.0 * $contact, 2.0 * $pcontact) / 2.0}]
+                    rect metal6 [expr {$xc - $w}] [expr {$yc - $py + $pcontact - 0.1}] [expr {$xc + $w}] [expr {$yc - $contact + 0.1}]
+                }
             }
-            if {$low ne $bottom} {
-                # a vss bottom plate in a plate's column joins the top dummy
-                rect metal5 [expr {$xc - 3.0}] [expr {$yc + $half - 0.1}] [expr {$xc + 3.0}] [expr {$y0 + $py + 0.1}]
+            if {$r < $rows && $role ni {filler dummy}} {
+                if {$landing eq "" || $side >= [lindex $landing 1] - 0.001} { set landing [list $yc $side] }
             }
-            set previous [list $half $contact $low]
-            if {$name eq ""} { set topunit $yc }
-            incr g
+            set previous [list $half $contact $low $role]
+
+            # exits: the lower run straight down from its first cap, the upper run
+            # from its first cap's side into the lane
+            if {$r == 0 && $role eq "bottom"} {
+                set yb [expr {$yc - $half}]
+                set w [expr {min($exit_width, 2.0 * $half - 0.6) / 2.0}]
+                rect via4 [expr {$xc - $w + 0.1}] [expr {$yb + 0.15}] [expr {$xc + $w - 0.1}] [expr {$yb + 0.55}]
+                rect metal4 [expr {$xc - $w}] [expr {$yb + 0.05}] [expr {$xc + $w}] [expr {$yb + 0.65}]
+                dict set exit_top $i,bottom [list [expr {$yb + 0.65}] [expr {2.0 * $w}]]
+            }
+            if {$role eq "lane" && ($r == 0 || [lindex [lindex $stack [expr {$r - 1}]] 3] ne "lane")} {
+                set yb [expr {$yc - $half}]
+                set edge [expr {[dict get $column side] eq "p" ? $xc - $half : $xc + $half}]
+                set ty1 [expr {$yb + 0.3}]
+                set ty2 [expr {$yb + 1.3}]
+                rect metal5 [expr {min($edge, $xl) - 0.4}] $ty1 [expr {max($edge, $xl) + 0.4}] $ty2
+                rect via4 [expr {$xl - 0.3}] [expr {$ty1 + 0.2}] [expr {$xl + 0.3}] [expr {$ty2 - 0.2}]
+                rect metal4 [expr {$xl - $lane_width / 2.0}] $ty1 [expr {$xl + $lane_width / 2.0}] $ty2
+                dict set exit_top $i,lane [list $ty2 $lane_width]
+            }
         }
 
-        if {$bottom eq "vss"} {
-            # fixed caps: the strip joins the bottom dummy
-            set y0 [lindex $rowy 1]
-            rect metal5 [expr {$xc - 3.0}] [expr {$y0 - $rowgap - 0.1}] [expr {$xc + 3.0}] [expr {$y0 + 0.1}]
-        } else {
-            # switched caps: the strip leaves through its bottom margin onto Metal4,
-            # under the bottom dummy, down to its plate bus
-            set y0 [lindex $rowy 1]
-            set by [dict get $busy $bottom]
-            rect via4 [expr {$xc - 6.0}] [expr {$y0 + 0.15}] [expr {$xc + 6.0}] [expr {$y0 + 0.45}]
-            rect metal4 [expr {$xc - 1.5}] [expr {$by - $buswidth / 2.0}] [expr {$xc + 1.5}] [expr {$y0 + 0.45}]
-            rect via3 [expr {$xc - 1.1}] [expr {$by - 0.3}] [expr {$xc + 1.1}] [expr {$by + 0.3}]
-            lappend straps [list $bottom $xc]
-        }
+        # fixed caps and fillers join the top dummy's bottom plate, fillers its top plate
+        # (above, through the joins and straps drawn with the dummy as the last slot)
 
-        # the node's riser on TopMetal2, from its top unit over the caps above
-        # and the top dummy to its bus
-        set ny [dict get $nodey $node]
+        # the node's riser on TopMetal2, from its largest cap up to its bus
+        lassign $landing ly lside
         set r [expr {$riserw / 2.0}]
-        rect via6 [expr {$xc - $r}] [expr {$topunit - $r}] [expr {$xc + $r}] [expr {$topunit + $r}]
-        rect metal7 [expr {$xc - $r}] [expr {$topunit - $r}] [expr {$xc + $r}] [expr {$ny + $r}]
-        rect via6 [expr {$xc - $r}] [expr {$ny - $r}] [expr {$xc + $r}] [expr {$ny + $r}]
+        if {$lside / 2.0 - 0.2 < $r + 0.2} {
+            rect metal6 [expr {$xc - $r - 0.2}] [expr {$ly - $r - 0.2}] [expr {$xc + $r + 0.2}] [expr {$ly + $r + 0.2}]
+        }
+        rect via6 [expr {$xc - $r}] [expr {$ly - $r}] [expr {$xc + $r}] [expr {$ly + $r}]
+        rect metal7 [expr {$xc - $r}] [expr {$ly - $r}] [expr {$xc + $r}] [expr {$nodey + $r}]
+        rect via6 [expr {$xc - $r}] [expr {$nodey - $r}] [expr {$xc + $r}] [expr {$nodey + $r}]
         lappend risers [list $node $xc]
     }
 
-    # Plate buses, from the left trunk to the last strap
-    foreach net $plates {
-        set xs [column_xs $straps $net plate]
-        set by [dict get $busy $net]
-        set xt [dict get $leftx $net]
-        set b [expr {$buswidth / 2.0}]
-        rect metal3 $xt [expr {$by - $b}] [expr {[tcl::mathfunc::max {*}$xs] + 1.5}] [expr {$by + $b}]
-        rect via3 [expr {$xt + 0.4}] [expr {$by - 0.3}] [expr {$xt + $trunkw - 0.4}] [expr {$by + 0.3}]
-        rect via4 [expr {$xt + 0.4}] [expr {$by - 0.3}] [expr {$xt + $trunkw - 0.4}] [expr {$by + 0.3}]
-        lower leftlow $net [expr {$by - $b}]
-    }
-
-    # Node buses, from the pair's first riser to the right trunk, onto it through TopVia1
-    set rightlow [dict create]
-    foreach net $nodes {
-        set xs {}
-        foreach other [dict get $pair $net] { lappend xs {*}[column_xs $risers $other node] }
-        set ny [dict get $nodey $net]
-        set xt [dict get $rightx $net]
-        set b [expr {$nodewidth / 2.0}]
-        rect metal6 [expr {[tcl::mathfunc::min {*}$xs] - $riserw / 2.0}] [expr {$ny - $b}] [expr {$xt + $trunkw + 0.4}] [expr {$ny + $b}]
-        rect via5 [expr {$xt + 0.27}] [expr {$ny - 0.5}] [expr {$xt + $trunkw - 0.27}] [expr {$ny + 0.5}]
-        dict set rightlow $net [expr {$ny - 1.0}]
-    }
-
-    # vss: the dummy ring onto the left vss trunk
-    set xt [dict get $leftx vss]
-    foreach g [list 1 [expr {$rows - 2}]] {
-        set y0 [lindex $rowy $g]
-        rect metal5 $xt [expr {$y0 + $mid - 3.0}] [expr {$xarray + 0.1}] [expr {$y0 + $mid + 3.0}]
-    }
-    lower leftlow vss [lindex $rowy 0]
-
-    # Plate switches and keepers on the left, two rows apart
-    set lines [dict create]
-    foreach entry $switches g {1 3 5 7} {
-        lassign $entry net switch keeper
-        set cy0 [expr {[lindex $rowy $g] + 2.0}]
-        set m [place_guarded_mos $switch $xswitch [expr {$cy0 + 4.5}] {conn_gates 1}]
-        set strips [dict get $m strips]
-        lassign [bounds $strips] sx1 sy1 sx2 sy2
-        if {$sy2 - $sy1 < 1.3} { error "$switch fingers too short for two Metal3 bars" }
-        set vy1 [expr {$sy1 + 0.05}]; set vy2 [expr {$sy1 + 0.45}]
-        set py1 [expr {$sy2 - 0.45}]; set py2 [expr {$sy2 - 0.05}]
-        set i 0
-        foreach r $strips {
-            if {$i % 2 == 0} { strip_via2 $r $vy1 $vy2 } else { strip_via2 $r $py1 $py2 }
-            incr i
-        }
-        to_trunk [lindex $strips 0 0] $vy1 $vy2 [dict get $leftx vss]
-        to_trunk [lindex $strips 1 0] $py1 $py2 [dict get $leftx $net]
-        ring_tie [dict get $m right] e [expr {($vy1 + $vy2) / 2.0}]
-        lassign [dict get $m gtop] gx1 gy1 gx2 gy2
-        rect metal2 $xrngb $gy1 $gx2 $gy2
-        lower lines rngb $gy1
-
-        # Gate contacts and vias are held back from the ends. At full length the
-        # generator puts them within 0.18 um of the contacts of a narrow keeper.
-        set m [place_guarded_mos $keeper $xkeeper [expr {$cy0 + 13.0}] {polycov 80 viagate 80}]
-        lassign [dict get $m strips] drain source
-        foreach r [list $drain $source] {
-            lassign $r a b c d
-            set mid [expr {($b + $d) / 2.0}]
-            rect metal1 $a [expr {$mid - 0.25}] $c [expr {$mid + 0.25}]
-            rect metal2 $a [expr {$mid - 0.4}] $c [expr {$mid + 0.4}]
-        }
-        strip_via2 $drain
-        strip_via2 $source
-        lassign $drain dx1 dy1 dx2 dy2
-        lassign [dict get $m top] tx1 ty1 tx2 ty2
-        set up [expr {$ty2 + 0.6}]
-        rect metal3 [expr {$dx1 - 0.05}] $dy1 [expr {$dx2 + 0.05}] $up
-        to_trunk [expr {$dx1 - 0.05}] [expr {$up - 0.4}] $up [dict get $leftx $net]
-        lassign $source qx1 qy1 qx2 qy2
-        set qc [expr {($qy1 + $qy2) / 2.0}]
-        to_trunk [expr {$qx1 - 0.05}] [expr {$qc - 0.15}] [expr {$qc + 0.15}] [dict get $leftx vss]
-        ring_tie [dict get $m right] e $qc
-        lassign [dict get $m gbot] gx1 gy1 gx2 gy2
-        lassign [dict get $m bottom] bx1 by1 bx2 by2
-        set down [expr {$by1 - 0.7}]
-        rect metal2 [expr {$gx1 + 0.1}] $down [expr {$gx1 + 0.4}] $gy2
-        rect via2 [expr {$gx1 + 0.1}] $down [expr {$gx1 + 0.4}] [expr {$down + 0.3}]
-        rect metal3 $xvbn $down [expr {$gx1 + 0.4}] [expr {$down + 0.3}]
-        lower lines vbn $down
-    }
-
-    # Range inverter near the range pin
-    set yinv [expr {[lindex $rowy end] + 2.0}]
-    set n [place_guarded_mos Mi_n $xinv $yinv {conn_gates 1}]
-    lassign [dict get $n top] a b c ntop
-    set p [place_guarded_mos Mi_p $xinv [expr {$ntop + 5.0}] {conn_gates 1}]
-    set pl [expr {[lindex [dict get $p bottom] 1]}]
-    set ny [expr {($ntop + $pl) / 2.0}]
-    lassign [dict get $n strips] nd ns
-    lassign [dict get $p strips] pd ps
-    foreach r [list $nd $ns $pd $ps] { strip_via2 $r }
-
-    # spare gate contacts widened to the minimum Metal2 area
-    foreach r [list [dict get $n gbot] [dict get $p gtop]] {
-        lassign $r a b c d
-        rect metal2 [expr {$xinv - 0.45}] $b [expr {$xinv + 0.45}] $d
-    }
-
-    # drains to rngb
-    rect metal3 [expr {[lindex $nd 0] - 0.05}] [lindex $nd 1] [expr {[lindex $pd 2] + 0.05}] [lindex $pd 3]
-    rect metal3 $xrngb [expr {$ny - 0.8}] [expr {[lindex $nd 2] + 0.05}] [expr {$ny - 0.5}]
-    rect via2 $xrngb [expr {$ny - 0.8}] [expr {$xrngb + 0.6}] [expr {$ny - 0.5}]
-    rect metal2 $xrngb [dict get $lines rngb] [expr {$xrngb + 0.6}] [expr {$ny - 0.5}]
-
-    # gates to range
-    lassign [dict get $n gtop] a gy1 c d
-    lassign [dict get $p gbot] a b c gy2
-    rect metal2 [expr {$xinv - 0.1}] $gy1 [expr {$xinv + 0.1}] $gy2
-    rect metal2 [expr {$xinv - 0.1}] [expr {$ny + 0.3}] [expr {$xinv + 1.2}] [expr {$ny + 0.6}]
-    rect via2 [expr {$xinv + 0.9}] [expr {$ny + 0.3}] [expr {$xinv + 1.2}] [expr {$ny + 0.6}]
-    rect metal3 [expr {$xinv + 0.9}] [expr {$ny + 0.3}] [expr {$xrange + 0.6}] [expr {$ny + 0.6}]
-    rect metal3 $xrange [expr {$ny + 0.3}] [expr {$xrange + 0.6}] $height
-
-    # Mi_n source and ring to vss, below the inverter
-    lassign $ns a b c d
-    set sc [expr {($a + $c) / 2.0}]
-    lassign [dict get $n bottom] bx1 by1 bx2 by2
-    set vssy [expr {$by1 - 1.0}]
-    rect metal3 [expr {$a - 0.05}] $vssy [expr {$c + 0.05}] $d
-    ring_tie [dict get $n bottom] s $sc
-    to_trunk [expr {$a - 0.05}] $vssy [expr {$vssy + 0.3}] [dict get $leftx vss]
-
-    # Mi_p source and ring to vdd, up to the pin
-    lassign $ps a b c d
-    set sc [expr {($a + $c) / 2.0}]
-    rect metal3 [expr {$a - 0.05}] $b [expr {$c + 0.05}] $height
-    ring_tie [dict get $p top] n $sc
-    set xvdd $sc
-
-    # Gate lines
-    rect metal3 $xvbn [dict get $lines vbn] [expr {$xvbn + 0.6}] $height
-
-    # Trunks
-    set top $height
-    dict for {net xt} $leftx {
-        set high [expr {$net eq "vss" ? $top : [lindex $rowy 8] + $plate}]
-        rect metal5 $xt [dict get $leftlow $net] [expr {$xt + $trunkw}] $high
-    }
-    dict for {net xt} $rightx {
-        rect metal5 $xt [dict get $rightlow $net] [expr {$xt + $trunkw}] $top
-    }
-
-    # Pins on Metal3 at the top edge
+    # Node buses on TopMetal1 over each node's own columns, and a Metal5 lead up to
+    # the node's pin at the top edge beside its middle riser
     set pins [dict create]
-    foreach net $nodes {
-        set xt [dict get $rightx $net]
-        dict set pins $net [list $xt [expr {$top - 2.0}] [expr {$xt + $trunkw}] $top]
+    foreach node {xp xn yp yn} {
+        set xs [lsort -real [lmap riser $risers {expr {[lindex $riser 0] eq $node ? [lindex $riser 1] : [continue]}}]]
+        set b [expr {$nodewidth / 2.0}]
+        set r [expr {$riserw / 2.0}]
+        rect metal6 [expr {[lindex $xs 0] - $r}] [expr {$nodey - $b}] [expr {[lindex $xs end] + $r}] [expr {$nodey + $b}]
+        set k [expr {[llength $xs] / 2}]
+        set xpin [expr {[llength $xs] > 1 ? ([lindex $xs [expr {$k - 1}]] + [lindex $xs $k]) / 2.0 : [lindex $xs 0]}]
+        if {[llength $xs] == 1} { set xpin [expr {$xpin + $r + 2.0}] }
+        rect metal6 [expr {$xpin - 1.0}] [expr {$nodey - $b}] [expr {$xpin + 1.0}] [expr {$nodey + $b}]
+        rect metal5 [expr {$xpin - 1.0}] [expr {$nodey - 1.0}] [expr {$xpin + 1.0}] $height
+        rect via5 [expr {$xpin - 0.73}] [expr {$nodey - 0.5}] [expr {$xpin + 0.73}] [expr {$nodey + 0.5}]
+        dict set pins $node [list [expr {$xpin - 1.0}] [expr {$height - 2.0}] [expr {$xpin + 1.0}] $height]
     }
-    set xt [dict get $leftx vss]
-    dict set pins vss [list $xt [expr {$top - 2.0}] [expr {$xt + $trunkw}] $top]
-    dict set pins range [list [expr {$xrange - 0.4}] [expr {$top - 1.4}] [expr {$xrange + 1.0}] $top]
-    dict set pins vbn [list [expr {$xvbn - 0.4}] [expr {$top - 1.4}] [expr {$xvbn + 1.0}] $top]
-    dict set pins vdd [list [expr {$xvdd - 0.7}] [expr {$top - 1.4}] [expr {$xvdd + 0.7}] $top]
-    foreach net [concat $nodes vss] {
-        lassign [dict get $pins $net] x1 y1 x2 y2
-        rect via4 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
-        rect via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+
+    # Plate wires below the array
+    set verticals {}
+    foreach exit $exits {
+        set net [dict get $exit net]
+        set x [dict get $exit x]
+        lassign [dict get $exit_top [dict get $exit column],[dict get $exit kind]] top w
+        set hanging 0
+        foreach dx [dict get $devx $net] {
+            if {abs($dx - $x) < 0.01} { set hanging 1 }
+        }
+        if {$hanging} {
+            set low [expr {$yland - 0.3}]
+        } else {
+            set low [expr {$ybus0 + [dict get $bustrack $net] * $bus_pitch - 0.3}]
+        }
+        rect metal4 [expr {$x - $w / 2.0}] $low [expr {$x + $w / 2.0}] $top
+        lappend verticals [list $net $x $low $top $w]
     }
+    foreach switch $switches {
+        set net [dict get $switch net]
+        set x [dict get $switch_at [dict get $switch name]]
+        set atexit 0
+        foreach exit $exits {
+            if {[dict get $exit net] eq $net && abs([dict get $exit x] - $x) < 0.01} { set atexit 1 }
+        }
+        pad_via3 $x $yland
+        if {!$atexit} {
+            set top [expr {$ybus0 + [dict get $bustrack $net] * $bus_pitch + 0.3}]
+            rect metal4 [expr {$x - 0.3}] [expr {$yland - 0.3}] [expr {$x + 0.3}] $top
+            lappend verticals [list $net $x [expr {$yland - 0.3}] $top 0.6]
+        }
+    }
+    for {set i 0} {$i < [llength $verticals]} {incr i} {
+        lassign [lindex $verticals $i] na xa a1 a2 wa
+        for {set j [expr {$i + 1}]} {$j < [llength $verticals]} {incr j} {
+            lassign [lindex $verticals $j] nb xb b1 b2 wb
+            if {$na eq $nb} continue
+            if {abs($xa - $xb) < ($wa + $wb) / 2.0 + 0.4 && $a1 < $b2 + 0.4 && $b1 < $a2 + 0.4} {
+                error "plate wires of $na and $nb meet at x $xa"
+            }
+        }
+    }
+    dict for {net t} $bustrack {
+        set y [expr {$ybus0 + $t * $bus_pitch}]
+        set xs [dict get $devx $net]
+        foreach exit $exits {
+            if {[dict get $exit net] eq $net} { lappend xs [dict get $exit x] }
+        }
+        set xs [lsort -real -unique $xs]
+        rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $bus_width / 2.0}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $bus_width / 2.0}]
+        foreach x $xs { pad_via3 $x $y }
+    }
+
+    # Switches: source into the rail, plate contacts up on Metal3 to the landing,
+    # gate up to its track in the gate channel
+    set xrail1 [expr {[lindex $colx 0]}]
+    set xrail2 [expr {[lindex $colx end] + $plate}]
+    tap_rail p $xrail1 [expr {$ysrail - 0.3}] $xrail2 [expr {$ysrail + 0.3}]
+    foreach switch $switches {
+        place [dict get $switch cell] [dict get $switch name] [dict get $switch ox] [dict get $switch oy] 0 origin
+        lappend drawn [dict get $switch name]
+        foreach r [dict get $switch sources] {
+            lassign $r a b c d
+            set x [expr {($a + $c) / 2.0}]
+            rect metal1 [expr {$x - 0.13}] [expr {$ysrail - 0.15}] [expr {$x + 0.13}] $d
+        }
+        set xs {}
+        foreach r [dict get $switch plates] {
+            lassign $r a b c d
+            set x [expr {($a + $c) / 2.0}]
+            set yd [expr {$b - 0.45}]
+            rect metal1 [expr {$x - 0.13}] [expr {$yd - 0.15}] [expr {$x + 0.13}] $d
+            via_stack $x $yd
+            rect metal3 [expr {$x - 0.15}] [expr {$yd - 0.3}] [expr {$x + 0.15}] [expr {$yland + 0.3}]
+            lappend xs $x
+        }
+        rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$yland - 0.3}] [expr {[lindex $xs end] + 0.15}] [expr {$yland + 0.3}]
+        lassign [dict get $switch gate] ga gb gc gd
+        set x [expr {($ga + $gc) / 2.0}]
+        set gate [lindex [dict get [device [dict get $switch name]] nodes] 1]
+        set y [track_at gates $gate $x]
+        rect metal1 [expr {$x - 0.13}] $gb [expr {$x + 0.13}] [expr {$y + 0.15}]
+        cut via1 $x $y
+    }
+
+    # Trim gates: per tier a p-tap rail, NMOS drains' channel, NMOS row, gate channel,
+    # p-tap rail, then in the n-well an n-tap rail, gate channel, PMOS row, PMOS drains'
+    # channel and n-tap rail. Nets of one bit stay within its group, so every bit uses
+    # the same track heights.
+    set ytier [expr {$yland + 1.0}]
+    set verticals_logic {}
+    set tierspan [dict create]
+    set inputs {}
+    set outputs {}
+    set rails {vss {} vdd {}}
+    set rangex $xrange
+    set rangeys {}
+    set tiertop 0
+    for {set t 0} {$t < [llength $tiers]} {incr t} {
+        set tier [lindex $tiers $t]
+        set nrows {}
+        set prows {}
+        foreach group $tier {
+            if {$group eq "inv"} {
+                lappend nrows [list {Mi_n Mi_n}]
+                lappend prows [list {Mi_p Mi_p}]
+            } else {
+                set k $group
+                lappend nrows [list [list Mtb_${k}_n Mtb_${k}_n] [list Mt4_${k}_n Mt4_${k}_n] \
+                    [list Mt1_${k}_na Mt1_${k}_na] [list Mt1_${k}_nb Mt1_${k}_nb]]
+                lappend prows [list [list Mtb_${k}_p Mtb_${k}_p] [list Mt4_${k}_p Mt4_${k}_p] \
+                    [list Mt1_${k}_pa Mt1_${k}_pa] [list Mt1_${k}_pb Mt1_${k}_pb]]
+            }
+        }
+        set x1tier [expr {$xgroups + $logic_width}]
+
+        set rail_b [expr {$ytier + 0.3}]
+        tap_rail p $xrange [expr {$rail_b - 0.3}] $x1tier [expr {$rail_b + 0.3}]
+        dict lappend rails vss $rail_b
+        set ynsd [list [expr {$rail_b + 0.8}] [expr {$rail_b + 1.5}] [expr {$rail_b + 2.2}]]
+        set y0 [expr {[lindex $ynsd end] + 0.6}]
+        set ngroups {}
+        set x $xgroups
+        foreach row $nrows {
+            set w [row_width $row $row_gap]
+            lappend ngroups [place_row $row [expr {$x + $w / 2.0}] $y0 top $row_gap]
+            set x [expr {$x + $w + $group_gap}]
+        }
+        set ntop 0
+        foreach row $ngroups { foreach dev $row { set ntop [expr {max($ntop, [dict get $dev y1])}] } }
+        set yng [list [expr {$ntop + 1.05}] [expr {$ntop + 1.75}] [expr {$ntop + 2.45}]]
+        set rail_n [expr {[lindex $yng end] + 0.85}]
+        tap_rail p $xrange [expr {$rail_n - 0.3}] $x1tier [expr {$rail_n + 0.3}]
+        dict lappend rails vss $rail_n
+        set well0 [expr {$rail_n + 1.3}]
+        set rail_w [expr {$well0 + 0.9}]
+        tap_rail n $xrange [expr {$rail_w - 0.5}] $x1tier [expr {$rail_w + 0.5}]
+        dict lappend rails vdd $rail_w
+        set ypg [list [expr {$rail_w + 1.0}] [expr {$rail_w + 1.7}] [expr {$rail_w + 2.4}]]
+        set y0 [expr {[lindex $ypg end] + 0.85}]
+        set pgroups {}
+        set x $xgroups
+        foreach row $prows {
+            set w [row_width $row $row_gap]
+            lappend pgroups [place_row $row [expr {$x + $w / 2.0}] $y0 bottom $row_gap]
+            set x [expr {$x + $w + $group_gap}]
+        }
+        set ptop 0
+        foreach row $pgroups { foreach dev $row { set ptop [expr {max($ptop, [dict get $dev y1])}] } }
+        set ypsd [list [expr {$ptop + 0.6}] [expr {$ptop + 1.3}] [expr {$ptop + 2.0}] [expr {$ptop + 2.7}]]
+        set rail_t [expr {[lindex $ypsd end] + 1.0}]
+        tap_rail n $xrange [expr {$rail_t - 0.5}] $x1tier [expr {$rail_t + 0.5}]
+        dict lappend rails vdd $rail_t
+        rect nwell [expr {$xrange - 0.4}] $well0 [expr {$x1tier + 0.4}] [expr {$rail_t + 0.9}]
+
+        # tracks at the same heights for every group of the tier
+        set x $xgroups
+        foreach group $tier nrow $ngroups prow $pgroups {
+            if {$group eq "inv"} {
+                track n_sd$t rngb [lindex $ynsd 1]
+                track p_sd$t rngb [lindex $ypsd 1]
+            } else {
+                set k $group
+                foreach net [list trb$k on4_$k on1_$k] y $ynsd { track n_sd$t $net $y }
+                foreach net [list trim$k trb$k] y [lrange $yng 0 1] { track n_gate$t $net $y }
+                foreach net [list trim$k trb$k] y [lrange $ypg 0 1] { track p_gate$t $net $y }
+                foreach net [list trb$k on4_$k nor$k on1_$k] y $ypsd { track p_sd$t $net $y }
+            }
+        }
+        track n_gate$t range [lindex $yng 2]
+        track p_gate$t range [lindex $ypg 2]
+        foreach nrow $ngroups prow $pgroups {
+            route_contacts $nrow n_sd$t down [list vss $rail_b]
+            route_gates $nrow n_gate$t
+            route_gates $prow p_gate$t
+            route_contacts $prow p_sd$t up [list vdd $rail_t]
+        }
+
+        # Metal3 verticals within each group, in the gaps between its devices; the
+        # trim input's left of the group
+        set free [list [expr {$rail_b + 0.9}] [expr {$rail_t - 0.9}]]
+        foreach group $tier nrow $ngroups {
+            set gx0 [dict get [lindex $nrow 0] x0]
+            set gaps {}
+            for {set i 0} {$i < [llength $nrow] - 1} {incr i} {
+                lappend gaps [expr {([dict get [lindex $nrow $i] x1] + [dict get [lindex $nrow [expr {$i + 1}]] x0]) / 2.0}]
+            }
+            if {$group eq "inv"} {
+                set x [expr {[dict get [lindex $nrow 0] x1] + 0.6}]
+                set lands [list [list n_sd$t [lindex $ynsd 1]] [list p_sd$t [lindex $ypsd 1]]]
+                lappend verticals_logic [list rngb $x $lands]
+                lappend outputs [list rngb $x $t]
+                continue
+            }
+            set k $group
+            lappend verticals_logic [list trb$k [lindex $gaps 0] [list \
+                [list n_sd$t [lindex $ynsd 0]] [list n_gate$t [lindex $yng 1]] \
+                [list p_gate$t [lindex $ypg 1]] [list p_sd$t [lindex $ypsd 0]]]]
+            lappend verticals_logic [list on4_$k [lindex $gaps 1] [list \
+                [list n_sd$t [lindex $ynsd 1]] [list p_sd$t [lindex $ypsd 1]]]]
+            lappend verticals_logic [list on1_$k [lindex $gaps 2] [list \
+                [list n_sd$t [lindex $ynsd 2]] [list p_sd$t [lindex $ypsd 3]]]]
+            set x [expr {$gx0 - 1.2}]
+            lappend verticals_logic [list trim$k $x [list \
+                [list n_gate$t [lindex $yng 0]] [list p_gate$t [lindex $ypg 0]]]]
+            lappend outputs [list on4_$k [lindex $gaps 1] $t] [list on1_$k [lindex $gaps 2] $t]
+            lappend inputs [list trim$k $x $t]
+        }
+        lappend rangeys [list n_gate$t [lindex $yng 2]] [list p_gate$t [lindex $ypg 2]]
+        dict set tierspan $t [list $ytier [expr {$rail_t + 0.5}]]
+        set ytier [expr {$rail_t + 0.9 + 1.5}]
+        set tiertop [expr {$rail_t + 0.9}]
+    }
+    lappend verticals_logic [list range $rangex $rangeys]
+    lappend inputs [list range $rangex [expr {[llength $tiers] - 1}]]
+    if {$tiertop > [lindex $rowy end] - 10.0} { error "the trim gates reach the top of the array" }
+
+    # Metal4 leads: each input left to its pin, each output right to its own corridor
+    # line, all at heights of their own within their tier
+    set leads [dict create]
+    foreach t [dict keys $tierspan] {
+        lassign [dict get $tierspan $t] ya yb
+        set y [expr {$ya + 1.2}]
+        foreach entry [concat $inputs $outputs] {
+            if {[lindex $entry 2] != $t} continue
+            dict set leads [lindex $entry 0] $y
+            set y [expr {$y + $lead_pitch}]
+            if {$y > $yb - 0.5} { error "tier $t has no room for its leads" }
+        }
+    }
+    foreach vertical $verticals_logic {
+        lassign $vertical net x lands
+        set ys {}
+        if {[dict exists $leads $net]} {
+            lappend ys [dict get $leads $net]
+            pad_via3 $x [dict get $leads $net]
+        }
+        foreach land $lands {
+            lassign $land channel y
+            track_at $channel $net $x
+            cut via2 $x $y
+            lappend ys $y
+        }
+        rect metal3 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    }
+    foreach input $inputs {
+        lassign $input net x
+        set y [dict get $leads $net]
+        rect metal4 0.2 [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+        pad_via3 0.5 $y
+        dict set pins $net [list 0 [expr {$y - 0.35}] 1.0 [expr {$y + 0.35}]]
+    }
+    set order [lsort -real -index 1 [lmap output $outputs {list [lindex $output 0] [dict get $leads [lindex $output 0]] [lindex $output 1]}]]
+    set i 0
+    foreach entry $order {
+        lassign $entry net y x
+        set xc [expr {$xcorridor + $i * $output_pitch}]
+        rect metal4 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$y + 0.2}]
+        set yt [track_at gates $net $xc]
+        rect metal4 [expr {$xc - 0.2}] [expr {$yt - 0.3}] [expr {$xc + 0.2}] [expr {$y + 0.2}]
+        pad_via3 $xc $yt
+        cut via2 $xc $yt
+        incr i
+    }
+    if {$i > $ncorridor} { error "$i outputs for $ncorridor corridor lines" }
+
+    # Trunks from the top edge: vbn down to its gate track, vdd to the n-tap rails,
+    # vss to the p-tap rails, the switch row's rail and the dummy ring
+    set xt [dict get $trunkx vbn]
+    set yv [track_at gates vbn [expr {$xt + 0.5}]]
+    rect metal3 $xt [expr {$yv - 0.3}] [expr {$xt + $trunkw}] $height
+    cut via2 [expr {$xt + 0.5}] $yv
+    foreach net {vdd vss} {
+        set xt [dict get $trunkx $net]
+        set ys [dict get $rails $net]
+        if {$net eq "vss"} { lappend ys $ysrail }
+        rect metal3 $xt [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$xt + $trunkw}] $height
+        foreach y $ys {
+            set x1 [expr {$y == $ysrail ? $xrail1 : $xrange}]
+            rect metal1 [expr {$xt + 0.2}] [expr {$y - 0.3}] [expr {$x1 + 0.1}] [expr {$y + 0.3}]
+            via_stack [expr {$xt + 0.5}] $y
+        }
+    }
+    set xt [dict get $trunkx vss]
+    set y [expr {[lindex $rowy end] + $mid}]
+    rect metal4 $xt [expr {$y - 3.0}] [expr {$xt + $trunkw}] [expr {$y + 3.0}]
+    rect via3 [expr {$xt + 0.2}] [expr {$y - 2.8}] [expr {$xt + $trunkw - 0.2}] [expr {$y + 2.8}]
+    rect via4 [expr {$xt + 0.2}] [expr {$y - 2.8}] [expr {$xt + $trunkw - 0.2}] [expr {$y + 2.8}]
+    rect metal5 $xt [expr {$y - 3.0}] [expr {$xarray + 0.1}] [expr {$y + 3.0}]
+    foreach net {vbn vdd vss} {
+        set xt [dict get $trunkx $net]
+        dict set pins $net [list $xt [expr {$height - 1.4}] [expr {$xt + $trunkw}] $height]
+    }
+
+    draw_tracks
+
+    # every device of the netlist drawn
+    foreach name [dict keys $devices] {
+        if {[dict get $devices $name model] eq "cap_cmim"} continue
+        if {$name ni $drawn} { error "$name is in the netlist but not drawn" }
+    }
+
+    # Pins on Metal3, labelled in port order
     set index 1
     foreach net $ports {
+        if {![dict exists $pins $net]} { error "port $net has no pin" }
         lassign [dict get $pins $net] x1 y1 x2 y2
         rect metal3 $x1 $y1 $x2 $y2
+        if {$net in {xp xn yp yn}} {
+            rect via4 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+            rect via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+        }
+        box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
         label $net c metal3
         port make $index
         incr index
     }
 
+    select top cell
+    set bbox [box values]
+    if {[lindex $bbox 0] < -0.001 || [lindex $bbox 1] < -0.001
+            || [lindex $bbox 2] > $width + 0.001 || [lindex $bbox 3] > $height + 0.001} {
+        error "drawing leaves the outline: $bbox"
+    }
     property FIXED_BBOX "0 0 [grid $width] [grid $height]"
     select clear
     save capbank_a
@@ -532,9 +984,11 @@ if {[catch {
         lassign [dict get $pins $net] x1 y1 x2 y2
         puts "PORT $net Metal3 [grid $x1] [grid $y1] [grid $x2] [grid $y2]"
     }
+    puts "COLUMNS [llength $interior] of $rows rows, [llength $tracks] plate bus tracks"
     puts "SIZE [grid $width] [grid $height]"
 } err]} {
     puts stderr "capbank_a: $err"
     puts stderr $errorInfo
+    file delete -force capbank_a.gds
 }
 quit -noprompt
