@@ -1,4 +1,4 @@
-# biquad_a: four gm units and capbank_a, wired through two Metal3 channels
+# biquad_a: five gm units and capbank_a, wired through two Metal3 channels
 
 if {[catch {
 
@@ -66,7 +66,7 @@ proc place_leaf {cell instance x y {flip 0}} {
     return [list $bx1 $by1 $bx2 $by2]
 }
 
-# floorplan: bank at the bottom, channel 1, four gm, channel 2, four flipped cmfb
+# floorplan: bank at the bottom, channel 1, five gm, channel 2, five flipped cmfb
 # above their gm with the vcmfb pins in line
 
 set track_pitch 2.5
@@ -90,7 +90,7 @@ set cmfb_offset [expr {($gx1 + $gx2) / 2.0 - ($cx1 + $cx2) / 2.0}]
 # A - leaves a track empty, so that the filter nodes sit two pitches apart. The
 # halves are mirrored about the channel centre (xp yp | yn xn), each with a gap to
 # the supply beside it, so that both sides of a node see the same neighbours.
-set channel1 {range vdd vss - xp - yp - yn - xn - vbn inp inn vbnc}
+set channel1 {vdd vss - xp - yp - yn - xn - vbn inp inn vbnc}
 set channel2 {vbp vbpc vdd - xp - yp - yn - xn - vss vbn vcm}
 
 set channel1_y [expr {$bank_height + $channel_margin}]
@@ -112,6 +112,7 @@ set units {
     g2 {xp xn} {yp yn}
     g3 {yp yn} {xn xp}
     gq {yp yn} {yn yp}
+    gq2 {yp yn} {yn yp}
 }
 
 set index 0
@@ -121,8 +122,9 @@ foreach {unit inputs outputs} $units {
     place_leaf cmfb x${unit}_cmfb [expr {$x + $cmfb_offset}] $cmfb_y 1
     incr index
 }
-set row_end [expr {$margin + 4 * $gm_width + 3 * $unit_gap}]
-set bank_x [expr {$margin + 1.5 * ($gm_width + $unit_gap) - 190.0}]
+# The bank sits clear of the supply risers at the left edge, with its trim and range
+# pins on its left side, which Metal3 lines carry to the outline.
+set bank_x 10.0
 place_leaf capbank_a xbank $bank_x 0
 
 # connections: every pin lands on its net's track in the channel it faces
@@ -151,7 +153,7 @@ foreach {unit inputs outputs} $units {
     connect $cmfb outn 2 $out_n
     foreach port {vcm vdd vbn vss} { connect $cmfb $port 2 $port }
 }
-foreach port {xp xn yp yn range vbn vdd vss} { connect xbank $port 1 $port }
+foreach port {xp xn yp yn vbn vdd vss} { connect xbank $port 1 $port }
 
 # supplies and vbn in both channels are joined at the left edge, the filter nodes
 # in the gap between the units that they join, so that their tracks stay short
@@ -202,8 +204,10 @@ foreach {unit inputs outputs} $units {
     lassign $pins(x${unit}_cmfb,vcmfb) x1 bottom x2 -
     set x [expr {($x1 + $x2) / 2.0}]
     foreach stub $stubs {
-        lassign $stub net sx
-        if {abs($sx - $x) < 1.2} { error "vcmfb of $unit meets the $net stub at x $sx" }
+        lassign $stub net sx sy1 sy2
+        if {abs($sx - $x) < 1.2 && max($sy1, $sy2) > $top - 1.0 && min($sy1, $sy2) < $bottom + 1.0} {
+            error "vcmfb of $unit meets the $net stub at x $sx"
+        }
     }
     rect metal4 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] [expr {$bottom + 0.6}]
     pad_via3 $x [expr {$top - 0.5}]
@@ -228,7 +232,8 @@ foreach key [array names track] {
     set track_start($channel,$net) $x1
 }
 
-# ports, labelled on the left end of their tracks, in the schematic's order
+# ports, labelled on the left end of their tracks, or on the outline for the bank's
+# range and trim pins, in the schematic's order
 
 set ports {}
 set handle [open $netlist]
@@ -238,7 +243,22 @@ foreach line [split [read $handle] \n] {
 close $handle
 if {[llength $ports] == 0} { error "no .subckt biquad_a in $netlist" }
 
+set edge_pins [dict create]
+foreach port {range trim6 trim5 trim4 trim3 trim2 trim1 trim0} {
+    lassign $pins(xbank,$port) x1 y1 x2 y2
+    rect metal3 0 $y1 $x2 $y2
+    dict set edge_pins $port [list 0 $y1 0.8 $y2]
+}
+
 foreach port $ports {
+    if {[dict exists $edge_pins $port]} {
+        lassign [dict get $edge_pins $port] x1 y1 x2 y2
+        box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+        label $port c metal3
+        port make
+        puts "PORT $port metal3 [grid $x1] [grid $y1] [grid $x2] [grid $y2]"
+        continue
+    }
     set channel [expr {[info exists track(1,$port)] ? 1 : 2}]
     if {![info exists track($channel,$port)]} { error "port $port has no track" }
     set x [expr {$track_start($channel,$port) + 0.5}]

@@ -29,6 +29,10 @@ set device_gap 1.0
 set track_pitch 0.7
 set riserw 2.2
 set nodewidth 2.2
+set nodepitch 5.0
+
+# node pins about the bank's middle
+set pinx {xp -6.0 yp -2.5 yn 2.5 xn 6.0}
 set group_gap 4.0
 set row_gap 1.0
 set output_pitch 1.0
@@ -491,8 +495,9 @@ if {[catch {
     set rowy {}
     for {set g 0} {$g < $arrayrows} {incr g} { lappend rowy [expr {$ybase + $g * $py}] }
     set ytop [expr {[lindex $rowy end] + $plate}]
-    set nodey [expr {$ytop + $tab + 2.0 + $nodewidth / 2.0}]
-    set height [expr {$nodey + $nodewidth / 2.0 + 5.0}]
+    set ny [expr {$ytop + $tab + 2.0 + $nodewidth / 2.0}]
+    set nodey [dict create yp $ny yn $ny xp [expr {$ny + $nodepitch}] xn [expr {$ny + $nodepitch}]]
+    set height [expr {$ny + $nodepitch + $nodewidth / 2.0 + 5.0}]
 
     # Dummy ring: both plates on vss, the top plate tied down on an outward tab,
     # neighbours joined by Metal5
@@ -627,26 +632,29 @@ if {[catch {
         if {$lside / 2.0 - 0.2 < $r + 0.2} {
             rect metal6 [expr {$xc - $r - 0.2}] [expr {$ly - $r - 0.2}] [expr {$xc + $r + 0.2}] [expr {$ly + $r + 0.2}]
         }
+        set ny [dict get $nodey $node]
         rect via6 [expr {$xc - $r}] [expr {$ly - $r}] [expr {$xc + $r}] [expr {$ly + $r}]
-        rect metal7 [expr {$xc - $r}] [expr {$ly - $r}] [expr {$xc + $r}] [expr {$nodey + $r}]
-        rect via6 [expr {$xc - $r}] [expr {$nodey - $r}] [expr {$xc + $r}] [expr {$nodey + $r}]
+        rect metal7 [expr {$xc - $r}] [expr {$ly - $r}] [expr {$xc + $r}] [expr {$ny + $r}]
+        rect via6 [expr {$xc - $r}] [expr {$ny - $r}] [expr {$xc + $r}] [expr {$ny + $r}]
         lappend risers [list $node $xc]
     }
 
-    # Node buses on TopMetal1 over each node's own columns, and a Metal5 lead up to
-    # the node's pin at the top edge beside its middle riser
+    # Node buses on TopMetal1, the y buses above the array and the x buses above
+    # them, each from its node's outer column to its pin beside the middle of the
+    # bank, where the four pins sit together: xp yp | yn xn. Each riser ends at its
+    # own bus, so no riser crosses a bus of another node.
     set pins [dict create]
+    set r [expr {$riserw / 2.0}]
+    set b [expr {$nodewidth / 2.0}]
     foreach node {xp xn yp yn} {
+        set ny [dict get $nodey $node]
         set xs [lsort -real [lmap riser $risers {expr {[lindex $riser 0] eq $node ? [lindex $riser 1] : [continue]}}]]
-        set b [expr {$nodewidth / 2.0}]
-        set r [expr {$riserw / 2.0}]
-        rect metal6 [expr {[lindex $xs 0] - $r}] [expr {$nodey - $b}] [expr {[lindex $xs end] + $r}] [expr {$nodey + $b}]
-        set k [expr {[llength $xs] / 2}]
-        set xpin [expr {[llength $xs] > 1 ? ([lindex $xs [expr {$k - 1}]] + [lindex $xs $k]) / 2.0 : [lindex $xs 0]}]
-        if {[llength $xs] == 1} { set xpin [expr {$xpin + $r + 2.0}] }
-        rect metal6 [expr {$xpin - 1.0}] [expr {$nodey - $b}] [expr {$xpin + 1.0}] [expr {$nodey + $b}]
-        rect metal5 [expr {$xpin - 1.0}] [expr {$nodey - 1.0}] [expr {$xpin + 1.0}] $height
-        rect via5 [expr {$xpin - 0.73}] [expr {$nodey - 0.5}] [expr {$xpin + 0.73}] [expr {$nodey + 0.5}]
+        set xpin [expr {$xm + [dict get $pinx $node]}]
+        set x1 [expr {min([lindex $xs 0] - $r, $xpin - 1.3)}]
+        set x2 [expr {max([lindex $xs end] + $r, $xpin + 1.3)}]
+        rect metal6 $x1 [expr {$ny - $b}] $x2 [expr {$ny + $b}]
+        rect metal5 [expr {$xpin - 1.0}] [expr {$ny - 1.0}] [expr {$xpin + 1.0}] $height
+        rect via5 [expr {$xpin - 0.73}] [expr {$ny - 0.5}] [expr {$xpin + 0.73}] [expr {$ny + 0.5}]
         dict set pins $node [list [expr {$xpin - 1.0}] [expr {$height - 2.0}] [expr {$xpin + 1.0}] $height]
     }
 
