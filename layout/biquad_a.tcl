@@ -123,8 +123,41 @@ foreach {unit inputs outputs} $units {
     incr index
 }
 # The bank sits clear of the supply risers at the left edge, with its trim and range
-# pins on its left side, which Metal3 lines carry to the outline.
+# pins on its left side, which Metal3 lines carry to the outline. It moves right from
+# there until none of its channel 1 pins lies within 1.5 um of a gm pin or a riser of
+# channel 1, since the middle of the bank, where its node pins are, moves with every
+# change of its columns.
+set taken {}
+set index 0
+foreach {unit inputs outputs} $units {
+    set x [expr {$margin + $index * ($gm_width + $unit_gap)}]
+    foreach port {inp inn vbn vbnc vss} {
+        lassign [dict get $cells gm pins $port] x1 - x2 -
+        lappend taken [expr {$x + ($x1 + $x2) / 2.0 - [lindex [dict get $cells gm bbox] 0]}]
+    }
+    incr index
+}
+foreach gap {1 2} {
+    set gap_x [expr {$margin + $gap * ($gm_width + $unit_gap) - $unit_gap / 2.0}]
+    lappend taken [expr {$gap_x - $track_pitch}] [expr {$gap_x + $track_pitch}]
+}
+set bank_pins {}
+foreach port {xp xn yp yn vbn vdd vss} {
+    lassign [dict get $cells capbank_a pins $port] x1 - x2 -
+    lappend bank_pins [expr {($x1 + $x2) / 2.0 - [lindex [dict get $cells capbank_a bbox] 0]}]
+}
 set bank_x 10.0
+while 1 {
+    set clear 1
+    foreach bx $bank_pins {
+        foreach tx $taken {
+            if {abs($bank_x + $bx - $tx) < 1.5} { set clear 0 }
+        }
+    }
+    if {$clear} break
+    set bank_x [expr {$bank_x + 0.5}]
+    if {$bank_x > 60.0} { error "no place for the bank clear of the gm pins" }
+}
 place_leaf capbank_a xbank $bank_x 0
 
 # connections: every pin lands on its net's track in the channel it faces

@@ -19,6 +19,7 @@ set netlist [file join $here .. build netlists capbank_a.lvs.spice]
 # Floorplan (um)
 set rows 4
 set rowgap 1.0
+set ringw 5.0
 set colgap 2.0
 set tab 2.5
 set lane_width 0.6
@@ -357,9 +358,14 @@ if {[catch {
     set xgroups [expr {$xrange + 3.0}]
     set xcorridor [expr {$xgroups + $logic_width + 3.0}]
     set xarray [expr {$xcorridor + $ncorridor * $output_pitch + $tab + 2.0}]
-    set colx {}
-    for {set c 0} {$c < $cols} {incr c} { lappend colx [expr {$xarray + $c * $px}] }
-    set xarrayend [expr {[lindex $colx end] + $plate}]
+    set ringplate [expr {$ringw + 1.2}]
+    set colx [list $xarray]
+    set colw [list $ringplate]
+    for {set c 1} {$c < $cols} {incr c} {
+        lappend colx [expr {$xarray + $ringplate + $colgap + ($c - 1) * $px}]
+        lappend colw [expr {$c < $cols - 1 ? $plate : $ringplate}]
+    }
+    set xarrayend [expr {[lindex $colx end] + $ringplate}]
     set xm [expr {([lindex $colx 0] + $xarrayend) / 2.0}]
     set width [expr {$xarrayend + $tab + 2.0}]
 
@@ -492,22 +498,46 @@ if {[catch {
     set nbus [llength $tracks]
     set ybase [expr {$ybus0 + $nbus * $bus_pitch + $tab + 1.0}]
 
-    set rowy {}
-    for {set g 0} {$g < $arrayrows} {incr g} { lappend rowy [expr {$ybase + $g * $py}] }
-    set ytop [expr {[lindex $rowy end] + $plate}]
+    set rowy [list $ybase]
+    set rowh [list $ringplate]
+    for {set g 1} {$g < $arrayrows} {incr g} {
+        lappend rowy [expr {$ybase + $ringplate + $rowgap + ($g - 1) * $py}]
+        lappend rowh [expr {$g < $arrayrows - 1 ? $plate : $ringplate}]
+    }
+    set ytop [expr {[lindex $rowy end] + $ringplate}]
     set ny [expr {$ytop + $tab + 2.0 + $nodewidth / 2.0}]
     set nodey [dict create yp $ny yn $ny xp [expr {$ny + $nodepitch}] xn [expr {$ny + $nodepitch}]]
     set height [expr {$ny + $nodepitch + $nodewidth / 2.0 + 5.0}]
 
     # Dummy ring: both plates on vss, the top plate tied down on an outward tab,
-    # neighbours joined by Metal5
+    # neighbours joined by Metal5. The ring's dummies are strips of the ring width
+    # rather than units, which keeps the total MIM area under the kit's recommended
+    # chip total (MIM.gR) with room for the trims to grow.
+    set ringcells [dict create]
+    foreach {kind w l} [list row $unit $ringw column $ringw $unit corner $ringw $ringw] {
+        set p [sg13g2::cap_cmim_defaults]
+        dict set p w $w
+        dict set p l $l
+        box 0 0 0 0
+        magic::gencell sg13g2::cap_cmim ring_$kind {*}$p
+        select cell ring_$kind
+        dict set ringcells $kind [instance list celldef]
+        delete
+    }
     for {set g 0} {$g < $arrayrows} {incr g} {
         for {set c 0} {$c < $cols} {incr c} {
-            if {$g > 0 && $g < $arrayrows - 1 && $c > 0 && $c < $cols - 1} continue
+            set edge_row [expr {$g == 0 || $g == $arrayrows - 1}]
+            set edge_column [expr {$c == 0 || $c == $cols - 1}]
+            if {!$edge_row && !$edge_column} continue
             set x0 [lindex $colx $c]
             set y0 [lindex $rowy $g]
+            set cw [lindex $colw $c]
+            set ch [lindex $rowh $g]
+            set cx [expr {$x0 + $cw / 2.0}]
+            set cy [expr {$y0 + $ch / 2.0}]
+            set kind [expr {$edge_row && $edge_column ? "corner" : ($edge_row ? "row" : "column")}]
             box [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
-            getcell $unitcell child ll
+            getcell [dict get $ringcells $kind] child ll
             if {$g == 0} {
                 set dir s
             } elseif {$g == $arrayrows - 1} {
@@ -517,18 +547,39 @@ if {[catch {
             } else {
                 set dir e
             }
-            set via [expr {-$tab + 1.1}]
-            foreach {layer x1 y1 x2 y2} [list \
-                    metal5 [expr {$mid - 2.5}] -$tab [expr {$mid + 2.5}] 0.3 \
-                    metal6 [expr {$mid - 1.0}] [expr {-$tab + 0.4}] [expr {$mid + 1.0}] 2.0 \
-                    via5 [expr {$mid - 0.31}] [expr {$via - 0.31}] [expr {$mid + 0.31}] [expr {$via + 0.31}]] {
-                rect $layer {*}[shift [facing $dir $x1 $y1 $x2 $y2 $plate] $x0 $y0]
+            # tab: Metal5 out of the bottom plate, TopMetal1 from the top plate, TopVia1
+            switch $dir {
+                s {
+                    rect metal5 [expr {$cx - 2.5}] [expr {$y0 - $tab}] [expr {$cx + 2.5}] [expr {$y0 + 0.3}]
+                    rect metal6 [expr {$cx - 1.0}] [expr {$y0 - $tab + 0.4}] [expr {$cx + 1.0}] [expr {$y0 + 2.0}]
+                    set v [list $cx [expr {$y0 - $tab + 1.1}]]
+                }
+                n {
+                    set y1 [expr {$y0 + $ch}]
+                    rect metal5 [expr {$cx - 2.5}] [expr {$y1 - 0.3}] [expr {$cx + 2.5}] [expr {$y1 + $tab}]
+                    rect metal6 [expr {$cx - 1.0}] [expr {$y1 - 2.0}] [expr {$cx + 1.0}] [expr {$y1 + $tab - 0.4}]
+                    set v [list $cx [expr {$y1 + $tab - 1.1}]]
+                }
+                w {
+                    rect metal5 [expr {$x0 - $tab}] [expr {$cy - 2.5}] [expr {$x0 + 0.3}] [expr {$cy + 2.5}]
+                    rect metal6 [expr {$x0 - $tab + 0.4}] [expr {$cy - 1.0}] [expr {$x0 + 2.0}] [expr {$cy + 1.0}]
+                    set v [list [expr {$x0 - $tab + 1.1}] $cy]
+                }
+                e {
+                    set x1 [expr {$x0 + $cw}]
+                    rect metal5 [expr {$x1 - 0.3}] [expr {$cy - 2.5}] [expr {$x1 + $tab}] [expr {$cy + 2.5}]
+                    rect metal6 [expr {$x1 - 2.0}] [expr {$cy - 1.0}] [expr {$x1 + $tab - 0.4}] [expr {$cy + 1.0}]
+                    set v [list [expr {$x1 + $tab - 1.1}] $cy]
+                }
             }
-            if {($g == 0 || $g == $arrayrows - 1) && $c < $cols - 1} {
-                rect metal5 [expr {$x0 + $plate - 0.1}] [expr {$y0 + $mid - 3.0}] [expr {$x0 + $px + 0.1}] [expr {$y0 + $mid + 3.0}]
+            lassign $v vx vy
+            rect via5 [expr {$vx - 0.31}] [expr {$vy - 0.31}] [expr {$vx + 0.31}] [expr {$vy + 0.31}]
+            # join to the next dummy along the ring
+            if {$edge_row && $c < $cols - 1} {
+                rect metal5 [expr {$x0 + $cw - 0.1}] [expr {$cy - 2.0}] [expr {[lindex $colx [expr {$c + 1}]] + 0.1}] [expr {$cy + 2.0}]
             }
-            if {($c == 0 || $c == $cols - 1) && $g < $arrayrows - 1} {
-                rect metal5 [expr {$x0 + $mid - 3.0}] [expr {$y0 + $plate - 0.1}] [expr {$x0 + $mid + 3.0}] [expr {$y0 + $py + 0.1}]
+            if {$edge_column && $g < $arrayrows - 1} {
+                rect metal5 [expr {$cx - 2.0}] [expr {$y0 + $ch - 0.1}] [expr {$cx + 2.0}] [expr {[lindex $rowy [expr {$g + 1}]] + 0.1}]
             }
         }
     }
@@ -556,12 +607,13 @@ if {[catch {
         for {set r 0} {$r <= $rows} {incr r} {
             set g [expr {$r + 1}]
             set y0 [lindex $rowy $g]
-            set yc [expr {$y0 + $mid}]
             if {$r == $rows} {
                 # the top dummy, for the joins of a filler or fixed cap below it
-                set slot [list "" $unit vss dummy]
+                set slot [list "" $ringw vss dummy]
+                set yc [expr {$y0 + $ringplate / 2.0}]
             } else {
                 set slot [lindex $stack $r]
+                set yc [expr {$y0 + $mid}]
             }
             lassign $slot name side low role
             set half [expr {($side + 1.2) / 2.0}]
@@ -581,26 +633,26 @@ if {[catch {
                 }
             }
             if {$previous ne ""} {
-                lassign $previous phalf pcontact plow prole
-                set yb [expr {$yc - $py + $phalf - 0.1}]
+                lassign $previous phalf pcontact plow prole pyc
+                set yb [expr {$pyc + $phalf - 0.1}]
                 set yt [expr {$yc - $half + 0.1}]
                 # bottom plates joined where they share a net
                 if {$low eq $plow} {
-                    set w [expr {min(12.0, 2.0 * $half, 2.0 * $phalf) / 2.0}]
+                    set w [expr {min(12.0, 2.0 * ($role eq "dummy" ? $plate / 2.0 : $half), 2.0 * $phalf) / 2.0}]
                     rect metal5 [expr {$xc - $w}] $yb [expr {$xc + $w}] $yt
                 }
                 # top plates strapped on TopMetal1, the node's and the fillers' apart
                 set node_pair [expr {$role ni {filler dummy} && $prole ni {filler dummy}}]
                 set dummy_pair [expr {$role in {filler dummy} && $prole eq "filler"}]
                 if {$node_pair || $dummy_pair} {
-                    set w [expr {min(6.0, 2.0 * $contact, 2.0 * $pcontact) / 2.0}]
-                    rect metal6 [expr {$xc - $w}] [expr {$yc - $py + $pcontact - 0.1}] [expr {$xc + $w}] [expr {$yc - $contact + 0.1}]
+                    set w [expr {min(6.0, 2.0 * ($role eq "dummy" ? $unit / 2.0 - 0.2 : $contact), 2.0 * $pcontact) / 2.0}]
+                    rect metal6 [expr {$xc - $w}] [expr {$pyc + $pcontact - 0.1}] [expr {$xc + $w}] [expr {$yc - $contact + 0.1}]
                 }
             }
             if {$r < $rows && $role ni {filler dummy}} {
                 if {$landing eq "" || $side >= [lindex $landing 1] - 0.001} { set landing [list $yc $side] }
             }
-            set previous [list $half $contact $low $role]
+            set previous [list $half $contact $low $role $yc]
 
             # exits: the lower run straight down from its first cap, the upper run
             # from its first cap's side into the lane
@@ -714,7 +766,7 @@ if {[catch {
     # Switches: source into the rail, plate contacts up on Metal3 to the landing,
     # gate up to its track in the gate channel
     set xrail1 [expr {[lindex $colx 0]}]
-    set xrail2 [expr {[lindex $colx end] + $plate}]
+    set xrail2 [expr {[lindex $colx end] + $ringplate}]
     tap_rail p $xrail1 [expr {$ysrail - 0.3}] $xrail2 [expr {$ysrail + 0.3}]
     foreach switch $switches {
         place [dict get $switch cell] [dict get $switch name] [dict get $switch ox] [dict get $switch oy] 0 origin
@@ -942,11 +994,11 @@ if {[catch {
         }
     }
     set xt [dict get $trunkx vss]
-    set y [expr {[lindex $rowy end] + $mid}]
-    rect metal4 $xt [expr {$y - 3.0}] [expr {$xt + $trunkw}] [expr {$y + 3.0}]
-    rect via3 [expr {$xt + 0.2}] [expr {$y - 2.8}] [expr {$xt + $trunkw - 0.2}] [expr {$y + 2.8}]
-    rect via4 [expr {$xt + 0.2}] [expr {$y - 2.8}] [expr {$xt + $trunkw - 0.2}] [expr {$y + 2.8}]
-    rect metal5 $xt [expr {$y - 3.0}] [expr {$xarray + 0.1}] [expr {$y + 3.0}]
+    set y [expr {[lindex $rowy end] + $ringplate / 2.0}]
+    rect metal4 $xt [expr {$y - 2.5}] [expr {$xt + $trunkw}] [expr {$y + 2.5}]
+    rect via3 [expr {$xt + 0.2}] [expr {$y - 2.3}] [expr {$xt + $trunkw - 0.2}] [expr {$y + 2.3}]
+    rect via4 [expr {$xt + 0.2}] [expr {$y - 2.3}] [expr {$xt + $trunkw - 0.2}] [expr {$y + 2.3}]
+    rect metal5 $xt [expr {$y - 2.5}] [expr {$xarray + 0.1}] [expr {$y + 2.5}]
     foreach net {vbn vdd vss} {
         set xt [dict get $trunkx $net]
         dict set pins $net [list $xt [expr {$height - 1.4}] [expr {$xt + $trunkw}] $height]
