@@ -1,22 +1,10 @@
-# capbank_a layout: one MIM array inside a dummy ring, holding every cap of the four
-# nodes with their trims, the plate switches in one row below it, and the trim gates
-# on the left.
-#
-# The p nodes fill the left half of the array and the n nodes the right half, each
-# column a mirror image of its partner, so xp and xn (yp and yn) see the same wiring.
-# A column holds caps of one node only, so its top plates are one TopMetal1 strap and
-# one TopMetal2 riser, and no wire of another node runs under a plate. Its bottom
-# plates form at most two plate runs: the lower run leaves straight down through the
-# bottom dummy on Metal4, the upper run through a Metal4 lane in the column gap beside
-# the lower run. Fixed caps and dummy fillers sit at the top of a column and join the
-# top dummy. Every plate leaves the array within one row of its own caps and meets its
-# switch directly below, so an off trim's plate sees little besides its own caps.
+# capbank_a layout: every cap of the four nodes in one MIM array, switches below it, trim gates on the left
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 set netlist [file join $here .. build netlists capbank_a.lvs.spice]
 
-# Floorplan (um)
+# Floorplan (um); rows counts the array's rows of caps inside the dummy ring
 set rows 4
 set rowgap 1.0
 set ringw 5.0
@@ -31,14 +19,14 @@ set track_pitch 0.7
 set riserw 2.2
 set nodewidth 2.2
 set nodepitch 5.0
-
-# node pins about the bank's middle
-set pinx {xp -6.0 yp -2.5 yn 2.5 xn 6.0}
 set group_gap 4.0
-set row_gap 1.0
+set logic_gap 1.0
 set output_pitch 1.0
 set lead_pitch 1.2
 set trunkw 1.0
+
+# node pins about the bank's middle
+set pinx {xp -6.0 yp -2.5 yn 2.5 xn 6.0}
 
 # left edge: pins, then the vbn, vdd and vss trunks (Metal3)
 set trunkx {vbn 2.0 vdd 4.0 vss 6.0}
@@ -47,30 +35,6 @@ set xlogic 10.0
 # Trim gates in two tiers, each a row of NMOS under a row of PMOS; inv is the range
 # inverter
 set tiers {{0 1 2 3} {4 5 6 inv}}
-
-proc lower {name key value} {
-    upvar $name low
-    if {![dict exists $low $key] || $value < [dict get $low $key]} { dict set low $key $value }
-}
-
-# A shape drawn below a unit, turned to face side dir of it
-proc facing {dir x1 y1 x2 y2 plate} {
-    switch $dir {
-        s { return [list $x1 $y1 $x2 $y2] }
-        n { return [list $x1 [expr {$plate - $y2}] $x2 [expr {$plate - $y1}]] }
-        w { return [list $y1 $x1 $y2 $x2] }
-        e { return [list [expr {$plate - $y2}] $x1 [expr {$plate - $y1}] $x2] }
-    }
-}
-
-# Metal1 up to Metal5 at x y, on pads of the given half width
-proc stack_to_m5 {x y hw hh} {
-    via_stack $x $y
-    rect metal3 [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-    rect metal4 [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-    rect via3 [expr {$x - $hw + 0.2}] [expr {$y - $hh + 0.2}] [expr {$x + $hw - 0.2}] [expr {$y + $hh - 0.2}]
-    rect via4 [expr {$x - $hw + 0.2}] [expr {$y - $hh + 0.2}] [expr {$x + $hw - 0.2}] [expr {$y + $hh - 0.2}]
-}
 
 # node caps
 
@@ -104,10 +68,15 @@ proc split_run {caps rows} {
     return $pieces
 }
 
-# Columns of one node: the plate runs paired two to a column, largest first, the
-# shorter run of a pair below so that the lane beside it stays short; the fixed caps
-# and fillers on top. Columns that share a plate net are placed next to each other,
-# those of the switched plate first.
+# Columns of one node. A column holds caps of one node only, so its top plates are
+# one TopMetal1 strap with one TopMetal2 riser, and no wire of another node runs
+# under a plate. Its bottom plates form at most two runs: the lower one leaves
+# straight down through the bottom dummy on Metal4, the upper one through a Metal4
+# lane in the column gap beside the lower run, so each plate meets its switch just
+# below the array and an off trim's plate sees little besides its own caps. Runs
+# are paired largest first, the shorter of a pair below to keep its lane short;
+# fixed caps and dummy fillers go on top and join the top dummy. Columns sharing a
+# plate net sit side by side, those of the switched plate first.
 proc pack_columns {node groups rows} {
     set pieces {}
     dict for {net caps} $groups {
@@ -273,7 +242,7 @@ if {[catch {
     if {$drawn_caps != $ncaps} { error "[expr {$ncaps - $drawn_caps}] caps sit on no node" }
 
     # Columns: the left half x then y columns of the p nodes, the right half the
-    # mirror of the left with the n nodes
+    # mirror of the left with the n nodes, so xp and xn (yp and yn) see the same wiring
     set half {}
     foreach node {xp yp} {
         lappend half {*}[pack_columns $node [node_caps $node] $rows]
@@ -350,7 +319,7 @@ if {[catch {
     foreach tier $tiers {
         set w [expr {-$group_gap}]
         foreach group $tier {
-            set w [expr {$w + ($group eq "inv" ? 0.81 : 4 * 0.81 + 3 * $row_gap) + $group_gap}]
+            set w [expr {$w + ($group eq "inv" ? 0.81 : 4 * 0.81 + 3 * $logic_gap) + $group_gap}]
         }
         set logic_width [expr {max($logic_width, $w)}]
     }
@@ -675,9 +644,6 @@ if {[catch {
             }
         }
 
-        # fixed caps and fillers join the top dummy's bottom plate, fillers its top plate
-        # (above, through the joins and straps drawn with the dummy as the last slot)
-
         # the node's riser on TopMetal2, from its largest cap up to its bus
         lassign $landing ly lside
         set r [expr {$riserw / 2.0}]
@@ -834,8 +800,8 @@ if {[catch {
         set ngroups {}
         set x $xgroups
         foreach row $nrows {
-            set w [row_width $row $row_gap]
-            lappend ngroups [place_row $row [expr {$x + $w / 2.0}] $y0 top $row_gap]
+            set w [row_width $row $logic_gap]
+            lappend ngroups [place_row $row [expr {$x + $w / 2.0}] $y0 top $logic_gap]
             set x [expr {$x + $w + $group_gap}]
         }
         set ntop 0
@@ -853,8 +819,8 @@ if {[catch {
         set pgroups {}
         set x $xgroups
         foreach row $prows {
-            set w [row_width $row $row_gap]
-            lappend pgroups [place_row $row [expr {$x + $w / 2.0}] $y0 bottom $row_gap]
+            set w [row_width $row $logic_gap]
+            lappend pgroups [place_row $row [expr {$x + $w / 2.0}] $y0 bottom $logic_gap]
             set x [expr {$x + $w + $group_gap}]
         }
         set ptop 0
