@@ -178,6 +178,14 @@ proc partner_column {column map} {
     return $out
 }
 
+# Devices of one group of the trim gates, NMOS (n) or PMOS (p), left to right
+proc gate_group {group kind} {
+    if {$group eq "inv"} { return [list Mi_$kind] }
+    set k $group
+    if {$kind eq "n"} { return [list Mtb_${k}_n Mt4_${k}_n Mt1_${k}_na Mt1_${k}_nb] }
+    return [list Mtb_${k}_p Mt4_${k}_p Mt1_${k}_pa Mt1_${k}_pb]
+}
+
 # bare NMOS of the switch row, one generated cell for every size, with its contact
 # columns and gate contact in the cell's own coordinates
 set bare_cells [dict create]
@@ -319,7 +327,11 @@ if {[catch {
     foreach tier $tiers {
         set w [expr {-$group_gap}]
         foreach group $tier {
-            set w [expr {$w + ($group eq "inv" ? 0.81 : 4 * 0.81 + 3 * $logic_gap) + $group_gap}]
+            set widths {}
+            foreach kind {n p} {
+                lappend widths [row_width [lmap name [gate_group $group $kind] {list $name $name}] $logic_gap]
+            }
+            set w [expr {$w + [tcl::mathfunc::max {*}$widths] + $group_gap}]
         }
         set logic_width [expr {max($logic_width, $w)}]
     }
@@ -779,16 +791,8 @@ if {[catch {
         set nrows {}
         set prows {}
         foreach group $tier {
-            if {$group eq "inv"} {
-                lappend nrows [list {Mi_n Mi_n}]
-                lappend prows [list {Mi_p Mi_p}]
-            } else {
-                set k $group
-                lappend nrows [list [list Mtb_${k}_n Mtb_${k}_n] [list Mt4_${k}_n Mt4_${k}_n] \
-                    [list Mt1_${k}_na Mt1_${k}_na] [list Mt1_${k}_nb Mt1_${k}_nb]]
-                lappend prows [list [list Mtb_${k}_p Mtb_${k}_p] [list Mt4_${k}_p Mt4_${k}_p] \
-                    [list Mt1_${k}_pa Mt1_${k}_pa] [list Mt1_${k}_pb Mt1_${k}_pb]]
-            }
+            lappend nrows [lmap name [gate_group $group n] {list $name $name}]
+            lappend prows [lmap name [gate_group $group p] {list $name $name}]
         }
         set x1tier [expr {$xgroups + $logic_width}]
 
