@@ -13,7 +13,7 @@ BENCH ?= main
 TABLES := build/gmid
 TABLE_STAMP := $(TABLES)/.done
 
-.PHONY: all netlists gmid lookup size layout layout-png main test check clean crossings range-change model-records datasheet
+.PHONY: all netlists gmid lookup size layout layout-png main test check clean crossings range-change model-records datasheet node-shares
 
 all: netlists $(TABLE_STAMP) size main
 
@@ -82,6 +82,10 @@ range-change: netlists layout
 	@mkdir -p build
 	set -o pipefail; signoff sim records/range_change.toml range_change --corner ss_cold \
 		--at tchange=$(RANGE_CHANGES) 2>&1 | tee build/range_change.log
+
+# each node's capacitance at trim codes 0, default and 127 and its parasitic share, at tt
+node-shares: netlists layout
+	signoff sim records/nodes.toml nodes --corner tt
 
 # long records on the model at tt, tables in build/records/model/records.rst
 model-records: netlists layout

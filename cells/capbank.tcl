@@ -24,11 +24,12 @@ namespace eval ::capbank {
     variable here [file dirname [file normalize [info script]]]
     variable span [expr {0.65 / 127.0}]
     variable bits 7
-    # MIM: 1.5 fF/um2 and 0.04 fF/um of perimeter (cap_cmim); unit 20 um x 20 um
+    # MIM: 1.5 fF/um2 and 0.04 fF/um of perimeter (cap_cmim); unit 20 um x 20 um. The
+    # kit's generator draws no side under 2 um and the bank's TopMetal1 strap needs 2.05
     variable carea 1.5
     variable cperim 0.04
     variable unit 20.0
-    variable side_min 1.14
+    variable side_min 2.05
     # Trim switch widths by bit (um), one table for every node of both banks: Ron C
     # of bit 6 on the largest node (yb) above 500 MHz in the 4 MHz part and above
     # 130 MHz in the 1 MHz part, the range switch's time constant; halved per bit
@@ -62,17 +63,17 @@ proc ::capbank::side {c} {
     variable carea; variable cperim; variable side_min
     set b [expr {4.0 * $cperim}]
     set a [expr {(-$b + sqrt($b * $b + 4.0 * $carea * $c)) / (2.0 * $carea)}]
-    if {$a < $side_min} { error "a cap of [format %.2f $c] fF is below the MIM's 1.14 um" }
+    if {$a < $side_min} { error "a cap of [format %.2f $c] fF is below the drawable side of $side_min um" }
     return [format %.2f $a]
 }
 
 # Fixed MIM of C fF as whole units and one partial cap: {units side}, side "" for none
 proc ::capbank::units_and_rest {c} {
-    variable unit
+    variable unit; variable side_min
     set cu [cap $unit]
     set n [expr {int(floor($c / $cu))}]
     set rest [expr {$c - $n * $cu}]
-    if {$rest < [cap 1.14]} { return [list $n ""] }
+    if {$rest < [cap $side_min]} { return [list $n ""] }
     return [list $n [side $rest]]
 }
 

@@ -4,11 +4,13 @@ lazgmc datasheet
 lazgmc is a fully differential fourth-order Butterworth low-pass filter for one
 baseband path (I or Q) of a narrowband direct-conversion receiver on IHP SG13G2.
 It is built from one gm-C unit, a degenerated NMOS pair with cascoded PMOS loads
-and its own common-mode feedback, used eight times in two biquads (Q of 0.541
-and 1.307) and followed by a source-follower buffer. The range pin switches unit
-MIM capacitors onto every filter node, which sets the cutoff to 1 MHz or 4 MHz,
-and the offset stays low without trim because every device that reaches the
-output is sized for matching from the project's own gm/ID tables.
+and its own common-mode feedback, used nine times in two biquads (Q of 0.541
+and 1.307, the first damped by two units) and followed by a source-follower
+buffer. The range pin switches unit MIM capacitors onto every filter node, which
+sets the cutoff to 1 MHz or 4 MHz, and a 7-bit trim code scales every node
+capacitance by the same fraction, so a tuning loop can set the cutoff. The offset
+stays low without offset trim because every device that reaches the output is
+sized for matching from the project's own gm/ID tables.
 
 Every figure below names the run that made it and whether it comes from the
 transistors with the first biquad and the bias extracted from their layouts
@@ -37,6 +39,10 @@ Pins
    * - ``range``
      - in
      - 0 selects 1 MHz, 1 selects 4 MHz (CMOS levels)
+   * - ``trim6`` to ``trim0``
+     - in
+     - trim code (trim6 the MSB, CMOS levels); the default code 59 is the
+       untuned filter
    * - ``enable``
      - in
      - 1 turns the filter on; 0 puts ``outp``, ``outn`` and ``vcm`` at vss

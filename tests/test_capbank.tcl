@@ -19,7 +19,7 @@ test capbank_cap_known {
 test capbank_side_inverts_cap {
     near [::capbank::side [::capbank::cap 7.5]] 7.5 0.005
 }
-test_error capbank_side_below_minimum {*below the MIM*} {
+test_error capbank_side_below_minimum {*below the drawable side*} {
     ::capbank::side 1.0
 }
 test capbank_units_and_rest_known {

@@ -3,7 +3,7 @@
 lazgmc is a fully differential fourth-order Butterworth gm-C low-pass filter for
 the I or Q baseband of a narrowband direct-conversion receiver on IHP SG13G2.
 A range pin selects a cutoff of 1 MHz or 4 MHz, and the input-referred offset is
-held low without trim. Every transistor is sized from gm/ID tables that the
+held low without offset trim. Every transistor is sized from gm/ID tables that the
 project characterizes itself in ngspice over length, VDS, VSB and corner, and
 `make size` checks each schematic against those tables.
 
@@ -31,17 +31,30 @@ Python module, the kit's layer colours).
    inp/inn -->[ biquad_a  Q = 0.541 ]--ya-->[ biquad_b  Q = 1.307 ]--yb-->[ buffer ]--> outp/outn
                   |  capbank_a                 |  capbank_b                          (1 pF differential)
    range -------->+----------------------------+
+   trim[6:0] ---->+----------------------------+   (every node capacitance x (0.70 + code 0.65/127))
    iref, enable -->[ bias ]--> vbn, vbnc, vbp, vbpc, vbbc gate lines, vcm (pin)
 ```
 
-Each biquad holds four `gm_unit`s (a `gm` transconductor with its own `cmfb`)
+Each biquad holds `gm_unit`s (a `gm` transconductor with its own `cmfb`)
 around the two nodes x and y of its capacitor bank: g1 from the input to x, g2
 from x to y, g3 back from y to x inverted, and gq damping y. With all units at
-Gm, w0 = Gm/sqrt(C1 C2) and Q = sqrt(C2/C1). The `gm` cell is a split-tail NMOS
-pair with an rppd resistor between the sources, NMOS and PMOS cascodes, and
+Gm, w0 = Gm/sqrt(C1 C2) and Q = sqrt(C2/C1). Biquad A is damped by two units in
+parallel, so its Q = sqrt(C2/C1)/2 and C2/C1 is about 1.2 instead of 0.29, which
+keeps both of its nodes mostly MIM. The `gm` cell is a split-tail NMOS
+pair with an rppd resistor between the sources, bridged by a 0.1 pF MIM whose
+phase lead cancels the unit's excess phase, NMOS and PMOS cascodes, and
 PMOS loads of which 40% follow the `cmfb` amplifier. The banks switch unit MIM
 capacitors to vss with NMOS switches, so each node's capacitance grows by four
 in the 1 MHz range.
+
+Every node capacitance of both banks, parasitics included, follows the 7-bit
+code on trim6 to trim0 as C(code) = C (0.70 + code x 0.65/127), in steps of
+0.51%, in both ranges. Each node's 4 MHz part and 1 MHz part carry
+binary-weighted MIM trims whose switches the bank drives through its own input
+gates, and the 1 MHz part's trims reach vss only in the 1 MHz range. The default
+code 59 gives 1.002 of the design value: it is the untuned filter, at which every
+row below is judged. The sheets of both banks are typed out by
+`tclsh cells/capbank.tcl` from each node's design values.
 
 | pin | direction | function |
 |---|---|---|
@@ -49,6 +62,7 @@ in the 1 MHz range.
 | `outp`, `outn` | out | differential output into the next stage's 1 pF |
 | `vcm` | out | common-mode reference for the mixer (gate load only), decoupled on chip |
 | `range` | in | 0 selects 1 MHz, 1 selects 4 MHz |
+| `trim6` to `trim0` | in | trim code, trim6 the MSB; every node capacitance scales by 0.70 + code x 0.65/127; the default code 59 (0111011) is the untuned filter |
 | `enable` | in | 1 turns the filter on; 0 puts outp, outn and vcm at vss and every gate line at its off rail |
 | `iref` | in | 10 uA reference, drawn from vdd |
 | `vdd`, `vss` | supply | 1.08 V to 1.32 V |
