@@ -1,6 +1,6 @@
 * lazgmc cmfb: common-mode loop gain of every filter node, built from the leaf cells
-* Each node is driven by its two units, whose cmfb sense inputs are broken from the
-* unit outputs by Tian probes, and loaded by the units and the bank that follow it.
+* Each node is driven by its two units (g2 and gq of node ya under one cmfb), whose cmfb sense
+* inputs are broken from the unit outputs by Tian probes, and loaded by the units and the bank that follow it.
 * Inputs that come from other nodes are held at vcm, which is AC ground here. Each
 * node is also tied to vcm through 1 MH, which sets its DC level and is open from
 * 1 kHz up, so the probes see the loop about the balanced operating point even when
@@ -18,15 +18,12 @@ renable enable_drive enable 1k
 vrange range_drive 0 {fc_mhz > 2 ? vdd : 0}
 rrange range_drive range 1k
 
-* node ya: g2 from xa (held), gq and gq2 from ya itself; loads g3 of biquad_a and g1 of biquad_b
+* node ya: g2 from xa (held), gq from ya itself, both under one cmfb; loads g3 of biquad_a and g1 of biquad_b
 xbias_ya iref_ya enable vcm_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vbbc_ya vdd 0 bias
 ehold_ya hold_ya 0 vcm_ya 0 1
 xg2_ya hold_ya hold_ya yap yan fb2_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm
+xgq_ya yap yan yan yap fb2_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm
 xc2_ya sense_yap sense_yan vcm_ya fb2_ya vbn_ya vdd 0 cmfb
-xgq_ya yap yan yan yap fbq_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm
-xcq_ya sense_yan sense_yap vcm_ya fbq_ya vbn_ya vdd 0 cmfb
-xgq2_ya yap yan yan yap fbr_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm
-xcr_ya sense_yan sense_yap vcm_ya fbr_ya vbn_ya vdd 0 cmfb
 lhold_yap yap hold_ya 1meg
 lhold_yan yan hold_ya 1meg
 vinj_yap sense_yap yap dc 0 ac 1

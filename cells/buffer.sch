@@ -6,10 +6,10 @@ S {}
 E {}
 T {ports} 10 -20 0 0 0.4 0.4 {}
 T {buffer: two unity-gain followers, each a cascoded pair into a PMOS mirror} 300 -60 0 0 0.4 0.4 {}
-T {Mbl, Mbo: PMOS mirror, gm/ID 15 at L 0.5, 21.5 uA each, low VSG leaves the cascodes room at 1.08 V} 1900 100 0 0 0.3 0.3 {layer=4}
-T {Mbc, Mbg: NMOS cascodes, gm/ID 20 at L 0.5, 21.5 uA each, own gate line vbc, loop gain over 33 dB} 1900 130 0 0 0.3 0.3 {layer=4}
-T {Mbi, Mbf: input and feedback, gm/ID 18 at L 2, 21.5 uA each, 40 MHz closed loop into 2.3 pF at 85 C} 1900 160 0 0 0.3 0.3 {layer=4}
-T {Mbt: tails, gm/ID 18 at L 5, 43 uA each, same density as vbn} 1900 190 0 0 0.3 0.3 {layer=4}
+T {Mbl, Mbo: PMOS mirror, gm/ID 15 at L 0.5, 23 uA each, low VSG leaves the cascodes room at 1.08 V} 1900 100 0 0 0.3 0.3 {layer=4}
+T {Mbc, Mbg: NMOS cascodes, gm/ID 20 at L 0.5, 23 uA each, own gate line vbc, loop gain over 33 dB} 1900 130 0 0 0.3 0.3 {layer=4}
+T {Mbi, Mbf: input and feedback, gm/ID 18 at L 2, 23 uA each, 40 MHz closed loop into 2.3 pF at 85 C} 1900 160 0 0 0.3 0.3 {layer=4}
+T {Mbt: tails, gm/ID 18 at L 5, 46 uA each, same density as vbn} 1900 190 0 0 0.3 0.3 {layer=4}
 T {Cop, Con: 0.3 pF each, set the common-mode loop crossover near 120 MHz} 1900 220 0 0 0.3 0.3 {layer=4}
 T {Mi, Mso, Msm: minimum size; with enable low they put outp and outn at vss, mp and mn at vdd} 1900 250 0 0 0.3 0.3 {layer=4}
 T {wire load} 3000 -20 0 0 0.4 0.4 {}
@@ -117,52 +117,52 @@ C {devices/ipin.sym} 40 320 0 0 {name=p8 lab=vbc}
 C {devices/iopin.sym} 40 360 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 40 400 0 0 {name=p10 lab=vss}
 C {devices/ipin.sym} 40 440 0 0 {name=p11 lab=enable}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 110 0 0 {name=Mbl_pa w=23.82u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 110 0 0 {name=Mbl_pa w=25.48u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 110 2 0 {name=l1 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 110 0 0 {name=Mbl_pb w=23.82u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 110 0 0 {name=Mbl_pb w=25.48u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 110 2 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 280 60 0 0 {name=l3 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 210 0 0 {name=Mbc_pa w=17.33u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 210 0 0 {name=Mbc_pa w=18.54u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 210 2 0 {name=l4 lab=vss}
 C {devices/lab_pin.sym} 240 210 0 0 {name=l5 lab=vbc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 210 0 0 {name=Mbc_pb w=17.33u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 210 0 0 {name=Mbc_pb w=18.54u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 210 2 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 360 210 0 0 {name=l7 lab=vbc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 310 0 0 {name=Mbi_pa w=40.69u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 310 0 0 {name=Mbi_pa w=43.53u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 310 2 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 240 310 0 0 {name=l9 lab=inp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 310 0 0 {name=Mbi_pb w=40.69u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 310 0 0 {name=Mbi_pb w=43.53u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 310 2 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 360 310 0 0 {name=l11 lab=inp}
 C {devices/lab_pin.sym} 280 360 0 0 {name=l12 lab=tp}
 C {devices/lab_pin.sym} 400 160 2 0 {name=l13 lab=mp}
 C {devices/lab_pin.sym} 400 260 2 0 {name=l14 lab=cp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 110 0 0 {name=Mbo_pa w=23.82u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 110 0 0 {name=Mbo_pa w=25.48u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 110 2 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 540 110 0 0 {name=l16 lab=mp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 110 0 0 {name=Mbo_pb w=23.82u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 110 0 0 {name=Mbo_pb w=25.48u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 110 2 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 660 110 0 0 {name=l18 lab=mp}
 C {devices/lab_pin.sym} 580 60 0 0 {name=l19 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 210 0 0 {name=Mbg_pa w=17.33u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 210 0 0 {name=Mbg_pa w=18.54u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 210 2 0 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 540 210 0 0 {name=l21 lab=vbc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 210 0 0 {name=Mbg_pb w=17.33u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 210 0 0 {name=Mbg_pb w=18.54u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 210 2 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 660 210 0 0 {name=l23 lab=vbc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 310 0 0 {name=Mbf_pa w=40.69u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 310 0 0 {name=Mbf_pa w=43.53u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 310 2 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 540 310 0 0 {name=l25 lab=fbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 310 0 0 {name=Mbf_pb w=40.69u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 310 0 0 {name=Mbf_pb w=43.53u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 310 2 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 660 310 0 0 {name=l27 lab=fbp}
 C {devices/lab_pin.sym} 580 360 0 0 {name=l28 lab=tp}
 C {devices/lab_pin.sym} 700 160 2 0 {name=l29 lab=outp}
 C {devices/lab_pin.sym} 700 260 2 0 {name=l30 lab=fp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 410 510 0 0 {name=Mbt_pa w=200.31u l=5u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 410 510 0 0 {name=Mbt_pa w=214.3u l=5u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 430 510 2 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 390 510 0 0 {name=l32 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 530 510 0 0 {name=Mbt_pb w=200.31u l=5u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 530 510 0 0 {name=Mbt_pb w=214.3u l=5u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 550 510 2 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 510 510 0 0 {name=l34 lab=vbn}
 C {devices/lab_pin.sym} 430 460 0 0 {name=l35 lab=tp}
@@ -170,52 +170,52 @@ C {devices/lab_pin.sym} 430 560 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 860 300 0 0 {name=Cop model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 160 2 0 {name=l37 lab=outp}
 C {devices/lab_pin.sym} 860 360 2 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 110 0 1 {name=Mbl_na w=23.82u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 110 0 1 {name=Mbl_na w=25.48u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 110 0 0 {name=l39 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 110 0 1 {name=Mbl_nb w=23.82u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 110 0 1 {name=Mbl_nb w=25.48u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1600 110 0 0 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 1720 60 2 0 {name=l41 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 210 0 1 {name=Mbc_na w=17.33u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 210 0 1 {name=Mbc_na w=18.54u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 210 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1760 210 2 0 {name=l43 lab=vbc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 210 0 1 {name=Mbc_nb w=17.33u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 210 0 1 {name=Mbc_nb w=18.54u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1600 210 0 0 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 1640 210 2 0 {name=l45 lab=vbc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 310 0 1 {name=Mbi_na w=40.69u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 310 0 1 {name=Mbi_na w=43.53u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 310 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1760 310 2 0 {name=l47 lab=inn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 310 0 1 {name=Mbi_nb w=40.69u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 310 0 1 {name=Mbi_nb w=43.53u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1600 310 0 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 1640 310 2 0 {name=l49 lab=inn}
 C {devices/lab_pin.sym} 1720 360 2 0 {name=l50 lab=tn}
 C {devices/lab_pin.sym} 1600 160 0 0 {name=l51 lab=mn}
 C {devices/lab_pin.sym} 1600 260 0 0 {name=l52 lab=cn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 110 0 1 {name=Mbo_na w=23.82u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 110 0 1 {name=Mbo_na w=25.48u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 110 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1460 110 2 0 {name=l54 lab=mn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 110 0 1 {name=Mbo_nb w=23.82u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 110 0 1 {name=Mbo_nb w=25.48u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 110 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 1340 110 2 0 {name=l56 lab=mn}
 C {devices/lab_pin.sym} 1420 60 2 0 {name=l57 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 210 0 1 {name=Mbg_na w=17.33u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 210 0 1 {name=Mbg_na w=18.54u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 210 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 1460 210 2 0 {name=l59 lab=vbc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 210 0 1 {name=Mbg_nb w=17.33u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 210 0 1 {name=Mbg_nb w=18.54u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 210 0 0 {name=l60 lab=vss}
 C {devices/lab_pin.sym} 1340 210 2 0 {name=l61 lab=vbc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 310 0 1 {name=Mbf_na w=40.69u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 310 0 1 {name=Mbf_na w=43.53u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 310 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1460 310 2 0 {name=l63 lab=fbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 310 0 1 {name=Mbf_nb w=40.69u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 310 0 1 {name=Mbf_nb w=43.53u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 310 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 1340 310 2 0 {name=l65 lab=fbn}
 C {devices/lab_pin.sym} 1420 360 2 0 {name=l66 lab=tn}
 C {devices/lab_pin.sym} 1300 160 0 0 {name=l67 lab=outn}
 C {devices/lab_pin.sym} 1300 260 0 0 {name=l68 lab=fn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1590 510 0 1 {name=Mbt_na w=200.31u l=5u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1590 510 0 1 {name=Mbt_na w=214.3u l=5u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1570 510 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 1610 510 2 0 {name=l70 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1470 510 0 1 {name=Mbt_nb w=200.31u l=5u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 510 0 1 {name=Mbt_nb w=214.3u l=5u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1450 510 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1490 510 2 0 {name=l72 lab=vbn}
 C {devices/lab_pin.sym} 1570 460 2 0 {name=l73 lab=tn}

@@ -436,3 +436,73 @@ ss_cold and ss_hot. The R31 mirror change moved THD at ff_hot from -43.2 and
 signoff/lazgmc.toml thd --corner ff_hot``, commit 898ef4a), with the tails at
 +7.3 mV. The project row ``headroom`` (50 mV) stays open in signoff/pending
 with its figures.
+
+The unit's excess phase moving Q with the trim code
+---------------------------------------------------
+
+Failure: with the first trimmed banks, biquad B's Q in the 4 MHz range rose by
+3.9% at trim code 0 and fell by 1.6% at code 127 against the default code (ac
+bench at tt on the schematic, before the banks were recalibrated), while it held
+within 0.01% in the 1 MHz range. Code 0 puts f0 at 1.43 times its default
+frequency and code 127 at 0.74 times.
+
+Cause: the unit's Gm lags by 0.28 degrees at 1 MHz, 1.1 degrees at 4 MHz and
+1.56 degrees at 5.6 MHz (an AC run of one gm_unit with its outputs held at tt,
+schematic), about 0.8 ns of delay, most of it from the L = 3 um input pair. A
+two-integrator loop turns a lag of phi per integrator into a Q higher by about
+2 Q phi, so Q follows the frequency that the code sets.
+
+Fix: a MIM capacitor Cc of 8.1 um x 8.1 um (0.1 pF) across Rs in ``gm``. With
+k = gm Rs / 2 = 1.5 it leads Gm by about 0.6 omega Rs Cc, which cancels the
+delay. In the same runs with Cc added to the netlists, biquad B's Q at code 0
+and 127 moved by +1.3% and -0.04% at tt, +1.2% and -0.01% at ss_hot and +1.4%
+and -0.4% at ff_cold. Cc also takes about 6% off each section's Q in the 4 MHz range,
+which the banks' calibration absorbs.
+
+Biquad A's Q still moves with the code on the extraction
+--------------------------------------------------------
+
+Failure: on the extracted core, biquad A's Q in the 4 MHz range falls at code 0
+and rises at code 127 by more than 2% at four corners (signoff/pending,
+``trim_q_a_code0`` and ``trim_q_a_code127``), while biquad B, simulated from its
+schematic, holds within 2%.
+
+Cause: each unit output carries its cmfb sense resistors, 2 x 1969 um of rppd
+behind which the poly's capacitance to the substrate is spread. The drawn cmfb
+cuts them into 89.5 um segments, so the extraction sees the distributed RC, whose
+loss rises with frequency. Node xa's conductance (model bench's node admittance
+deck, 4 MHz range, tt, other nodes held) rises from 3.1 uS at 2 MHz to 4.2, 5.0
+and 5.8 uS at 4, 6 and 8 MHz on the extracted core, against 2.3 to 3.1 uS on the
+schematic, where each rppd is one device. The extra loss lowers Q as the code
+raises f0. Taking the five Cc out of the extracted core left that conductance as
+it was (4.25 uS against 4.21 uS at 4 MHz), so the loss is not Cc's. Biquad A,
+damped by two units, is half as sensitive to the units' phase as biquad B and
+sees three sense networks on its y node.
+
+Fix: not found yet. Cc cannot serve both sections: a smaller Cc would help A and
+take B out of its 2%. A sense resistor of higher sheet resistance would have a
+fifth of the capacitance for the same 1 MOhm; it changes the drawn cmfb and the
+temperature coefficient of node x's loss, which sets the DC gain at ff_hot.
+
+Doubled damping doubles node x's DC loss
+----------------------------------------
+
+Failure: the DC gain at ff_hot fell from -0.62 dB to -0.88 dB against the
+specification's -1 dB, and biquad A's own share from -0.28 dB to -0.54 dB (ac
+bench, ff_hot, extracted core), while biquad B kept its -0.28 dB.
+
+Cause: at DC, node x's loss gx gives a section gain of 1 / (1 + gx (gq + gy) /
+Gm^2). Doubling gq doubles what the same gx costs.
+
+Fix: none was needed to meet the row. Should a corner fall short, g1 of biquad A
+can be scaled by (1 + 2 gx / Gm) through its Rs, as the budget allows.
+
+ngspice's notes inside printed figures
+--------------------------------------
+
+Failure: the nodes bench stopped with "c_ya: '4Note:' is not a number". ngspice
+wrote "Note: Starting dynamic gmin stepping" to stderr in the middle of the line
+that printed c_ya, and both streams went to one log.
+
+Fix: the model decks' runner writes stderr to its own file, reads the printed
+figures from stdout only and scans both for errors.

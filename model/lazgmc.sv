@@ -144,11 +144,10 @@ module lazgmc #(
         u = inp - inn;
 
         // in each biquad g1 drives x from its input, g2 drives y from x, g3 feeds y
-        // back to x crossed, and gq damps y crossed; biquad A's damping is two units,
-        // taken here as one of twice the current with one offset
+        // back to x crossed, and gq damps y crossed
         if (enable === 1'b1) begin
             xa = xa + DT / c_xa * (unit(u  - vos_a_g1) - unit(ya - vos_a_g3) - 2 * load(xa));
-            ya = ya + DT / c_ya * (unit(xa - vos_a_g2) - 2 * unit(ya - vos_a_gq) - 3 * load(ya));
+            ya = ya + DT / c_ya * (unit(xa - vos_a_g2) - unit(ya - vos_a_gq) - 2 * load(ya));
             xb = xb + DT / c_xb * (unit(ya - vos_b_g1) - unit(yb - vos_b_g3) - 2 * load(xb));
             yb = yb + DT / c_yb * (unit(xb - vos_b_g2) - unit(yb - vos_b_gq) - 2 * load(yb));
             vb = vb + buf_step * (buf_gain * (yb - buf_vos) - vb);

@@ -65,13 +65,13 @@ fixed bias Mcp sg13_lv_pmos 0.13 1 1
 # buffer: tails, input and feedback devices, cascodes and mirror
 foreach side {p n} {
     foreach half {a b} {
-        device buffer Mbt_$side$half sg13_lv_nmos 5 18 43u 0.25 0 41
-        device buffer Mbi_$side$half sg13_lv_nmos 2 18 21.5u 0.2 0.2 9
-        device buffer Mbf_$side$half sg13_lv_nmos 2 18 21.5u 0.2 0.2 9
-        device buffer Mbc_$side$half sg13_lv_nmos 0.5 20 21.5u 0.2 0.2 4
-        device buffer Mbg_$side$half sg13_lv_nmos 0.5 20 21.5u 0.2 0.2 4
-        device buffer Mbl_$side$half sg13_lv_pmos 0.5 15 21.5u 0.45 0 5
-        device buffer Mbo_$side$half sg13_lv_pmos 0.5 15 21.5u 0.45 0 5
+        device buffer Mbt_$side$half sg13_lv_nmos 5 18 46u 0.25 0 41
+        device buffer Mbi_$side$half sg13_lv_nmos 2 18 23u 0.2 0.2 9
+        device buffer Mbf_$side$half sg13_lv_nmos 2 18 23u 0.2 0.2 9
+        device buffer Mbc_$side$half sg13_lv_nmos 0.5 20 23u 0.2 0.2 4
+        device buffer Mbg_$side$half sg13_lv_nmos 0.5 20 23u 0.2 0.2 4
+        device buffer Mbl_$side$half sg13_lv_pmos 0.5 15 23u 0.45 0 5
+        device buffer Mbo_$side$half sg13_lv_pmos 0.5 15 23u 0.45 0 5
     }
 }
 # buffer power-down: enable inverter, output clamps to vss, mirror gates to vdd

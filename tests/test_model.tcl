@@ -81,11 +81,7 @@ test model_cutoff_follows_capacitance {
 # Output conductance on both nodes: each biquad passes Gm^2 / (Gm^2 + 2 g Gm + 4 g^2)
 test model_gout_lowers_dc_gain {
     set figures [::modeltest::sweep lossy [::modeltest::params lossy {gout 2e-6}] 1]
-    # biquad A: three outputs on y and two damping units; biquad B: two and one
-    set gm 80e-6
-    set g 2e-6
-    set expected [expr {20 * log10($gm ** 2 / ($gm ** 2 + 4 * $g * $gm + 6 * $g ** 2))
-        + 20 * log10($gm ** 2 / ($gm ** 2 + 2 * $g * $gm + 4 * $g ** 2))}]
+    set expected [expr {40 * log10(80e-6 ** 2 / (80e-6 ** 2 + 2 * 2e-6 * 80e-6 + 4 * 2e-6 ** 2))}]
     near [dict get $figures gain_db] $expected 0.03
 }
 

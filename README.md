@@ -16,7 +16,7 @@ the corner being judged, and its cutoff agrees with the transistors' at every
 corner. The [datasheet](doc/datasheet.rst) gives every figure with the run that
 made it.
 
-![biquad_a, drawn: capbank_a below, the four gm units, their cmfb above](doc/biquad_a_layout.png)
+![biquad_a, drawn: capbank_a with its trims below, the five gm units and their cmfb above](doc/biquad_a_layout.png)
 
 ![bias, drawn: its mirror rows with dummies at both ends, the enable clamps, the vcm replica, the rppd strips and Cvcm](doc/bias_layout.png)
 
