@@ -175,6 +175,11 @@ foreach code 0 127
   set f0b = "$&code_f0_b"
   meas ac code_a_peak find code_gain_a at=$f0a
   meas ac code_b_peak find code_gain_b at=$f0b
+  let code_ideal = -10 * log10(1 + (real(frequency) / code_f3db)^8)
+  let code_deviation = abs(code_response - code_dc_db - code_ideal)
+  set f3c = "$&code_f3db"
+  meas ac code_bw_dev max code_deviation from=100 to=$f3c
+  let bw_dev_code{$code}_db = code_bw_dev
   let fc_ratio_code{$code} = code_f3db / $fnom
   let f0_a_ratio_code{$code} = code_f0_a / $fnom
   let f0_b_ratio_code{$code} = code_f0_b / $fnom
@@ -185,7 +190,7 @@ foreach code 0 127
   let q_a_hold_code{$code}_pct = 100 * (q_a_code{$code} / $qa_main - 1)
   let q_b_hold_code{$code}_pct = 100 * (q_b_code{$code} / $qb_main - 1)
   print fc_ratio_code{$code} f0_a_ratio_code{$code} q_a_code{$code} f0_b_ratio_code{$code} q_b_code{$code}
-  print fc_track_code{$code}_pct q_a_hold_code{$code}_pct q_b_hold_code{$code}_pct
+  print fc_track_code{$code}_pct q_a_hold_code{$code}_pct q_b_hold_code{$code}_pct bw_dev_code{$code}_db
 end
 .endc
 .end

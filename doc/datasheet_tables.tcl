@@ -91,6 +91,8 @@ if {[catch {
         f0_b_ratio_code127 "biquad B f0 at code 127, x nominal" 4
         q_b_code0 "biquad B Q at code 0" 3
         q_b_code127 "biquad B Q at code 127" 3
+        bw_dev_code0_db "largest deviation from Butterworth up to fc at code 0, dB" 3
+        bw_dev_code127_db "largest deviation from Butterworth up to fc at code 127, dB" 3
         range_ratio "fc(1 MHz) / fc(4 MHz) at the default code" 4
     } {
         lappend rows [concat [list $label] [range_cells $spec ac $name $digits 1.0]]

@@ -459,43 +459,32 @@ and 127 moved by +1.3% and -0.04% at tt, +1.2% and -0.01% at ss_hot and +1.4%
 and -0.4% at ff_cold. Cc also takes about 6% off each section's Q in the 4 MHz range,
 which the banks' calibration absorbs.
 
-Biquad A's Q still moves with the code on the extraction
---------------------------------------------------------
+Doubled damping in biquad A
+---------------------------
 
-Failure: on the extracted core, biquad A's Q in the 4 MHz range falls at code 0
-and rises at code 127 by more than 2% at four corners (signoff/pending,
-``trim_q_a_code0`` and ``trim_q_a_code127``), while biquad B, simulated from its
-schematic, holds within 2%.
+Failure: with biquad A damped by two units (gq = 2 Gm, C2/C1 = 1.17, so that
+both of its nodes sat near 3 pF at 4 MHz), the clean-clone CI run on commit
+df34f95 missed three locked rows: THD -34.2 and -35.0 dBc at ff_hot against
+-38 dBc (-43.8 and -42.3 dBc at tt), the in-band tone's gain -1.24 dB at ff_hot
+against -1 dB, and the model's cutoff 5.6% off the transistors' at ss_cold in
+the 4 MHz range. The first two follow from the damping.
 
-Cause: each unit output carries its cmfb sense resistors, 2 x 1969 um of rppd
-behind which the poly's capacitance to the substrate is spread. The drawn cmfb
-cuts them into 89.5 um segments, so the extraction sees the distributed RC, whose
-loss rises with frequency. Node xa's conductance (model bench's node admittance
-deck, 4 MHz range, tt, other nodes held) rises from 3.1 uS at 2 MHz to 4.2, 5.0
-and 5.8 uS at 4, 6 and 8 MHz on the extracted core, against 2.3 to 3.1 uS on the
-schematic, where each rppd is one device. The extra loss lowers Q as the code
-raises f0. Taking the five Cc out of the extracted core left that conductance as
-it was (4.25 uS against 4.21 uS at 4 MHz), so the loss is not Cc's. Biquad A,
-damped by two units, is half as sensitive to the units' phase as biquad B and
-sees three sense networks on its y node.
+Cause: at low frequency node x of a biquad carries y (gq + gy) / Gm, so doubling
+gq doubles x's swing at the same output. Every unit whose input or output sits
+on xa then works at twice the amplitude, and with the tails and cascodes already
+at their edge at ff_hot (headroom row) THD rose by about 8 dB at every corner.
+The same factor doubles what node x's loss costs at DC: biquad A's gain at
+ff_hot fell from -0.28 to -0.54 dB. Taking the second unit out of the same
+netlists moved THD at tt in the 4 MHz range from -42.1 to -49.9 dBc (``thd``
+bench, schematic).
 
-Fix: not found yet. Cc cannot serve both sections: a smaller Cc would help A and
-take B out of its 2%. A sense resistor of higher sheet resistance would have a
-fifth of the capacitance for the same 1 MOhm; it changes the drawn cmfb and the
-temperature coefficient of node x's loss, which sets the DC gain at ff_hot.
-
-Doubled damping doubles node x's DC loss
-----------------------------------------
-
-Failure: the DC gain at ff_hot fell from -0.62 dB to -0.88 dB against the
-specification's -1 dB, and biquad A's own share from -0.28 dB to -0.54 dB (ac
-bench, ff_hot, extracted core), while biquad B kept its -0.28 dB.
-
-Cause: at DC, node x's loss gx gives a section gain of 1 / (1 + gx (gq + gy) /
-Gm^2). Doubling gq doubles what the same gx costs.
-
-Fix: none was needed to meet the row. Should a corner fall short, g1 of biquad A
-can be scaled by (1 + 2 gx / Gm) through its Rs, as the budget allows.
+Fix: biquad A keeps one damping unit, and its y node is made trimmable another
+way. g2 and gq, the two units whose outputs drive ya, share one cmfb: the
+second sense network (two 1 MOhm rppd strings bridged by 0.2 pF MIMs) was
+about a fifth of ya's capacitance, and without it ya's parasitic part fell from
+1.48 to 0.83 pF on the schematic (``nodes`` bench of records/nodes.toml at tt). The shared loop
+drives both units' load halves, which doubles its gain; its phase margin on ya
+reads 74 and 71 degrees at tt (``cmfb`` bench, schematic, 1 and 4 MHz).
 
 ngspice's notes inside printed figures
 --------------------------------------
