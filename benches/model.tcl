@@ -87,6 +87,12 @@ if {[catch {
     foreach name {a_g1 a_g2 a_g3 a_gq b_g1 b_g2 b_g3 b_gq} { puts $handle "vos_$name [dict get $unit vos]" }
     foreach band {0 1} tag {1mhz 4mhz} {
         foreach node {xa ya xb yb} { puts $handle "c_${node}_$tag [dict get $nodes $band c_$node]" }
+        # loss beyond the units' DC output conductance, and on y beyond gq's Gm too
+        foreach node {xa ya xb yb} {
+            set extra [expr {[dict get $nodes $band g_$node] - 2 * $gout}]
+            if {[string index $node 0] eq "y"} { set extra [expr {$extra - [dict get $unit gm]}] }
+            puts $handle "g_${node}_$tag $extra"
+        }
     }
     puts $handle "buf_gain [expr {10 ** ([dict get $here buf_gain_db] / 20.0)}]"
     puts $handle "buf_bw_hz [dict get $here buf_bw_hz]"

@@ -4,7 +4,9 @@
 // single-ended capacitance, as in the transistors, where each node's two sides hold
 // equal and opposite charge. Both the unit's input curve and what its output draws
 // carry odd terms from the unit's DC sweeps, and the input curve is clipped at the
-// edge of the sweep it was fitted on. The buffer is one pole. Every parameter comes
+// edge of the sweep it was fitted on. Each node also loses what its admittance at the
+// range's nominal cutoff shows beyond its units' DC output conductance (the cmfb sense
+// lines and the unit inputs, whose loss grows with frequency). The buffer is one pole. Every parameter comes
 // from a file of "name value" lines, which is refused whole if a line is garbled,
 // a name unknown or repeated, or a name missing.
 `timescale 1ns / 1fs
@@ -29,10 +31,12 @@ module lazgmc #(
     real vos_a_g1, vos_a_g2, vos_a_g3, vos_a_gq, vos_b_g1, vos_b_g2, vos_b_g3, vos_b_gq;
     real c_xa_1mhz, c_ya_1mhz, c_xb_1mhz, c_yb_1mhz;
     real c_xa_4mhz, c_ya_4mhz, c_xb_4mhz, c_yb_4mhz;
+    real g_xa_1mhz, g_ya_1mhz, g_xb_1mhz, g_yb_1mhz;
+    real g_xa_4mhz, g_ya_4mhz, g_xb_4mhz, g_yb_4mhz;
     real buf_gain, buf_bw_hz, buf_vos;
     real vcm_v, out_cm_v, off_p_v, off_n_v, off_vcm_v;
 
-    localparam int COUNT = 31;
+    localparam int COUNT = 39;
     string names[COUNT];
     real values[COUNT];
     bit seen[COUNT];
@@ -40,6 +44,7 @@ module lazgmc #(
     // node states: x and y of each biquad, the buffer output
     real xa, ya, xb, yb, vb;
     real c_xa, c_ya, c_xb, c_yb;
+    real g_xa, g_ya, g_xb, g_yb;
     real u;
     real buf_step;   // exact step of the buffer's pole, stable at any bandwidth
 
@@ -68,6 +73,8 @@ module lazgmc #(
             "vos_a_g1", "vos_a_g2", "vos_a_g3", "vos_a_gq", "vos_b_g1", "vos_b_g2", "vos_b_g3", "vos_b_gq",
             "c_xa_1mhz", "c_ya_1mhz", "c_xb_1mhz", "c_yb_1mhz",
             "c_xa_4mhz", "c_ya_4mhz", "c_xb_4mhz", "c_yb_4mhz",
+            "g_xa_1mhz", "g_ya_1mhz", "g_xb_1mhz", "g_yb_1mhz",
+            "g_xa_4mhz", "g_ya_4mhz", "g_xb_4mhz", "g_yb_4mhz",
             "buf_gain", "buf_bw_hz", "buf_vos",
             "vcm_v", "out_cm_v", "off_p_v", "off_n_v", "off_vcm_v"};
         fd = $fopen(PARAM_FILE, "r");
@@ -106,6 +113,10 @@ module lazgmc #(
         c_xb_1mhz = values[position("c_xb_1mhz")];  c_yb_1mhz = values[position("c_yb_1mhz")];
         c_xa_4mhz = values[position("c_xa_4mhz")];  c_ya_4mhz = values[position("c_ya_4mhz")];
         c_xb_4mhz = values[position("c_xb_4mhz")];  c_yb_4mhz = values[position("c_yb_4mhz")];
+        g_xa_1mhz = values[position("g_xa_1mhz")];  g_ya_1mhz = values[position("g_ya_1mhz")];
+        g_xb_1mhz = values[position("g_xb_1mhz")];  g_yb_1mhz = values[position("g_yb_1mhz")];
+        g_xa_4mhz = values[position("g_xa_4mhz")];  g_ya_4mhz = values[position("g_ya_4mhz")];
+        g_xb_4mhz = values[position("g_xb_4mhz")];  g_yb_4mhz = values[position("g_yb_4mhz")];
         buf_gain = values[position("buf_gain")];    buf_bw_hz = values[position("buf_bw_hz")];
         buf_vos = values[position("buf_vos")];
         vcm_v = values[position("vcm_v")];          out_cm_v = values[position("out_cm_v")];
@@ -141,15 +152,19 @@ module lazgmc #(
         c_ya = range ? c_ya_4mhz : c_ya_1mhz;
         c_xb = range ? c_xb_4mhz : c_xb_1mhz;
         c_yb = range ? c_yb_4mhz : c_yb_1mhz;
+        g_xa = range ? g_xa_4mhz : g_xa_1mhz;
+        g_ya = range ? g_ya_4mhz : g_ya_1mhz;
+        g_xb = range ? g_xb_4mhz : g_xb_1mhz;
+        g_yb = range ? g_yb_4mhz : g_yb_1mhz;
         u = inp - inn;
 
         // in each biquad g1 drives x from its input, g2 drives y from x, g3 feeds y
         // back to x crossed, and gq damps y crossed
         if (enable === 1'b1) begin
-            xa = xa + DT / c_xa * (unit(u  - vos_a_g1) - unit(ya - vos_a_g3) - 2 * load(xa));
-            ya = ya + DT / c_ya * (unit(xa - vos_a_g2) - unit(ya - vos_a_gq) - 2 * load(ya));
-            xb = xb + DT / c_xb * (unit(ya - vos_b_g1) - unit(yb - vos_b_g3) - 2 * load(xb));
-            yb = yb + DT / c_yb * (unit(xb - vos_b_g2) - unit(yb - vos_b_gq) - 2 * load(yb));
+            xa = xa + DT / c_xa * (unit(u  - vos_a_g1) - unit(ya - vos_a_g3) - 2 * load(xa) - g_xa * xa);
+            ya = ya + DT / c_ya * (unit(xa - vos_a_g2) - unit(ya - vos_a_gq) - 2 * load(ya) - g_ya * ya);
+            xb = xb + DT / c_xb * (unit(ya - vos_b_g1) - unit(yb - vos_b_g3) - 2 * load(xb) - g_xb * xb);
+            yb = yb + DT / c_yb * (unit(xb - vos_b_g2) - unit(yb - vos_b_gq) - 2 * load(yb) - g_yb * yb);
             vb = vb + buf_step * (buf_gain * (yb - buf_vos) - vb);
             outp = out_cm_v + vb / 2;
             outn = out_cm_v - vb / 2;

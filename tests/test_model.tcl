@@ -85,6 +85,15 @@ test model_gout_lowers_dc_gain {
     near [dict get $figures gain_db] $expected 0.03
 }
 
+# 4 uS of extra loss on xa in the 4 MHz range only: biquad A loses 80/84 at DC there
+test model_node_loss_lowers_dc_gain_in_its_range {
+    set params [::modeltest::params node_loss {g_xa_4mhz 4e-6}]
+    set lossy [::modeltest::sweep node_loss_4 $params 1]
+    set other [::modeltest::sweep node_loss_1 $params 0]
+    expr {[near [dict get $lossy gain_db] [expr {20 * log10(80.0 / 84.0)}] 0.03]
+        && [near [dict get $other gain_db] 0.0 0.01]}
+}
+
 test model_enable_low_passes_no_signal {
     set figures [::modeltest::probe disabled $::modeltest::butterworth \
         {ENABLE 0 AMPLITUDE 0.2 FREQ 2e5 T_US 20}]
