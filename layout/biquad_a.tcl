@@ -1,4 +1,4 @@
-# biquad_a: five gm units and capbank_a, wired through two Metal3 channels
+# biquad_a: four gm, three cmfb and capbank_a, wired through two Metal3 channels
 
 if {[catch {
 
@@ -33,6 +33,8 @@ foreach cell {gm cmfb capbank_a} {
     dict set cells $cell [leaf $cell]
 }
 
+set outline_right 0.0
+
 # Start from an empty cell, because load would read the last run's biquad_a.mag.
 if {[file exists biquad_a.mag]} {
     file delete biquad_a.mag
@@ -44,13 +46,15 @@ load biquad_a
 # the cell about a horizontal line. The transform is taken from where Magic put
 # the outline, so the cell's own origin does not matter.
 proc place_leaf {cell instance x y {flip 0}} {
-    global cells pins
+    global cells pins leaf_of outline_right
     lassign [dict get $cells $cell bbox] lx1 ly1 lx2 ly2
     lassign [place $cell $instance [expr {$x - $lx1}] [expr {$y - $ly1}] \
         [expr {$flip ? "v" : "0"}]] bx1 by1 bx2 by2
     if {abs(($bx2 - $bx1) - ($lx2 - $lx1)) > 0.003 || abs(($by2 - $by1) - ($ly2 - $ly1)) > 0.003} {
         error "$instance: outline $bx1 $by1 $bx2 $by2 does not match the cell's $lx1 $ly1 $lx2 $ly2"
     }
+    set leaf_of($instance) $cell
+    set outline_right [expr {max($outline_right, $bx2)}]
     set dx [expr {$bx1 - $lx1}]
     dict for {name box} [dict get $cells $cell pins] {
         lassign $box x1 y1 x2 y2
@@ -66,8 +70,9 @@ proc place_leaf {cell instance x y {flip 0}} {
     return [list $bx1 $by1 $bx2 $by2]
 }
 
-# floorplan: bank at the bottom, channel 1, five gm, channel 2, five flipped cmfb
-# above their gm with the vcmfb pins in line
+# floorplan: bank at the bottom, channel 1, four gm, channel 2, three flipped cmfb.
+# A unit's own cmfb sits above its gm with the vcmfb pins in line; the shared cmfb sits
+# above the pair of gm that it drives, its vcmfb pin halfway between theirs.
 
 set track_pitch 2.5
 set track_width 1.0
@@ -91,7 +96,7 @@ set cmfb_offset [expr {($gx1 + $gx2) / 2.0 - ($cx1 + $cx2) / 2.0}]
 # halves are mirrored about the channel centre (xp yp | yn xn), each with a gap to
 # the supply beside it, so that both sides of a node see the same neighbours.
 set channel1 {vdd vss - xp - yp - yn - xn - vbn inp inn vbnc}
-set channel2 {vbp vbpc vdd - xp - yp - yn - xn - vss vbn vcm}
+set channel2 {vbp vbpc vcmfby vdd - xp - yp - yn - xn - vss vbn vcm}
 
 set channel1_y [expr {$bank_height + $channel_margin}]
 set gm_y [expr {$channel1_y + [llength $channel1] * $track_pitch + $channel_margin}]
@@ -106,21 +111,38 @@ foreach channel {1 2} base [list $channel1_y $channel2_y] nets [list $channel1 $
     }
 }
 
-# unit order and connections: name, input pair, output pair (outp first)
+# unit order and connections: name, input pair, output pair (outp first), and the
+# vcmfb net, "" where the unit has its own cmfb. g2 and gq share the y node's cmfb,
+# so they sit side by side with the y risers in the gap between them.
 set units {
-    g1 {inp inn} {xp xn}
-    g2 {xp xn} {yp yn}
-    g3 {yp yn} {xn xp}
-    gq {yp yn} {yn yp}
-    gq2 {yp yn} {yn yp}
+    g1 {inp inn} {xp xn} ""
+    g2 {xp xn} {yp yn} vcmfby
+    gq {yp yn} {yn yp} vcmfby
+    g3 {yp yn} {xn xp} ""
 }
 
+# shared cmfb: instance, sensed pair (outp first), vcmfb net
+set shared {xcy {yp yn} vcmfby}
+
 set index 0
-foreach {unit inputs outputs} $units {
+foreach {unit inputs outputs vcmfb} $units {
     set x [expr {$margin + $index * ($gm_width + $unit_gap)}]
-    place_leaf gm x${unit}_gm $x $gm_y
-    place_leaf cmfb x${unit}_cmfb [expr {$x + $cmfb_offset}] $cmfb_y 1
+    if {$vcmfb eq ""} {
+        place_leaf gm x${unit}_gm $x $gm_y
+        place_leaf cmfb x${unit}_cmfb [expr {$x + $cmfb_offset}] $cmfb_y 1
+    } else {
+        place_leaf gm x$unit $x $gm_y
+        dict lappend driven $vcmfb $index
+    }
     incr index
+}
+foreach {instance sensed net} $shared {
+    set indices [dict get $driven $net]
+    if {[llength $indices] != 2 || abs([lindex $indices 1] - [lindex $indices 0]) != 1} {
+        error "$net must drive two neighbouring gm, not units $indices"
+    }
+    set x [expr {$margin + ([lindex $indices 0] + [lindex $indices 1]) / 2.0 * ($gm_width + $unit_gap)}]
+    place_leaf cmfb $instance [expr {$x + $cmfb_offset}] $cmfb_y 1
 }
 # The bank sits clear of the supply risers at the left edge, with its trim and range
 # pins on its left side, which Metal3 lines carry to the outline. It moves right from
@@ -129,7 +151,7 @@ foreach {unit inputs outputs} $units {
 # change of its columns.
 set taken {}
 set index 0
-foreach {unit inputs outputs} $units {
+foreach {unit inputs outputs vcmfb} $units {
     set x [expr {$margin + $index * ($gm_width + $unit_gap)}]
     foreach port {inp inn vbn vbnc vss} {
         lassign [dict get $cells gm pins $port] x1 - x2 -
@@ -171,20 +193,31 @@ proc connect {instance port channel net} {
     lappend stubs [list $net $x $y $track($channel,$net) $instance.$port]
 }
 
-foreach {unit inputs outputs} $units {
+proc connect_cmfb {cmfb sensed} {
+    connect $cmfb outp 2 [lindex $sensed 0]
+    connect $cmfb outn 2 [lindex $sensed 1]
+    foreach port {vcm vdd vbn vss} { connect $cmfb $port 2 $port }
+}
+
+foreach {unit inputs outputs vcmfb} $units {
     lassign $inputs in_p in_n
     lassign $outputs out_p out_n
-    set gm x${unit}_gm
-    set cmfb x${unit}_cmfb
+    set gm [expr {$vcmfb eq "" ? "x${unit}_gm" : "x$unit"}]
     connect $gm inp 1 $in_p
     connect $gm inn 1 $in_n
     foreach port {vbn vbnc vss} { connect $gm $port 1 $port }
     connect $gm outp 2 $out_p
     connect $gm outn 2 $out_n
     foreach port {vdd vbp vbpc} { connect $gm $port 2 $port }
-    connect $cmfb outp 2 $out_p
-    connect $cmfb outn 2 $out_n
-    foreach port {vcm vdd vbn vss} { connect $cmfb $port 2 $port }
+    if {$vcmfb eq ""} {
+        connect_cmfb x${unit}_cmfb $outputs
+    } else {
+        connect $gm vcmfb 2 $vcmfb
+    }
+}
+foreach {instance sensed net} $shared {
+    connect_cmfb $instance $sensed
+    connect $instance vcmfb 2 $net
 }
 foreach port {xp xn yp yn vbn vdd vss} { connect xbank $port 1 $port }
 
@@ -226,13 +259,15 @@ for {set i 0} {$i < $count} {incr i} {
 set stacked {cmfb.outp cmfb.outn}
 foreach stub $stubs {
     lassign $stub net x y1 y2 name
+    lassign [split $name .] instance port
     rect metal4 [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.3}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.3}]
-    if {[regsub {^x[a-z0-9]+_} $name ""] ni $stacked} { pad_via3 $x $y1 }
+    if {![info exists leaf_of($instance)] || "$leaf_of($instance).$port" ni $stacked} { pad_via3 $x $y1 }
     pad_via3 $x $y2
 }
 
-# the vcmfb line of each unit runs straight up from the gm to its cmfb
-foreach {unit inputs outputs} $units {
+# the vcmfb line of a unit with its own cmfb runs straight up from the gm to the cmfb
+foreach {unit inputs outputs vcmfb} $units {
+    if {$vcmfb ne ""} continue
     lassign $pins(x${unit}_gm,vcmfb) - - - top
     lassign $pins(x${unit}_cmfb,vcmfb) x1 bottom x2 -
     set x [expr {($x1 + $x2) / 2.0}]
@@ -247,7 +282,34 @@ foreach {unit inputs outputs} $units {
     pad_via3 $x [expr {$bottom + 0.5}]
 }
 
-# tracks, each from its first to its last stub
+# Ports leave on channel 1 where they have a track there, on channel 2 otherwise. The
+# y outputs run right to the outline past g3, every other port left, and the bank's
+# range and trim pins keep their own lines at the bank's height.
+set right_ports {yp yn}
+set edge_pins [dict create]
+foreach port {range trim6 trim5 trim4 trim3 trim2 trim1 trim0} {
+    lassign $pins(xbank,$port) x1 y1 x2 y2
+    rect metal3 0 $y1 $x2 $y2
+    dict set edge_pins $port [list 0 $y1 0.8 $y2]
+}
+
+set ports {}
+set handle [open $netlist]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^\.subckt\s+biquad_a\s+(.*)$} $line -> list]} { set ports $list }
+}
+close $handle
+if {[llength $ports] == 0} { error "no .subckt biquad_a in $netlist" }
+
+set port_track [dict create]
+foreach port $ports {
+    if {[dict exists $edge_pins $port]} continue
+    set channel [expr {[info exists track(1,$port)] ? 1 : 2}]
+    if {![info exists track($channel,$port)]} { error "port $port has no track" }
+    dict set port_track $channel,$port [expr {$port in $right_ports ? "right" : "left"}]
+}
+
+# tracks, each from its first to its last stub, or on to the outline for a port
 foreach key [array names track] {
     lassign [split $key ,] channel net
     set y $track($key)
@@ -260,46 +322,28 @@ foreach key [array names track] {
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
     if {$net in $risers} { set x1 [expr {min($x1, $margin - 1.5)}] }
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+    if {[dict exists $port_track $key]} {
+        if {[dict get $port_track $key] eq "left"} {
+            set x1 0.0
+            dict set edge_pins $net [list 0.0 [expr {$y - 0.4}] 0.8 [expr {$y + 0.4}]]
+        } else {
+            set x2 $outline_right
+            dict set edge_pins $net [list [expr {$x2 - 0.8}] [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]]
+        }
+    }
     set half [expr {($net in {xp xn yp yn} ? $node_width : $track_width) / 2.0}]
     rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    set track_start($channel,$net) $x1
 }
 
-# ports, labelled on the left end of their tracks, or on the outline for the bank's
-# range and trim pins, in the schematic's order
-
-set ports {}
-set handle [open $netlist]
-foreach line [split [read $handle] \n] {
-    if {[regexp {^\.subckt\s+biquad_a\s+(.*)$} $line -> list]} { set ports $list }
-}
-close $handle
-if {[llength $ports] == 0} { error "no .subckt biquad_a in $netlist" }
-
-set edge_pins [dict create]
-foreach port {range trim6 trim5 trim4 trim3 trim2 trim1 trim0} {
-    lassign $pins(xbank,$port) x1 y1 x2 y2
-    rect metal3 0 $y1 $x2 $y2
-    dict set edge_pins $port [list 0 $y1 0.8 $y2]
-}
+# pins on the outline, in the schematic's port order
 
 foreach port $ports {
-    if {[dict exists $edge_pins $port]} {
-        lassign [dict get $edge_pins $port] x1 y1 x2 y2
-        box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-        label $port c metal3
-        port make
-        puts "PORT $port metal3 [grid $x1] [grid $y1] [grid $x2] [grid $y2]"
-        continue
-    }
-    set channel [expr {[info exists track(1,$port)] ? 1 : 2}]
-    if {![info exists track($channel,$port)]} { error "port $port has no track" }
-    set x [expr {$track_start($channel,$port) + 0.5}]
-    set y $track($channel,$port)
-    box values [grid $x]um [grid [expr {$y - 0.4}]]um [grid [expr {$x + 0.8}]]um [grid [expr {$y + 0.4}]]um
+    lassign [dict get $edge_pins $port] x1 y1 x2 y2
+    rect metal3 $x1 $y1 $x2 $y2
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     label $port c metal3
     port make
-    puts "PORT $port metal3 [grid $x] [grid [expr {$y - 0.4}]] [grid [expr {$x + 0.8}]] [grid [expr {$y + 0.4}]]"
+    puts "PORT $port metal3 [grid $x1] [grid $y1] [grid $x2] [grid $y2]"
 }
 
 select top cell

@@ -4,8 +4,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 set netlist [file join $here .. build netlists capbank_a.lvs.spice]
 
-# Floorplan (um); rows counts the array's rows of caps inside the dummy ring
-set rows 4
+# Floorplan (um); rows counts the array's rows of caps inside the dummy ring. Six rows
+# bring the array near the width of the four gm units above it. More rows save few
+# columns, because every plate net of a node needs a run of its own and a column holds two.
+set rows 6
 set rowgap 1.0
 set ringw 5.0
 set colgap 2.0
