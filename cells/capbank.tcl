@@ -45,8 +45,8 @@ namespace eval ::capbank {
 # x and y of one biquad: xp and xn take the x values, yp and yn the y values.
 set ::capbank::banks {
     capbank_a {
-        x {t4 5.549 t1 22.549 p4 1.35 p1 1.34}
-        y {t4 1.864 t1 7.177 p4 1.18 p1 1.19}
+        x {t4 5.584 t1 22.952 p4 1.364 p1 1.415}
+        y {t4 1.934 t1 7.168 p4 1.238 p1 1.255}
     }
     capbank_b {
         x {t4 2.248 t1 9.125 p4 0.868 p1 0.905}
