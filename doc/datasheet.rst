@@ -4,9 +4,9 @@ lazgmc datasheet
 lazgmc is a fully differential fourth-order Butterworth low-pass filter for one
 baseband path (I or Q) of a narrowband direct-conversion receiver on IHP SG13G2.
 It is built from one gm-C unit, a degenerated NMOS pair with cascoded PMOS loads
-and its own common-mode feedback, used nine times in two biquads (Q of 0.541
-and 1.307, the first damped by two units) and followed by a source-follower
-buffer. The range pin switches unit MIM capacitors onto every filter node, which
+and common-mode feedback, used eight times in two biquads (Q of 0.541 and
+1.307, where two units of the first share one common-mode loop) and followed by
+a source-follower buffer. The range pin switches unit MIM capacitors onto every filter node, which
 sets the cutoff to 1 MHz or 4 MHz, and a 7-bit trim code scales every node
 capacitance by the same fraction, so a tuning loop can set the cutoff. The offset
 stays low without offset trim because every device that reaches the output is
@@ -754,8 +754,8 @@ core; ``noise`` bench of the same run).
 
 .. image:: biquad_a_layout.png
 
-The drawn first biquad: capbank_a below, the four ``gm`` units, their ``cmfb``
-above (``make layout-png``).
+The drawn first biquad: capbank_a with its trims below, the four ``gm`` units
+above it and the three ``cmfb`` on top (``make layout-png``).
 
 .. image:: bias_layout.png
 

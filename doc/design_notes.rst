@@ -495,3 +495,41 @@ that printed c_ya, and both streams went to one log.
 
 Fix: the model decks' runner writes stderr to its own file, reads the printed
 figures from stdout only and scans both for errors.
+
+Drawing the trimmed bank
+------------------------
+
+The trims add 56 plates, each with its own switch, to capbank_a. Each column of
+the MIM array holds caps of one node only and at most two plate runs: the lower
+run leaves straight down on Metal4, the upper one through a Metal4 lane in the
+column gap, and every switch sits directly under its plate's exit, so the
+floating plates see little more than their own caps and switch. The failures
+met while drawing it, each fixed in layout/capbank_a.tcl or layout/biquad_a.tcl:
+
+- The kit's MOS generator with its guard ring and default vias fails M1.b,
+  M2.b, V1.b and M2.d on its own at L = 0.13 um. The switches are bare devices
+  beside a p-tap rail with their own Metal1 stubs and via stacks.
+- A tap rail painted in the parent cell over a generated guard ring made Magic
+  write ThickGateOx around every device (TGO.a, Gat.a3). Taps no longer
+  overlap generated devices.
+- Devices under 0.3 um wide come out with a widened diffusion, which failed the
+  placement's size check. The narrow switches are placed by their cell origin,
+  with the contacts read from the generated cell.
+- The 0.8 um trim pins at a 1.0 um pitch broke M3.b; the leads are now at a
+  1.2 um pitch with 0.7 um pins. The TopMetal1 node buses end 0.42 um past their
+  TopVia1 (TV1.d).
+- Sign-off counts the MIM of every listed cell, so the bank's MIM counts twice
+  (alone and inside biquad_a) against the recommended total MIM.gR. With whole
+  dummy units in the ring the build came within 1% of it; the ring is now of
+  5 um strips (117.9k um2 counted).
+- When the bank's middle moved, its node pins met g3's inn stub. biquad_a now
+  steps the bank right until its pins clear the gm pins and risers, and the
+  four node pins sit together at the bank's middle so that xp and xn take
+  equal tracks.
+- With the shared cmfb on node y, the check that keeps a second Via3 off the
+  cmfb sense pins matched instances by name and would have missed ``xcy``; it
+  now goes by the placed cell.
+
+The bank is 927 x 189 um in six rows and biquad_a 935 x 457 um (0.429 mm2).
+About 60% of the core is used, with room for a fourth cmfb in the top row, so
+the whole filter's 0.5 mm2 will need another floorplan of the units.

@@ -7,8 +7,8 @@ held low without offset trim. Every transistor is sized from gm/ID tables that t
 project characterizes itself in ngspice over length, VDS, VSB and corner, and
 `make size` checks each schematic against those tables.
 
-All blocks are transistors. The first biquad (four `gm` units with their
-`cmfb` and capbank_a) and the `bias` are drawn in Magic with the kit's
+All blocks are transistors. The first biquad (four `gm` units, three `cmfb`
+and capbank_a) and the `bias` are drawn in Magic with the kit's
 generators, pass DRC and LVS, and every filter bench simulates their
 extraction; biquad_b and the buffer are simulated from their schematics. A timed real-number model of the filter
 (model/lazgmc.sv, for Icarus) takes its parameters from block simulations at
@@ -16,7 +16,7 @@ the corner being judged, and its cutoff agrees with the transistors' at every
 corner. The [datasheet](doc/datasheet.rst) gives every figure with the run that
 made it.
 
-![biquad_a, drawn: capbank_a with its trims below, the five gm units and their cmfb above](doc/biquad_a_layout.png)
+![biquad_a, drawn: capbank_a with its trims below, the four gm units above it and the three cmfb on top](doc/biquad_a_layout.png)
 
 ![bias, drawn: its mirror rows with dummies at both ends, the enable clamps, the vcm replica, the rppd strips and Cvcm](doc/bias_layout.png)
 
@@ -38,9 +38,9 @@ Python module, the kit's layer colours).
 Each biquad holds `gm_unit`s (a `gm` transconductor with its own `cmfb`)
 around the two nodes x and y of its capacitor bank: g1 from the input to x, g2
 from x to y, g3 back from y to x inverted, and gq damping y. With all units at
-Gm, w0 = Gm/sqrt(C1 C2) and Q = sqrt(C2/C1). Biquad A is damped by two units in
-parallel, so its Q = sqrt(C2/C1)/2 and C2/C1 is about 1.2 instead of 0.29, which
-keeps both of its nodes mostly MIM. The `gm` cell is a split-tail NMOS
+Gm, w0 = Gm/sqrt(C1 C2) and Q = sqrt(C2/C1). In biquad A, g2 and gq share one
+`cmfb` on the small node y, which keeps that node's parasitic part inside what
+the trim leaves fixed. The `gm` cell is a split-tail NMOS
 pair with an rppd resistor between the sources, bridged by a 0.1 pF MIM whose
 phase lead cancels the unit's excess phase, NMOS and PMOS cascodes, and
 PMOS loads of which 40% follow the `cmfb` amplifier. The banks switch unit MIM
