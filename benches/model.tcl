@@ -45,7 +45,8 @@ proc bench_deck {name title} {
 
 if {[catch {
     # unit: Gm, offset and curve, output conductance
-    ::modeldecks::run $folder unit [::modeldecks::unit $header $netlist $levels $range $vsweep $vstep $vout]
+    set log [::modeldecks::run $folder unit [::modeldecks::unit $header $netlist $levels $range $vsweep $vstep $vout]]
+    set phase [::modeldecks::printed $log {unit_phase_1mhz_deg unit_phase_4mhz_deg} unit]
     set curve [::meas::read_table [file join $folder unit_curve.dat]]
     set output [::meas::read_table [file join $folder unit_gout.dat]]
     set unit [::modelfit::unit_curve [dict get $curve rows] $vfit]
@@ -85,6 +86,11 @@ if {[catch {
     puts $handle "curve_a7 [dict get $unit a7]"
     puts $handle "curve_vmax $vfit"
     foreach name {a_g1 a_g2 a_g3 a_gq b_g1 b_g2 b_g3 b_gq} { puts $handle "vos_$name [dict get $unit vos]" }
+    # the unit's phase at each range's nominal cutoff as a lead time (a lag is negative)
+    foreach tag {1mhz 4mhz} frequency {1e6 4e6} {
+        set radians [expr {[dict get $phase unit_phase_${tag}_deg] * acos(-1) / 180.0}]
+        puts $handle "unit_tau_$tag [expr {$radians / (2 * acos(-1) * $frequency)}]"
+    }
     foreach band {0 1} tag {1mhz 4mhz} {
         foreach node {xa ya xb yb} { puts $handle "c_${node}_$tag [dict get $nodes $band c_$node]" }
         # loss beyond the units' DC output conductance, and on y beyond gq's Gm too
@@ -119,6 +125,7 @@ if {[catch {
     figure gain_db_transistor [dict get $transistor gain_db]
     figure unit_gm_us [expr {[dict get $unit gm] * 1e6}]
     figure unit_gout_us [expr {$gout * 1e6}]
+    figure unit_phase_deg [dict get $phase unit_phase_[expr {$range ? "4mhz" : "1mhz"}]_deg]
     figure unit_gout_a3_ua [expr {[dict get $output_fit gout_a3] * 1e6}]
     figure unit_vos_mv [expr {[dict get $unit vos] * 1e3}]
     figure curve_misfit_pct [expr {[dict get $unit misfit] * 100}]

@@ -437,8 +437,8 @@ signoff/lazgmc.toml thd --corner ff_hot``, commit 898ef4a), with the tails at
 +7.3 mV. The project row ``headroom`` (50 mV) stays open in signoff/pending
 with its figures.
 
-The unit's excess phase moving Q with the trim code
----------------------------------------------------
+Q over the trim code
+--------------------
 
 Failure: with the first trimmed banks, biquad B's Q in the 4 MHz range rose by
 3.9% at trim code 0 and fell by 1.6% at code 127 against the default code (ac
@@ -458,6 +458,24 @@ delay. In the same runs with Cc added to the netlists, biquad B's Q at code 0
 and 127 moved by +1.3% and -0.04% at tt, +1.2% and -0.01% at ss_hot and +1.4%
 and -0.4% at ff_cold. Cc also takes about 6% off each section's Q in the 4 MHz range,
 which the banks' calibration absorbs.
+
+What remains is biquad A at ss_cold in the 4 MHz range, whose Q falls by 3.2%
+at code 0 and rises by 2.8% at code 127 on the extracted core (signoff/pending).
+Two things push it there. The cmfb sense strips load every unit output with a
+loss that grows with frequency (design notes, "Response below Butterworth in the
+4 MHz range"), which lowers Q as the code raises f0; in biquad A's extraction
+node xa's conductance rises from 3.1 uS at 2 MHz to 4.2 and 5.8 uS at 4 and
+8 MHz, against 2.3 to 3.1 uS on the schematic. And at ss_cold the wcs rppd and
+MIM make Rs Cc a fifth longer while the units lag less, so Cc leads. A smaller
+Cc does not serve both sections: with the extracted netlists edited by hand,
+Cc of 7.0 and 6.0 um in place of 8.1 um moved biquad A at ss_cold only to
+-2.65% and -2.20% at code 0, while biquad B's Q at code 0 rose to +2.19% and
++2.52% at ff_hot and to +1.56% and +2.08% at tt. Cc stays at 8.1 um.
+
+The schematic of ``gm`` still estimates 3 fF of wiring on sp and sn, where the
+drawn cell has about 26 and 20 fF. With 20 fF on each in biquad B's units (the
+same hand-edited runs) its Q at code 0 at ff_hot reads +1.76% instead of +1.93%,
+so the low estimate makes biquad B's trim rows look slightly worse, not better.
 
 Doubled damping in biquad A
 ---------------------------

@@ -54,13 +54,14 @@ proc ::modeldecks::preamble {title header netlist levels} {
 }
 
 # One gm_unit: differential input swept with the outputs held at vcm, then the
-# differential output swept with the input at vcm. Current into each output
-# is taken from the sense source that holds it.
+# differential output swept with the input at vcm, then the phase of its Gm at
+# each range's nominal cutoff. Current into each output is taken from the sense
+# source that holds it.
 proc ::modeldecks::unit {header netlist levels range vsweep step vout} {
     set text [preamble "lazgmc model: unit sweeps" $header $netlist $levels]
     append text [supply $range 1]
     append text "
-vdiff d 0 dc 0
+vdiff d 0 dc 0 ac 1
 vdrive o 0 dc 0
 ehold hold 0 vcm 0 1
 einp inp hold d 0 0.5
@@ -83,6 +84,12 @@ wrdata unit_curve.dat id
 dc vdrive -$vout $vout $step
 let io = -(i(vsensep) - i(vsensen))
 wrdata unit_gout.dat io
+ac lin 1 1e6 1e6
+let unit_phase_1mhz_deg = 180 / pi * cph(-(i(vsensep) - i(vsensen)))
+print unit_phase_1mhz_deg
+ac lin 1 4e6 4e6
+let unit_phase_4mhz_deg = 180 / pi * cph(-(i(vsensep) - i(vsensen)))
+print unit_phase_4mhz_deg
 .endc
 .end
 "

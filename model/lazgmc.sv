@@ -6,7 +6,8 @@
 // carry odd terms from the unit's DC sweeps, and the input curve is clipped at the
 // edge of the sweep it was fitted on. Each node also loses what its admittance at the
 // range's nominal cutoff shows beyond its units' DC output conductance (the cmfb sense
-// lines and the unit inputs, whose loss grows with frequency). The buffer is one pole. Every parameter comes
+// lines and the unit inputs, whose loss grows with frequency), and each unit leads by
+// the time that its measured phase at that cutoff gives. The buffer is one pole. Every parameter comes
 // from a file of "name value" lines, which is refused whole if a line is garbled,
 // a name unknown or repeated, or a name missing.
 `timescale 1ns / 1fs
@@ -33,10 +34,11 @@ module lazgmc #(
     real c_xa_4mhz, c_ya_4mhz, c_xb_4mhz, c_yb_4mhz;
     real g_xa_1mhz, g_ya_1mhz, g_xb_1mhz, g_yb_1mhz;
     real g_xa_4mhz, g_ya_4mhz, g_xb_4mhz, g_yb_4mhz;
+    real unit_tau_1mhz, unit_tau_4mhz;
     real buf_gain, buf_bw_hz, buf_vos;
     real vcm_v, out_cm_v, off_p_v, off_n_v, off_vcm_v;
 
-    localparam int COUNT = 39;
+    localparam int COUNT = 41;
     string names[COUNT];
     real values[COUNT];
     bit seen[COUNT];
@@ -45,7 +47,9 @@ module lazgmc #(
     real xa, ya, xb, yb, vb;
     real c_xa, c_ya, c_xb, c_yb;
     real g_xa, g_ya, g_xb, g_yb;
-    real u;
+    real tau;
+    real u, u_last, xa_last, ya_last, xb_last, yb_last;
+    real du, dxa, dya, dxb, dyb;
     real buf_step;   // exact step of the buffer's pole, stable at any bandwidth
 
     function automatic real unit(input real v);
@@ -75,6 +79,7 @@ module lazgmc #(
             "c_xa_4mhz", "c_ya_4mhz", "c_xb_4mhz", "c_yb_4mhz",
             "g_xa_1mhz", "g_ya_1mhz", "g_xb_1mhz", "g_yb_1mhz",
             "g_xa_4mhz", "g_ya_4mhz", "g_xb_4mhz", "g_yb_4mhz",
+            "unit_tau_1mhz", "unit_tau_4mhz",
             "buf_gain", "buf_bw_hz", "buf_vos",
             "vcm_v", "out_cm_v", "off_p_v", "off_n_v", "off_vcm_v"};
         fd = $fopen(PARAM_FILE, "r");
@@ -117,6 +122,8 @@ module lazgmc #(
         g_xb_1mhz = values[position("g_xb_1mhz")];  g_yb_1mhz = values[position("g_yb_1mhz")];
         g_xa_4mhz = values[position("g_xa_4mhz")];  g_ya_4mhz = values[position("g_ya_4mhz")];
         g_xb_4mhz = values[position("g_xb_4mhz")];  g_yb_4mhz = values[position("g_yb_4mhz")];
+        unit_tau_1mhz = values[position("unit_tau_1mhz")];
+        unit_tau_4mhz = values[position("unit_tau_4mhz")];
         buf_gain = values[position("buf_gain")];    buf_bw_hz = values[position("buf_bw_hz")];
         buf_vos = values[position("buf_vos")];
         vcm_v = values[position("vcm_v")];          out_cm_v = values[position("out_cm_v")];
@@ -141,6 +148,7 @@ module lazgmc #(
         read_params();
         buf_step = 1.0 - $exp(-2 * PI * buf_bw_hz * DT);
         xa = 0; ya = 0; xb = 0; yb = 0; vb = 0;
+        u_last = 0; xa_last = 0; ya_last = 0; xb_last = 0; yb_last = 0;
         vcm = off_vcm_v;
         outp = off_p_v;
         outn = off_n_v;
@@ -156,15 +164,23 @@ module lazgmc #(
         g_ya = range ? g_ya_4mhz : g_ya_1mhz;
         g_xb = range ? g_xb_4mhz : g_xb_1mhz;
         g_yb = range ? g_yb_4mhz : g_yb_1mhz;
+        tau = range ? unit_tau_4mhz : unit_tau_1mhz;
         u = inp - inn;
+        // each unit's input as it leads by tau
+        du = tau * (u - u_last) / DT;
+        dxa = tau * (xa - xa_last) / DT;
+        dya = tau * (ya - ya_last) / DT;
+        dxb = tau * (xb - xb_last) / DT;
+        dyb = tau * (yb - yb_last) / DT;
+        u_last = u; xa_last = xa; ya_last = ya; xb_last = xb; yb_last = yb;
 
         // in each biquad g1 drives x from its input, g2 drives y from x, g3 feeds y
         // back to x crossed, and gq damps y crossed
         if (enable === 1'b1) begin
-            xa = xa + DT / c_xa * (unit(u  - vos_a_g1) - unit(ya - vos_a_g3) - 2 * load(xa) - g_xa * xa);
-            ya = ya + DT / c_ya * (unit(xa - vos_a_g2) - unit(ya - vos_a_gq) - 2 * load(ya) - g_ya * ya);
-            xb = xb + DT / c_xb * (unit(ya - vos_b_g1) - unit(yb - vos_b_g3) - 2 * load(xb) - g_xb * xb);
-            yb = yb + DT / c_yb * (unit(xb - vos_b_g2) - unit(yb - vos_b_gq) - 2 * load(yb) - g_yb * yb);
+            xa = xa + DT / c_xa * (unit(u + du - vos_a_g1) - unit(ya + dya - vos_a_g3) - 2 * load(xa) - g_xa * xa);
+            ya = ya + DT / c_ya * (unit(xa + dxa - vos_a_g2) - unit(ya + dya - vos_a_gq) - 2 * load(ya) - g_ya * ya);
+            xb = xb + DT / c_xb * (unit(ya + dya - vos_b_g1) - unit(yb + dyb - vos_b_g3) - 2 * load(xb) - g_xb * xb);
+            yb = yb + DT / c_yb * (unit(xb + dxb - vos_b_g2) - unit(yb + dyb - vos_b_gq) - 2 * load(yb) - g_yb * yb);
             vb = vb + buf_step * (buf_gain * (yb - buf_vos) - vb);
             outp = out_cm_v + vb / 2;
             outn = out_cm_v - vb / 2;

@@ -94,6 +94,16 @@ test model_node_loss_lowers_dc_gain_in_its_range {
         && [near [dict get $other gain_db] 0.0 0.01]}
 }
 
+# Every unit leading by 1 ns at 4 MHz takes the cutoff to 0.954 of nominal, lagging by
+# 1 ns to 1.046 (the same Butterworth filter solved in s); the 1 MHz range keeps its own
+test model_unit_lead_and_lag_move_the_cutoff {
+    set lead [::modeltest::sweep lead [::modeltest::params lead {unit_tau_4mhz 1e-9}] 1]
+    set lag [::modeltest::sweep lag [::modeltest::params lag {unit_tau_4mhz -1e-9}] 1]
+    set other [::modeltest::sweep lead_1 [::modeltest::params lead_1 {unit_tau_4mhz 1e-9}] 0]
+    expr {[near [dict get $lead fc_ratio] 0.954 0.006] && [near [dict get $lag fc_ratio] 1.046 0.006]
+        && [near [dict get $other fc_ratio] 1.0 0.01]}
+}
+
 test model_enable_low_passes_no_signal {
     set figures [::modeltest::probe disabled $::modeltest::butterworth \
         {ENABLE 0 AMPLITUDE 0.2 FREQ 2e5 T_US 20}]
