@@ -463,14 +463,16 @@ What remains is biquad A at ss_cold in the 4 MHz range, whose Q falls by 3.2%
 at code 0 and rises by 2.8% at code 127 on the extracted core (signoff/pending).
 Two things push it there. The cmfb sense strips load every unit output with a
 loss that grows with frequency (design notes, "Response below Butterworth in the
-4 MHz range"), which lowers Q as the code raises f0; in biquad A's extraction
-node xa's conductance rises from 3.1 uS at 2 MHz to 4.2 and 5.8 uS at 4 and
-8 MHz, against 2.3 to 3.1 uS on the schematic. And at ss_cold the wcs rppd and
+4 MHz range"), which lowers Q as the code raises f0; in the extraction of the
+core drawn with two damping units (commit df34f95) node xa's conductance rose
+from 3.1 uS at 2 MHz to 4.2 and 5.8 uS at 4 and 8 MHz, against 2.3 to 3.1 uS on
+the schematic, and taking its five Cc out left that unchanged. And at ss_cold the wcs rppd and
 MIM make Rs Cc a fifth longer while the units lag less, so Cc leads. A smaller
 Cc does not serve both sections: with the extracted netlists edited by hand,
 Cc of 7.0 and 6.0 um in place of 8.1 um moved biquad A at ss_cold only to
 -2.65% and -2.20% at code 0, while biquad B's Q at code 0 rose to +2.19% and
-+2.52% at ff_hot and to +1.56% and +2.08% at tt. Cc stays at 8.1 um.
++2.52% at ff_hot and to +1.56% and +2.08% at tt (those runs also put 20 fF on
+sp and sn of biquad B's schematic units, see below). Cc stays at 8.1 um.
 
 The schematic of ``gm`` still estimates 3 fF of wiring on sp and sn, where the
 drawn cell has about 26 and 20 fF. With 20 fF on each in biquad B's units (the
@@ -503,6 +505,28 @@ about a fifth of ya's capacitance, and without it ya's parasitic part fell from
 1.48 to 0.83 pF on the schematic (``nodes`` bench of records/nodes.toml at tt). The shared loop
 drives both units' load halves, which doubles its gain; its phase margin on ya
 reads 74 and 71 degrees at tt (``cmfb`` bench, schematic, 1 and 4 MHz).
+
+Model cutoff above the transistors' in the 4 MHz range
+-------------------------------------------------------
+
+Failure: with Cc in the units, the model's cutoff came out 4.1% to 5.6% above
+the transistors' in the 4 MHz range (CI run on commit df34f95), against 0.4% to
+1.3% before, and still 2.4% to 4.8% after the damping went back to one unit
+(CI run on commit c8f161a).
+
+Cause: the model's units had no phase and its nodes lost only the units' DC
+output conductance. Cc now leads the transistors' units at the fast corners and
+ss_cold, and the cmfb sense strips load each node with a loss that grows with
+frequency (node xa 4.2 uS at 4 MHz against 1.5 uS from the units' DC output
+conductance), and both lower the transistors' Q.
+
+Fix: the model bench measures the unit's phase at 1 and 4 MHz in its unit deck
+and writes it as a lead time, and each node's conductance at the range's
+nominal cutoff, less what the units already account for, as an extra loss. In
+the CI run on commit ef7e52c the model's cutoff lies 2.5% to 3.5% above the
+transistors' in the 4 MHz range and 1.0% to 1.3% in the 1 MHz range. What is
+left is mostly biquad A's drawn units, which lead more than the schematic unit
+that the unit deck measures.
 
 ngspice's notes inside printed figures
 --------------------------------------
@@ -551,3 +575,51 @@ met while drawing it, each fixed in layout/capbank_a.tcl or layout/biquad_a.tcl:
 The bank is 927 x 189 um in six rows and biquad_a 935 x 457 um (0.429 mm2).
 About 60% of the core is used, with room for a fourth cmfb in the top row, so
 the whole filter's 0.5 mm2 will need another floorplan of the units.
+
+Parasitic share of every node
+-----------------------------
+
+What no trim code scales (gates, drains, the cmfb sense networks, wiring, the
+range switch and the off trims' plates) must stay inside the 0.70 of each node
+that the bank keeps fixed. ``make node-shares`` measures every node's
+capacitance with the other nodes held, at codes 0, 59 and 127, and takes the
+parasitic part as the code-0 capacitance less the fixed MIM that
+cells/capbank.tcl types out. Run on commit ef7e52c at tt: biquad A from its
+extraction, biquad B from its schematic with the leaves' wire-load estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - total at code 59, 4 MHz / 1 MHz, pF
+     - parasitic, 4 MHz / 1 MHz, pF
+     - parasitic share, 4 MHz / 1 MHz
+     - code 0 and 127 against code 59, 4 MHz
+   * - xa (extracted)
+     - 5.574 / 22.93
+     - 1.369 / 1.419
+     - 24.6% / 6.2%
+     - 0.702 / 1.346
+   * - ya (extracted)
+     - 1.908 / 7.119
+     - 1.238 / 1.254
+     - 64.9% / 17.6%
+     - 0.709 / 1.347
+   * - xb (schematic)
+     - 2.250 / 9.137
+     - 0.869 / 0.907
+     - 38.6% / 9.9%
+     - 0.700 / 1.346
+   * - yb (schematic)
+     - 4.604 / 17.76
+     - 1.295 / 1.331
+     - 28.1% / 7.5%
+     - 0.700 / 1.345
+
+The design values are 0.699 and 1.347 of code 59. Node ya is the only one above
+half parasitic in the 4 MHz range: it is the small node of the low-Q section,
+C2 = Q^2 C1, and carries g2's and gq's outputs with their shared cmfb and three
+unit inputs. Its trim caps are small (9.9 fF for the LSB), and an off trim
+already adds its plate's own capacitance in series, so a trim that turns on adds
+noticeably less than its MIM: code 59 lands 1.5% below its design value, which
+puts code 0 at 0.709 of it. Both B nodes will rise once biquad_b is drawn.

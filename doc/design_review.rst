@@ -445,3 +445,46 @@ a fresh clone with an empty HOME (2026-12-25).
        and 232 to 398 mV in the 4 MHz range, each ya's or xa's.
      - ``main`` bench at the five corners; datasheet, "Start-up after
        enable".
+   * - R36
+     - serious
+     - Node ya could not be trimmed as planned: its 4 MHz total was 1.66 pF of
+       which 0.22 pF MIM, so it could not fall below 0.87 of its default, and
+       at ss_hot biquad A's Q would rise 6% with the response 0.55 dB below
+       Butterworth at 2 fc.
+     - The plan doubled biquad A's damping (C2/C1 = 1.17). Built, that doubled
+       node xa's swing and failed THD at ff_hot (-34.2 dBc against -38 dBc,
+       CI run on commit df34f95; design notes, "Doubled damping in biquad
+       A"), so biquad A keeps one damping unit and g2 and gq share one cmfb
+       on ya instead. Every node carries a 7-bit trim in its 4 MHz part and
+       its 1 MHz part, sized from its measured parasitic part. ``make
+       node-shares`` (commit ef7e52c, tt) reads ya at 1.908 pF in the 4 MHz
+       range, 64.9% parasitic, with codes 0 and 127 at 0.709 and 1.347 of the
+       default; xa, xb and yb sit at 24.6%, 38.6% and 28.1%. In the CI run on
+       commit ef7e52c (extracted core) biquad A's Q moves by -3.24% to +0.83%
+       at code 0 and +0.25% to +2.78% at code 127, outside 2% only at ss_cold
+       in the 4 MHz range, and biquad B's by -1.10% to +1.96%; the largest
+       deviation from Butterworth up to fc is 0.26 dB over codes 0, 59 and 127,
+       both ranges and the five corners.
+     - ``make node-shares`` (each node at codes 0, 59 and 127 and its
+       parasitic share; design notes, "Parasitic share of every node");
+       ``lazgmc:spec:trim_q_a_code0``, ``trim_q_a_code127``,
+       ``trim_q_b_code0``, ``trim_q_b_code127`` (five corners, both ranges;
+       the two A rows open at ss_cold); ``ac`` bench figures
+       ``bw_dev_code0_db`` and ``bw_dev_code127_db``; datasheet, "Trim code
+       figures".
+   * - R37
+     - serious
+     - One code cannot hold both ranges: the 4 MHz nodes are a quarter to a
+       third parasitic and the 1 MHz nodes under a tenth, so corners move the
+       ranges apart (fc(1 MHz)/fc(4 MHz) 0.995 at tt and 1.024 at ff_hot),
+       and a truncating 6-bit search added a full step.
+     - Each node's 1 MHz part has trims of its own, which reach vss only in
+       the 1 MHz range, so each range can take its own code; the trim has 7
+       bits of 0.51%. The searches per range and the held codes belong to the
+       tuning loop, which is not built yet. In the CI run on commit ef7e52c
+       (extracted core, default code) fc(1 MHz)/fc(4 MHz) reads 0.994 at tt,
+       1.002 at ss_cold, 1.005 at ss_hot, 0.979 at ff_cold and 0.970 at
+       ff_hot.
+     - ``ac`` bench figure ``range_ratio`` at the five corners, printed in
+       signoff's output; datasheet, "Trim code figures". The tuned cutoff of
+       each range comes with the tuning loop's bench.

@@ -621,15 +621,14 @@ Model records
 -------------
 
 Command: ``make model-records`` (``tclsh records/model_records.tcl``), on commit
-e34f294 in the clean clone of its own CI run, 2026-12-25; the sources of the
-README's CI run differ from it in two planted-fault patches only. The script runs
+ef7e52c in the clean clone of the README's CI run, 2026-12-26. The script runs
 the ``model`` bench at tt, takes the parameter file it wrote for each range
 (block simulations with the extracted core and bias), and runs the model in
 Icarus. The transistor figures beside them come from the same ``model`` bench
 run (THD) and from the ``noise`` bench at tt (1 MHz band) and a copy of it
 swept to 5 MHz (4 MHz band). Tables are typed out by the script.
 
-THD at fc/5 against amplitude, 1 MHz range (model; the transistors read -51.11 dBc at 200 mVpp, the model -53.45 dBc)
+THD at fc/5 against amplitude, 1 MHz range (model; the transistors read -51.16 dBc at 200 mVpp, the model -53.66 dBc)
 
 .. list-table::
    :header-rows: 1
@@ -640,49 +639,49 @@ THD at fc/5 against amplitude, 1 MHz range (model; the transistors read -51.11 d
      - H3, dBc
      - H5, dBc
    * - 0.040
-     - 0.0381
-     - -84.03
-     - -84.03
-     - -154.05
+     - 0.0373
+     - -84.24
+     - -84.24
+     - -154.58
    * - 0.080
-     - 0.0762
-     - -71.95
-     - -71.95
-     - -129.96
+     - 0.0746
+     - -72.16
+     - -72.16
+     - -130.49
    * - 0.114
-     - 0.1085
-     - -65.76
-     - -65.76
-     - -117.64
+     - 0.1063
+     - -65.97
+     - -65.97
+     - -118.17
    * - 0.160
-     - 0.1522
-     - -59.78
-     - -59.78
-     - -105.83
+     - 0.1490
+     - -59.99
+     - -59.99
+     - -106.36
    * - 0.228
-     - 0.2165
-     - -53.45
-     - -53.45
-     - -93.46
+     - 0.2120
+     - -53.66
+     - -53.66
+     - -93.99
    * - 0.300
-     - 0.2843
-     - -48.41
-     - -48.41
-     - -83.82
+     - 0.2783
+     - -48.63
+     - -48.63
+     - -84.36
    * - 0.400
-     - 0.3774
-     - -42.91
-     - -42.91
-     - -73.60
+     - 0.3695
+     - -43.14
+     - -43.14
+     - -74.15
    * - 0.500
-     - 0.4689
-     - -38.36
-     - -38.37
-     - -65.48
+     - 0.4590
+     - -38.61
+     - -38.62
+     - -66.06
 
-1% THD at 0.434 Vpp differential at the output (interpolated on log amplitude).
+1% THD at 0.429 Vpp differential at the output (interpolated on log amplitude).
 
-THD at fc/5 against amplitude, 4 MHz range (model; the transistors read -50.01 dBc at 200 mVpp, the model -53.52 dBc)
+THD at fc/5 against amplitude, 4 MHz range (model; the transistors read -50.04 dBc at 200 mVpp, the model -53.78 dBc)
 
 .. list-table::
    :header-rows: 1
@@ -693,47 +692,47 @@ THD at fc/5 against amplitude, 4 MHz range (model; the transistors read -50.01 d
      - H3, dBc
      - H5, dBc
    * - 0.040
-     - 0.0382
-     - -84.10
-     - -84.10
-     - -153.97
+     - 0.0363
+     - -84.36
+     - -84.36
+     - -155.36
    * - 0.080
-     - 0.0763
-     - -72.03
-     - -72.03
-     - -129.87
+     - 0.0725
+     - -72.29
+     - -72.29
+     - -131.26
    * - 0.114
-     - 0.1087
-     - -65.83
-     - -65.83
-     - -117.55
+     - 0.1033
+     - -66.09
+     - -66.09
+     - -118.95
    * - 0.160
-     - 0.1524
-     - -59.86
-     - -59.86
-     - -105.75
+     - 0.1448
+     - -60.12
+     - -60.12
+     - -107.14
    * - 0.228
-     - 0.2169
-     - -53.52
-     - -53.52
-     - -93.38
+     - 0.2061
+     - -53.78
+     - -53.78
+     - -94.77
    * - 0.300
-     - 0.2847
-     - -48.48
-     - -48.49
-     - -83.74
+     - 0.2705
+     - -48.75
+     - -48.75
+     - -85.14
    * - 0.400
-     - 0.3780
-     - -42.98
-     - -42.98
-     - -73.52
+     - 0.3590
+     - -43.26
+     - -43.27
+     - -74.94
    * - 0.500
-     - 0.4698
-     - -38.42
-     - -38.43
-     - -65.42
+     - 0.4459
+     - -38.75
+     - -38.75
+     - -66.88
 
-1% THD at 0.436 Vpp differential at the output (interpolated on log amplitude).
+1% THD at 0.420 Vpp differential at the output (interpolated on log amplitude).
 
 Two tones at 0.45 fc and 0.55 fc (model)
 
@@ -748,40 +747,40 @@ Two tones at 0.45 fc and 0.55 fc (model)
      - output IP3, Vpp (extrapolated)
    * - 1
      - 0.114
-     - 0.1089
-     - -58.77
-     - -54.60
-     - 2.52
+     - 0.1067
+     - -58.80
+     - -54.76
+     - 2.50
    * - 1
      - 0.228
-     - 0.2157
-     - -46.01
-     - -41.52
-     - 2.35
+     - 0.2114
+     - -46.04
+     - -41.71
+     - 2.33
    * - 1
      - 0.400
-     - 0.3659
-     - -30.43
-     - -23.91
-     - 1.45
+     - 0.3585
+     - -30.99
+     - -24.69
+     - 1.48
    * - 4
      - 0.114
-     - 0.1095
-     - -58.85
-     - -54.68
-     - 2.55
+     - 0.1052
+     - -58.58
+     - -54.50
+     - 2.43
    * - 4
      - 0.228
-     - 0.2170
-     - -46.09
-     - -41.59
-     - 2.38
+     - 0.2084
+     - -45.81
+     - -41.45
+     - 2.27
    * - 4
      - 0.400
-     - 0.3680
+     - 0.3528
      - -30.77
-     - -24.42
-     - 1.50
+     - -24.50
+     - 1.45
 
 Tone at fc/5 and blocker at 8 fc together, 200 mVpp each, 16384 points over 160 / fc (model)
 
@@ -794,15 +793,15 @@ Tone at fc/5 and blocker at 8 fc together, 200 mVpp each, 16384 points over 160 
      - largest other line below fc, dBc
      - largest other line up to 51 fc, dBc
    * - 1
-     - -0.473
-     - -74.03
-     - -55.30 at 0.6 MHz
-     - -55.30 at 0.6 MHz
+     - -0.656
+     - -74.05
+     - -55.49 at 0.6 MHz
+     - -55.49 at 0.6 MHz
    * - 4
-     - -0.458
-     - -74.74
-     - -55.37 at 2.4 MHz
-     - -55.37 at 2.4 MHz
+     - -0.903
+     - -75.73
+     - -55.59 at 2.4 MHz
+     - -55.59 at 2.4 MHz
 
 Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 MHz run (model)
 
@@ -815,15 +814,15 @@ Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 
      - settled within 1 mV peak by the end of period, us
    * - 0
      - enable, 1 MHz range
-     - 0.1901
+     - 0.1862
      - 10
    * - 30
      - range to 4 MHz
-     - 0.1898
+     - 0.1797
      - 5
    * - 60
      - range to 1 MHz
-     - 0.1901
+     - 0.1862
      - 10
    * - 90
      - enable low
@@ -831,7 +830,7 @@ Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 
      - 5
    * - 100
      - enable high
-     - 0.1901
+     - 0.1862
      - 10
 
 Dynamic range at tt: input at 1% THD (model) against the input-referred noise (transistors, extracted core)
@@ -847,33 +846,33 @@ Dynamic range at tt: input at 1% THD (model) against the input-referred noise (t
    * - 1
      - 1 kHz to 1 MHz
      - 182.7
-     - 0.456
-     - 58.9
+     - 0.452
+     - 58.8
    * - 4
      - 1 kHz to 4 MHz
-     - 341.0
-     - 0.459
-     - 53.5
+     - 340.8
+     - 0.442
+     - 53.2
 
-What it shows: the model passes 1% THD at about 0.435 Vpp differential out in
-both ranges, with the third harmonic rising 2 dB per dB of signal as a cubic
-term should. At 200 mVpp the transistors read 2.3 dB (1 MHz) and 3.5 dB
-(4 MHz) more distortion than the model (design notes, "Model THD short of the
-transistors'"). With the third harmonic growing as the square of the
-amplitude, the transistors' own 1% point would lie near 0.38 Vpp (1 MHz) and
-0.36 Vpp (4 MHz) if the gap holds, and the dynamic ranges above are 1 to 2 dB
-optimistic. The two third-order products of the two-tone test differ by about
-4 dB, most likely because they arise at inner nodes and reach the output with
-different gain at 0.35 fc and 0.65 fc; each grows by 3 dB per dB of tone (2 dB
-relative to the tones), as a cubic term should. With the blocker at 8 fc beside the tone, the
-blocker leaves at -74.0 dB (1 MHz) and -74.7 dB (4 MHz), and the largest other
-line is the tone's third harmonic; no mixing product of tone and blocker comes
-above it. The range change and the enable toggle settle in one or two periods
-of the tone: the model keeps each node's voltage across a change of its
-capacitance, so it shows the filter's own transient only. The charge that the
-switched plates bring to the nodes in the transistors is in the range-change
-record above (``make range-change``), and the enable start-up of the transistors
-is the ``main`` bench's ``settle_us`` (2.2 to 3.7 us in the README's CI run).
+What it shows: the model passes 1% THD at about 0.425 Vpp differential out in
+both ranges (0.429 and 0.420 Vpp), with the third harmonic rising 2 dB per dB of
+signal as a cubic term should. At 200 mVpp the transistors read 2.5 dB (1 MHz)
+and 3.7 dB (4 MHz) more distortion than the model (design notes, "Model THD
+short of the transistors'"). With the third harmonic growing as the square of
+the amplitude, the transistors' own 1% point would lie near 0.37 Vpp (1 MHz)
+and 0.34 Vpp (4 MHz) if the gap holds, and the dynamic ranges above are 1 to
+2 dB optimistic. The two third-order products of the two-tone test differ by
+about 4 dB, most likely because they arise at inner nodes and reach the output
+with different gain at 0.35 fc and 0.65 fc; each grows by 3 dB per dB of tone
+(2 dB relative to the tones), as a cubic term should. With the blocker at 8 fc
+beside the tone, the blocker leaves at -74.1 dB (1 MHz) and -75.7 dB (4 MHz),
+and the largest other line is the tone's third harmonic; no mixing product of
+tone and blocker comes above it. The range change and the enable toggle settle
+in one or two periods of the tone: the model keeps each node's voltage across a
+change of its capacitance, so it shows the filter's own transient only. The
+charge that the switched plates bring to the nodes in the transistors is in the
+range-change record above (``make range-change``), and the enable start-up of
+the transistors is the ``main`` bench's ``settle_us`` in the README's CI run.
 
 Buffer cascode attempts
 -----------------------

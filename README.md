@@ -79,31 +79,37 @@ builds its nodes from the schematics of gm, cmfb and capbank_a, so its row is
 marked "schematic", and the headroom bench takes the whole filter's operating
 point from the schematics.
 
-Run: `bash .ci/run` on commit 8075063 in a fresh clone with an empty HOME, 2026-12-25 (13 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for bias and for biquad_a, whose cutoff row is met on the layout at the five corners (0.776 to 1.253 of nominal, bias extracted too), and in `SIGNOFF OPEN` for lazgmc, whose one failing row, `headroom`, stands in signoff/pending.
+Run: `bash .ci/run` on commit ef7e52c in a fresh clone with an empty HOME, 2026-12-26 (22 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for bias and for biquad_a, whose cutoff row is met on the layout at the five corners (0.779 to 1.257 of nominal, bias extracted too), and in `SIGNOFF OPEN` for lazgmc, whose failing rows, `headroom` and three trim rows, are all the project's own and stand in signoff/pending. Every row is judged at the default trim code 59.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| cutoff (extracted core) | x nominal | 0.9662 / 0.9697 | 0.9063 / 0.9233 | 0.7653 / 0.7767 | 1.255 / 1.243 | 1.042 / 1.016 |
-| rejection (extracted core) | dB | 73.21 / 73.64 | 75.4 / 74.71 | 81.14 / 81.75 | 64.29 / 64.83 | 70.19 / 72.07 |
-| dc_gain (extracted core) | dB | -0.4448 / -0.4449 | -0.4012 / -0.4014 | -0.5492 / -0.5494 | -0.3614 / -0.3614 | -0.6195 / -0.6195 |
-| offset (extracted core) | mV | 2.963 / 2.963 | 3.261 / 3.261 | 2.972 / 2.972 | 2.999 / 2.999 | 2.82 / 2.82 |
-| thd (extracted core) | dBc | -51.11 / -50.01 | -56.07 / -55.6 | -49.46 / -48.09 | -52.02 / -50.72 | -43.39 / -42.73 |
-| cmfb_pm (schematic) | deg | 67.98 / 65.34 | 72.02 / 63.78 | 69.49 / 68.24 | 66.52 / 62.27 | 64.13 / 69.16 |
-| power (extracted core) | mW | 0.7176 / 0.7177 | - / - | - / - | - / - | - / - |
-| offset_stretch (extracted core) | mV | 2.963 / 2.963 | - / - | - / - | - / - | - / - |
-| noise (extracted core) | uVrms | 182.7 / - | 179.6 / - | 253.7 / - | 133.1 / - | 181 / - |
-| function_tt (extracted core) | dB | -0.4883 / -0.504 | - / - | - / - | - / - | - / - |
-| function_rejection_tt (extracted core) | dB | 73.78 / 74.07 | - / - | - / - | - / - | - / - |
-| function (extracted core) | dB | -0.4883 / -0.504 | -0.4167 / -0.4509 | -0.6012 / -0.6213 | -0.4134 / -0.426 | -0.7457 / -0.7476 |
-| function_rejection (extracted core) | dB | 73.78 / 74.07 | 75.82 / 75.01 | 81.68 / 82.07 | 64.81 / 65.26 | 72.29 / 73.9 |
-| buffer_pm_dm (extracted core) | deg | 78.05 / 78.75 | 78.39 / 79.17 | 79.69 / 80.28 | 75.65 / 76.59 | 77.51 / 78.19 |
-| buffer_pm_cm (extracted core) | deg | 55.64 / 57.42 | 56.03 / 57.89 | 58.16 / 59.84 | 52.53 / 54.56 | 55.52 / 57.27 |
-| model_cutoff (extracted core) | % | 0.7753 / 0.6814 | 1.094 / 1.254 | 0.8716 / 0.8715 | 0.7045 / 0.4131 | 0.5948 / 0.6977 |
+| cutoff (extracted core) | x nominal | 0.9695 / 0.964 | 0.9078 / 0.9096 | 0.7684 / 0.7725 | 1.259 / 1.233 | 1.044 / 1.013 |
+| rejection (extracted core) | dB | 73.2 / 73.12 | 75.35 / 73.59 | 81.07 / 80.62 | 64.33 / 64.78 | 70.2 / 71.9 |
+| dc_gain (extracted core) | dB | -0.444 / -0.4441 | -0.4004 / -0.4005 | -0.5483 / -0.5485 | -0.3606 / -0.3606 | -0.6176 / -0.6177 |
+| offset (extracted core) | mV | 4.227 / 4.227 | 4.672 / 4.672 | 4.203 / 4.203 | 4.308 / 4.308 | 3.931 / 3.931 |
+| thd (extracted core) | dBc | -51.16 / -50.04 | -56.22 / -55.79 | -49.5 / -48.14 | -52.11 / -50.78 | -43.1 / -42.31 |
+| cmfb_pm (schematic) | deg | 67.92 / 61.83 | 71.95 / 58.83 | 69.43 / 63.8 | 66.46 / 60.58 | 64.2 / 67.92 |
+| power (extracted core) | mW | 0.7112 / 0.7113 | - / - | - / - | - / - | - / - |
+| offset_stretch (extracted core) | mV | 4.227 / 4.227 | - / - | - / - | - / - | - / - |
+| noise (extracted core) | uVrms | 182.7 / - | 179.6 / - | 253.4 / - | 133.2 / - | 181.2 / - |
+| function_tt (extracted core) | dB | -0.4923 / -0.5101 | - / - | - / - | - / - | - / - |
+| function_rejection_tt (extracted core) | dB | 73.77 / 73.64 | - / - | - / - | - / - | - / - |
+| function (extracted core) | dB | -0.4923 / -0.5101 | -0.4236 / -0.4651 | -0.6063 / -0.6285 | -0.4162 / -0.4314 | -0.7501 / -0.7551 |
+| function_rejection (extracted core) | dB | 73.77 / 73.64 | 75.76 / 73.84 | 81.61 / 81.01 | 64.84 / 65.22 | 72.34 / 73.97 |
+| buffer_pm_dm (extracted core) | deg | 78.08 / 78.62 | 78.43 / 78.98 | 79.72 / 80.15 | 75.68 / 76.43 | 77.54 / 78.08 |
+| buffer_pm_cm (extracted core) | deg | 55.7 / 57.07 | 56.09 / 57.48 | 58.22 / 59.48 | 52.59 / 54.2 | 55.58 / 56.96 |
+| model_cutoff (extracted core) | % | 1.159 / 2.788 | 1.205 / 2.728 | 1.05 / 3.103 | 1.142 / 2.528 | 1.291 / 3.542 |
 | headroom (schematic) | mV | -26.32 | -41.45 | -50.51 | -7.758 | -65.66 |
-| idd_off (extracted core) | uA | 0.03408 | - | - | - | - |
-| off_outp (extracted core) | mV | 0.0004955 | 2.127e-5 | 0.002372 | 0.0001462 | 0.02677 |
-| off_outn (extracted core) | mV | 0.0004955 | 2.127e-5 | 0.002372 | 0.0001462 | 0.02677 |
-| off_vcm (extracted core) | mV | 2.362e-5 | 6.419e-6 | 0.0001597 | 6.829e-5 | 0.001598 |
+| idd_off (extracted core) | uA | 0.03712 | - | - | - | - |
+| off_outp (extracted core) | mV | 0.0004937 | 2.152e-5 | 0.00237 | 0.0001458 | 0.02671 |
+| off_outn (extracted core) | mV | 0.0004937 | 2.152e-5 | 0.00237 | 0.0001458 | 0.02671 |
+| off_vcm (extracted core) | mV | 2.466e-5 | 5.95e-6 | 0.000164 | 6.712e-5 | 0.001593 |
+| trim_fc_code0 (extracted core) | % | -0.5382 / 0.3002 | -0.5564 / 0.5229 | -0.4187 / 0.9147 | -0.8177 / -0.4426 | -1.2 / -0.7408 |
+| trim_fc_code127 (extracted core) | % | 0.4497 / 0.1256 | 0.3323 / -0.09083 | 0.3418 / -0.1325 | 0.4629 / 0.5213 | 0.8339 / 0.8753 |
+| trim_q_a_code0 (extracted core) | % | -0.7871 / -1.138 | -1.326 / -3.244 | -0.9446 / -1.69 | -0.6575 / -0.4951 | -0.4128 / 0.8272 |
+| trim_q_a_code127 (extracted core) | % | 0.6862 / 1.456 | 0.9978 / 2.781 | 0.7847 / 1.817 | 0.5662 / 1.034 | 0.5602 / 0.2546 |
+| trim_q_b_code0 (extracted core) | % | -0.6865 / 1.16 | -1.099 / -0.1371 | -0.7177 / 1.069 | -0.8286 / 1.232 | -0.8574 / 1.959 |
+| trim_q_b_code127 (extracted core) | % | 0.5864 / 0.01886 | 0.6239 / 0.7913 | 0.6147 / 0.2569 | 0.4681 / -0.08925 | 0.8818 / -0.3379 |
 
 The power row, the two `_tt` rows and `idd_off` are judged at typical only,
 and the noise row in the 1 MHz range only; `idd_off` (supply current with
@@ -111,15 +117,19 @@ enable low and the iref source off, at most 1 uA) and `off_outp`, `off_outn`
 and `off_vcm` (each pin within 10 mV of vss with enable low) are rows of the
 project's own on the powerdown bench, and `headroom` (the least VDS less Vdsat
 of every transistor in the whole filter's operating point, at least 50 mV) on
-the headroom bench. `offset` is the sigma of 30 fixed-seed mismatch samples.
-`model_cutoff` is the real-number model's cutoff against the transistors'
-(extracted core) at the same corner, with the model's parameters from that
-corner's block simulations. `offset_stretch` and `noise` are stretch rows and
-gate nothing: the offset stretch row is met at tt (2.96 mV against 3 mV) and
-the noise row is missed at ss_hot (253.7 uVrms against 250 uVrms); the attempts
-at it are in doc/records.rst. The cmfb bench runs on the sparse solver and
-reached its operating point at every corner without ngspice's transient
-fallback.
+the headroom bench. The `trim_` rows are the project's own on the ac bench: the
+cutoff at codes 0 and 127 must follow 1/C(code) within 1% and each section's Q
+must hold within 2% of the default code's. `offset` is the sigma of 30
+fixed-seed mismatch samples. `model_cutoff` is the real-number model's cutoff
+against the transistors' (extracted core) at the same corner, with the model's
+parameters from that corner's block simulations. `offset_stretch` and `noise`
+are stretch rows and gate nothing: both are missed, the offset at tt (4.23 mV
+over these 30 samples, 3.41 mV over 300; Open items) and the noise at ss_hot
+(253.4 uVrms against 250 uVrms; the attempts at it are in doc/records.rst). In
+this run the buffer bench reached its operating point at ss_cold only through
+ngspice's transient fallback, which signoff notes; its phase margins there
+are within 0.4 degree of the CI run on commit 8075063. The cmfb bench runs on the sparse
+solver and reached its operating point at every corner without the fallback.
 
 ## Commands
 
@@ -156,6 +166,7 @@ Other targets:
 | `make layout-png` | the pictures of biquad_a and bias in doc/ |
 | `make crossings` | each block's shortest benches at the crossings of records/crossings.toml, summary in build/crossings/ |
 | `make range-change` | the range-change transient at ss_cold (records/range_change.toml) |
+| `make node-shares` | every filter node's capacitance at trim codes 0, 59 and 127 and its parasitic share, at tt (records/nodes.toml) |
 | `make main BENCH=ac` | runs one bench at typical (`signoff sim`) |
 | `make model-records` | the long records on the model at tt (THD against amplitude, two tones, the spectrum with the blocker, range and enable events, dynamic range), tables in build/records/model/records.rst |
 | `make datasheet` | the datasheet's plots in doc/, from the last `signoff run` and `make model-records` (needs gnuplot, Debian's gnuplot-nox) |
@@ -197,8 +208,8 @@ Measured on this 8-core machine, one thread per ngspice run.
 | noise | 1.6 s |
 | main, 1 MHz and 4 MHz | 33 s and 51 s |
 | model, one range, extracted core | 94 s at tt in the 4 MHz range with the THD comparison (`signoff sim` on commit 08d6121); each of its six operating points needs gmin stepping |
-| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 621 s and faults 77 s as signoff reports them, in the run above |
-| `bash .ci/run`, whole | 13 minutes wall, 86 minutes CPU, in the run above |
+| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 926 s and faults 298 s as signoff reports them, in the run above |
+| `bash .ci/run`, whole | 22 minutes wall, 133 minutes CPU, in the run above |
 
 The per-bench figures are from single runs at tt on the schematic netlists,
 before biquad_a was drawn; the extracted core makes each operating point slower.
@@ -207,7 +218,7 @@ before biquad_a was drawn; the extracted core makes each operating point slower.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf schematics (xschem), the sources, edited as text or in xschem: `gm`, `cmfb`, `capbank_a`, `capbank_b`, `bias`, `buffer` |
+| cells/ | leaf schematics (xschem), the sources, edited as text or in xschem: `gm`, `cmfb`, `bias`, `buffer`; `capbank_a` and `capbank_b` are typed out by cells/capbank.tcl from each node's design values |
 | layout/ | Magic Tcl scripts of the drawn cells, and their own DRC and LVS configurations in layout/check/ |
 | records/ | configurations and runners of the crossing, range-change and model records |
 | spice/ | hand-written SPICE above them: `gm_unit`, `biquad_a`, `biquad_b`, `lazgmc` |
@@ -223,12 +234,20 @@ before biquad_a was drawn; the extracted core makes each operating point slower.
 ## Open items
 
 signoff/pending lists what is not met, one row each with its reason and its
-best figure, and CI prints it. Today that is one row of the project's own,
+best figure, and CI prints it. Today those are four rows of the project's own.
+Three are trim rows: biquad A's Q moves by 3.2% at code 0 and 2.8% at code 127
+at ss_cold in the 4 MHz range against 2% (`trim_q_a_code0`,
+`trim_q_a_code127`), and the cutoff at code 0 departs from 1/C(code) by 1.2% at
+ff_hot in the 1 MHz range against 1% (`trim_fc_code0`); each row gives the
+cause and the attempts. The fourth is
 `headroom`: in the whole filter's operating point the buffer's NMOS cascodes
 sit 7.8 to 65.7 mV below their Vdsat at every corner and the `gm` units' NMOS
 cascode at tt, ss_hot and ff_hot, because in a gm unit and in the unity-gain
 buffer the output common mode equals the input's and the input device's VGS
 cannot hold its own Vdsat and the cascode's at the fast and hot corners. Every
 row of the specification holds with them there. The row names the attempts
-made and the route left. The noise stretch row (ss_hot) gates nothing and is
-printed as missed.
+made and the route left. The stretch rows gate nothing and are printed as
+missed: noise at ss_hot, and the offset, whose sigma over 300 fixed-seed samples
+at tt is 3.41 mV against the stretch's 3 mV (`signoff sim signoff/lazgmc.toml
+offset --corner tt --at fc_mhz=1 --samples 300`, commit c8f161a, extracted
+core).
