@@ -12,8 +12,8 @@ and capbank_a) and the `bias` are drawn in Magic with the kit's
 generators, pass DRC and LVS, and every filter bench simulates their
 extraction; biquad_b and the buffer are simulated from their schematics. A timed real-number model of the filter
 (model/lazgmc.sv, for Icarus) takes its parameters from block simulations at
-the corner being judged, and its cutoff agrees with the transistors' at every
-corner. The [datasheet](doc/datasheet.rst) gives every figure with the run that
+the corner being judged, and its cutoff lies within 3.6% of the transistors' at
+every corner. The [datasheet](doc/datasheet.rst) gives every figure with the run that
 made it.
 
 ![biquad_a, drawn: capbank_a with its trims below, the four gm units above it and the three cmfb on top](doc/biquad_a_layout.png)
@@ -70,7 +70,7 @@ row below is judged. The sheets of both banks are typed out by
 ## Results
 
 Every locked row at every corner that was run, as "1 MHz range / 4 MHz range",
-and the project's own rows on the enable-low state and the headroom. Every
+and the project's own rows on the enable-low state, the headroom and the trim. Every
 filter bench simulates biquad_a and the bias from their extractions (Magic,
 capacitance only) and biquad_b and the buffer from their schematics, so each
 figure is marked "extracted core"; signoff itself labels the filter's rows "on
