@@ -188,6 +188,21 @@ proc gate_group {group kind} {
     return [list Mtb_${k}_p Mt4_${k}_p Mt1_${k}_pa Mt1_${k}_pb]
 }
 
+# Rows of gate groups left to right from X with their SIDE edge at Y0: the placed
+# rows and the highest device top among them
+proc place_groups {rows x y0 side} {
+    global logic_gap group_gap
+    set placed {}
+    foreach row $rows {
+        set w [row_width $row $logic_gap]
+        lappend placed [place_row $row [expr {$x + $w / 2.0}] $y0 $side $logic_gap]
+        set x [expr {$x + $w + $group_gap}]
+    }
+    set top 0
+    foreach row $placed { foreach dev $row { set top [expr {max($top, [dict get $dev y1])}] } }
+    return [list $placed $top]
+}
+
 # bare NMOS of the switch row, one generated cell for every size, with its contact
 # columns and gate contact in the cell's own coordinates
 set bare_cells [dict create]
@@ -803,15 +818,7 @@ if {[catch {
         dict lappend rails vss $rail_b
         set ynsd [list [expr {$rail_b + 0.8}] [expr {$rail_b + 1.5}] [expr {$rail_b + 2.2}]]
         set y0 [expr {[lindex $ynsd end] + 0.6}]
-        set ngroups {}
-        set x $xgroups
-        foreach row $nrows {
-            set w [row_width $row $logic_gap]
-            lappend ngroups [place_row $row [expr {$x + $w / 2.0}] $y0 top $logic_gap]
-            set x [expr {$x + $w + $group_gap}]
-        }
-        set ntop 0
-        foreach row $ngroups { foreach dev $row { set ntop [expr {max($ntop, [dict get $dev y1])}] } }
+        lassign [place_groups $nrows $xgroups $y0 top] ngroups ntop
         set yng [list [expr {$ntop + 1.05}] [expr {$ntop + 1.75}] [expr {$ntop + 2.45}]]
         set rail_n [expr {[lindex $yng end] + 0.85}]
         tap_rail p $xrange [expr {$rail_n - 0.3}] $x1tier [expr {$rail_n + 0.3}]
@@ -822,15 +829,7 @@ if {[catch {
         dict lappend rails vdd $rail_w
         set ypg [list [expr {$rail_w + 1.0}] [expr {$rail_w + 1.7}] [expr {$rail_w + 2.4}]]
         set y0 [expr {[lindex $ypg end] + 0.85}]
-        set pgroups {}
-        set x $xgroups
-        foreach row $prows {
-            set w [row_width $row $logic_gap]
-            lappend pgroups [place_row $row [expr {$x + $w / 2.0}] $y0 bottom $logic_gap]
-            set x [expr {$x + $w + $group_gap}]
-        }
-        set ptop 0
-        foreach row $pgroups { foreach dev $row { set ptop [expr {max($ptop, [dict get $dev y1])}] } }
+        lassign [place_groups $prows $xgroups $y0 bottom] pgroups ptop
         set ypsd [list [expr {$ptop + 0.6}] [expr {$ptop + 1.3}] [expr {$ptop + 2.0}] [expr {$ptop + 2.7}]]
         set rail_t [expr {[lindex $ypsd end] + 1.0}]
         tap_rail n $xrange [expr {$rail_t - 0.5}] $x1tier [expr {$rail_t + 0.5}]
@@ -1000,13 +999,7 @@ if {[catch {
         incr index
     }
 
-    select top cell
-    set bbox [box values]
-    if {[lindex $bbox 0] < -0.001 || [lindex $bbox 1] < -0.001
-            || [lindex $bbox 2] > $width + 0.001 || [lindex $bbox 3] > $height + 0.001} {
-        error "drawing leaves the outline: $bbox"
-    }
-    property FIXED_BBOX "0 0 [grid $width] [grid $height]"
+    close_outline $width $height
     select clear
     save capbank_a
     writeall force

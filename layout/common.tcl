@@ -597,6 +597,17 @@ proc draw_risers {} {
     }
 }
 
+# Checks that the drawing stays inside 0 0 WIDTH HEIGHT and fixes that outline
+proc close_outline {width height} {
+    select top cell
+    set bbox [box values]
+    if {[lindex $bbox 0] < -0.001 || [lindex $bbox 1] < -0.001
+            || [lindex $bbox 2] > $width + 0.001 || [lindex $bbox 3] > $height + 0.001} {
+        error "drawing leaves the outline: $bbox"
+    }
+    property FIXED_BBOX "0 0 [grid $width] [grid $height]"
+}
+
 # Ends a row-built cell: every netlist device drawn, the tracks and risers,
 # a pin on each port in port order, the drawing inside its outline, and the
 # PORT and SIZE lines that the cell's LVS and extraction read
@@ -624,13 +635,7 @@ proc finish_row_cell {} {
         port make
     }
 
-    select top cell
-    set bbox [box values]
-    if {[lindex $bbox 0] < -0.001 || [lindex $bbox 1] < -0.001
-            || [lindex $bbox 2] > $width + 0.001 || [lindex $bbox 3] > $height + 0.001} {
-        error "drawing leaves the outline: $bbox"
-    }
-    property FIXED_BBOX "0 0 [grid $width] [grid $height]"
+    close_outline $width $height
 
     foreach port $ports {
         puts "PORT $port metal3 [join [lmap v [dict get $pins $port] {grid $v}]]"
