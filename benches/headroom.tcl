@@ -4,12 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root meas headroom.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "headroom: $name is not set"
-        exit 1
-    }
-}
+::meas::require_env headroom {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set run_dir $::env(SIGNOFF_DIR)
 
 # device list from the hierarchy. A drawn cell comes extracted, with its devices
@@ -41,8 +36,7 @@ set handle [open $schematic_core w]
 puts -nonewline $handle $text
 close $handle
 set levels [linsert $levels 0 $schematic_core]
-foreach level {gm_unit biquad_b lazgmc} { lappend levels [file join $root spice $level.spice] }
-lappend levels [file join $root benches trim_code.spice]
+lappend levels {*}[::meas::filter_levels $root]
 set text ""
 foreach path $levels { append text [::meas::slurp $path] \n }
 set devices [::headroom::devices [::headroom::subcircuits $text] lazgmc xdut]

@@ -7,12 +7,7 @@ source [file join $root meas model_fit.tcl]
 source [file join $root meas thd.tcl]
 source [file join $root model icarus.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_FC_MHZ} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "model: $name is not set"
-        exit 1
-    }
-}
+::meas::require_env model {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_FC_MHZ}
 set folder $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
@@ -23,9 +18,7 @@ if {$fc_mhz != 1 && $fc_mhz != 4} {
     exit 1
 }
 set range [expr {$fc_mhz > 2 ? 1 : 0}]
-set levels {}
-foreach level {gm_unit biquad_b lazgmc} { lappend levels [file join $root spice $level.spice] }
-lappend levels [file join $root benches trim_code.spice]
+set levels [::meas::filter_levels $root]
 
 # unit sweep range, and the part of it that the odd polynomial covers
 set vsweep 0.5

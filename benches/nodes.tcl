@@ -6,18 +6,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root meas model_decks.tcl]
 source [file join $root cells capbank.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "nodes: $name is not set"
-        exit 1
-    }
-}
+::meas::require_env nodes {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set folder $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
-set levels {}
-foreach level {gm_unit biquad_b lazgmc} { lappend levels [file join $root spice $level.spice] }
-lappend levels [file join $root benches trim_code.spice]
+set levels [::meas::filter_levels $root]
 set default 59
 
 proc figure {name value} { puts [format "%s = %.6g" $name $value] }

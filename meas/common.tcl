@@ -118,3 +118,21 @@ proc ::meas::main {script body} {
     foreach line $lines { puts $line }
     exit 0
 }
+
+# A command bench stops with "LABEL: NAME is not set" unless every NAME is set
+proc ::meas::require_env {label names} {
+    foreach name $names {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            puts stderr "$label: $name is not set"
+            exit 1
+        }
+    }
+}
+
+# The hand-written SPICE above the leaf cells, with the benches' default trim code
+proc ::meas::filter_levels {root} {
+    set levels {}
+    foreach level {gm_unit biquad_b lazgmc} { lappend levels [file join $root spice $level.spice] }
+    lappend levels [file join $root benches trim_code.spice]
+    return $levels
+}
