@@ -49,6 +49,15 @@ proc table {title header rows} {
     puts [join $lines \n]
 }
 
+# a table of one bench's figures, FIGURES as name, label and digits, each cell "1 MHz / 4 MHz"
+proc bench_table {title spec bench figures} {
+    set rows {}
+    foreach {name label digits} $figures {
+        lappend rows [concat [list $label] [range_cells $spec $bench $name $digits 1.0]]
+    }
+    table $title [concat figure $::corners] $rows
+}
+
 if {[catch {
     set spec [file join $run spec]
 
@@ -76,8 +85,7 @@ if {[catch {
     table "Extra figures (extracted core), as 1 MHz / 4 MHz range" [concat figure $corners] $rows
 
     # trim code figures, ac bench
-    set rows {}
-    foreach {name label digits} {
+    bench_table "Trim code figures (ac bench, extracted core), as 1 MHz / 4 MHz range" $spec ac {
         fc_ratio_code0 "cutoff at code 0, x nominal" 4
         fc_ratio "cutoff at code 59 (default), x nominal" 4
         fc_ratio_code127 "cutoff at code 127, x nominal" 4
@@ -94,14 +102,10 @@ if {[catch {
         bw_dev_code0_db "largest deviation from Butterworth up to fc at code 0, dB" 3
         bw_dev_code127_db "largest deviation from Butterworth up to fc at code 127, dB" 3
         range_ratio "fc(1 MHz) / fc(4 MHz) at the default code" 4
-    } {
-        lappend rows [concat [list $label] [range_cells $spec ac $name $digits 1.0]]
     }
-    table "Trim code figures (ac bench, extracted core), as 1 MHz / 4 MHz range" [concat figure $corners] $rows
 
     # start-up after enable, main bench
-    set rows {}
-    foreach {name label digits} {
+    bench_table "Start-up after enable (main bench, extracted core), as 1 MHz / 4 MHz range" $spec main {
         vbn_settle_us "vbn within 10 mV, us" 2
         xa_settle_us "xa common mode within 10 mV, us" 2
         ya_settle_us "ya common mode within 10 mV, us" 2
@@ -109,10 +113,7 @@ if {[catch {
         yb_settle_us "yb common mode within 10 mV, us" 2
         settle_us "output common mode within 10 mV, us" 2
         cm_overshoot_mv "largest node common-mode overshoot, mV" 0
-    } {
-        lappend rows [concat [list $label] [range_cells $spec main $name $digits 1.0]]
     }
-    table "Start-up after enable (main bench, extracted core), as 1 MHz / 4 MHz range" [concat figure $corners] $rows
 
     # enable low, power-down bench, 4 MHz range
     set rows {}
