@@ -3,6 +3,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root meas headroom.tcl]
+source [file join $root meas model_decks.tcl]
+source [file join $root meas model_fit.tcl]
 
 ::meas::require_env headroom {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set run_dir $::env(SIGNOFF_DIR)
@@ -87,6 +89,24 @@ if {[catch {
     close $report
     lassign [lindex $rows 0] worst - - least
     lappend lines [::meas::figure headroom_mv $least]
+
+    # the least margin of the cascodes that set the units' and the buffer's gain
+    foreach {name pattern} {buffer_cascode_mv {\.xbuf\.xmb[cg]_} gm_cascode_mv {\.xgm\.xmnc_}} {
+        lappend lines [::meas::figure $name [::headroom::least $rows $pattern]]
+    }
+
+    # each unit's output conductance over its Gm, what the cascode's room buys
+    foreach cell {gm_unit gm_unit_g1} tag {unit unit_g1} {
+        set folder [file join $run_dir $tag]
+        file mkdir $folder
+        ::modeldecks::run $folder $tag [::modeldecks::unit $::env(SIGNOFF_HEADER) $netlist \
+            [::meas::filter_levels $root] 1 0.5 0.005 0.2 $cell]
+        set gm [dict get [::modelfit::unit_curve [dict get [::meas::read_table [file join $folder unit_curve.dat]] rows] 0.4] gm]
+        set gout [dict get [::modelfit::unit_gout [dict get [::meas::read_table [file join $folder unit_gout.dat]] rows]] gout]
+        lappend lines [::meas::figure ${tag}_gm_us [expr {$gm * 1e6}]]
+        lappend lines [::meas::figure ${tag}_gout_us [expr {$gout * 1e6}]]
+        lappend lines [::meas::figure ${tag}_gout_gm_pct [expr {100.0 * $gout / $gm}]]
+    }
 } message]} {
     puts stderr "headroom: $message"
     exit 1

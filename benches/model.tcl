@@ -52,13 +52,16 @@ if {[catch {
     puts $handle [::modeldecks::open_nodes [::meas::slurp $netlist] biquad_a biquad_a_nodes]
     puts $handle [::modeldecks::open_nodes [::meas::slurp [file join $root spice biquad_b.spice]] biquad_b biquad_b_nodes]
     close $handle
+    # in the 4 MHz range the x nodes' conductances at 2 and 8 MHz too, the span of the trim
     set nodes {}
-    foreach band {0 1} frequency {1e6 4e6} tag {1mhz 4mhz} {
+    set spot_names {g_xa_2mhz g_xb_2mhz g_xa_8mhz g_xb_8mhz}
+    foreach band {0 1} frequency {1e6 4e6} tag {1mhz 4mhz} spots {{} {2e6 8e6}} {
         set buffer [expr {$band == $range}]
         set log [::modeldecks::run $folder nodes_$tag \
-            [::modeldecks::nodes $header $netlist $levels $opened $band $frequency $buffer]]
+            [::modeldecks::nodes $header $netlist $levels $opened $band $frequency $buffer "" $spots]]
         set names {vcm_v out_cm_v c_xa g_xa c_ya g_ya c_xb g_xb c_yb g_yb}
         if {$buffer} { lappend names buf_gain_db buf_bw_hz }
+        if {$band} { lappend names {*}$spot_names }
         dict set nodes $band [::modeldecks::printed $log $names nodes_$tag]
     }
     set here [dict get $nodes $range]
@@ -125,6 +128,9 @@ if {[catch {
     foreach node {xa ya xb yb} {
         figure c_${node}_pf [expr {[dict get $here c_$node] * 1e12}]
         figure g_${node}_us [expr {[dict get $here g_$node] * 1e6}]
+    }
+    if {$range} {
+        foreach name $spot_names { figure ${name}_us [expr {[dict get $nodes 1 $name] * 1e6}] }
     }
     figure buf_gain_db [dict get $here buf_gain_db]
     figure buf_bw_mhz [expr {[dict get $here buf_bw_hz] / 1e6}]

@@ -26,3 +26,13 @@ $(NETLIST_SIM): $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym cells/xschemrc
 # lvs_ignore drops the instances marked lvs_ignore=open, the wire-load capacitors
 $(NETLIST_LVS): $(NETLIST_DIR)/%.lvs.spice: cells/%.sch cells/%.sym cells/xschemrc
 	$(call NETLIST_RECIPE,set lvs_ignore 1)
+
+# g1 of each biquad: gm with a shorter Rs, typed out from gm's netlists
+NETLIST_VARIANTS := $(NETLIST_DIR)/gm_g1.spice $(NETLIST_DIR)/gm_g1.lvs.spice
+netlists: $(NETLIST_VARIANTS)
+
+$(NETLIST_DIR)/gm_g1.spice: $(NETLIST_DIR)/gm.spice cells/gm_g1.tcl
+	tclsh cells/gm_g1.tcl $< $@
+
+$(NETLIST_DIR)/gm_g1.lvs.spice: $(NETLIST_DIR)/gm.lvs.spice cells/gm_g1.tcl
+	tclsh cells/gm_g1.tcl $< $@

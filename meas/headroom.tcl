@@ -75,6 +75,16 @@ proc ::headroom::margins {text expected} {
     return [lsort -real -index 3 $rows]
 }
 
+# The least margin (mV) among the rows whose device path matches PATTERN
+proc ::headroom::least {rows pattern} {
+    set group {}
+    foreach row $rows {
+        if {[regexp $pattern [lindex $row 0]]} { lappend group [lindex $row 3] }
+    }
+    if {[llength $group] == 0} { error "no device matches $pattern" }
+    return [tcl::mathfunc::min {*}$group]
+}
+
 # Leaf instance names of the switches, keepers and gates in the sizing rows, which
 # are meant to sit out of saturation
 proc ::headroom::fixed_leaves {rows_path} {

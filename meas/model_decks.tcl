@@ -56,8 +56,8 @@ proc ::modeldecks::preamble {title header netlist levels} {
 # One gm_unit: differential input swept with the outputs held at vcm, then the
 # differential output swept with the input at vcm, then the phase of its Gm at
 # each range's nominal cutoff. Current into each output is taken from the sense
-# source that holds it.
-proc ::modeldecks::unit {header netlist levels range vsweep step vout} {
+# source that holds it. CELL is the unit's subcircuit, gm_unit or gm_unit_g1.
+proc ::modeldecks::unit {header netlist levels range vsweep step vout {cell gm_unit}} {
     set text [preamble "lazgmc model: unit sweeps" $header $netlist $levels]
     append text [supply $range 1]
     append text "
@@ -70,7 +70,7 @@ eoutp outp_drive hold o 0 0.5
 eoutn outn_drive hold o 0 -0.5
 vsensep outp_drive outp dc 0
 vsensen outn_drive outn dc 0
-xunit inp inn outp outn vcm vbn vbnc vbp vbpc vdd 0 gm_unit
+xunit inp inn outp outn vcm vbn vbnc vbp vbpc vdd 0 $cell
 
 .control
 set num_threads=1
@@ -101,8 +101,9 @@ print unit_phase_4mhz_deg
 # its two sides swing by +-1/2, so each side's capacitance is 2 Im(I) / w and its
 # conductance 2 Re(I), where I is the current that the source drives into the p side.
 # With BUFFER set, the deck also sweeps the buffer from node yb for its gain and bandwidth.
-# CODE, when given, drives the trim pins in place of the default code.
-proc ::modeldecks::nodes {header netlist levels opened range frequency {buffer 0} {code ""}} {
+# CODE, when given, drives the trim pins in place of the default code. SPOTS lists
+# more frequencies at which the x nodes' conductances are printed (g_xa_2mhz, ...).
+proc ::modeldecks::nodes {header netlist levels opened range frequency {buffer 0} {code ""} {spots {}}} {
     set text [preamble "lazgmc model: node admittances" $header $netlist $levels]
     append text ".include $opened\n"
     append text [supply $range 1]
@@ -135,6 +136,17 @@ let g_$node = -2 * real(i(v$node))
 print c_$node g_$node
 alter v$node acmag=0
 "
+    }
+    foreach spot $spots {
+        set tag [format %gmhz [expr {$spot / 1e6}]]
+        foreach node {xa xb} {
+            append text "alter v$node acmag=1
+ac lin 1 $spot $spot
+let g_${node}_$tag = -2 * real(i(v$node))
+print g_${node}_$tag
+alter v$node acmag=0
+"
+        }
     }
     if {$buffer} {
         append text "alter vyb acmag=1

@@ -2,6 +2,8 @@
 # make crossings: each block's shortest benches at the corners of records/crossings.toml,
 # one signoff sim a bench and corner, logs in build/crossings/, every row line gathered
 # into build/crossings/summary.txt. A run that does not finish fails the target.
+#   tclsh records/crossings.tcl ?CORNER ...?      all corners, or those named
+# Corners run side by side, JOBS at a time (default 4), each in its own run folder.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -11,23 +13,13 @@ set samples [dict create offset 30]
 set out build/crossings
 file mkdir $out
 
-set corners {}
-set f [open $config]
-set inside 0
-foreach line [split [read $f] \n] {
-    if {[regexp {^\[\[corner\]\]} $line]} { set inside 1; continue }
-    if {[regexp {^\[} $line]} { set inside 0 }
-    if {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} { lappend corners $name }
-}
-close $f
-if {[llength $corners] == 0} { puts stderr "crossings: no corner in $config"; exit 1 }
-if {[llength $argv] > 0} { set corners $argv }
-
-set summary [open $out/summary.txt w]
-set failed 0
-foreach corner $corners {
+# one corner, every bench in turn: its lines go to build/crossings/CORNER.summary
+proc run_corner {corner} {
+    global config benches samples out
+    set summary [open $out/$corner.summary w]
+    set failed 0
     foreach bench $benches {
-        set cmd [list signoff sim $config $bench --corner $corner]
+        set cmd [list signoff sim $config $bench --corner $corner --out $out/run_$corner]
         if {[dict exists $samples $bench]} { lappend cmd --samples [dict get $samples $bench] }
         set log $out/$corner.$bench.log
         set status ok
@@ -50,6 +42,67 @@ foreach corner $corners {
         puts "$corner $bench: $status"
         flush $summary
     }
+    close $summary
+    return $failed
+}
+
+if {[lindex $argv 0] eq "--worker"} {
+    exit [expr {[run_corner [lindex $argv 1]] > 0}]
+}
+
+set corners {}
+set f [open $config]
+set inside 0
+foreach line [split [read $f] \n] {
+    if {[regexp {^\[\[corner\]\]} $line]} { set inside 1; continue }
+    if {[regexp {^\[} $line]} { set inside 0 }
+    if {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} { lappend corners $name }
+}
+close $f
+if {[llength $corners] == 0} { puts stderr "crossings: no corner in $config"; exit 1 }
+if {[llength $argv] > 0} { set corners $argv }
+set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 4}]
+foreach corner $corners { file delete $out/$corner.summary }
+
+# worker pool: each corner in a child of this script, JOBS at a time
+set waiting $corners
+set running 0
+set failed 0
+proc start_next {} {
+    global waiting running jobs root
+    while {$running < $jobs && [llength $waiting] > 0} {
+        set corner [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+        set pipe [open |[list [info nameofexecutable] [file join $root records crossings.tcl] --worker $corner 2>@1] r]
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list worker_output $pipe $corner]
+        incr running
+    }
+}
+proc worker_output {pipe corner} {
+    global running failed done
+    if {[gets $pipe line] >= 0} { puts $line; return }
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe}]} { incr failed }
+    incr running -1
+    start_next
+    if {$running == 0} { set done 1 }
+}
+start_next
+vwait done
+
+# summary in the corners' order; a corner whose worker wrote nothing counts as failed
+set summary [open $out/summary.txt w]
+foreach corner $corners {
+    if {![file exists $out/$corner.summary]} {
+        puts $summary "$corner | FAILED TO RUN: no summary"
+        incr failed
+        continue
+    }
+    set fh [open $out/$corner.summary]
+    puts -nonewline $summary [read $fh]
+    close $fh
 }
 close $summary
 puts "crossings: summary in $out/summary.txt"

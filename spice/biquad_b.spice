@@ -3,7 +3,7 @@
 * and gq damps y. Inversions are made by crossing the output pair.
 * trim6..trim0 scale both nodes.
 .subckt biquad_b inp inn yp yn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd vss
-xg1 inp inn xp xn vcm vbn vbnc vbp vbpc vdd vss gm_unit
+xg1 inp inn xp xn vcm vbn vbnc vbp vbpc vdd vss gm_unit_g1
 xg2 xp xn yp yn vcm vbn vbnc vbp vbpc vdd vss gm_unit
 xg3 yp yn xn xp vcm vbn vbnc vbp vbpc vdd vss gm_unit
 xgq yp yn yn yp vcm vbn vbnc vbp vbpc vdd vss gm_unit

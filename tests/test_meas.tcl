@@ -481,3 +481,18 @@ test noise_absolute_path {
         vn_uvrms=[file join $folder noise.dat]]
     expr {[lindex $result 0] == 0 && [dict exists [::meastest::figures [lindex $result 1]] vn_uvrms]}
 }
+
+# Least margin of a device group (meas/headroom.tcl)
+source [file join meas headroom.tcl]
+
+test headroom_least_group_both_orders {
+    set rows {{n.xdut.xbuf.xmbc_pa 0.10 0.13 -30.0} {n.xdut.xbuf.xmbi_pa 0.22 0.13 90.0}
+        {n.xdut.xbuf.xmbg_na 0.20 0.13 70.0} {n.xdut.xa.xg1.xgm.xmnc_pa 0.11 0.12 -10.0}}
+    set forward [::headroom::least $rows {\.xbuf\.xmb[cg]_}]
+    set backward [::headroom::least [lreverse $rows] {\.xbuf\.xmb[cg]_}]
+    expr {$forward == -30.0 && $backward == -30.0
+        && [::headroom::least $rows {\.xgm\.xmnc_}] == -10.0}
+}
+test_error headroom_least_no_device_refused {*no device matches*} {
+    ::headroom::least {{n.xdut.xbuf.xmbi_pa 0.22 0.13 90.0}} {\.xgm\.xmnc_}
+}

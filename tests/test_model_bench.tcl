@@ -81,14 +81,22 @@ test model_deck_unit_known {
         && [near [dict get $curve a3] -20e-6 0.2e-6] && [near $gout 0.5e-6 1e-9]}
 }
 
-test model_deck_nodes_known {
-    set folder [file join $::benchtest::scratch nodes]
+# A run folder with both stand-in biquads opened at their x nodes; the opened netlist's path
+proc ::benchtest::opened {folder} {
+    variable cells
+    variable cases
     file mkdir $folder
     set opened [file join $folder opened.spice]
     set handle [open $opened w]
-    puts $handle [::modeldecks::open_nodes [::meas::slurp $::benchtest::cells] biquad_a biquad_a_nodes]
-    puts $handle [::modeldecks::open_nodes [::meas::slurp [file join $::benchtest::cases fake_biquad_b.spice]] biquad_b biquad_b_nodes]
+    puts $handle [::modeldecks::open_nodes [::meas::slurp $cells] biquad_a biquad_a_nodes]
+    puts $handle [::modeldecks::open_nodes [::meas::slurp [file join $cases fake_biquad_b.spice]] biquad_b biquad_b_nodes]
     close $handle
+    return $opened
+}
+
+test model_deck_nodes_known {
+    set folder [file join $::benchtest::scratch nodes]
+    set opened [::benchtest::opened $folder]
     set log [::modeldecks::run $folder nodes [::modeldecks::nodes $::benchtest::header $::benchtest::cells [list [file join [pwd] benches trim_code.spice]] $opened 0 1e6 1]]
     set names {vcm_v c_xa g_xa c_ya g_ya c_xb g_xb c_yb g_yb buf_gain_db buf_bw_hz}
     set values [::modeldecks::printed $log $names nodes]
@@ -99,6 +107,15 @@ test model_deck_nodes_known {
     }
     expr {$ok && [near [dict get $values buf_gain_db] [expr {20 * log10(0.8)}] 0.01]
         && [near [dict get $values buf_bw_hz] [expr {1.0 / (2 * acos(-1) * 2e3 * 1e-12)}] 1e6]}
+}
+
+test model_deck_nodes_spots_known {
+    set folder [file join $::benchtest::scratch nodes_spots]
+    set opened [::benchtest::opened $folder]
+    set log [::modeldecks::run $folder nodes [::modeldecks::nodes $::benchtest::header $::benchtest::cells [list [file join [pwd] benches trim_code.spice]] $opened 1 4e6 0 "" {2e6 8e6}]]
+    set values [::modeldecks::printed $log {g_xa_2mhz g_xb_2mhz g_xa_8mhz g_xb_8mhz} nodes]
+    expr {[near [dict get $values g_xa_2mhz] 1e-6 1e-8] && [near [dict get $values g_xa_8mhz] 1e-6 1e-8]
+        && [near [dict get $values g_xb_2mhz] 4e-6 4e-8] && [near [dict get $values g_xb_8mhz] 4e-6 4e-8]}
 }
 
 test_error model_open_nodes_needs_x {*has no node xp*} {
