@@ -99,18 +99,6 @@ proc top_of {rows} {
     return $y
 }
 
-# Dummies at both ends of a group tie to taps reaching the rail edge at y. N-well
-# taps are 1 um wide, as the kit's ntap1 must be (NBL.a).
-proc tie_ends {row kind y} {
-    set width [expr {$kind eq "n" ? 1.0 : 0.6}]
-    if {[dict get [lindex $row 0] dummy]} {
-        tie_dummy [lindex $row 0] $kind left $y $width
-    }
-    if {[dict get [lindex $row end] dummy]} {
-        tie_dummy [lindex $row end] $kind right $y $width
-    }
-}
-
 # outline of the left block, which holds rows above the sinks
 
 set left_width 0

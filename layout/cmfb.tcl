@@ -70,6 +70,15 @@ proc same_size {names} {
     return [dict values $first]
 }
 
+# A dummy of a generated cell placed at its origin x y, as tie_dummy reads it: the
+# diffusion box from the gate box, 0.34 um wider at each end
+proc place_dummy {cell name x y gate side} {
+    place $cell $name $x $y 0 origin
+    lassign $gate gx1 gy1 gx2 gy2
+    return [dict create name $name x0 [expr {$x + $gx1 - 0.34}] x1 [expr {$x + $gx2 + 0.34}] \
+        y0 [expr {$y + $gy1}] y1 [expr {$y + $gy2}] side $side dummy 1]
+}
+
 if {[catch {
 
     read_netlist $netlist
@@ -165,6 +174,44 @@ if {[catch {
     set last [expr {$strips - 1}]
     set tap_xr [expr {$strip0 + $last * $pitch + ($strip0 - $tap_x)}]
 
+    # MIM corner and amplifier columns (x)
+
+    set mim_w [expr {$mb_x2 - $mb_x1}]
+    set mim_h [expr {$mb_y2 - $mb_y1}]
+    set mim_gap 1.2
+    set mimp_x1 0.6
+    set mimn_x1 [expr {$mimp_x1 + $mim_w + $mim_gap}]
+    set mim_x2 [expr {$mimn_x1 + $mim_w}]
+    set pin_outp [expr {$mimp_x1 + $mim_w / 2.0}]
+    set pin_outn [expr {$mimn_x1 + $mim_w / 2.0}]
+    set stack_x [expr {$mimp_x1 + $mim_w + $mim_gap / 2.0}]
+
+    # Each row of the amplifier ends in a dummy of its neighbour's size at both sides, tied
+    # to a tap column 0.6 um off its diffusion. The left tail dummy's column sits just
+    # inside the tail rail's left end.
+    set tail_width [expr {$tg_x2 - $tg_x1 + 0.76}]
+    set tail_gap 1.0
+    set tail_step [expr {$tail_width + $tail_gap}]
+    set x_midv [expr {$mim_x2 + 1.2}]
+    set tail_a [grid [expr {$x_midv + 1.2 + $tail_step + ($tail_width / 2.0) - ($tg_x1 + $tg_x2) / 2.0}]]
+    set tail_b [grid [expr {$tail_a + $tail_step}]]
+    set amp_c [expr {($tail_a + $tail_b) / 2.0}]
+    set col_pitch 5.0
+    for {set i 0} {$i < 4} {incr i} { set col($i) [grid [expr {$amp_c + $col_pitch * ($i - 1.5)}]] }
+    set pin_vcm [expr {($col(1) + $col(2)) / 2.0}]
+    set l_load [expr {$lg_x2 - $lg_x1}]
+    set l_pair [expr {$pg_x2 - $pg_x1}]
+    set load_d [expr {$l_load / 2.0 + 0.19}]
+    set pair_d [expr {$l_pair / 2.0 + 0.19}]
+    set pin_vcmfb [expr {$col(2) + $load_d}]
+    set pin_vdd [expr {$col(3) + $col_pitch / 2.0}]
+    set pin_vbn [expr {$tail_b + $tail_step + $tg_x2 + 0.34 + 1.2 + 1.0}]
+
+    # The right tap column, and the vss pin on it, move out past the amplifier where it
+    # is wider than the resistor array.
+    set tap_xr [grid [expr {max($tap_xr, $pin_vbn + 3.0)}]]
+    set pin_vss $tap_xr
+
     # Strip offsets of each resistor inside a pair of groups, for the two link ends
     set bottom_links {nb {4 5 0} pb {3 6 1} na {2 7 2} pa {1 8 3}}
     set top_links {pa {4 5 0} na {3 6 1} pb {2 7 2} nb {1 8 3}}
@@ -208,37 +255,6 @@ if {[catch {
     set y_outn [expr {$y_mid + 0.8}]
     set y_outp [expr {$y_mid + 1.6}]
 
-    # MIM corner and amplifier columns (x)
-
-    set mim_w [expr {$mb_x2 - $mb_x1}]
-    set mim_h [expr {$mb_y2 - $mb_y1}]
-    set mim_gap 1.2
-    set mimp_x1 0.6
-    set mimn_x1 [expr {$mimp_x1 + $mim_w + $mim_gap}]
-    set mim_x2 [expr {$mimn_x1 + $mim_w}]
-    set pin_outp [expr {$mimp_x1 + $mim_w / 2.0}]
-    set pin_outn [expr {$mimn_x1 + $mim_w / 2.0}]
-    set stack_x [expr {$mimp_x1 + $mim_w + $mim_gap / 2.0}]
-
-    set tail_width [expr {$tg_x2 - $tg_x1 + 0.76}]
-    set tail_gap 1.0
-    set x_midv [expr {$mim_x2 + 1.2}]
-    set tail_a [grid [expr {$x_midv + 1.0 + ($tail_width / 2.0) - ($tg_x1 + $tg_x2) / 2.0}]]
-    set tail_b [grid [expr {$tail_a + $tail_width + $tail_gap}]]
-    set amp_c [expr {($tail_a + $tail_b) / 2.0}]
-    set col_pitch 5.0
-    for {set i 0} {$i < 4} {incr i} { set col($i) [grid [expr {$amp_c + $col_pitch * ($i - 1.5)}]] }
-    set pin_vcm [expr {($col(1) + $col(2)) / 2.0}]
-    set l_load [expr {$lg_x2 - $lg_x1}]
-    set l_pair [expr {$pg_x2 - $pg_x1}]
-    set load_d [expr {$l_load / 2.0 + 0.19}]
-    set pair_d [expr {$l_pair / 2.0 + 0.19}]
-    set pin_vcmfb [expr {$col(2) + $load_d}]
-    set pin_vdd [expr {$col(3) + $col_pitch / 2.0}]
-    set pin_vbn [expr {$tail_b + $tail_width / 2.0 + 1.0}]
-    set pin_vss $tap_xr
-    if {$pin_vbn + 3.0 > $pin_vss} { error "the amplifier does not fit beside the MIMs" }
-
     # amplifier rows (y)
 
     set amp_y $y_mid
@@ -263,6 +279,11 @@ if {[catch {
     # tails, strips vss ct vss ct in Mct_a and ct vss ct vss in Mct_b
     place cmfb_tail Mct_a $tail_a $tail_y 0 origin
     place cmfb_tail Mct_b $tail_b $tail_y 0 origin
+    set tail_gate [list $tg_x1 $tg_y1 $tg_x2 $tg_y2]
+    set tail_l [place_dummy cmfb_tail Mdum_tail_l [expr {$tail_a - $tail_step}] $tail_y $tail_gate top]
+    set tail_r [place_dummy cmfb_tail Mdum_tail_r [expr {$tail_b + $tail_step}] $tail_y $tail_gate top]
+    tie_dummy $tail_l p left $amp_y
+    tie_dummy $tail_r p right $amp_y
     set strip_step [expr {($tg_x2 - $tg_x1 + 0.38) / $tail_nf}]
     set strip_y1 [expr {$tail_y + $tg_y1 + 0.07}]
     set strip_y2 [expr {$tail_y + $tg_y2 - 0.07}]
@@ -280,8 +301,11 @@ if {[catch {
             }
         }
     }
-    rect m1 [expr {$tail_a + $tg_x1 - 0.19}] [expr {$tail_bar - 0.08}] $pin_vbn [expr {$tail_bar + 0.08}]
-    via1 $pin_vbn $tail_bar
+    # The gate bar steps up to Metal2 at the end of Mct_b to pass over the right dummy.
+    set bar_end [expr {$tail_b + $tg_x2 + 0.19}]
+    rect m1 [expr {$tail_a + $tg_x1 - 0.19}] [expr {$tail_bar - 0.08}] $bar_end [expr {$tail_bar + 0.08}]
+    via1 $bar_end $tail_bar
+    rect m2 [expr {$bar_end - 0.15}] [expr {$tail_bar - 0.15}] [expr {$pin_vbn + 0.15}] [expr {$tail_bar + 0.15}]
     rect m2 [expr {$pin_vbn - 0.15}] $tail_bar [expr {$pin_vbn + 0.15}] $pin_y
 
     # tail rail, joined to the right tap column
@@ -315,6 +339,26 @@ if {[catch {
         via1 $x $bus([lindex $gate_net $i])
     }
 
+    # Pair dummies have no rail of their own: their plates reach sideways on Metal1 to
+    # the tail dummies' tap columns, which rise to the pair's height.
+    set pair_gate [list $pg_x1 $pg_y1 $pg_x2 $pg_y2]
+    set pair_l [place_dummy cmfb_pair Mdum_pair_l [expr {$col(0) - $col_pitch}] $pair_y $pair_gate top]
+    set pair_r [place_dummy cmfb_pair Mdum_pair_r [expr {$col(3) + $col_pitch}] $pair_y $pair_gate top]
+    foreach pair [list $pair_l $pair_r] tail [list $tail_l $tail_r] end {left right} {
+        lassign [dummy_plate $pair] y0 y1
+        if {$end eq "left"} {
+            set x0 [expr {[dict get $tail x0] - 1.2}]
+            set x1 [expr {[dict get $tail x0] - 0.6}]
+            set bridge [list $x0 [expr {[dict get $pair x0] + 0.02}]]
+        } else {
+            set x0 [expr {[dict get $tail x1] + 0.6}]
+            set x1 [expr {[dict get $tail x1] + 1.2}]
+            set bridge [list [expr {[dict get $pair x1] - 0.02}] $x1]
+        }
+        rect m1 $x0 [dict get $tail y1] $x1 $y1
+        rect m1 [lindex $bridge 0] $y0 [lindex $bridge 1] $y1
+    }
+
     # diode loads in one n-well
     for {set i 0} {$i < 4} {incr i} {
         set x $col($i)
@@ -330,14 +374,21 @@ if {[catch {
         rect m2 [expr {$xd - 0.15}] [expr {$bus([lindex $drain_net $i]) - 0.15}] [expr {$xd + 0.15}] $y2
         via1 $xd $bus([lindex $drain_net $i])
     }
-    tap n [expr {$col(0) - $load_d - 0.2}] [expr {$ntap_y - 0.15}] [expr {$pin_vdd + 0.3}] [expr {$ntap_y + 0.15}]
-    rect m1 [expr {$col(0) - $load_d - 0.25}] [expr {$ntap_y - 0.4}] [expr {$pin_vdd + 0.35}] [expr {$ntap_y + 0.4}]
-    rect nwell [expr {$col(0) + $lw_x1 - 0.4}] [expr {$load_y + $lw_y1}] [expr {$pin_vdd + 0.8}] [expr {$ntap_y + 0.8}]
+    set load_gate [list $lg_x1 $lg_y1 $lg_x2 $lg_y2]
+    set load_l [place_dummy cmfb_load Mdum_load_l [expr {$col(0) - $col_pitch}] $load_y $load_gate bottom]
+    set load_r [place_dummy cmfb_load Mdum_load_r [expr {$col(3) + $col_pitch}] $load_y $load_gate bottom]
+    tie_dummy $load_l n left [expr {$ntap_y + 0.15}] 1.0
+    tie_dummy $load_r n right [expr {$ntap_y + 0.15}] 1.0
+    set well_x1 [expr {[dict get $load_l x0] - 1.6}]
+    set well_x2 [expr {max($pin_vdd + 0.3, [dict get $load_r x1] + 1.6)}]
+    tap n [expr {$well_x1 + 0.07}] [expr {$ntap_y - 0.15}] [expr {$well_x2 - 0.07}] [expr {$ntap_y + 0.15}]
+    rect m1 $well_x1 [expr {$ntap_y - 0.4}] $well_x2 [expr {$ntap_y + 0.4}]
+    rect nwell [expr {$well_x1 - 0.4}] [expr {$load_y + $lw_y1}] [expr {$well_x2 + 0.4}] [expr {$ntap_y + 0.8}]
     via1 $pin_vdd $ntap_y
     rect m2 [expr {$pin_vdd - 0.15}] $ntap_y [expr {$pin_vdd + 0.15}] $pin_y
 
     # buses
-    rect m1 [expr {$x_midv - 0.15}] [expr {$bus(mid) - 0.15}] [expr {$col(3) + 0.15}] [expr {$bus(mid) + 0.15}]
+    rect m1 [expr {$col(0) - 0.15}] [expr {$bus(mid) - 0.15}] [expr {$col(3) + 0.15}] [expr {$bus(mid) + 0.15}]
     rect m1 [expr {$col(1) - 0.15}] [expr {$bus(vcm) - 0.15}] [expr {$col(2) + 0.15}] [expr {$bus(vcm) + 0.15}]
     rect m1 [expr {$col(0) + $pair_d - 0.15}] [expr {$bus(d1) - 0.15}] [expr {$col(3) + $load_d + 0.15}] [expr {$bus(d1) + 0.15}]
     rect m1 [expr {$col(1) + $pair_d - 0.15}] [expr {$bus(vcmfb) - 0.15}] [expr {$col(2) + $load_d + 0.15}] [expr {$bus(vcmfb) + 0.15}]
@@ -369,7 +420,7 @@ if {[catch {
     rect m2 [expr {$pin_outn - 0.15}] [expr {$y_outn - 0.15}] [expr {$pin_outn + 0.15}] $pin_y
     rect m2 [expr {[strip_x 3] - 0.15}] [expr {$y_mid - 0.15}] [expr {$x_midv + 0.15}] [expr {$y_mid + 0.15}]
     rect m2 [expr {$x_midv - 0.15}] [expr {$y_mid - 0.15}] [expr {$x_midv + 0.15}] [expr {$bus(mid) + 0.15}]
-    via1 $x_midv $bus(mid)
+    rect m2 [expr {$x_midv - 0.15}] [expr {$bus(mid) - 0.15}] [expr {$col(0) + 0.15}] [expr {$bus(mid) + 0.15}]
 
     # MIMs with top plates up to the outp and outn pins and joined bottom plates down to mid
     place cmfb_mim Ccm_p [expr {$mimp_x1 - $mb_x1}] [expr {$mim_y1 - $mb_y1}] 0 origin

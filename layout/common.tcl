@@ -425,6 +425,18 @@ proc tie_dummy {dev kind end y {width 0.6}} {
     rect metal1 [lindex $bridge 0] $y0 [lindex $bridge 1] $y1
 }
 
+# Dummies at both ends of a row tie to taps reaching the rail edge at y. N-well
+# taps are 1 um wide, as the kit's ntap1 must be (NBL.a).
+proc tie_ends {row kind y} {
+    set width [expr {$kind eq "n" ? 1.0 : 0.6}]
+    if {[dict get [lindex $row 0] dummy]} {
+        tie_dummy [lindex $row 0] $kind left $y $width
+    }
+    if {[dict get [lindex $row end] dummy]} {
+        tie_dummy [lindex $row end] $kind right $y $width
+    }
+}
+
 # Metal1 strap over the gate contacts of the given devices
 proc strap {devs} {
     set x0 [expr {[dict get [lindex $devs 0] x0] + 0.02}]

@@ -26,14 +26,29 @@ load gm
 
 # rows
 
-set tail_row {{Mt_pa Mt_pa} {Mt_na Mt_na} {Mt_nb Mt_nb} {Mt_pb Mt_pb}}
+# Every row ends in a dummy of its neighbour's size, so that no edge finger
+# belongs to one half alone.
+set tail_row {{Mdum_tail_l Mt_pa} {Mt_pa Mt_pa} {Mt_na Mt_na} {Mt_nb Mt_nb} {Mt_pb Mt_pb}
+    {Mdum_tail_r Mt_pb}}
 set input_row {{Mdum_l Min_pa} {Min_pa Min_pa} {Min_na Min_na} {Min_nb Min_nb}
     {Min_pb Min_pb} {Mdum_r Min_pa}}
-set ncasc_row {{Mnc_pa Mnc_pa} {Mnc_na Mnc_na} {Mnc_nb Mnc_nb} {Mnc_pb Mnc_pb}}
-set pcasc_row {{Mpc_pa Mpc_pa} {Mpc_na Mpc_na} {Mpc_nb Mpc_nb} {Mpc_pb Mpc_pb}}
-set load_row {{Mp_pa Mp_pa} {Mpf_pa Mpf_pa} {Mp_na Mp_na} {Mpf_na Mpf_na}
-    {Mpf_nb Mpf_nb} {Mp_nb Mp_nb} {Mpf_pb Mpf_pb} {Mp_pb Mp_pb}}
+set ncasc_row {{Mdum_ncasc_l Mnc_pa} {Mnc_pa Mnc_pa} {Mnc_na Mnc_na} {Mnc_nb Mnc_nb}
+    {Mnc_pb Mnc_pb} {Mdum_ncasc_r Mnc_pb}}
+set pcasc_row {{Mdum_pcasc_l Mpc_pa} {Mpc_pa Mpc_pa} {Mpc_na Mpc_na} {Mpc_nb Mpc_nb}
+    {Mpc_pb Mpc_pb} {Mdum_pcasc_r Mpc_pb}}
+set load_row {{Mdum_load_l Mp_pa} {Mp_pa Mp_pa} {Mpf_pa Mpf_pa} {Mp_na Mp_na} {Mpf_na Mpf_na}
+    {Mpf_nb Mpf_nb} {Mp_nb Mp_nb} {Mpf_pb Mpf_pb} {Mp_pb Mp_pb} {Mdum_load_r Mp_pb}}
 set gap 1.0
+
+# Each dummy ties to a tap column beside it, 0.6 um wide in the substrate and
+# 1 um in the n-well (NBL.a), 0.6 um off the row.
+set tie_p 1.2
+set tie_n 1.6
+
+# the devices of a row between its two dummies
+proc matched {row} {
+    return [lrange $row 1 end-1]
+}
 
 lassign [res_size Rs_a] res_w res_l
 if {[res_size Rs_b] ne [list $res_w $res_l]} {
@@ -58,9 +73,11 @@ dict for {net x} $offset {
 
 # outline
 
-set nmos_half [expr {max([row_width $input_row $gap] / 2.0 + 1.3, $reach + 1.5)}]
-set pmos_half [expr {max([row_width $load_row $gap] / 2.0 + 1.0, $reach + 1.5)}]
-set width [expr {max([row_width $tail_row $gap] + 2.0, 2.0 * $nmos_half + 2.0, \
+set nmos_half [expr {max([row_width $input_row $gap] / 2.0 + 1.3,
+    [row_width $ncasc_row $gap] / 2.0 + $tie_p, $reach + 1.5)}]
+set pmos_half [expr {max([row_width $load_row $gap] / 2.0 + $tie_n,
+    [row_width $pcasc_row $gap] / 2.0 + $tie_n, $reach + 1.5)}]
+set width [expr {max([row_width $tail_row $gap] + 2.0 * $tie_p + 1.6, 2.0 * $nmos_half + 2.0, \
     2.0 * $pmos_half + 3.0)}]
 set width [expr {ceil($width * 100.0) / 100.0}]
 set cx [grid [expr {$width / 2.0}]]
@@ -77,10 +94,11 @@ track tail sn 1.5
 track tail sp 2.2
 set tails [place_row $tail_row $cx 2.8 top $gap]
 route_contacts $tails tail down {vss 0.7}
-set tail_strap [strap $tails]
+set tail_strap [strap [matched $tails]]
 set y [dict get [lindex $tails 0] y1]
 tap_rail p 0.5 [expr {$y + 1.1}] [expr {$width - 0.5}] [expr {$y + 1.7}]
 set rail_tail [expr {$y + 1.4}]
+tie_ends $tails p [expr {$rail_tail + 0.3}]
 
 # degeneration: Rs_a above Rs_b, both with their first node on the left
 
@@ -128,10 +146,7 @@ set rail_input [expr {$y + 2.6}]
 tap_rail p [expr {$cx - $nmos_half}] [expr {$rail_input - 0.3}] \
     [expr {$cx + $nmos_half}] [expr {$rail_input + 0.3}]
 
-# Dummies tie to a tap column at each end of the row, which runs up
-# into the rail above.
-tie_dummy [lindex $inputs 0] p left [expr {$rail_input + 0.3}]
-tie_dummy [lindex $inputs end] p right [expr {$rail_input + 0.3}]
+tie_ends $inputs p [expr {$rail_input + 0.3}]
 
 # nmos cascodes
 
@@ -142,11 +157,12 @@ foreach net {dn dp outn outp} {
 }
 set ncascs [place_row $ncasc_row $cx [expr {$y - 0.1}] top $gap]
 route_contacts $ncascs ncasc down
-set ncasc_strap [strap $ncascs]
+set ncasc_strap [strap [matched $ncascs]]
 set y [dict get [lindex $ncascs 0] y1]
 set rail_ncasc [expr {$y + 1.4}]
 tap_rail p [expr {$cx - $nmos_half}] [expr {$rail_ncasc - 0.3}] \
     [expr {$cx + $nmos_half}] [expr {$rail_ncasc + 0.3}]
+tie_ends $ncascs p [expr {$rail_ncasc + 0.3}]
 
 # pmos cascodes: gates down, drains and sources up
 
@@ -155,7 +171,8 @@ set rail_well [expr {$well_y0 + 0.9}]
 tap_rail n [expr {$cx - $pmos_half}] [expr {$rail_well - 0.5}] \
     [expr {$cx + $pmos_half}] [expr {$rail_well + 0.5}]
 set pcascs [place_row $pcasc_row $cx [expr {$rail_well + 1.3}] bottom $gap]
-set pcasc_strap [strap $pcascs]
+set pcasc_strap [strap [matched $pcascs]]
+tie_ends $pcascs n [expr {$rail_well - 0.5}]
 set y [dict get [lindex $pcascs 0] y1]
 foreach net {outn outp un up} {
     set y [expr {$y + 0.7}]
@@ -180,6 +197,7 @@ set rail_top [expr {$y + 2.3}]
 route_contacts $loads load up [list vdd $rail_top]
 tap_rail n [expr {$cx - $pmos_half}] [expr {$rail_top - 0.5}] \
     [expr {$cx + $pmos_half}] [expr {$rail_top + 0.5}]
+tie_ends $loads n [expr {$rail_top + 0.5}]
 set well_y1 [expr {$rail_top + 0.9}]
 rect nwell [expr {$cx - $pmos_half - 0.4}] $well_y0 [expr {$cx + $pmos_half + 0.4}] $well_y1
 set height [grid [expr {$well_y1 + 0.7}]]
@@ -236,12 +254,20 @@ foreach net {vbp vcmfb} {
     land $net track 0 load_gate
 }
 
-# Straps of the cascodes reach sideways to their risers.
+# The cascode straps reach their risers on Metal2, since a Metal1 strap would
+# run into the plate of the dummy beyond the row's end.
 foreach {net box} [list vbnc $ncasc_strap vbpc $pcasc_strap] {
     lassign $box x0 y0 x1 y1
     set x $riser_column($net)
-    rect metal1 [expr {min($x0, $x - 0.3)}] $y0 [expr {max($x1, $x + 0.3)}] $y1
-    land $net metal1 [expr {($y0 + $y1) / 2.0}]
+    set y [expr {($y0 + $y1) / 2.0}]
+    if {$x > $x1} {
+        set end [expr {$x1 - 0.3}]
+    } else {
+        set end [expr {$x0 + 0.3}]
+    }
+    cut via1 $end $y
+    rect metal2 [expr {min($end, $x) - 0.25}] [expr {$y - 0.15}] [expr {max($end, $x) + 0.25}] [expr {$y + 0.15}]
+    land $net metal2 $y
 }
 
 foreach y [list 0.7 $rail_tail $rail_input $rail_ncasc] {
