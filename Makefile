@@ -22,6 +22,7 @@ include cells/netlist.mk
 # biquad_a is a listed cell, so its netlist carries the gm_unit it is built from and
 # the LVS views of its leaves, without their wire-load estimates
 BIQUAD_A_PARTS := spice/gm_unit.spice spice/biquad_a.spice \
+	$(NETLIST_DIR)/gm_b.lvs.spice $(NETLIST_DIR)/gm_g1.lvs.spice \
 	$(NETLIST_DIR)/gm.lvs.spice $(NETLIST_DIR)/cmfb.lvs.spice $(NETLIST_DIR)/capbank_a.lvs.spice
 build/netlists/biquad_a.lvs.spice: $(BIQUAD_A_PARTS)
 	@mkdir -p $(@D)

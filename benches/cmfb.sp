@@ -31,7 +31,7 @@ vinj_yan sense_yan yan dc 0 ac 1
 iinj_yap 0 sense_yap dc 0 ac 0
 iinj_yan 0 sense_yan dc 0 ac 0
 xl3_ya yap yan hold_ya hold_ya vcm_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm_unit
-xl1_ya yap yan hold_ya hold_ya vcm_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm_unit
+xl1_ya yap yan hold_ya hold_ya vcm_ya vbn_ya vbnc_ya vbp_ya vbpc_ya vdd 0 gm_unit_g1
 * trim pins at the default code, the untuned filter
 xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
 xbank_ya hold_ya hold_ya yap yan range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn_ya vdd 0 capbank_a
@@ -55,9 +55,9 @@ xbank_xa xap xan hold_xa hold_xa range trim6 trim5 trim4 trim3 trim2 trim1 trim0
 * node xb: g1 from ya, g3 from yb (both held); load g2 of biquad_b
 xbias_xb iref_xb enable vcm_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vbbc_xb vdd 0 bias
 ehold_xb hold_xb 0 vcm_xb 0 1
-xg1_xb hold_xb hold_xb xbp xbn fb1_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vdd 0 gm
+xg1_xb hold_xb hold_xb xbp xbn fb1_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vdd 0 gm_g1
 xc1_xb sense_xbp sense_xbn vcm_xb fb1_xb vbn_xb vdd 0 cmfb
-xg3_xb hold_xb hold_xb xbn xbp fb3_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vdd 0 gm
+xg3_xb hold_xb hold_xb xbn xbp fb3_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vdd 0 gm_b
 xc3_xb sense_xbn sense_xbp vcm_xb fb3_xb vbn_xb vdd 0 cmfb
 lhold_xbp xbp hold_xb 1meg
 lhold_xbn xbn hold_xb 1meg
@@ -65,15 +65,15 @@ vinj_xbp sense_xbp xbp dc 0 ac 1
 vinj_xbn sense_xbn xbn dc 0 ac 1
 iinj_xbp 0 sense_xbp dc 0 ac 0
 iinj_xbn 0 sense_xbn dc 0 ac 0
-xl2_xb xbp xbn hold_xb hold_xb vcm_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vdd 0 gm_unit
+xl2_xb xbp xbn hold_xb hold_xb vcm_xb vbn_xb vbnc_xb vbp_xb vbpc_xb vdd 0 gm_unit_b
 xbank_xb xbp xbn hold_xb hold_xb range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn_xb vdd 0 capbank_b
 
 * node yb: g2 from xb (held), gq from yb itself; loads g3 of biquad_b and the buffer
 xbias_yb iref_yb enable vcm_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vbbc_yb vdd 0 bias
 ehold_yb hold_yb 0 vcm_yb 0 1
-xg2_yb hold_yb hold_yb ybp ybn fb2_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 gm
+xg2_yb hold_yb hold_yb ybp ybn fb2_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 gm_b
 xc2_yb sense_ybp sense_ybn vcm_yb fb2_yb vbn_yb vdd 0 cmfb
-xgq_yb ybp ybn ybn ybp fbq_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 gm
+xgq_yb ybp ybn ybn ybp fbq_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 gm_b
 xcq_yb sense_ybn sense_ybp vcm_yb fbq_yb vbn_yb vdd 0 cmfb
 lhold_ybp ybp hold_yb 1meg
 lhold_ybn ybn hold_yb 1meg
@@ -81,7 +81,7 @@ vinj_ybp sense_ybp ybp dc 0 ac 1
 vinj_ybn sense_ybn ybn dc 0 ac 1
 iinj_ybp 0 sense_ybp dc 0 ac 0
 iinj_ybn 0 sense_ybn dc 0 ac 0
-xl3_yb ybp ybn hold_yb hold_yb vcm_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 gm_unit
+xl3_yb ybp ybn hold_yb hold_yb vcm_yb vbn_yb vbnc_yb vbp_yb vbpc_yb vdd 0 gm_unit_b
 xbuf_yb ybp ybn outp outn outp outn vbn_yb vbbc_yb enable vdd 0 buffer
 xbank_yb hold_yb hold_yb ybp ybn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn_yb vdd 0 capbank_b
 xcload outp outn cap_cmim w=25.77u l=25.77u m=1

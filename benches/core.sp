@@ -21,7 +21,8 @@ xbias iref enable vcm vbn vbnc vbp vbpc vbbc vdd 0 bias
 xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code
 xdut inp inn yap yan range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vbn vbnc vbp vbpc vdd 0 biquad_a
 
-* next stage: g1 of biquad_b, its outputs joined where biquad_b's x node would hold them
+* next stage: a drawn unit for g1 of biquad_b (the same input pair; gm_g1 is not drawn),
+* its outputs joined where biquad_b's x node would hold them
 xload yap yan xbl xbl vcm vbn vbnc vbp vbpc vdd 0 gm_unit
 
 vnominal nominal 0 {fc_mhz * 1e6}

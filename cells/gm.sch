@@ -12,7 +12,7 @@ T {Mnc: NMOS cascodes, gm/ID 22 at L 0.5, 10 uA each, keep gx small} 2160 370 0 
 T {Min: input pair, gm/ID 10 at L 3, 10 uA each, 17 um2 each, Vgs room for the cascode} 2160 500 0 0 0.3 0.3 {layer=4}
 T {Mt: tails, gm/ID 18 at L 5, 10 uA each, 234 um2 each for the tail offset term} 2160 640 0 0 0.3 0.3 {layer=4}
 T {Rs: 15.2 kOhm in two halves, k = gm Rs/2 = 1.5, Gm 80 uS} 1140 700 0 0 0.3 0.3 {layer=4}
-T {Cc: 0.1 pF MIM across Rs; its phase lead cancels the unit's 0.8 ns of excess phase, so each section's Q holds over the trim code at 4 MHz} 1140 730 0 0 0.3 0.3 {layer=4}
+T {Cc: 26 fF MIM across Rs; its lead holds biquad A's Q over the trim code (biquad B's gm_b and gm_g1 take 0.1 pF for their higher Q)} 1140 730 0 0 0.3 0.3 {layer=4}
 T {wire load} 2700 -20 0 0 0.4 0.4 {}
 T {layout estimates, left out of LVS} 2700 10 0 0 0.3 0.3 {layer=4}
 N 660 60 660 90 {lab=vdd}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1700 580 0 0 {name=l56 lab=sn}
 C {devices/lab_pin.sym} 660 60 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 780 740 0 0 {name=l58 lab=vss}
 C {sg13g2_pr/rppd.sym} 1160 630 0 0 {name=Rs_a w=0.5e-6 l=14.58e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1300 530 0 0 {name=Cc model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 530 0 0 {name=Cc model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 500 2 0 {name=l90 lab=sp}
 C {devices/lab_pin.sym} 1300 560 2 0 {name=l91 lab=sn}
 C {sg13g2_pr/rppd.sym} 1440 630 2 0 {name=Rs_b w=0.5e-6 l=14.58e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}

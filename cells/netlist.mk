@@ -27,12 +27,13 @@ $(NETLIST_SIM): $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym cells/xschemrc
 $(NETLIST_LVS): $(NETLIST_DIR)/%.lvs.spice: cells/%.sch cells/%.sym cells/xschemrc
 	$(call NETLIST_RECIPE,set lvs_ignore 1)
 
-# g1 of each biquad: gm with a shorter Rs, typed out from gm's netlists
-NETLIST_VARIANTS := $(NETLIST_DIR)/gm_g1.spice $(NETLIST_DIR)/gm_g1.lvs.spice
+# variants of gm with another Rs or Cc (biquad B's units), typed out from gm's netlists
+GM_VARIANTS := gm_b gm_g1
+NETLIST_VARIANTS := $(GM_VARIANTS:%=$(NETLIST_DIR)/%.spice) $(GM_VARIANTS:%=$(NETLIST_DIR)/%.lvs.spice)
 netlists: $(NETLIST_VARIANTS)
 
-$(NETLIST_DIR)/gm_g1.spice: $(NETLIST_DIR)/gm.spice cells/gm_g1.tcl
-	tclsh cells/gm_g1.tcl $< $@
+$(GM_VARIANTS:%=$(NETLIST_DIR)/%.spice): $(NETLIST_DIR)/%.spice: $(NETLIST_DIR)/gm.spice cells/gm_variant.tcl
+	tclsh cells/gm_variant.tcl $* $< $@
 
-$(NETLIST_DIR)/gm_g1.lvs.spice: $(NETLIST_DIR)/gm.lvs.spice cells/gm_g1.tcl
-	tclsh cells/gm_g1.tcl $< $@
+$(GM_VARIANTS:%=$(NETLIST_DIR)/%.lvs.spice): $(NETLIST_DIR)/%.lvs.spice: $(NETLIST_DIR)/gm.lvs.spice cells/gm_variant.tcl
+	tclsh cells/gm_variant.tcl $* $< $@

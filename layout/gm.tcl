@@ -26,18 +26,18 @@ load gm
 
 # rows
 
-# Every row ends in a dummy of its neighbour's size, so that no edge finger
-# belongs to one half alone.
-set tail_row {{Mdum_tail_l Mt_pa} {Mt_pa Mt_pa} {Mt_na Mt_na} {Mt_nb Mt_nb} {Mt_pb Mt_pb}
-    {Mdum_tail_r Mt_pb}}
+# Every row ends in a one-finger dummy of its neighbour's finger, so that no
+# edge finger belongs to one half alone.
+set tail_row {{Mdum_tail_l Mt_pa 1} {Mt_pa Mt_pa} {Mt_na Mt_na} {Mt_nb Mt_nb} {Mt_pb Mt_pb}
+    {Mdum_tail_r Mt_pb 1}}
 set input_row {{Mdum_l Min_pa} {Min_pa Min_pa} {Min_na Min_na} {Min_nb Min_nb}
     {Min_pb Min_pb} {Mdum_r Min_pa}}
-set ncasc_row {{Mdum_ncasc_l Mnc_pa} {Mnc_pa Mnc_pa} {Mnc_na Mnc_na} {Mnc_nb Mnc_nb}
-    {Mnc_pb Mnc_pb} {Mdum_ncasc_r Mnc_pb}}
-set pcasc_row {{Mdum_pcasc_l Mpc_pa} {Mpc_pa Mpc_pa} {Mpc_na Mpc_na} {Mpc_nb Mpc_nb}
-    {Mpc_pb Mpc_pb} {Mdum_pcasc_r Mpc_pb}}
-set load_row {{Mdum_load_l Mp_pa} {Mp_pa Mp_pa} {Mpf_pa Mpf_pa} {Mp_na Mp_na} {Mpf_na Mpf_na}
-    {Mpf_nb Mpf_nb} {Mp_nb Mp_nb} {Mpf_pb Mpf_pb} {Mp_pb Mp_pb} {Mdum_load_r Mp_pb}}
+set ncasc_row {{Mdum_ncasc_l Mnc_pa 1} {Mnc_pa Mnc_pa} {Mnc_na Mnc_na} {Mnc_nb Mnc_nb}
+    {Mnc_pb Mnc_pb} {Mdum_ncasc_r Mnc_pb 1}}
+set pcasc_row {{Mdum_pcasc_l Mpc_pa 1} {Mpc_pa Mpc_pa} {Mpc_na Mpc_na} {Mpc_nb Mpc_nb}
+    {Mpc_pb Mpc_pb} {Mdum_pcasc_r Mpc_pb 1}}
+set load_row {{Mdum_load_l Mp_pa 1} {Mp_pa Mp_pa} {Mpf_pa Mpf_pa} {Mp_na Mp_na} {Mpf_na Mpf_na}
+    {Mpf_nb Mpf_nb} {Mp_nb Mp_nb} {Mpf_pb Mpf_pb} {Mp_pb Mp_pb} {Mdum_load_r Mp_pb 1}}
 set gap 1.0
 
 # Each dummy ties to a tap column beside it, 0.6 um wide in the substrate and

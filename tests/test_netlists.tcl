@@ -6,6 +6,7 @@ namespace eval ::netlisttest {
     # Port order is what the SPICE above the leaves instantiates by position
     variable ports {
         gm        {inp inn outp outn vcmfb vbn vbnc vbp vbpc vdd vss}
+        gm_b      {inp inn outp outn vcmfb vbn vbnc vbp vbpc vdd vss}
         gm_g1     {inp inn outp outn vcmfb vbn vbnc vbp vbpc vdd vss}
         cmfb      {outp outn vcm vcmfb vbn vdd vss}
         capbank_a {xp xn yp yn range trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn vdd vss}
@@ -13,7 +14,7 @@ namespace eval ::netlisttest {
         bias      {iref enable vcm vbn vbnc vbp vbpc vbbc vdd vss}
         buffer    {inp inn fbp fbn outp outn vbn vbc enable vdd vss}
     }
-    variable wire_loads {gm 4 gm_g1 4 cmfb 2 capbank_a 0 capbank_b 0 bias 5 buffer 2}
+    variable wire_loads {gm 4 gm_b 4 gm_g1 4 cmfb 2 capbank_a 0 capbank_b 0 bias 5 buffer 2}
 }
 
 # Helpers
@@ -162,19 +163,23 @@ foreach {cell ports} $::netlisttest::ports {
     }
 }
 
-# g1's variant: gm with the name and the Rs halves' length changed, nothing else
-test "netlists: gm_g1 is gm with a shorter Rs" {
-    set gm [::netlisttest::statements gm.spice]
-    set g1 [::netlisttest::statements gm_g1.spice]
-    set changed {}
-    foreach a $gm b $g1 {
-        if {$a ne $b} { lappend changed [lindex $b 0] }
+# biquad B's variants: gm with the name, the Rs halves' length and Cc changed, nothing else
+foreach {variant rs cc} {gm_b 14.58 8.1 gm_g1 13.74 8.1} {
+    test "netlists: $variant is gm with its own Rs and Cc" {
+        set gm [::netlisttest::statements gm.spice]
+        set other [::netlisttest::statements $variant.spice]
+        set changed {}
+        foreach a $gm b $other {
+            if {$a ne $b} { lappend changed [lindex $b 0] }
+        }
+        set resistor [lsearch -inline -regexp $other {^XRs_b }]
+        set cap [lsearch -inline -regexp $other {^XCc }]
+        expr {[llength $gm] == [llength $other] && [lindex $changed 0] eq ".subckt"
+            && [string match "*l=${rs}e-6*" $resistor] && [string match "*w=${cc}e-6 l=${cc}e-6*" $cap]
+            && [lsearch -not -inline -regexp [lrange $changed 1 end] {^X(Rs_[ab]|Cc)$}] eq ""}
     }
-    set rs [lsearch -inline -regexp $g1 {^XRs_a }]
-    expr {[llength $gm] == [llength $g1] && $changed eq {.subckt XRs_a XRs_b}
-        && [string match {*l=14.16e-6*} $rs]}
 }
-test_error "netlists: gm_g1 writer refuses a netlist without Rs" {*expected 1 and 2*} {
+test_error "netlists: gm variant writer refuses a netlist without Rs" {*expected 1, 2 and 1*} {
     set target [file join build netlists no_rs_g1.spice]
-    exec tclsh cells/gm_g1.tcl [file join tests cases netlists no_rs.spice] $target
+    exec tclsh cells/gm_variant.tcl gm_g1 [file join tests cases netlists no_rs.spice] $target
 }
