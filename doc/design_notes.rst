@@ -623,3 +623,110 @@ unit inputs. Its trim caps are small (9.9 fF for the LSB), and an off trim
 already adds its plate's own capacitance in series, so a trim that turns on adds
 noticeably less than its MIM: code 59 lands 1.5% below its design value, which
 puts code 0 at 0.709 of it. Both B nodes will rise once biquad_b is drawn.
+
+DC gain at the fast, hot crossings
+----------------------------------
+
+Failure: the ac bench at the crossing ff, 85 C, wcs passives, 1.32 V read a DC
+gain of -1.046 dB in both ranges on commit cf9f2a8 (``signoff sim
+records/crossings.toml ac --corner ff_wcs_hot_hi``, extracted core), against
+the specification's 1 dB, where the crossing record on commit 5d2532b had
+-0.912 dB. The same run on both commits, with each section's gain taken at
+100 Hz in the 4 MHz range, gives biquad A -0.358 and -0.414 dB, biquad B -0.362
+and -0.410 dB and the buffer -0.191 and -0.222 dB. All three lost some gain.
+
+Cause: one ``gm_unit`` swept with its outputs held at vcm (the model bench's
+unit deck, run on the netlists of both commits at that crossing) has the same
+Gm, 68.1 uS, but an output conductance of 1.42 uS on 5d2532b and 1.51 uS on
+cf9f2a8, 2.09% and 2.22% of Gm. Between the two the bias was redrawn and its
+cascode line retuned: vbnc rose from 0.787 V to 0.803 V while vcm rose from
+0.558 V to 0.565 V, so the NMOS cascode ``Mnc``, which sits below its Vdsat at
+the fast hot corners, lost another 9 mV of VDS. Mpf's finger count, the other
+change to ``gm`` in that span, moves the output conductance by under 0.01%. The
+buffer's 0.03 dB is its own cascodes', below their Vdsat there.
+
+Fix: g1 of biquad B is ``gm_g1``, the unit with Rs halves of 13.74 um in place
+of 14.58 um, typed out from gm's netlist by cells/gm_variant.tcl. g1 only scales
+the passband, so its Gm may exceed g3's by both biquads' node x loss without
+moving a pole: at ff_hot its Gm is 77.99 uS against the unit's 75.74 uS (+3.0%,
+headroom bench, commit ce94852). We took it in biquad B alone because biquad
+A's g1 is drawn, and a unit with a shorter Rs moves its own pins, so a second
+drawn unit would need its own floorplan. In ``signoff sim`` runs of the ac bench
+on commit ce94852 the DC gain reads -0.366 dB at ff_hot and -0.093 dB at
+ss_cold (-0.618 and -0.401 dB in the CI run on commit ef7e52c).
+
+Biquad A's Q over the trim code
+-------------------------------
+
+Failure: biquad A's Q moved by -3.24% at trim code 0 and +2.78% at code 127 at
+ss_cold in the 4 MHz range (ac bench, extracted core, CI run on commit ef7e52c),
+against the project's 2%. The cause given then was the cmfb sense strips' loss,
+which grows with frequency.
+
+Cause: runs of the ac bench at ss_cold on the extracted core of commit cf9f2a8,
+each with its netlist edited one way, put the strips' part at about half a
+point. With every one of the core's 270 sense-strip segments replaced by a
+resistor without capacitance, A's Q moves by -2.72% and +2.32%. With Cc taken
+out of A's four units it moves by -0.88% and +1.31%. Cc was sized against the
+unit's lag for biquad B, whose Q of 1.31 makes it 2.4 times as sensitive to the
+units' phase as A. In biquad A two other effects move Q the same way at
+ss_cold: Cc's lead is a fifth larger with the wcs rppd and MIM, and the C2/C1
+ratio itself drifts with the code, because node ya is 65% parasitic and its
+MIM, 10% larger at wcs, is a smaller part of it than of xa. At ff_hot the
+lag wins instead: without Cc, A's Q at code 0 reads +1.98% there.
+
+Fix: ``gm``, biquad A's drawn unit, takes a Cc of 4.1 um (26 fF), while
+biquad B's units keep 8.1 um as ``gm_b`` and ``gm_g1``. The edited runs gave
+-2.05% and +2.01% for 5.7 um, -1.77% and +1.85% for 5.0 um, and for 4.1 um
+-1.47% and +1.67% at ss_cold and +1.67% and -0.35% at ff_hot, the two ends in
+balance. On the redrawn core (commit ce94852, ``signoff sim`` of the ac bench)
+A's Q moves by -1.46% and +1.67% at ss_cold and at most +1.67% at ff_hot. The
+smaller lead raises A's Q at the default code by about 3% in the 4 MHz range
+(0.538 to 0.555 at tt in the edited run) and its largest deviation from
+Butterworth up to fc from 0.057 dB to 0.090 dB; the banks are calibrated again
+when biquad B is drawn.
+
+Sense strips' loss over frequency
+---------------------------------
+
+Each drawn Rcm half is 22 rppd strips of 89.5 um in series, so the extraction
+holds the sense network as a distributed RC line (about 0.1 fF of strip
+capacitance per um against 520 Ohm per um), where the schematic's one rppd puts
+its capacitance at its two ends. A side of the sense network in the drawn
+form (44 strips and Ccm, AC runs of one side at tt in a scratch deck with the
+kit's models) has 0.5 uS at DC, 1.05 uS at 2 MHz and 2.17 uS at 8 MHz, which
+is the rise that node xa shows in the extraction.
+
+A long RC line's conductance tends to sqrt(omega c / 2 r) whatever its length, so
+shorter or wider strips cannot lower the 8 MHz figure. A side of 1 MOhm gives
+1.12 and 2.10 uS at 2 and 8 MHz, 600 kOhm 1.68 and 2.05 uS, and 400 kOhm 2.57
+and 2.68 uS, flat but with five times the DC loss on every node. Bridging
+segments with their own Ccm helps only when each bridge is much larger than the
+strip capacitance beside it. One Ccm of 0.4 pF across each half gives 0.76 and
+2.78 uS (worse at 8 MHz), four of 0.8 pF give 0.59 and 1.48 uS, and only eleven
+of 2.2 pF, 24 pF of MIM a side, hold 0.53 to 0.65 uS. Since the strips take
+only half a point of biquad A's Q swing (previous note), the sense network is
+left as it is. The model bench prints each x node's conductance at 2 and 8 MHz
+(``g_xa_2mhz_us``, ``g_xa_8mhz_us``, ``g_xb_2mhz_us``, ``g_xb_8mhz_us``) at
+the five corners.
+
+End dummies on the gm and cmfb rows
+-----------------------------------
+
+The tail and load rows of ``gm`` had no end dummies, so the edge finger of each
+row belonged to the p side, and ``cmfb`` had none at all. The first cut put a
+dummy of the neighbour's full size at each end of every row: DRC and LVS were
+clean, but ``gm`` grew from 200 to 301 um and biquad_a to 1269 x 457 um
+(0.58 mm2). The dummies now have one finger of the neighbour's finger, as in the
+bias rows, which leaves ``gm`` at 215 x 60 um (with the smaller Cc) and
+biquad_a at 935 x 453 um. Traps met while drawing them, each fixed in
+layout/gm.tcl or layout/cmfb.tcl:
+
+- A gate strap over the whole row would have tied the dummies' gates to vbn,
+  vbnc or vbpc and so shorted those lines to a rail. The straps cover only the
+  devices between the dummies.
+- The gm cascodes' Metal1 links to the vbnc and vbpc risers crossed the right
+  dummy's plate, and the cmfb's vbn bar and its mid bus ran over or 0.1 um from
+  a dummy's contacts (M1 spacing). Those links run on Metal2.
+- The cmfb's pair row has no rail of its own. Its dummies tie sideways to the
+  tail dummies' tap columns, which reach up to the pair row.

@@ -41,9 +41,15 @@ from x to y, g3 back from y to x inverted, and gq damping y. With all units at
 Gm, w0 = Gm/sqrt(C1 C2) and Q = sqrt(C2/C1). In biquad A, g2 and gq share one
 `cmfb` on the small node y, which keeps that node's parasitic part inside what
 the trim leaves fixed. The `gm` cell is a split-tail NMOS
-pair with an rppd resistor between the sources, bridged by a 0.1 pF MIM whose
-phase lead cancels the unit's excess phase, NMOS and PMOS cascodes, and
-PMOS loads of which 40% follow the `cmfb` amplifier. The banks switch unit MIM
+pair with an rppd resistor between the sources, bridged by a small MIM Cc whose
+phase lead offsets the unit's excess phase, NMOS and PMOS cascodes, and
+PMOS loads of which 40% follow the `cmfb` amplifier. Every transistor row is
+drawn with a dummy at both ends. Biquad A's units are `gm` itself, with a Cc of
+26 fF; biquad B's are `gm_b`, the same cell with a Cc of 0.1 pF for its higher
+Q, and its g1 is `gm_g1`, which also has a shorter Rs, so that its Gm covers
+the DC loss of both biquads' x nodes and centres the passband gain (g1 sets the
+gain, not the poles). `gm_b` and `gm_g1` are typed out from gm's netlist by
+`tclsh cells/gm_variant.tcl`. The banks switch unit MIM
 capacitors to vss with NMOS switches, so each node's capacitance grows by four
 in the 1 MHz range.
 
