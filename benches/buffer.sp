@@ -32,6 +32,11 @@ vinj_n fbn outn dc 0 ac 1
 iinj_p 0 fbp dc 0 ac 0
 iinj_n 0 fbn dc 0 ac 0
 
+* KLU cannot factor the loop-break nodes, which touch only gates and a 0 V source,
+* and ngspice then falls back to a transient op at ss_cold, so this bench solves
+* with the sparse solver
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -7,7 +7,7 @@ E {}
 T {ports} 10 -20 0 0 0.4 0.4 {}
 T {bias: gate lines and vcm from iref, every branch from vdd to vss} 300 -60 0 0 0.4 0.4 {}
 T {enable} 260 -20 0 0 0.4 0.4 {}
-T {Mi, Men, Mep, Mc*: minimum size; with enable low they put vbn, vbnc, vbbc and vcm at vss, vbp and vbpc at vdd} 260 700 0 0 0.3 0.3 {layer=4}
+T {Mi, Men, Mep, Mc*: minimum size; with enable low they put vbn, vbnc, vbbc, vcm and tail at vss, vbp and vbpc at vdd} 260 700 0 0 0.3 0.3 {layer=4}
 T {reference} 520 -20 0 0 0.4 0.4 {}
 T {Mnrc: gm/ID 18 at L 1, 5 uA each, sets the sinks' cascode gate} 520 10 0 0 0.3 0.3 {layer=4}
 T {Mnr: from iref, gm/ID 18 at L 5, 5 uA each} 520 40 0 0 0.3 0.3 {layer=4}
@@ -24,8 +24,13 @@ T {Mps: copies Mpr finger for finger; Mpsc: cascode gm/ID 18 at L 0.5} 2020 10 0
 T {Rb: vcm about 0.2 V above the replica, the tail room; Mrep: diode at gm/ID 10 and L 3 like Min, 10 uA} 2020 40 0 0 0.3 0.3 {layer=4}
 T {Cvcm: 1.8 pF decoupling} 2020 70 0 0 0.3 0.3 {layer=4}
 T {cascode lines} 2660 -20 0 0 0.4 0.4 {}
-T {Mpn: copy of Mp density at Mpr finger width, 2 and 3 uA; Rbc lifts vbbc about 35 mV over vbnc, the buffer's own split} 2660 10 0 0 0.3 0.3 {layer=4}
+T {Mpn: copy of Mp density at Mpr finger width, 2 and 3 uA} 2660 10 0 0 0.3 0.3 {layer=4}
 T {Mncr: diodes at gm/ID 22 and L 0.5 like Mnc, 2.5 uA each; Rnc sets the input drains about 0.24 V over their sources} 2660 40 0 0 0.3 0.3 {layer=4}
+T {buffer cascode line} 2960 560 0 0 0.4 0.4 {}
+T {vbbc sits one Mbc VGS and Rbs over a copy of the buffer's tail node, so the buffer's cascode sources follow its input VGS} 2960 590 0 0 0.3 0.3 {layer=4}
+T {Mpv: copy of Mpn_b, 3 uA; Mbcr: diode at gm/ID 20 and L 0.5 like Mbc, 3 uA} 2960 620 0 0 0.3 0.3 {layer=4}
+T {Rbs: 168 squares, 0.13 V at 3 uA, the buffer's input drains over their tail} 2960 650 0 0 0.3 0.3 {layer=4}
+T {Mbir: from vcm at gm/ID 18 and L 2 like Mbi, 2 uA; Mn3: copy of Mn2, 5 uA} 2960 680 0 0 0.3 0.3 {layer=4}
 T {wire load} 3300 -20 0 0 0.4 0.4 {}
 T {layout estimates, left out of LVS} 3300 10 0 0 0.3 0.3 {layer=4}
 N 320 60 320 80 {lab=vdd}
@@ -108,13 +113,13 @@ N 2200 360 2360 360 {lab=vcm}
 N 2360 360 2360 490 {lab=vcm}
 N 2360 550 2360 580 {lab=vss}
 N 2720 160 2720 180 {lab=vdd}
-N 2720 240 2720 260 {lab=vbbc}
+N 2720 240 2720 260 {lab=vbnc}
 N 2840 160 2840 180 {lab=vdd}
-N 2840 240 2840 260 {lab=vbbc}
+N 2840 240 2840 260 {lab=vbnc}
 N 2720 160 2840 160 {lab=vdd}
-N 2720 260 2720 280 {lab=vbbc}
+N 2720 260 2720 340 {lab=vbnc}
 N 2720 340 2720 360 {lab=vbnc}
-N 2720 260 2840 260 {lab=vbbc}
+N 2720 260 2840 260 {lab=vbnc}
 N 2720 360 2720 380 {lab=vbnc}
 N 2720 440 2720 460 {lab=rn}
 N 2680 410 2680 360 {lab=vbnc}
@@ -247,14 +252,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2820 210 0 0 {name=Mpn_b w=10.706u l=2u ng=3 m=1 
 C {devices/lab_pin.sym} 2840 210 2 0 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 2800 210 0 0 {name=l70 lab=vbp}
 C {devices/lab_pin.sym} 2720 160 0 0 {name=l71 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2720 310 0 0 {name=Rbc w=0.5e-6 l=14e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 410 0 0 {name=Mncr_a w=2.946u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 410 2 0 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2820 410 0 0 {name=Mncr_b w=2.946u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2840 410 2 0 {name=l73 lab=vss}
 C {sg13g2_pr/rppd.sym} 2720 510 0 0 {name=Rnc w=0.5e-6 l=182e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 560 0 0 {name=l74 lab=vss}
-C {devices/lab_pin.sym} 2840 260 2 0 {name=l75 lab=vbbc}
+C {devices/lab_pin.sym} 2840 260 2 0 {name=l75 lab=vbnc}
 C {devices/lab_pin.sym} 2840 360 2 0 {name=l76 lab=vbnc}
 C {devices/lab_pin.sym} 2840 460 2 0 {name=l77 lab=rn}
 C {devices/capa.sym} 3360 150 0 0 {name=Cw1 value=20f m=1 lvs_ignore=open}
@@ -293,3 +297,31 @@ C {devices/lab_pin.sym} 320 1180 0 0 {name=l213 lab=vdd}
 C {devices/lab_pin.sym} 280 1210 0 0 {name=l214 lab=enable}
 C {devices/lab_pin.sym} 320 1210 2 0 {name=l215 lab=vdd}
 C {devices/lab_pin.sym} 320 1240 2 0 {name=l216 lab=vbpc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 810 0 0 {name=Mpv w=10.706u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3000 780 0 0 {name=l301 lab=vdd}
+C {devices/lab_pin.sym} 2960 810 0 0 {name=l302 lab=vbp}
+C {devices/lab_pin.sym} 3000 810 2 0 {name=l303 lab=vdd}
+C {devices/lab_pin.sym} 3000 840 2 0 {name=l304 lab=vbbc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 910 0 0 {name=Mbcr w=2.391u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3000 880 2 0 {name=l305 lab=vbbc}
+C {devices/lab_pin.sym} 2960 910 0 0 {name=l306 lab=vbbc}
+C {devices/lab_pin.sym} 3000 910 2 0 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 3000 940 2 0 {name=l308 lab=drop}
+C {sg13g2_pr/rppd.sym} 3000 1010 0 0 {name=Rbs w=0.5e-6 l=84e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 980 2 0 {name=l309 lab=drop}
+C {devices/lab_pin.sym} 3000 1040 2 0 {name=l310 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 1110 0 0 {name=Mn3 w=23.292u l=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1080 2 0 {name=l311 lab=tail}
+C {devices/lab_pin.sym} 2960 1110 0 0 {name=l312 lab=vbn}
+C {devices/lab_pin.sym} 3000 1110 2 0 {name=l313 lab=vss}
+C {devices/lab_pin.sym} 3000 1140 2 0 {name=l314 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 1010 0 0 {name=Mbir w=3.75u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3200 980 2 0 {name=l315 lab=vdd}
+C {devices/lab_pin.sym} 3160 1010 0 0 {name=l316 lab=vcm}
+C {devices/lab_pin.sym} 3200 1010 2 0 {name=l317 lab=vss}
+C {devices/lab_pin.sym} 3200 1040 2 0 {name=l318 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1340 0 0 {name=Mct w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1310 0 0 {name=l217 lab=tail}
+C {devices/lab_pin.sym} 280 1340 0 0 {name=l218 lab=enb}
+C {devices/lab_pin.sym} 320 1340 2 0 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 320 1370 2 0 {name=l220 lab=vss}

@@ -18,36 +18,38 @@ load bias
 
 # rows and groups, bottom to top
 
-set sink_row {{Mdn_l Mnr_a 1} {Mnr_a Mnr_a} {Mn1_a Mn1_a} {Mn2 Mn2} {Mn1_b Mn1_b}
+set sink_row {{Mdn_l Mnr_a 1} {Mnr_a Mnr_a} {Mn1_a Mn1_a} {Mn2 Mn2} {Mn3 Mn3} {Mn1_b Mn1_b}
     {Mnr_b Mnr_b} {Mdn_r Mnr_a 1}}
 set ncasc_groups {
     {{Mdc_l Mnrc_a} {Mnrc_a Mnrc_a} {Mn1c_a Mn1c_a} {Mn1c_b Mn1c_b} {Mnrc_b Mnrc_b} {Mdc_r Mnrc_a}}
     {{Mdv_l Mncr_a} {Mncr_a Mncr_a} {Mncr_b Mncr_b} {Mdv_r Mncr_a}}
-    {{Mi_n Mi_n} {Men Men} {Mcn Mcn} {Mcb Mcb} {Mcv Mcv}}
+    {{Mi_n Mi_n} {Men Men} {Mcn Mcn} {Mcb Mcb} {Mcv Mcv} {Mct Mct}}
     {{Mrep Mrep}}
+    {{Mdr_l Mbcr} {Mbcr Mbcr} {Mdr_r Mbcr}}
+    {{Mdi_l Mbir} {Mbir Mbir} {Mdi_r Mbir}}
 }
 set pcasc_groups {
     {{Mdq_l Mprc_a 1} {Mprc_a Mprc_a} {Mpsc_a Mpsc_a} {Mpb Mpb} {Mpsc_b Mpsc_b} {Mprc_b Mprc_b}
         {Mdq_r Mprc_a 1}}
     {{Mi_p Mi_p} {Mep Mep} {Mcp Mcp}}
 }
-set mirror_row {{Mdm_l Mpr_a 1} {Mpr_a Mpr_a} {Mps_a Mps_a} {Mpn_a Mpn_a} {Mpn_b Mpn_b}
+set mirror_row {{Mdm_l Mpr_a 1} {Mpr_a Mpr_a} {Mps_a Mps_a} {Mpn_a Mpn_a} {Mpv Mpv} {Mpn_b Mpn_b}
     {Mps_b Mps_b} {Mpr_b Mpr_b} {Mdm_r Mpr_a 1}}
 
 # tracks of each channel, bottom up
 set channels {
-    sink_sd {nr n1 vbpc}
+    sink_sd {nr n1 vbpc tail}
     sink_gate {nr vbn}
-    ncasc_sd {iref nr vbp n1 vbnc rn q vbn vbbc vcm enb}
-    ncasc_gate {iref vbnc q enb enable}
+    ncasc_sd {iref nr vbp n1 vbnc rn q vbn vbbc vcm enb drop tail vdd}
+    ncasc_gate {iref vbnc q enb enable vbbc vcm}
     pcasc_gate {vbpc pb enable}
     pcasc_sd {vbp pr vcm s2 pb vbpc enb}
     mirror_gate {vbp}
-    mirror_sd {pr s2 vbbc}
+    mirror_sd {pr s2 vbnc vbbc}
 }
 
 # riser columns from the left, and the edge of each port's pin
-set riser_nets {iref enable vbn vbnc vss vcm vbp vbpc vbbc vdd nr n1 rn q enb pr s2 pb}
+set riser_nets {iref enable vbn vbnc vss vcm vbp vbpc vbbc vdd nr n1 rn q enb pr s2 pb drop tail}
 set bottom_pins {iref enable vbn vbnc vss}
 set top_pins {vcm vbp vbpc vbbc vdd}
 

@@ -53,6 +53,12 @@ device bias Mpn_b sg13_lv_pmos 2 14 3u 0.2 0 3
 device bias Mrep sg13_lv_nmos 3 10 10u 0.3 0 1
 device bias Mpb sg13_lv_pmos 0.5 18 5u 0.25 0.2 2
 device bias Mn2 sg13_lv_nmos 5 18 5u 0.25 0 5
+# buffer cascode line: Mpv feeds the Mbc-like diode, Mbir copies the buffer's
+# input over Mn3. Mbir's drain sits at vdd, so its row is at the table's top VDS
+device bias Mpv sg13_lv_pmos 2 14 3u 0.2 0 3
+device bias Mbcr sg13_lv_nmos 0.5 20 3u 0.45 0.2 1
+device bias Mbir sg13_lv_nmos 2 18 2u 0.6 0.2 1
+device bias Mn3 sg13_lv_nmos 5 18 5u 0.25 0 5
 fixed bias Mi_n sg13_lv_nmos 0.13 1 1
 fixed bias Mi_p sg13_lv_pmos 0.13 2 1
 fixed bias Men sg13_lv_nmos 0.13 1 1
@@ -61,6 +67,7 @@ fixed bias Mcn sg13_lv_nmos 0.13 1 1
 fixed bias Mcb sg13_lv_nmos 0.13 1 1
 fixed bias Mcv sg13_lv_nmos 0.13 1 1
 fixed bias Mcp sg13_lv_pmos 0.13 1 1
+fixed bias Mct sg13_lv_nmos 0.13 1 1
 
 # buffer: tails, input and feedback devices, cascodes and mirror
 foreach side {p n} {
