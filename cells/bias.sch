@@ -29,7 +29,7 @@ T {Mncr: diodes at gm/ID 22 and L 0.5 like Mnc, 2.5 uA each; Rnc sets the input 
 T {buffer cascode line} 2960 560 0 0 0.4 0.4 {}
 T {vbbc sits one Mbc VGS and Rbs over a copy of the buffer's tail node, so the buffer's cascode sources follow its input VGS} 2960 590 0 0 0.3 0.3 {layer=4}
 T {Mpv: copy of Mpn_b, 3 uA; Mbcr: diode at gm/ID 20 and L 0.5 like Mbc, 3 uA} 2960 620 0 0 0.3 0.3 {layer=4}
-T {Rbs: 168 squares, 0.13 V at 3 uA, the buffer's input drains over their tail} 2960 650 0 0 0.3 0.3 {layer=4}
+T {Rbs: 180 squares, 0.14 V at 3 uA, sets the buffer's input drains over their tail} 2960 650 0 0 0.3 0.3 {layer=4}
 T {Mbir: from vcm at gm/ID 18 and L 2 like Mbi, 2 uA; Mn3: copy of Mn2, 5 uA} 2960 680 0 0 0.3 0.3 {layer=4}
 T {wire load} 3300 -20 0 0 0.4 0.4 {}
 T {layout estimates, left out of LVS} 3300 10 0 0 0.3 0.3 {layer=4}
@@ -307,7 +307,7 @@ C {devices/lab_pin.sym} 3000 880 2 0 {name=l305 lab=vbbc}
 C {devices/lab_pin.sym} 2960 910 0 0 {name=l306 lab=vbbc}
 C {devices/lab_pin.sym} 3000 910 2 0 {name=l307 lab=vss}
 C {devices/lab_pin.sym} 3000 940 2 0 {name=l308 lab=drop}
-C {sg13g2_pr/rppd.sym} 3000 1010 0 0 {name=Rbs w=0.5e-6 l=84e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3000 1010 0 0 {name=Rbs w=0.5e-6 l=90e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 980 2 0 {name=l309 lab=drop}
 C {devices/lab_pin.sym} 3000 1040 2 0 {name=l310 lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2980 1110 0 0 {name=Mn3 w=23.292u l=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
