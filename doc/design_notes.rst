@@ -730,3 +730,40 @@ layout/gm.tcl or layout/cmfb.tcl:
   a dummy's contacts (M1 spacing). Those links run on Metal2.
 - The cmfb's pair row has no rail of its own. Its dummies tie sideways to the
   tail dummies' tap columns, which reach up to the pair row.
+
+Buffer cascode bias from its own tail node
+------------------------------------------
+
+Failure: the buffer's NMOS cascodes sat below their Vdsat at every corner in
+the whole filter's operating point (Mbc -41.5 mV at ss_cold, Mbg -65.7 mV at
+ff_hot; headroom bench, CI run on commit ef7e52c), because vbbc was a current
+times a resistor that followed neither the supply nor the buffer's own devices,
+and the bias's Mpn sat at exactly its Vdsat at ss_cold.
+
+Cause and fix: a replica of the diode load with a cascode VGS over it, as first
+planned, follows Mbc's drain only. Mbg's drain is the output, which follows
+vcm, so at 1.32 V such a line would rise with the supply and push Mbg deeper.
+vbbc now copies the buffer's tail node instead: Mbir, a copy of Mbi with its
+gate on vcm, sits on the sink Mn3, Rbs sets the input drains 0.14 V over that
+node, and the diode Mbcr lifts the line by one cascode VGS. The cascodes'
+sources then follow the input VGS over process, supply and temperature. Rbc is
+gone, so Mpn feeds vbnc directly and has about 35 mV more room. The buffer's
+least margin went from -26.3 / -41.5 / -50.5 / -7.8 / -65.7 mV to 25.2 / 27.8 /
+-7.3 / 40.5 / -46.9 mV at tt / ss_cold / ss_hot / ff_cold / ff_hot, and its
+share of the DC gain at ff, wcs, 85 C, 1.32 V from -0.222 dB to -0.073 dB
+(headroom and ac benches with ``signoff sim`` on the branch's commit 6eb9c5a,
+biquad B with its earlier g1). In a unity-gain follower Mbf's VGS must hold
+both Mbf's and Mbg's Vdsat, about 0.246 V against 0.31 V at ff_hot, so no bias
+line gets both above zero there; about -31 mV each is the best split.
+
+Failures met on the way:
+
+- Rbs at 84 um (0.13 V) left Mbi 5.8 mV above Vdsat at ff_hot, and its larger
+  input load put biquad B's Q at code 0 at 2.002% against 2%. Rbs is 90 um
+  (0.14 V), which gives 1.981%.
+- Without Rbc, Mpn is no longer starved and delivers its full current, so vbnc
+  rose and the gm cascodes lost 1.5 mV at tt, 8.8 mV at ss_cold and 5.8 mV at
+  ss_hot. The lower vbnc at the slow corners had been a side effect of the
+  starved mirror; Rnc was left as it is.
+- Rbs follows rppd, not the MOS corner, so where wcs passives meet fast MOS hot
+  Mbg still reads -67 mV (-111 mV before).
