@@ -12,7 +12,7 @@ T {Mnc: NMOS cascodes, gm/ID 22 at L 0.5, 10 uA each, keep gx small} 2160 370 0 
 T {Min: input pair, gm/ID 10 at L 3, 10 uA each, 17 um2 each, Vgs room for the cascode} 2160 500 0 0 0.3 0.3 {layer=4}
 T {Mt: tails, gm/ID 18 at L 5, 10 uA each, 234 um2 each for the tail offset term} 2160 640 0 0 0.3 0.3 {layer=4}
 T {Rs: 15.2 kOhm in two halves, k = gm Rs/2 = 1.5, Gm 80 uS} 1140 700 0 0 0.3 0.3 {layer=4}
-T {Cc: 26 fF MIM across Rs; its lead holds biquad A's Q over the trim code (biquad B's gm_b and gm_g1 take 0.1 pF for their higher Q)} 1140 730 0 0 0.3 0.3 {layer=4}
+T {Cc: 26 fF MIM across Rs; its lead holds biquad A's Q over the trim code (biquad B's gm_b and gm_g1 take 0.14 pF for their higher Q)} 1140 730 0 0 0.3 0.3 {layer=4}
 T {wire load} 2700 -20 0 0 0.4 0.4 {}
 T {layout estimates, left out of LVS} 2700 10 0 0 0.3 0.3 {layer=4}
 N 660 60 660 90 {lab=vdd}

@@ -4,15 +4,17 @@
 # gm is biquad A's unit, drawn. Its Cc is small because Cc's lead, sized against the
 # unit's lag for biquad B's Q of 1.31, lowered A's Q as the trim code raised f0 (by
 # 3.2% at ss_cold), where A's mostly parasitic node ya already moves Q that way.
-# gm_b is biquad B's unit with the full Cc. gm_g1 is g1 of biquad B: g1 sets only the
+# gm_b is biquad B's unit with a larger Cc (0.14 pF), which holds B's Q within 2% over
+# the code at the crossings too, from ss with bcs passives hot, where the lead is least,
+# to ff with wcs passives hot. gm_g1 is g1 of biquad B: g1 sets only the
 # passband gain, so its Gm may exceed g3's by both biquads' node x loss (the units'
 # output conductance and the cmfb sense) without moving a pole. Gm rises by 0.6 of
 # Rs's fall at k = 1.5.
 
 # Rs halves and Cc side (um) of each variant
 set variants {
-    gm_b    {rs 14.58 cc 8.1}
-    gm_g1   {rs 13.74 cc 8.1}
+    gm_b    {rs 14.58 cc 9.6}
+    gm_g1   {rs 13.74 cc 9.6}
 }
 
 lassign $argv name source target

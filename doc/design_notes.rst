@@ -676,7 +676,8 @@ MIM, 10% larger at wcs, is a smaller part of it than of xa. At ff_hot the
 lag wins instead: without Cc, A's Q at code 0 reads +1.98% there.
 
 Fix: ``gm``, biquad A's drawn unit, takes a Cc of 4.1 um (26 fF), while
-biquad B's units keep 8.1 um as ``gm_b`` and ``gm_g1``. The edited runs gave
+biquad B's units, ``gm_b`` and ``gm_g1``, keep their own larger Cc (next
+paragraph). The edited runs gave
 -2.05% and +2.01% for 5.7 um, -1.77% and +1.85% for 5.0 um, and for 4.1 um
 -1.47% and +1.67% at ss_cold and +1.67% and -0.35% at ff_hot, the two ends in
 balance. On the redrawn core (commit ce94852, ``signoff sim`` of the ac bench)
@@ -685,6 +686,16 @@ smaller lead raises A's Q at the default code by about 3% in the 4 MHz range
 (0.538 to 0.555 at tt in the edited run) and its largest deviation from
 Butterworth up to fc from 0.057 dB to 0.090 dB; the banks are calibrated again
 when biquad B is drawn.
+
+The crossings run with A's new Cc (``make crossings`` on commit 1d68685) then
+showed biquad B's Q at code 0 in the 4 MHz range 2.48%, 2.31% and 2.12% above
+its default at ss with bcs passives, 85 C (1.08 and 1.32 V) and at ff with
+bcs passives, 85 C, 1.08 V, where Rs Cc is a fifth shorter and the lead least,
+against -1.33% at ff with wcs passives, 85 C, 1.08 V in the 1 MHz range. Cc of
+8.1 um could not centre that spread. With 9.6 um (0.14 pF) in ``gm_b`` and
+``gm_g1`` (edited runs of the same benches) B's Q at code 0 reads +1.83% at
+ss, bcs, 85 C, 1.08 V, -1.57% at ff, wcs, 85 C, 1.08 V (1 MHz), +1.24% at ff_hot
+and -1.35% and -1.40% at ss_cold (4 and 1 MHz).
 
 Sense strips' loss over frequency
 ---------------------------------

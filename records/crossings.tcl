@@ -3,6 +3,7 @@
 # one signoff sim a bench and corner, logs in build/crossings/, every row line gathered
 # into build/crossings/summary.txt. A run that does not finish fails the target.
 #   tclsh records/crossings.tcl ?CORNER ...?      all corners, or those named
+#   tclsh records/crossings.tcl --summary ?CORNER ...?   the summary again from the logs
 # Corners run side by side, JOBS at a time (default 4), each in its own run folder.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -13,34 +14,54 @@ set samples [dict create offset 30]
 set out build/crossings
 file mkdir $out
 
-# one corner, every bench in turn: its lines go to build/crossings/CORNER.summary
+# one corner, every bench in turn, each into build/crossings/CORNER.BENCH.log
 proc run_corner {corner} {
     global config benches samples out
-    set summary [open $out/$corner.summary w]
-    set failed 0
     foreach bench $benches {
         set cmd [list signoff sim $config $bench --corner $corner --out $out/run_$corner]
         if {[dict exists $samples $bench]} { lappend cmd --samples [dict get $samples $bench] }
+        catch {exec {*}$cmd > $out/$corner.$bench.log 2>@1}
+    }
+    return [summarise_corner $corner]
+}
+
+# build/crossings/CORNER.summary from the corner's logs; the count of benches that did
+# not finish. signoff sim exits non-zero when a row is missed too, which is a result
+# here, so a run is judged by its log: it finished when it printed its figures and
+# rows and no bench failed.
+proc summarise_corner {corner} {
+    global benches out
+    set summary [open $out/$corner.summary w]
+    set failed 0
+    foreach bench $benches {
         set log $out/$corner.$bench.log
-        set status ok
-        if {[catch {exec {*}$cmd > $log 2>@1} err]} { set status "did not finish: [lindex [split $err \n] 0]" }
-        set fh [open $log]
-        set text [read $fh]
-        close $fh
+        set text ""
+        if {[file exists $log]} {
+            set fh [open $log]
+            set text [read $fh]
+            close $fh
+        }
         set rows 0
+        set figures 0
         foreach line [split $text \n] {
             if {[regexp {^row } $line] || [regexp "^$bench $corner" $line]} {
                 puts $summary "$corner $bench | $line"
-                if {[regexp {^row } $line]} { incr rows }
+                if {[regexp {^row } $line]} { incr rows } else { incr figures }
             }
         }
-        if {$status ne "ok" || ($rows == 0 && $bench ni {headroom})} {
-            if {$status eq "ok"} { set status "printed no row" }
+        set status ok
+        if {$text eq ""} {
+            set status "no log"
+        } elseif {$figures == 0 || [regexp -line {exited with|timed out|failed to} $text]} {
+            set status "did not finish"
+        } elseif {$rows == 0 && $bench ni {headroom}} {
+            set status "printed no row"
+        }
+        if {$status ne "ok"} {
             puts $summary "$corner $bench | FAILED TO RUN: $status (log $log)"
             incr failed
         }
         puts "$corner $bench: $status"
-        flush $summary
     }
     close $summary
     return $failed
@@ -49,6 +70,8 @@ proc run_corner {corner} {
 if {[lindex $argv 0] eq "--worker"} {
     exit [expr {[run_corner [lindex $argv 1]] > 0}]
 }
+set rebuild [expr {[lindex $argv 0] eq "--summary"}]
+if {$rebuild} { set argv [lrange $argv 1 end] }
 
 set corners {}
 set f [open $config]
@@ -62,12 +85,16 @@ close $f
 if {[llength $corners] == 0} { puts stderr "crossings: no corner in $config"; exit 1 }
 if {[llength $argv] > 0} { set corners $argv }
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 4}]
-foreach corner $corners { file delete $out/$corner.summary }
+set failed 0
+if {$rebuild} {
+    foreach corner $corners { incr failed [summarise_corner $corner] }
+} else {
+    foreach corner $corners { file delete $out/$corner.summary }
+}
 
 # worker pool: each corner in a child of this script, JOBS at a time
 set waiting $corners
 set running 0
-set failed 0
 proc start_next {} {
     global waiting running jobs root
     while {$running < $jobs && [llength $waiting] > 0} {
@@ -89,8 +116,10 @@ proc worker_output {pipe corner} {
     start_next
     if {$running == 0} { set done 1 }
 }
-start_next
-vwait done
+if {!$rebuild} {
+    start_next
+    vwait done
+}
 
 # summary in the corners' order; a corner whose worker wrote nothing counts as failed
 set summary [open $out/summary.txt w]

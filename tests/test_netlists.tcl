@@ -164,7 +164,7 @@ foreach {cell ports} $::netlisttest::ports {
 }
 
 # biquad B's variants: gm with the name, the Rs halves' length and Cc changed, nothing else
-foreach {variant rs cc} {gm_b 14.58 8.1 gm_g1 13.74 8.1} {
+foreach {variant rs cc} {gm_b 14.58 9.6 gm_g1 13.74 9.6} {
     test "netlists: $variant is gm with its own Rs and Cc" {
         set gm [::netlisttest::statements gm.spice]
         set other [::netlisttest::statements $variant.spice]

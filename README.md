@@ -45,7 +45,7 @@ pair with an rppd resistor between the sources, bridged by a small MIM Cc whose
 phase lead offsets the unit's excess phase, NMOS and PMOS cascodes, and
 PMOS loads of which 40% follow the `cmfb` amplifier. Every transistor row is
 drawn with a dummy at both ends. Biquad A's units are `gm` itself, with a Cc of
-26 fF; biquad B's are `gm_b`, the same cell with a Cc of 0.1 pF for its higher
+26 fF; biquad B's are `gm_b`, the same cell with a Cc of 0.14 pF for its higher
 Q, and its g1 is `gm_g1`, which also has a shorter Rs, so that its Gm covers
 the DC loss of both biquads' x nodes and centres the passband gain (g1 sets the
 gain, not the poles). `gm_b` and `gm_g1` are typed out from gm's netlist by
