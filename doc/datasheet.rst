@@ -5,8 +5,10 @@ lazgmc is a fully differential fourth-order Butterworth low-pass filter for one
 baseband path (I or Q) of a narrowband direct-conversion receiver on IHP SG13G2.
 It is built from one gm-C unit, a degenerated NMOS pair with cascoded PMOS loads
 and common-mode feedback, used eight times in two biquads (Q of 0.541 and
-1.307, where two units of the first share one common-mode loop) and followed by
-a source-follower buffer. The range pin switches unit MIM capacitors onto every filter node, which
+1.307, where two units of the first share one common-mode loop; the second
+biquad's units carry a larger phase-lead capacitor for its higher Q, and its
+input unit a shorter degeneration resistor that centres the passband gain) and
+followed by a source-follower buffer. The range pin switches unit MIM capacitors onto every filter node, which
 sets the cutoff to 1 MHz or 4 MHz, and a 7-bit trim code scales every node
 capacitance by the same fraction, so a tuning loop can set the cutoff. The offset
 stays low without offset trim because every device that reaches the output is
@@ -144,7 +146,7 @@ the row says otherwise. Stretch rows are goals and gate nothing.
      - at most 250 uVrms
      - input-referred, 1 kHz to 1 MHz, 1 MHz range
 
-Results as "1 MHz range / 4 MHz range" from ``bash .ci/run`` on commit ef7e52c in
+Results as "1 MHz range / 4 MHz range" from ``bash .ci/run`` on commit fe4e834 in
 a fresh clone (2026-12-26), the sign-off run's values.csv typed out by
 ``tclsh doc/results_table.tcl`` (the README's table, here in this document's
 table form). Every row is judged at the default trim code 59. Every filter
@@ -152,9 +154,9 @@ bench of that run simulates biquad_a and the bias from their extractions; the
 cmfb bench builds its nodes from the schematics of gm, cmfb and capbank_a and
 the headroom bench takes the whole filter's operating point from the
 schematics, so those two rows are marked schematic. The run ended in ``SIGNOFF
-OPEN`` for the filter, with ``headroom`` and three trim rows in signoff/pending,
-and in ``SIGNOFF PASS`` for biquad_a, whose cutoff row is met on the layout at
-the five corners (0.779 to 1.257 of nominal).
+OPEN`` for the filter, with ``headroom`` and ``trim_fc_code0`` in
+signoff/pending, and in ``SIGNOFF PASS`` for biquad_a, whose cutoff row is met
+on the layout at the five corners (0.777 to 1.252 of nominal).
 
 .. list-table::
    :header-rows: 1
@@ -168,126 +170,126 @@ the five corners (0.779 to 1.257 of nominal).
      - ff_hot
    * - cutoff (extracted core)
      - x nominal
-     - 0.9695 / 0.964
-     - 0.9078 / 0.9096
-     - 0.7684 / 0.7725
-     - 1.259 / 1.233
-     - 1.044 / 1.013
+     - 0.9688 / 0.9614
+     - 0.9074 / 0.9069
+     - 0.7678 / 0.77
+     - 1.258 / 1.229
+     - 1.043 / 1.011
    * - rejection (extracted core)
      - dB
-     - 73.2 / 73.12
-     - 75.35 / 73.59
-     - 81.07 / 80.62
-     - 64.33 / 64.78
-     - 70.2 / 71.9
+     - 73.18 / 73.37
+     - 75.32 / 73.9
+     - 81.06 / 81.05
+     - 64.3 / 64.9
+     - 70.19 / 72.18
    * - dc_gain (extracted core)
      - dB
-     - -0.444 / -0.4441
-     - -0.4004 / -0.4005
-     - -0.5483 / -0.5485
-     - -0.3606 / -0.3606
-     - -0.6176 / -0.6177
+     - -0.137 / -0.1372
+     - -0.09065 / -0.0907
+     - -0.2771 / -0.2774
+     - -0.05638 / -0.05642
+     - -0.2278 / -0.2279
    * - offset (extracted core)
      - mV
-     - 4.227 / 4.227
-     - 4.672 / 4.672
-     - 4.203 / 4.203
-     - 4.308 / 4.308
-     - 3.931 / 3.931
+     - 3.032 / 3.032
+     - 3.301 / 3.301
+     - 3.074 / 3.074
+     - 3.036 / 3.036
+     - 2.902 / 2.902
    * - thd (extracted core)
      - dBc
-     - -51.16 / -50.04
-     - -56.22 / -55.79
-     - -49.5 / -48.14
-     - -52.11 / -50.78
-     - -43.1 / -42.31
+     - -51.96 / -49.9
+     - -55.61 / -54.87
+     - -47.75 / -46.25
+     - -53.14 / -50.97
+     - -43.17 / -41.67
    * - cmfb_pm (schematic)
      - deg
-     - 67.92 / 61.83
-     - 71.95 / 58.83
-     - 69.43 / 63.8
-     - 66.46 / 60.58
-     - 64.2 / 67.92
+     - 67.91 / 61.78
+     - 71.94 / 58.75
+     - 69.43 / 63.79
+     - 66.44 / 60.58
+     - 64.19 / 68
    * - power (extracted core)
      - mW
-     - 0.7112 / 0.7113
+     - 0.7171 / 0.7172
      - - / -
      - - / -
      - - / -
      - - / -
    * - offset_stretch (extracted core)
      - mV
-     - 4.227 / 4.227
+     - 3.032 / 3.032
      - - / -
      - - / -
      - - / -
      - - / -
    * - noise (extracted core)
      - uVrms
-     - 182.7 / -
-     - 179.6 / -
-     - 253.4 / -
-     - 133.2 / -
-     - 181.2 / -
+     - 179.5 / -
+     - 176 / -
+     - 248.4 / -
+     - 130.9 / -
+     - 178.4 / -
    * - function_tt (extracted core)
      - dB
-     - -0.4923 / -0.5101
+     - -0.1733 / -0.1819
      - - / -
      - - / -
      - - / -
      - - / -
    * - function_rejection_tt (extracted core)
      - dB
-     - 73.77 / 73.64
+     - 73.65 / 73.94
      - - / -
      - - / -
      - - / -
      - - / -
    * - function (extracted core)
      - dB
-     - -0.4923 / -0.5101
-     - -0.4236 / -0.4651
-     - -0.6063 / -0.6285
-     - -0.4162 / -0.4314
-     - -0.7501 / -0.7551
+     - -0.1733 / -0.1819
+     - -0.1124 / -0.1424
+     - -0.3447 / -0.3525
+     - -0.1011 / -0.1098
+     - -0.348 / -0.3466
    * - function_rejection (extracted core)
      - dB
-     - 73.77 / 73.64
-     - 75.76 / 73.84
-     - 81.61 / 81.01
-     - 64.84 / 65.22
-     - 72.34 / 73.97
+     - 73.65 / 73.94
+     - 75.73 / 74.19
+     - 81.44 / 81.58
+     - 64.77 / 65.38
+     - 71.2 / 73.14
    * - buffer_pm_dm (extracted core)
      - deg
-     - 78.08 / 78.62
-     - 78.43 / 78.98
-     - 79.72 / 80.15
-     - 75.68 / 76.43
-     - 77.54 / 78.08
+     - 77.92 / 78.45
+     - 78.64 / 79.16
+     - 79.67 / 80.08
+     - 75.59 / 76.34
+     - 77.42 / 77.9
    * - buffer_pm_cm (extracted core)
      - deg
-     - 55.7 / 57.07
-     - 56.09 / 57.48
-     - 58.22 / 59.48
-     - 52.59 / 54.2
-     - 55.58 / 56.96
+     - 55.38 / 56.79
+     - 55.84 / 57.23
+     - 57.73 / 59
+     - 52.46 / 54.1
+     - 55.2 / 56.57
    * - model_cutoff (extracted core)
      - %
-     - 1.159 / 2.788
-     - 1.205 / 2.728
-     - 1.05 / 3.103
-     - 1.142 / 2.528
-     - 1.291 / 3.542
+     - 0.8278 / 1.643
+     - 0.8867 / 1.352
+     - 0.8141 / 2.013
+     - 0.8161 / 1.297
+     - 1.054 / 2.575
    * - headroom (schematic)
      - mV
-     - -26.32
-     - -41.45
-     - -50.51
-     - -7.758
-     - -65.66
+     - -15.92
+     - 27.75
+     - -25.06
+     - 2.479
+     - -62.35
    * - idd_off (extracted core)
      - uA
-     - 0.03712
+     - 0.03848
      - -
      - -
      - -
@@ -295,82 +297,84 @@ the five corners (0.779 to 1.257 of nominal).
    * - off_outp (extracted core)
      - mV
      - 0.0004937
-     - 2.152e-5
+     - 2.137e-5
      - 0.00237
      - 0.0001458
      - 0.02671
    * - off_outn (extracted core)
      - mV
      - 0.0004937
-     - 2.152e-5
+     - 2.137e-5
      - 0.00237
      - 0.0001458
      - 0.02671
    * - off_vcm (extracted core)
      - mV
-     - 2.466e-5
-     - 5.95e-6
-     - 0.000164
-     - 6.712e-5
-     - 0.001593
+     - 2.664e-5
+     - 6.159e-6
+     - 0.0001535
+     - 7.12e-5
+     - 0.001611
    * - trim_fc_code0 (extracted core)
      - %
-     - -0.5382 / 0.3002
-     - -0.5564 / 0.5229
-     - -0.4187 / 0.9147
-     - -0.8177 / -0.4426
-     - -1.2 / -0.7408
+     - -0.579 / 0.1687
+     - -0.591 / 0.3132
+     - -0.4653 / 0.7345
+     - -0.8445 / -0.5568
+     - -1.218 / -0.8759
    * - trim_fc_code127 (extracted core)
      - %
-     - 0.4497 / 0.1256
-     - 0.3323 / -0.09083
-     - 0.3418 / -0.1325
-     - 0.4629 / 0.5213
-     - 0.8339 / 0.8753
+     - 0.4625 / 0.1864
+     - 0.3568 / 0.02868
+     - 0.3575 / -0.05473
+     - 0.4864 / 0.6045
+     - 0.8538 / 0.9388
    * - trim_q_a_code0 (extracted core)
      - %
-     - -0.7871 / -1.138
-     - -1.326 / -3.244
-     - -0.9446 / -1.69
-     - -0.6575 / -0.4951
-     - -0.4128 / 0.8272
+     - -0.4359 / 0.1675
+     - -0.8895 / -1.438
+     - -0.6143 / -0.4022
+     - -0.2844 / 0.8023
+     - -0.159 / 1.682
    * - trim_q_a_code127 (extracted core)
      - %
-     - 0.6862 / 1.456
-     - 0.9978 / 2.781
-     - 0.7847 / 1.817
-     - 0.5662 / 1.034
-     - 0.5602 / 0.2546
+     - 0.4691 / 0.6125
+     - 0.7292 / 1.658
+     - 0.5816 / 1.033
+     - 0.3524 / 0.1852
+     - 0.388 / -0.3581
    * - trim_q_b_code0 (extracted core)
      - %
-     - -0.6865 / 1.16
-     - -1.099 / -0.1371
-     - -0.7177 / 1.069
-     - -0.8286 / 1.232
-     - -0.8574 / 1.959
+     - -0.9393 / 0.1981
+     - -1.406 / -1.336
+     - -0.943 / 0.1867
+     - -1.098 / 0.2135
+     - -1.026 / 1.315
    * - trim_q_b_code127 (extracted core)
      - %
-     - 0.5864 / 0.01886
-     - 0.6239 / 0.7913
-     - 0.6147 / 0.2569
-     - 0.4681 / -0.08925
-     - 0.8818 / -0.3379
+     - 0.7454 / 0.6151
+     - 0.7933 / 1.564
+     - 0.7616 / 0.7728
+     - 0.6237 / 0.4818
+     - 1.001 / 0.0469
 
 The offset row is the sigma of 30 fixed-seed mismatch samples. The offset
-stretch row is missed at tt: 4.23 mV over these 30 samples and 3.41 mV over
+stretch row is missed at tt: 3.03 mV over these 30 samples and 3.22 mV over
 300 (``signoff sim signoff/lazgmc.toml offset --corner tt --at fc_mhz=1
---samples 300`` on commit c8f161a, whose circuit is that of ef7e52c); the noise
-stretch row is missed at ss_hot (253.4 uVrms against 250 uVrms; records,
-"Stretch attempts"). The headroom row is missed at every corner and three trim
-rows at one corner each (Known limitations).
+--samples 300`` on commit fe4e834). The samples are drawn afresh whenever a
+device is added anywhere, so a 30-sample sigma moves by about 13% between
+commits without any change to matching (4.23 mV on commit ef7e52c, where 300
+samples gave 3.41 mV). The noise stretch row is met (248.4 uVrms at ss_hot
+against 250 uVrms). The headroom row is missed at four corners and the cutoff's
+tracking at code 0 at ff_hot in the 1 MHz range (Known limitations).
 
 Extra figures
 -------------
 
 The tables below are typed out by ``tclsh doc/datasheet_tables.tcl`` from the
 same sign-off run (``main``, ``ac``, ``buffer``, ``powerdown``, ``headroom`` and
-``model`` benches) and from ``make model-records`` in the clone of that CI
-run, on commit ef7e52c (records, "Model records").
+``model`` benches) and from ``make model-records`` on the same commit, fe4e834
+(records, "Model records").
 
 Extra figures (extracted core), as 1 MHz / 4 MHz range
 
@@ -384,95 +388,95 @@ Extra figures (extracted core), as 1 MHz / 4 MHz range
      - ff_cold
      - ff_hot
    * - settle time after enable, us
-     - 3.78 / 2.62
-     - 3.55 / 2.96
-     - 3.70 / 3.03
-     - 3.42 / 2.28
-     - 2.80 / 2.23
+     - 3.80 / 2.62
+     - 3.57 / 2.89
+     - 3.72 / 3.00
+     - 3.44 / 2.29
+     - 2.81 / 2.25
    * - supply current disabled (iref included), uA
      - 10.05 / 10.05
      - 10.00 / 10.00
-     - 10.14 / 10.15
+     - 10.15 / 10.15
      - 10.03 / 10.02
-     - 11.48 / 11.51
+     - 11.52 / 11.55
    * - group delay at fc/10, us
-     - 0.4290 / 0.1102
-     - 0.4563 / 0.1146
-     - 0.5422 / 0.1375
-     - 0.3300 / 0.0860
-     - 0.3972 / 0.1054
+     - 0.4292 / 0.1104
+     - 0.4564 / 0.1148
+     - 0.5425 / 0.1379
+     - 0.3301 / 0.0861
+     - 0.3975 / 0.1056
    * - largest group delay from fc/10 to fc, us
-     - 0.6436 / 0.1635
-     - 0.6844 / 0.1671
-     - 0.8045 / 0.2018
-     - 0.4750 / 0.1263
-     - 0.5823 / 0.1547
+     - 0.6428 / 0.1631
+     - 0.6836 / 0.1666
+     - 0.8031 / 0.2015
+     - 0.4755 / 0.1266
+     - 0.5822 / 0.1547
    * - buffer closed-loop bandwidth, MHz
-     - 55.6 / 55.6
-     - 60.9 / 60.9
-     - 41.8 / 41.8
-     - 78.1 / 78.1
-     - 51.9 / 51.9
+     - 55.1 / 55.1
+     - 60.5 / 60.5
+     - 41.0 / 41.0
+     - 77.6 / 77.6
+     - 50.2 / 50.2
    * - biquad A f0, x nominal
-     - 0.9758 / 0.9793
-     - 0.9222 / 0.9652
-     - 0.7795 / 0.7976
-     - 1.2580 / 1.2344
-     - 1.0586 / 1.0093
+     - 0.9722 / 0.9638
+     - 0.9182 / 0.9455
+     - 0.7772 / 0.7856
+     - 1.2529 / 1.2140
+     - 1.0554 / 0.9972
    * - biquad A Q (ideal 0.541)
-     - 0.539 / 0.538
-     - 0.533 / 0.515
-     - 0.536 / 0.531
-     - 0.542 / 0.545
-     - 0.541 / 0.556
+     - 0.544 / 0.555
+     - 0.539 / 0.536
+     - 0.540 / 0.547
+     - 0.547 / 0.563
+     - 0.545 / 0.570
    * - biquad B f0, x nominal
-     - 0.9696 / 0.9659
-     - 0.9101 / 0.9272
-     - 0.7720 / 0.7776
-     - 1.2537 / 1.2324
-     - 1.0595 / 1.0229
+     - 0.9702 / 0.9683
+     - 0.9111 / 0.9311
+     - 0.7727 / 0.7786
+     - 1.2546 / 1.2359
+     - 1.0600 / 1.0240
    * - biquad B Q (ideal 1.307)
-     - 1.304 / 1.295
-     - 1.303 / 1.271
-     - 1.295 / 1.287
-     - 1.311 / 1.300
-     - 1.272 / 1.270
+     - 1.295 / 1.266
+     - 1.294 / 1.235
+     - 1.286 / 1.259
+     - 1.303 / 1.268
+     - 1.266 / 1.248
    * - largest deviation from Butterworth up to fc, own cutoff, dB
-     - 0.079 / 0.057
-     - 0.058 / 0.107
-     - 0.035 / 0.047
-     - 0.116 / 0.081
-     - 0.060 / 0.137
+     - 0.083 / 0.055
+     - 0.065 / 0.085
+     - 0.039 / 0.041
+     - 0.122 / 0.079
+     - 0.059 / 0.137
    * - deviation from Butterworth at 2 fc, own cutoff, dB
-     - -0.041 / -0.029
-     - -0.012 / 0.384
-     - 0.095 / 0.191
-     - -0.175 / -0.207
-     - 0.374 / 0.168
+     - 0.013 / 0.145
+     - 0.050 / 0.616
+     - 0.158 / 0.361
+     - -0.117 / -0.024
+     - 0.421 / 0.281
    * - PSRR at 100 kHz, dB
-     - 85.2 / 84.9
-     - 85.6 / 85.3
-     - 84.1 / 83.8
-     - 86.6 / 86.2
-     - 85.1 / 84.7
+     - 84.5 / 84.2
+     - 84.8 / 84.5
+     - 83.3 / 83.0
+     - 85.8 / 85.5
+     - 84.4 / 84.0
    * - PSRR at fc, dB
-     - 65.3 / 52.9
-     - 65.7 / 53.3
-     - 64.2 / 51.9
-     - 66.7 / 54.3
-     - 65.2 / 52.9
+     - 64.6 / 52.2
+     - 64.9 / 52.5
+     - 63.4 / 51.1
+     - 66.0 / 53.6
+     - 64.5 / 52.2
    * - CMRR at 100 kHz, dB
-     - 94.7 / 94.1
-     - 93.7 / 93.2
-     - 94.0 / 93.3
-     - 95.4 / 94.9
-     - 96.1 / 95.2
+     - 94.0 / 93.5
+     - 93.1 / 92.6
+     - 93.4 / 92.7
+     - 94.8 / 94.3
+     - 95.5 / 94.6
    * - CMRR at fc, dB
-     - 75.5 / 63.1
-     - 74.7 / 62.2
-     - 74.9 / 62.6
-     - 76.2 / 63.6
-     - 77.0 / 64.4
+     - 74.9 / 62.5
+     - 74.1 / 61.6
+     - 74.3 / 62.0
+     - 75.6 / 63.0
+     - 76.4 / 63.9
 
 Trim code figures (ac bench, extracted core), as 1 MHz / 4 MHz range
 
@@ -486,101 +490,101 @@ Trim code figures (ac bench, extracted core), as 1 MHz / 4 MHz range
      - ff_cold
      - ff_hot
    * - cutoff at code 0, x nominal
-     - 1.3802 / 1.3840
-     - 1.2921 / 1.3089
-     - 1.0953 / 1.1159
-     - 1.7868 / 1.7567
-     - 1.4768 / 1.4398
+     - 1.3786 / 1.3785
+     - 1.2911 / 1.3021
+     - 1.0939 / 1.1103
+     - 1.7849 / 1.7500
+     - 1.4754 / 1.4346
    * - cutoff at code 59 (default), x nominal
-     - 0.9695 / 0.9640
-     - 0.9078 / 0.9096
-     - 0.7684 / 0.7725
-     - 1.2586 / 1.2328
-     - 1.0443 / 1.0134
+     - 0.9688 / 0.9614
+     - 0.9074 / 0.9069
+     - 0.7678 / 0.7700
+     - 1.2576 / 1.2295
+     - 1.0435 / 1.0111
    * - cutoff at code 127, x nominal
-     - 0.7228 / 0.7164
-     - 0.6760 / 0.6745
-     - 0.5722 / 0.5726
-     - 0.9385 / 0.9197
-     - 0.7815 / 0.7587
+     - 0.7223 / 0.7149
+     - 0.6759 / 0.6733
+     - 0.5719 / 0.5712
+     - 0.9379 / 0.9180
+     - 0.7811 / 0.7575
    * - code 0 cutoff against 1/C(code), %
-     - -0.54 / 0.30
-     - -0.56 / 0.52
-     - -0.42 / 0.91
-     - -0.82 / -0.44
-     - -1.20 / -0.74
+     - -0.58 / 0.17
+     - -0.59 / 0.31
+     - -0.47 / 0.73
+     - -0.84 / -0.56
+     - -1.22 / -0.88
    * - code 127 cutoff against 1/C(code), %
-     - 0.45 / 0.13
-     - 0.33 / -0.09
-     - 0.34 / -0.13
-     - 0.46 / 0.52
-     - 0.83 / 0.88
+     - 0.46 / 0.19
+     - 0.36 / 0.03
+     - 0.36 / -0.05
+     - 0.49 / 0.60
+     - 0.85 / 0.94
    * - biquad A f0 at code 0, x nominal
-     - 1.3989 / 1.4107
-     - 1.3308 / 1.4282
-     - 1.1210 / 1.1634
-     - 1.7975 / 1.7533
-     - 1.5058 / 1.4110
+     - 1.3910 / 1.3779
+     - 1.3220 / 1.3834
+     - 1.1156 / 1.1369
+     - 1.7868 / 1.7119
+     - 1.4993 / 1.3878
    * - biquad A f0 at code 127, x nominal
-     - 0.7221 / 0.7190
-     - 0.6799 / 0.6978
-     - 0.5757 / 0.5814
-     - 0.9331 / 0.9141
-     - 0.7868 / 0.7546
+     - 0.7202 / 0.7109
+     - 0.6779 / 0.6878
+     - 0.5746 / 0.5752
+     - 0.9302 / 0.9030
+     - 0.7852 / 0.7482
    * - biquad A Q at code 0
-     - 0.535 / 0.532
-     - 0.526 / 0.498
-     - 0.531 / 0.522
-     - 0.539 / 0.542
-     - 0.539 / 0.561
+     - 0.541 / 0.556
+     - 0.534 / 0.528
+     - 0.537 / 0.545
+     - 0.545 / 0.568
+     - 0.544 / 0.579
    * - biquad A Q at code 127
-     - 0.543 / 0.546
-     - 0.539 / 0.529
-     - 0.541 / 0.540
-     - 0.545 / 0.551
-     - 0.544 / 0.558
+     - 0.546 / 0.558
+     - 0.543 / 0.545
+     - 0.543 / 0.552
+     - 0.549 / 0.564
+     - 0.547 / 0.568
    * - biquad B f0 at code 0, x nominal
-     - 1.3908 / 1.3851
-     - 1.3099 / 1.3475
-     - 1.1089 / 1.1229
-     - 1.7958 / 1.7527
-     - 1.5134 / 1.4402
+     - 1.3921 / 1.3901
+     - 1.3119 / 1.3559
+     - 1.1099 / 1.1247
+     - 1.7976 / 1.7602
+     - 1.5142 / 1.4422
    * - biquad B f0 at code 127, x nominal
-     - 0.7189 / 0.7154
-     - 0.6736 / 0.6813
-     - 0.5719 / 0.5734
-     - 0.9308 / 0.9175
-     - 0.7873 / 0.7659
+     - 0.7193 / 0.7166
+     - 0.6743 / 0.6834
+     - 0.5723 / 0.5740
+     - 0.9313 / 0.9194
+     - 0.7876 / 0.7666
    * - biquad B Q at code 0
-     - 1.295 / 1.310
-     - 1.289 / 1.269
-     - 1.285 / 1.301
-     - 1.301 / 1.316
-     - 1.261 / 1.295
+     - 1.283 / 1.268
+     - 1.276 / 1.218
+     - 1.274 / 1.261
+     - 1.289 / 1.271
+     - 1.253 / 1.265
    * - biquad B Q at code 127
-     - 1.311 / 1.296
-     - 1.311 / 1.281
-     - 1.303 / 1.290
-     - 1.318 / 1.299
-     - 1.283 / 1.266
+     - 1.305 / 1.273
+     - 1.304 / 1.254
+     - 1.296 / 1.269
+     - 1.311 / 1.274
+     - 1.278 / 1.249
    * - largest deviation from Butterworth up to fc at code 0, dB
-     - 0.024 / 0.124
-     - 0.027 / 0.257
-     - 0.037 / 0.148
-     - 0.054 / 0.130
-     - 0.133 / 0.177
+     - 0.034 / 0.102
+     - 0.022 / 0.218
+     - 0.036 / 0.110
+     - 0.066 / 0.116
+     - 0.129 / 0.167
    * - largest deviation from Butterworth up to fc at code 127, dB
-     - 0.116 / 0.094
-     - 0.111 / 0.039
-     - 0.071 / 0.067
-     - 0.157 / 0.107
-     - 0.032 / 0.122
+     - 0.118 / 0.114
+     - 0.115 / 0.048
+     - 0.070 / 0.088
+     - 0.161 / 0.126
+     - 0.035 / 0.122
    * - fc(1 MHz) / fc(4 MHz) at the default code
-     - 0.9943 / 0.9943
-     - 1.0021 / 1.0021
-     - 1.0054 / 1.0054
-     - 0.9794 / 0.9794
-     - 0.9704 / 0.9704
+     - 0.9924 / 0.9924
+     - 0.9994 / 0.9994
+     - 1.0029 / 1.0029
+     - 0.9776 / 0.9776
+     - 0.9690 / 0.9690
 
 Start-up after enable (main bench, extracted core), as 1 MHz / 4 MHz range
 
@@ -594,47 +598,47 @@ Start-up after enable (main bench, extracted core), as 1 MHz / 4 MHz range
      - ff_cold
      - ff_hot
    * - vbn within 10 mV, us
-     - 1.40 / 1.32
-     - 1.53 / 1.43
-     - 1.52 / 1.41
-     - 1.31 / 1.24
-     - 1.26 / 1.19
+     - 1.42 / 1.32
+     - 1.54 / 1.45
+     - 1.54 / 1.42
+     - 1.32 / 1.25
+     - 1.27 / 1.20
    * - xa common mode within 10 mV, us
-     - 4.78 / 3.23
-     - 5.22 / 3.09
-     - 5.52 / 3.08
-     - 4.09 / 2.90
-     - 4.23 / 2.80
+     - 4.81 / 3.25
+     - 5.25 / 3.11
+     - 5.54 / 3.11
+     - 4.11 / 2.92
+     - 4.25 / 2.83
    * - ya common mode within 10 mV, us
-     - 3.43 / 2.42
-     - 3.92 / 2.65
-     - 3.95 / 2.76
-     - 2.98 / 2.09
-     - 2.89 / 2.16
+     - 3.44 / 2.45
+     - 3.94 / 2.68
+     - 3.96 / 2.79
+     - 2.99 / 2.12
+     - 2.90 / 2.18
    * - xb common mode within 10 mV, us
-     - 2.80 / 2.57
-     - 3.06 / 2.84
-     - 3.22 / 2.98
-     - 2.44 / 2.23
-     - 2.47 / 2.19
+     - 2.83 / 2.62
+     - 3.08 / 2.97
+     - 3.24 / 3.05
+     - 2.46 / 2.27
+     - 2.49 / 2.21
    * - yb common mode within 10 mV, us
-     - 3.81 / 2.62
-     - 3.55 / 2.96
-     - 3.70 / 3.03
-     - 3.42 / 2.28
-     - 2.80 / 2.22
+     - 3.82 / 2.62
+     - 3.57 / 2.90
+     - 3.73 / 3.01
+     - 3.44 / 2.29
+     - 2.81 / 2.24
    * - output common mode within 10 mV, us
-     - 3.78 / 2.62
-     - 3.55 / 2.96
-     - 3.70 / 3.03
-     - 3.42 / 2.28
-     - 2.80 / 2.23
+     - 3.80 / 2.62
+     - 3.57 / 2.89
+     - 3.72 / 3.00
+     - 3.44 / 2.29
+     - 2.81 / 2.25
    * - largest node common-mode overshoot, mV
-     - 497 / 368
-     - 387 / 368
-     - 363 / 307
-     - 552 / 396
-     - 344 / 227
+     - 496 / 378
+     - 386 / 367
+     - 362 / 309
+     - 551 / 407
+     - 343 / 232
 
 Enable low (power-down bench, extracted core, 4 MHz range)
 
@@ -648,17 +652,17 @@ Enable low (power-down bench, extracted core, 4 MHz range)
      - ff_cold
      - ff_hot
    * - supply current, iref source off, uA
-     - 0.037
+     - 0.038
      - 0.001
-     - 0.109
+     - 0.113
      - 0.014
-     - 1.346
+     - 1.384
    * - supply current, iref source on, uA
      - 10.05
      - 10.00
      - 10.15
      - 10.02
-     - 11.52
+     - 11.55
    * - outp, outn above vss, mV
      - 0.000
      - 0.000
@@ -676,7 +680,7 @@ Enable low (power-down bench, extracted core, 4 MHz range)
      - 0.001
      - 0.000
      - 0.000
-     - 0.002
+     - 0.001
    * - PMOS gate lines vbp, vbpc and the buffer's below vdd, largest, mV
      - 0.016
      - 0.000
@@ -684,17 +688,17 @@ Enable low (power-down bench, extracted core, 4 MHz range)
      - 0.002
      - 0.382
    * - filter nodes, held by leakage only, highest, mV
-     - 18.5
-     - 38.0
-     - 7.8
-     - 44.3
+     - 18.6
+     - 38.1
+     - 7.9
+     - 44.4
      - 7.6
    * - largest slew of the driven lines in the windows, uV/us
-     - 1.07
-     - 1.22
-     - 0.74
-     - 1.04
-     - 0.51
+     - 0.95
+     - 1.41
+     - 0.71
+     - 1.09
+     - 1.37
 
 The filter nodes are held by leakage only with enable low; every pin and gate
 line is driven.
@@ -713,7 +717,7 @@ Common-mode error of each node against vcm (headroom bench, whole filter's opera
    * - xa, mV
      - -4.1
      - -7.2
-     - -6.8
+     - -6.9
      - -2.2
      - -1.1
    * - ya, mV
@@ -724,29 +728,81 @@ Common-mode error of each node against vcm (headroom bench, whole filter's opera
      - -1.0
    * - xb, mV
      - -3.8
-     - -6.6
-     - -6.2
+     - -6.7
+     - -6.3
      - -2.0
      - -1.0
    * - yb, mV
      - -3.8
-     - -6.6
-     - -6.2
+     - -6.7
+     - -6.3
      - -2.0
      - -1.0
    * - out, mV
      - -2.0
-     - -7.7
+     - -7.6
      - -6.6
      - 1.1
-     - 4.0
+     - 4.3
 
 The headroom bench takes the operating point of the whole filter from the
 schematics, since the extraction adds capacitance only.
 
+The headroom bench also prints the least margin of the buffer's cascodes and of
+the ``gm`` cascodes, each unit's output conductance over its Gm, which that
+room sets, and g1's Gm in biquad B over the others'; the model bench prints
+each x node's conductance at 2 MHz and 8 MHz in the 4 MHz range, the span of
+the trim code (same sign-off run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - buffer cascodes, least VDS less Vdsat, mV (schematic)
+     - 26.4
+     - 27.8
+     - -7.3
+     - 50.6
+     - -46.9
+   * - gm cascodes, least VDS less Vdsat, mV (schematic)
+     - -15.9
+     - 50.6
+     - -25.1
+     - 2.5
+     - -62.3
+   * - unit output conductance over Gm, % (schematic)
+     - 0.98
+     - 0.83
+     - 1.13
+     - 0.85
+     - 1.56
+   * - gm_g1's Gm over the unit's (schematic)
+     - 1.033
+     - 1.036
+     - 1.032
+     - 1.035
+     - 1.030
+   * - xa conductance at 2 / 8 MHz, uS (extracted core)
+     - 3.23 / 7.13
+     - 3.00 / 7.49
+     - 3.24 / 8.11
+     - 3.36 / 6.86
+     - 4.41 / 8.17
+   * - xb conductance at 2 / 8 MHz, uS (schematic)
+     - 2.36 / 2.81
+     - 2.07 / 2.54
+     - 2.29 / 2.82
+     - 2.53 / 3.02
+     - 3.58 / 4.11
+
 Figures at tt from the model records. The noise over 1 kHz to 4 MHz is a copy of the ``noise`` bench
 swept to 5 MHz; the dynamic range is the input at 1% THD (model) over that noise,
-both rms. The transistors distort 2.5 to 3.7 dB more than the model at 200 mVpp,
+both rms. The transistors distort 1.6 to 3.9 dB more than the model at 200 mVpp,
 so the dynamic range of the transistors is 1 to 2 dB lower.
 
 .. list-table::
@@ -757,32 +813,32 @@ so the dynamic range of the transistors is 1 to 2 dB lower.
      - 4 MHz
      - source
    * - THD at 200 mVpp out, fc/5, dBc
-     - -51.16
-     - -50.04
+     - -51.96
+     - -49.90
      - transistors, extracted core
    * - THD at 200 mVpp out, fc/5, dBc
-     - -53.66
-     - -53.78
+     - -53.56
+     - -53.76
      - model
    * - output at 1% THD, Vpp differential
-     - 0.429
-     - 0.420
+     - 0.430
+     - 0.421
      - model
    * - IM3, two tones of 114 mVpp in at 0.45 and 0.55 fc, dBc
-     - -54.76
-     - -54.50
+     - -54.67
+     - -54.52
      - model
    * - output IP3, Vpp differential
-     - 2.50
-     - 2.43
+     - 2.48
+     - 2.42
      - model
    * - input-referred noise over 1 kHz to fc, uVrms
-     - 182.7
-     - 340.8
+     - 179.5
+     - 333.7
      - transistors, extracted core
    * - dynamic range, dB
-     - 58.8
-     - 53.2
+     - 58.7
+     - 53.1
      - model and transistors
 
 Model
@@ -837,40 +893,40 @@ parameters.
      - transistors, 4 MHz
      - error, %
    * - tt
-     - 0.9807
-     - 0.9695
-     - 1.16
-     - 0.9909
-     - 0.9640
-     - 2.79
+     - 0.9768
+     - 0.9688
+     - 0.83
+     - 0.9772
+     - 0.9614
+     - 1.64
    * - ss_cold
-     - 0.9187
-     - 0.9078
-     - 1.20
-     - 0.9345
-     - 0.9096
-     - 2.73
+     - 0.9154
+     - 0.9074
+     - 0.89
+     - 0.9191
+     - 0.9069
+     - 1.35
    * - ss_hot
-     - 0.7765
-     - 0.7684
-     - 1.05
-     - 0.7965
-     - 0.7725
-     - 3.10
+     - 0.7740
+     - 0.7678
+     - 0.81
+     - 0.7855
+     - 0.7700
+     - 2.01
    * - ff_cold
-     - 1.2730
-     - 1.2586
-     - 1.14
-     - 1.2639
-     - 1.2328
-     - 2.53
+     - 1.2679
+     - 1.2576
+     - 0.82
+     - 1.2454
+     - 1.2294
+     - 1.30
    * - ff_hot
-     - 1.0578
-     - 1.0443
-     - 1.29
-     - 1.0493
-     - 1.0134
-     - 3.54
+     - 1.0545
+     - 1.0434
+     - 1.05
+     - 1.0371
+     - 1.0111
+     - 2.57
 
 Trim
 ----
@@ -908,29 +964,36 @@ Known limitations
 
 The NMOS cascodes sit below their saturation voltage at some corners in the
 whole filter's operating point (``headroom`` row, headroom bench, schematics,
-in the run named above): the buffer's at every corner (-7.8 mV at ff_cold to
--65.7 mV at ff_hot) and the ``gm`` units' at tt, ss_hot and ff_hot (-61.7 mV
-at ff_hot, design review R27 and R28). In a gm unit and in the unity-gain
-buffer the output common mode equals the input's, so the input device's VGS
-cannot hold its own Vdsat and the cascode's at the fast and hot corners. Every
-row of the specification holds with them there, but the DC gain, THD and loop
-gains at those corners rest on devices out of their sized region. The noise
-stretch row (253.4 uVrms at ss_hot against 250 uVrms) and the offset stretch
-row (3.41 mV over 300 samples at tt against 3 mV) are missed. The model reads
-2.5 to 3.7 dB less THD than the transistors at 200 mVpp, its cutoff lies 2.5%
-to 3.5% above theirs in the 4 MHz range, and it does not carry the charge that
-the switched plates bring to the nodes at a range change. The records hold the
-attempts at each.
+in the run named above): the ``gm`` units' at tt, ss_hot and ff_hot (-62.3 mV
+at ff_hot, design review R27, R28 and R50) and the buffer's at ss_hot and
+ff_hot (-7.3 and -46.9 mV, R48). In a gm unit and in the unity-gain buffer the
+output common mode equals the input's, so the input device's VGS cannot hold
+its own Vdsat and the cascode's at the fast and hot corners. Every row of the
+specification holds with them there, but the DC gain, THD and loop gains at
+those corners rest on devices out of their sized region; the units' output
+conductance rises to 1.56% of Gm at ff_hot, against 0.83% at ss_cold. The
+offset stretch row (3.22 mV over 300 samples at tt against 3 mV) is missed.
+The model reads 1.6 to 3.9 dB less THD than the transistors at 200 mVpp, its
+cutoff lies 1.3% to 2.6% above theirs in the 4 MHz range, it gives every unit
+one Gm, so g1 of biquad B (``gm_g1``, 3% more Gm) and with it the transistors'
+centred DC gain are not in it (its DC gain reads 0.74 to 0.80 dB below the
+transistors' at tt, ss_cold and ff_hot in the 4 MHz range, model bench), and
+it does not carry the charge that the switched plates bring to the nodes at a
+range change. The records hold the attempts at each.
 
-Three trim rows of the project's own are missed at one corner each in the run
-named above. Biquad A's Q moves by -3.2% at code 0 and +2.8% at code 127 at
-ss_cold in the 4 MHz range against 2%, because the cmfb sense strips' loss grows
-with frequency and Cc's lead grows with the wcs passives there; and the cutoff
-at code 0 departs from 1/C(code) by -1.2% at ff_hot in the 1 MHz range against
-1%, because the nodes' parasitic part does not shrink with the bcs MIM. Node ya
-is 65% parasitic in the 4 MHz range, inside the 70% that the trim leaves fixed
-but above the half that was aimed at. The trim code is a pin: the tuning loop
-that sets it is not part of this release.
+One trim row of the project's own is missed: the cutoff at code 0 departs from
+1/C(code) by -1.22% at ff_hot in the 1 MHz range against 1% (and by up to
+-1.24% at the fast, hot crossings), because the nodes' parasitic part does not
+shrink with the bcs MIM. Each section's Q holds within 1.9% of the default
+code's over codes 0 and 127 at every corner and crossing, since biquad A's
+units carry a smaller Cc than biquad B's (design notes, "Biquad A's Q over the
+trim code"). Node ya is 65% parasitic in the 4 MHz range, inside the 70% that
+the trim leaves fixed but above the half that was aimed at. Node xa's
+conductance still grows from about 3.2 uS at 2 MHz to 7.1 uS at 8 MHz at tt
+(extracted), mostly from the cmfb sense strips, whose loss no practical change
+of the rppd strips removes (design notes, "Sense strips' loss over
+frequency"). The trim code is a pin: the tuning loop that sets it is not part
+of this release.
 
 Plots
 -----
@@ -959,7 +1022,8 @@ core; ``noise`` bench of the same run).
 .. image:: biquad_a_layout.png
 
 The drawn first biquad: capbank_a with its trims below, the four ``gm`` units
-above it and the three ``cmfb`` on top (``make layout-png``).
+above it and the three ``cmfb`` on top, every transistor row of ``gm`` and
+``cmfb`` ending in a dummy at both ends (``make layout-png``).
 
 .. image:: bias_layout.png
 

@@ -778,3 +778,23 @@ Failures met on the way:
   starved mirror; Rnc was left as it is.
 - Rbs follows rppd, not the MOS corner, so where wcs passives meet fast MOS hot
   Mbg still reads -67 mV (-111 mV before).
+
+Planted bank fault without an operating point at ss_cold
+--------------------------------------------------------
+
+Failure: in the CI run on commit fe4e834 the planted fault
+``capbank_b_unit_count`` was not judged: two of its ten ``ac`` runs gave no
+value. At ss_cold the faulted filter's operating point for the other range's
+sweep (the deck alters the range pin after the first sweeps) failed under KLU
+with a singular matrix at vbpc and at the middle node of a ``gm_g1`` Rs, and
+gmin stepping, source stepping and the transient fallback all failed. The same
+fault had been judged on commit 1d68685, which differs only in biquad B's Cc,
+so the failure is a solver path, not the circuit.
+
+Fix: ``rshunt=1e12`` (1 pS from every node to ground) in the ``[spice]``
+options of every configuration, in place of 1e13. Rerun by hand with the
+faulted deck, it converges with no singular matrix and no fallback (1e13: one
+transient-fallback failure; ``method=gear``: none, but singular matrices; a
+higher iteration and step count: seven). 1 pS is a millionth of the smallest
+node conductance in the filter (about 0.5 uS), and the crossings record was
+run with 1e13.

@@ -488,3 +488,181 @@ a fresh clone with an empty HOME (2026-12-25).
      - ``ac`` bench figure ``range_ratio`` at the five corners, printed in
        signoff's output; datasheet, "Trim code figures". The tuned cutoff of
        each range comes with the tuning loop's bench.
+
+Review of the trimmed filter and the tuning plan
+------------------------------------------------
+
+The trimmed filter (bias drawn, every node trimmable, biquad_a redrawn) was
+reviewed as netlists, layout and waveforms, and the tuning plan was worked
+again against what was built, by hand and with short runs. A second reading of
+the revised plan added R52 to R55. Rows marked "not built yet" belong to the
+tuning loop (the replica, its logic and the banks' ``hold`` input), which later
+work builds; each names the bench or row that is to cover it. "CI run" is
+``bash .ci/run`` on commit fe4e834 in a fresh clone with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R41
+     - serious
+     - A replica trim 10% wider than the filter's on the same 7-bit code has
+       steps of 0.67% against 0.51%, so its code lands on the filter at another
+       C(code): 0.942 to 1.054 tuned cutoff with perfect tracking.
+     - The replica follows the filter's C(code) law exactly and goes on at
+       least 16 codes beyond each end; the search covers that range and the
+       held code is clamped to 0 to 127. Not built yet.
+     - The trim and tune benches at five corners; the logic's bench at both
+       ends of the code.
+   * - R42
+     - serious
+     - The fourth-order cutoff follows the x nodes only (0.50% per 1% of C1,
+       under 0.005% per 1% of C2), so a replica copying the four nodes' mean
+       parasitic share reads -1.0% at ss_hot, and a section's Q at the cutoff,
+       invisible to a replica, moves the tuned cutoff by half its change.
+     - The replica copies the x nodes' share in each range from the drawn
+       biquads; biquad A's Q over the code is mended at its source (R45).
+       The x nodes' shares of the drawn signal path and the replica are not
+       built yet.
+     - ``make node-shares`` today; the trim and tune benches (tuned cutoff,
+       ideal code, each biquad's Q) to come.
+   * - R43
+     - serious
+     - Trim plates have no keeper and sit at the node's common mode, so a code
+       applied after start-up pulls every node down about 0.16 V for about
+       2 us, and in the replica 0.19 to 0.47 V inside one search step.
+     - Every trim and range switch is held closed from enable until the common
+       mode settles (the banks' ``hold`` input), each trial code is applied
+       before its precharge, and tune_done rises only after the filter has
+       settled on its code. Not built yet; ``hold`` comes with the banks'
+       drawing.
+     - The tune bench's largest node common-mode step after tune_done.
+   * - R44
+     - serious
+     - With the clock gated after done, the synchroniser and wait counter
+       freeze at "settled": a tune after enable falls runs with the replica
+       off, and one soon after a re-enable starts before vbn and the common
+       mode settle.
+     - Enable low clears the synchroniser and the wait counter whatever the
+       clock; the range-to-code select is combinational. Not built yet.
+     - The logic's bench: tune while disabled after done, tune 1 us after a
+       re-enable.
+   * - R45
+     - serious
+     - Biquad A's Q moved by -3.24% at code 0 and +2.78% at code 127 at
+       ss_cold in the 4 MHz range, which the plan put on the cmfb sense
+       strips, whose loss on xa grows from 3.1 uS at 2 MHz to 5.8 uS at 8 MHz.
+     - Runs on the extracted core with the strips' capacitance removed left
+       A's Q moving by -2.72% and +2.32%, and with A's Cc removed by -0.88%
+       and +1.31%: Cc's lead, sized for biquad B's higher Q, was the main
+       cause. Sense strips that stay capacitive to 8 MHz need five times the
+       DC loss or 24 pF of bridging MIM a side (design notes, "Sense strips'
+       loss over frequency"), so the strips stay. Biquad A's units take a Cc
+       of 26 fF, biquad B's keep 0.1 pF (``gm_b``). In the CI run A's Q moves
+       by -1.44% to +1.68% (biquad B's Q by -1.41% to +1.56%) over codes 0 and 127 at the five corners in both ranges.
+     - ``lazgmc:spec:trim_q_a_code0`` and ``trim_q_a_code127``; the model
+       bench's figures ``g_xa_2mhz_us``, ``g_xa_8mhz_us``, ``g_xb_2mhz_us``
+       and ``g_xb_8mhz_us`` at five corners; design notes, "Biquad A's Q over
+       the trim code".
+   * - R46
+     - serious
+     - The replica must sit on bias lines that exist only inside ``lazgmc``,
+       while the logic was to sit outside the analog top.
+     - Two levels: ``lazgmc`` contains the ``tune`` cell and gains its
+       control nets as pins, ``lazgmc_top`` joins it with the logic. Not
+       built yet.
+     - Netlists; the tune bench on ``lazgmc_top``.
+   * - R47
+     - serious
+     - The gm cell's tail and load rows had no end dummies, so each row's edge
+       finger belonged to the p side: a systematic offset that a mismatch run
+       cannot see.
+     - Every row of ``gm`` and ``cmfb`` ends in a one-finger dummy of its
+       neighbour's finger at both ends, tied off as the input row's; the bias
+       rows already had them. biquad_a is redrawn (935 x 453 um).
+     - DRC and LVS of biquad_a in ``signoff run signoff/biquad_a.toml``; the
+       ``offset`` row.
+   * - R48
+     - minor
+     - The buffer's cascode Mbc was 42 mV below its Vdsat at ss_cold, because vbbc came from a current through Rnc (0.963 V) while Mbc's drain follows the diode load's VSG (0.558 V at 1.08 V), and the bias's Mpn sat at exactly its Vdsat there.
+     - vbbc copies the buffer's own tail node: a copy of the input device (Mbir) with its gate on vcm over a sink (Mn3), Rbs for the input drains' 0.14 V, and a diode copy of the cascode (Mbcr) that lifts the line by one VGS; Rbc is gone, so Mpn feeds vbnc directly. The diode-load replica of the plan follows Mbc's drain only, while Mbg's drain is the output, which follows vcm (design notes, "Buffer cascode bias from its own tail node"). In the CI run the buffer's cascodes keep 26.4, 27.8, -7.3, 50.6 and -46.9 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (-26.3 to -65.7 mV before), its closed-loop bandwidth is 41.0 MHz at ss_hot and 50.2 to 77.6 MHz at the other corners (buffer bench, against 40 MHz) and the bias's Mpn_a keeps 28 mV at ss_cold. At ss_hot and ff_hot the follower's VGS cannot hold both its own and the cascode's Vdsat, so the headroom row stays open. The buffer's share of the offset rose from 0.961 mV to 0.966 mV at tt (a sensitivity run with the same devices), 0.5% above its earlier share, because its input devices now sit nearer their Vdsat.
+     - The ``headroom`` row and the headroom bench's ``buffer_cascode_mv``
+       figure at five corners; the buffer bench's closed-loop bandwidth.
+   * - R49
+     - minor
+     - The buffer bench reached its ss_cold operating point only through
+       ngspice's transient fallback, because KLU cannot factor its loop-break
+       nodes.
+     - ``.options sparse`` in benches/buffer.sp. In the CI run the buffer bench reaches its operating point at every corner without the fallback (signoff notes none for it).
+     - The buffer bench's log at ss_cold (signoff notes any fallback).
+   * - R50
+     - minor
+     - The gm unit's NMOS cascode sits 62 mV below its Vdsat at ff_hot by
+       construction, since VDS(Min) + VDS(Mnc) = VGS(Min) with the output
+       common mode equal to the input's. A PMOS input fails ss_cold by 43 mV,
+       a stacked-gate input leaves 1.55% of Gm at every corner, and a folded
+       cascode needs about 25% more unit current (about 0.81 mW against
+       0.8 mW).
+     - None within the power limit. The analysis stands as a recorded attempt
+       in the ``headroom`` row of signoff/pending, and the headroom bench
+       prints each unit's output conductance over its Gm (0.98%, 0.83%, 1.13%, 0.85% and 1.56% at tt, ss_cold, ss_hot, ff_cold and ff_hot in the CI
+       run).
+     - The ``headroom`` row; the headroom bench's ``unit_gout_gm_pct``,
+       ``unit_b_gout_gm_pct``, ``unit_g1_gout_gm_pct`` and
+       ``gm_cascode_mv`` at five corners; ``dc_gain``.
+   * - R51
+     - serious
+     - The DC gain read -1.046 dB at ff, wcs, 85 C, 1.32 V and -1.031 dB at
+       1.08 V on commit cf9f2a8 (extracted core), against the specification's
+       1 dB; the crossing record still showed -0.91 dB from before the trims.
+     - The cause was found: vbnc rose 9 mV against vcm when the bias was
+       redrawn, so the cascode ``Mnc``, below Vdsat there, raised the unit's
+       output conductance from 2.09% to 2.22% of Gm (design notes, "DC gain at
+       the fast, hot crossings"). g1 of biquad B (``gm_g1``) has Rs halves of
+       13.74 um, so its Gm is 3% above the others' and the passband gain is
+       centred. In the CI run the DC gain reads -0.056 to -0.277 dB at the five corners (-0.361 to -0.618 dB before), and at the crossings -0.034 to -0.642 dB.
+     - ``lazgmc:spec:dc_gain`` at five corners; ``make crossings``, recorded
+       in doc/records.rst on commit fe4e834.
+   * - R52
+     - serious
+     - Re-enable after a tune with no new tune: with the clock gated after
+       done the cleared wait counter never counts, so ``hold`` stays high or
+       never rises and tune_done stays high through the restart.
+     - The synchroniser and wait counter run on the free-running clock while
+       enable is high, only the search is gated, ``hold`` is high only while
+       the wait runs and low in reset, and tune_done needs a finished wait.
+       Not built yet.
+     - The logic's bench: re-enable after done without a tune, then a range
+       change; the tune bench.
+   * - R53
+     - serious
+     - The rounded mean of the two searches cancels the unit's error but
+       leaves c^2 - u c of the comparator's: 1.4% at a comparator sigma of
+       3 mV and 3.3% at 5 mV, against 0.5% budgeted.
+     - The comparator's offset sigma at most 1.6% of Vref, and the replica's
+       extension sized from both errors at 3 sigma. Not built yet.
+     - The comparator bench's offset row; the logic's bench at 3 sigma; the
+       model record.
+   * - R54
+     - serious
+     - A replica at the filter's size would hold about 0.09 mm2 of MIM and put
+       the drawn top at about 0.20 mm2, over the kit's recommended 0.1748 mm2
+       per chip (MIM.gR).
+     - The replica is the unit scaled by k (widths and currents by 1/k, Rs by
+       k, capacitances by 1/k), about 0.022 mm2 at k = 3, and the IP's MIM
+       total is printed and held under MIM.gR. Not built yet.
+     - The tune cell's and the top's DRC.
+   * - R55
+     - minor
+     - Enable falling inside the setup window of a code register's write edge
+       could leave old and new bits mixed (59 and 72 giving 123).
+     - The cleared synchroniser clears only the search state, done and the
+       counter; the codes are written from a registered strobe that the clear
+       does not reach. Not built yet.
+     - Reading of the logic; the logic's bench with enable falling at a write
+       edge.

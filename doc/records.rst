@@ -13,6 +13,633 @@ Crossings
 
 Command: ``make crossings`` (``tclsh records/crossings.tcl``: ``signoff sim
 records/crossings.toml BENCH --corner CORNER`` for the benches ac, thd, cmfb,
+buffer, offset with 30 fixed-seed samples, and headroom, four corners at a
+time), on commit fe4e834, 2026-12-26, 29 minutes on 8 cores. The corners are
+those of the record below. biquad_a and the bias are simulated from their
+extractions, the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - DC gain, dB (1 / 4 MHz)
+     - cutoff, x nominal (1 / 4 MHz)
+     - rejection, dB (1 / 4 MHz)
+     - THD, dBc (1 / 4 MHz)
+     - least cmfb margin, deg (1 / 4 MHz)
+     - buffer closed-loop bandwidth, MHz (1 / 4 MHz)
+     - offset sigma, mV (30 samples) (1 / 4 MHz)
+     - least VDS - Vdsat, mV
+     - largest node CM error, mV
+   * - ff_wcs_hot_lo
+     - -0.6418 / -0.6418
+     - 0.7588 / 0.7372
+     - 80.22 / 80.8
+     - -45.65 / -45.67
+     - 69.96 / 63.51
+     - 42.92 / 42.92
+     - 3.16 / 3.16
+     - -99.15
+     - 6.914
+   * - ff_wcs_hot_hi
+     - -0.6293 / -0.6294
+     - 0.7581 / 0.7353
+     - 80.18 / 80.74
+     - -48.5 / -48.48
+     - 70.01 / 62.73
+     - 43.8 / 43.8
+     - 3.17 / 3.17
+     - -103.4
+     - 5.179
+   * - ff_wcs_cold_lo
+     - -0.153 / -0.1531
+     - 0.9185 / 0.9055
+     - 74.68 / 73.45
+     - -48.28 / -48.21
+     - 72.51 / 57.49
+     - 64.08 / 64.08
+     - 3.37 / 3.37
+     - -33.61
+     - 6.633
+   * - ff_wcs_cold_hi
+     - -0.1749 / -0.175
+     - 0.9169 / 0.9004
+     - 74.63 / 73.46
+     - -49.39 / -50.73
+     - 72.65 / 56.65
+     - 65.51 / 65.51
+     - 3.38 / 3.38
+     - -43.6
+     - 5.205
+   * - ss_bcs_hot_lo
+     - -0.2989 / -0.2991
+     - 1.034 / 1.019
+     - 70.94 / 72.76
+     - -46.5 / -44.51
+     - 63.94 / 69.66
+     - 47.14 / 47.14
+     - 2.83 / 2.83
+     - -10.63
+     - 2.696
+   * - ss_bcs_hot_hi
+     - -0.118 / -0.1182
+     - 1.037 / 1.023
+     - 70.97 / 72.65
+     - -49.81 / -46.54
+     - 63.9 / 68.52
+     - 48.59 / 48.59
+     - 2.84 / 2.84
+     - -7.559
+     - 2.791
+   * - ss_bcs_cold_lo
+     - -0.1178 / -0.1178
+     - 1.228 / 1.21
+     - 65 / 65.62
+     - -55.64 / -54.67
+     - 65.98 / 63.35
+     - 71.77 / 71.77
+     - 2.97 / 2.97
+     - 39.73
+     - 4.198
+   * - ss_bcs_cold_hi
+     - -0.06637 / -0.0664
+     - 1.233 / 1.215
+     - 64.97 / 65.51
+     - -56.49 / -55.69
+     - 66.04 / 61.99
+     - 73.54 / 73.54
+     - 2.98 / 2.98
+     - 46.86
+     - 2.208
+   * - ff_bcs_hot_lo
+     - -0.324 / -0.324
+     - 1.043 / 1.01
+     - 70.18 / 72.27
+     - -41.24 / -39.98
+     - 64.17 / 68.82
+     - 48.83 / 48.83
+     - 2.9 / 2.9
+     - -60.46
+     - 2.924
+   * - ss_wcs_cold_hi
+     - -0.03407 / -0.03412
+     - 0.9115 / 0.9113
+     - 75.28 / 73.79
+     - -55.3 / -54.17
+     - 72.02 / 57.54
+     - 61.98 / 61.98
+     - 3.31 / 3.31
+     - 33.61
+     - 5.484
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - row
+     - what signoff sim printed
+   * - ff_wcs_hot_lo
+     - cutoff
+     - met on the schematic: 0.7372545 x nominal (at least 0.7, at most 1.35) at ff_wcs_hot_lo fc_mhz=4; 2 values from 0.73725 to 0.75875
+   * - ff_wcs_hot_lo
+     - rejection
+     - met on the schematic: 80.21758 dB (at least 40) at ff_wcs_hot_lo fc_mhz=1; 2 values from 80.218 to 80.797
+   * - ff_wcs_hot_lo
+     - dc_gain
+     - met on the schematic: -0.6418351 dB (at least -1, at most 1) at ff_wcs_hot_lo fc_mhz=4; 2 values from -0.64184 to -0.64176
+   * - ff_wcs_hot_lo
+     - trim_fc_code0
+     - missed on the schematic: -1.233235 % (at least -1, at most 1) at ff_wcs_hot_lo fc_mhz=1; 2 values from -1.2332 to -0.68057, 1 outside
+   * - ff_wcs_hot_lo
+     - trim_fc_code127
+     - met on the schematic: 0.8963808 % (at least -1, at most 1) at ff_wcs_hot_lo fc_mhz=4; 2 values from 0.83706 to 0.89638
+   * - ff_wcs_hot_lo
+     - trim_q_a_code0
+     - met on the schematic: -0.7116994 % (at least -2, at most 2) at ff_wcs_hot_lo fc_mhz=1; 2 values from -0.7117 to -0.031928
+   * - ff_wcs_hot_lo
+     - trim_q_a_code127
+     - met on the schematic: 0.7636654 % (at least -2, at most 2) at ff_wcs_hot_lo fc_mhz=4; 2 values from 0.69756 to 0.76367
+   * - ff_wcs_hot_lo
+     - trim_q_b_code0
+     - met on the schematic: -1.56795 % (at least -2, at most 2) at ff_wcs_hot_lo fc_mhz=1; 2 values from -1.5679 to -0.64461
+   * - ff_wcs_hot_lo
+     - trim_q_b_code127
+     - met on the schematic: 1.107039 % (at least -2, at most 2) at ff_wcs_hot_lo fc_mhz=1; 2 values from 1.0444 to 1.107
+   * - ff_wcs_hot_lo
+     - thd
+     - met on the schematic: -45.6482 dBc (at most -38) at ff_wcs_hot_lo fc_mhz=1; 2 values from -45.675 to -45.648
+   * - ff_wcs_hot_lo
+     - cmfb_pm
+     - met on the schematic: 63.5121 deg (at least 45) at ff_wcs_hot_lo fc_mhz=4; 2 values from 63.512 to 69.963
+   * - ff_wcs_hot_lo
+     - buffer_pm_dm
+     - met on the schematic: 79.5043 deg (at least 45) at ff_wcs_hot_lo fc_mhz=1; 2 values from 79.504 to 79.916
+   * - ff_wcs_hot_lo
+     - buffer_pm_cm
+     - met on the schematic: 56.8465 deg (at least 45) at ff_wcs_hot_lo fc_mhz=1; 2 values from 56.846 to 58.068
+   * - ff_wcs_hot_lo
+     - offset
+     - met on the schematic: 3.161887 mV (at most 6) at ff_wcs_hot_lo fc_mhz=4, sigma of 30 samples; 2 values from 3.1619 to 3.1619
+   * - ff_wcs_hot_lo
+     - offset_stretch
+     - missed on the schematic: 3.161887 mV (at most 3) at ff_wcs_hot_lo fc_mhz=4, sigma of 30 samples; 2 values from 3.1619 to 3.1619, 2 outside
+   * - ff_wcs_hot_lo
+     - headroom
+     - missed on the schematic: -99.1461 mV (at least 50) at ff_wcs_hot_lo
+   * - ff_wcs_hot_hi
+     - cutoff
+     - met on the schematic: 0.7353302 x nominal (at least 0.7, at most 1.35) at ff_wcs_hot_hi fc_mhz=4; 2 values from 0.73533 to 0.7581
+   * - ff_wcs_hot_hi
+     - rejection
+     - met on the schematic: 80.18078 dB (at least 40) at ff_wcs_hot_hi fc_mhz=1; 2 values from 80.181 to 80.738
+   * - ff_wcs_hot_hi
+     - dc_gain
+     - met on the schematic: -0.6293574 dB (at least -1, at most 1) at ff_wcs_hot_hi fc_mhz=4; 2 values from -0.62936 to -0.62929
+   * - ff_wcs_hot_hi
+     - trim_fc_code0
+     - missed on the schematic: -1.234955 % (at least -1, at most 1) at ff_wcs_hot_hi fc_mhz=1; 2 values from -1.235 to -0.82684, 1 outside
+   * - ff_wcs_hot_hi
+     - trim_fc_code127
+     - met on the schematic: 0.9684437 % (at least -1, at most 1) at ff_wcs_hot_hi fc_mhz=4; 2 values from 0.835 to 0.96844
+   * - ff_wcs_hot_hi
+     - trim_q_a_code0
+     - met on the schematic: -0.6800845 % (at least -2, at most 2) at ff_wcs_hot_hi fc_mhz=1; 2 values from -0.68008 to -0.12378
+   * - ff_wcs_hot_hi
+     - trim_q_a_code127
+     - met on the schematic: 0.7704234 % (at least -2, at most 2) at ff_wcs_hot_hi fc_mhz=4; 2 values from 0.66111 to 0.77042
+   * - ff_wcs_hot_hi
+     - trim_q_b_code0
+     - met on the schematic: -1.565155 % (at least -2, at most 2) at ff_wcs_hot_hi fc_mhz=1; 2 values from -1.5652 to -0.83241
+   * - ff_wcs_hot_hi
+     - trim_q_b_code127
+     - met on the schematic: 1.095367 % (at least -2, at most 2) at ff_wcs_hot_hi fc_mhz=4; 2 values from 1.0732 to 1.0954
+   * - ff_wcs_hot_hi
+     - thd
+     - met on the schematic: -48.4846 dBc (at most -38) at ff_wcs_hot_hi fc_mhz=4; 2 values from -48.502 to -48.485
+   * - ff_wcs_hot_hi
+     - cmfb_pm
+     - met on the schematic: 62.7252 deg (at least 45) at ff_wcs_hot_hi fc_mhz=4; 2 values from 62.725 to 70.012
+   * - ff_wcs_hot_hi
+     - buffer_pm_dm
+     - met on the schematic: 79.2838 deg (at least 45) at ff_wcs_hot_hi fc_mhz=1; 2 values from 79.284 to 79.689
+   * - ff_wcs_hot_hi
+     - buffer_pm_cm
+     - met on the schematic: 56.3899 deg (at least 45) at ff_wcs_hot_hi fc_mhz=1; 2 values from 56.39 to 57.591
+   * - ff_wcs_hot_hi
+     - offset
+     - met on the schematic: 3.16903 mV (at most 6) at ff_wcs_hot_hi fc_mhz=4, sigma of 30 samples; 2 values from 3.169 to 3.169
+   * - ff_wcs_hot_hi
+     - offset_stretch
+     - missed on the schematic: 3.16903 mV (at most 3) at ff_wcs_hot_hi fc_mhz=4, sigma of 30 samples; 2 values from 3.169 to 3.169, 2 outside
+   * - ff_wcs_hot_hi
+     - headroom
+     - missed on the schematic: -103.42 mV (at least 50) at ff_wcs_hot_hi
+   * - ff_wcs_cold_lo
+     - cutoff
+     - met on the schematic: 0.9054912 x nominal (at least 0.7, at most 1.35) at ff_wcs_cold_lo fc_mhz=4; 2 values from 0.90549 to 0.91848
+   * - ff_wcs_cold_lo
+     - rejection
+     - met on the schematic: 73.45445 dB (at least 40) at ff_wcs_cold_lo fc_mhz=4; 2 values from 73.454 to 74.676
+   * - ff_wcs_cold_lo
+     - dc_gain
+     - met on the schematic: -0.1530876 dB (at least -1, at most 1) at ff_wcs_cold_lo fc_mhz=4; 2 values from -0.15309 to -0.15303
+   * - ff_wcs_cold_lo
+     - trim_fc_code0
+     - met on the schematic: -0.6765437 % (at least -1, at most 1) at ff_wcs_cold_lo fc_mhz=1; 2 values from -0.67654 to -0.20422
+   * - ff_wcs_cold_lo
+     - trim_fc_code127
+     - met on the schematic: 0.4157789 % (at least -1, at most 1) at ff_wcs_cold_lo fc_mhz=1; 2 values from 0.30869 to 0.41578
+   * - ff_wcs_cold_lo
+     - trim_q_a_code0
+     - met on the schematic: -1.23411 % (at least -2, at most 2) at ff_wcs_cold_lo fc_mhz=4; 2 values from -1.2341 to -0.82419
+   * - ff_wcs_cold_lo
+     - trim_q_a_code127
+     - met on the schematic: 1.438563 % (at least -2, at most 2) at ff_wcs_cold_lo fc_mhz=4; 2 values from 0.7085 to 1.4386
+   * - ff_wcs_cold_lo
+     - trim_q_b_code0
+     - met on the schematic: -1.545261 % (at least -2, at most 2) at ff_wcs_cold_lo fc_mhz=4; 2 values from -1.5453 to -1.3432
+   * - ff_wcs_cold_lo
+     - trim_q_b_code127
+     - met on the schematic: 1.605965 % (at least -2, at most 2) at ff_wcs_cold_lo fc_mhz=4; 2 values from 0.99062 to 1.606
+   * - ff_wcs_cold_lo
+     - thd
+     - met on the schematic: -48.2126 dBc (at most -38) at ff_wcs_cold_lo fc_mhz=4; 2 values from -48.28 to -48.213
+   * - ff_wcs_cold_lo
+     - cmfb_pm
+     - met on the schematic: 57.4928 deg (at least 45) at ff_wcs_cold_lo fc_mhz=4; 2 values from 57.493 to 72.508
+   * - ff_wcs_cold_lo
+     - buffer_pm_dm
+     - met on the schematic: 77.8821 deg (at least 45) at ff_wcs_cold_lo fc_mhz=1; 2 values from 77.882 to 78.454
+   * - ff_wcs_cold_lo
+     - buffer_pm_cm
+     - met on the schematic: 54.6467 deg (at least 45) at ff_wcs_cold_lo fc_mhz=1; 2 values from 54.647 to 56.092
+   * - ff_wcs_cold_lo
+     - offset
+     - met on the schematic: 3.373123 mV (at most 6) at ff_wcs_cold_lo fc_mhz=4, sigma of 30 samples; 2 values from 3.3731 to 3.3731
+   * - ff_wcs_cold_lo
+     - offset_stretch
+     - missed on the schematic: 3.373123 mV (at most 3) at ff_wcs_cold_lo fc_mhz=4, sigma of 30 samples; 2 values from 3.3731 to 3.3731, 2 outside
+   * - ff_wcs_cold_lo
+     - headroom
+     - missed on the schematic: -33.6063 mV (at least 50) at ff_wcs_cold_lo
+   * - ff_wcs_cold_hi
+     - cutoff
+     - met on the schematic: 0.9003748 x nominal (at least 0.7, at most 1.35) at ff_wcs_cold_hi fc_mhz=4; 2 values from 0.90037 to 0.91687
+   * - ff_wcs_cold_hi
+     - rejection
+     - met on the schematic: 73.46377 dB (at least 40) at ff_wcs_cold_hi fc_mhz=4; 2 values from 73.464 to 74.627
+   * - ff_wcs_cold_hi
+     - dc_gain
+     - met on the schematic: -0.174982 dB (at least -1, at most 1) at ff_wcs_cold_hi fc_mhz=4; 2 values from -0.17498 to -0.17493
+   * - ff_wcs_cold_hi
+     - trim_fc_code0
+     - met on the schematic: -0.7237426 % (at least -1, at most 1) at ff_wcs_cold_hi fc_mhz=1; 2 values from -0.72374 to -0.46749
+   * - ff_wcs_cold_hi
+     - trim_fc_code127
+     - met on the schematic: 0.4631708 % (at least -1, at most 1) at ff_wcs_cold_hi fc_mhz=4; 2 values from 0.40685 to 0.46317
+   * - ff_wcs_cold_hi
+     - trim_q_a_code0
+     - met on the schematic: -1.306565 % (at least -2, at most 2) at ff_wcs_cold_hi fc_mhz=4; 2 values from -1.3066 to -0.77641
+   * - ff_wcs_cold_hi
+     - trim_q_a_code127
+     - met on the schematic: 1.410778 % (at least -2, at most 2) at ff_wcs_cold_hi fc_mhz=4; 2 values from 0.66175 to 1.4108
+   * - ff_wcs_cold_hi
+     - trim_q_b_code0
+     - met on the schematic: -1.781344 % (at least -2, at most 2) at ff_wcs_cold_hi fc_mhz=4; 2 values from -1.7813 to -1.3347
+   * - ff_wcs_cold_hi
+     - trim_q_b_code127
+     - met on the schematic: 1.681106 % (at least -2, at most 2) at ff_wcs_cold_hi fc_mhz=4; 2 values from 0.98448 to 1.6811
+   * - ff_wcs_cold_hi
+     - thd
+     - met on the schematic: -49.39 dBc (at most -38) at ff_wcs_cold_hi fc_mhz=1; 2 values from -50.728 to -49.39
+   * - ff_wcs_cold_hi
+     - cmfb_pm
+     - met on the schematic: 56.6531 deg (at least 45) at ff_wcs_cold_hi fc_mhz=4; 2 values from 56.653 to 72.65
+   * - ff_wcs_cold_hi
+     - buffer_pm_dm
+     - met on the schematic: 77.555 deg (at least 45) at ff_wcs_cold_hi fc_mhz=1; 2 values from 77.555 to 78.124
+   * - ff_wcs_cold_hi
+     - buffer_pm_cm
+     - met on the schematic: 53.9905 deg (at least 45) at ff_wcs_cold_hi fc_mhz=1; 2 values from 53.99 to 55.404
+   * - ff_wcs_cold_hi
+     - offset
+     - met on the schematic: 3.381538 mV (at most 6) at ff_wcs_cold_hi fc_mhz=4, sigma of 30 samples; 2 values from 3.3815 to 3.3815
+   * - ff_wcs_cold_hi
+     - offset_stretch
+     - missed on the schematic: 3.381538 mV (at most 3) at ff_wcs_cold_hi fc_mhz=4, sigma of 30 samples; 2 values from 3.3815 to 3.3815, 2 outside
+   * - ff_wcs_cold_hi
+     - headroom
+     - missed on the schematic: -43.5967 mV (at least 50) at ff_wcs_cold_hi
+   * - ss_bcs_hot_lo
+     - cutoff
+     - met on the schematic: 1.034408 x nominal (at least 0.7, at most 1.35) at ss_bcs_hot_lo fc_mhz=1; 2 values from 1.0193 to 1.0344
+   * - ss_bcs_hot_lo
+     - rejection
+     - met on the schematic: 70.94532 dB (at least 40) at ss_bcs_hot_lo fc_mhz=1; 2 values from 70.945 to 72.76
+   * - ss_bcs_hot_lo
+     - dc_gain
+     - met on the schematic: -0.2991414 dB (at least -1, at most 1) at ss_bcs_hot_lo fc_mhz=4; 2 values from -0.29914 to -0.29895
+   * - ss_bcs_hot_lo
+     - trim_fc_code0
+     - met on the schematic: -0.7989455 % (at least -1, at most 1) at ss_bcs_hot_lo fc_mhz=1; 2 values from -0.79895 to -0.21763
+   * - ss_bcs_hot_lo
+     - trim_fc_code127
+     - met on the schematic: 0.5543876 % (at least -1, at most 1) at ss_bcs_hot_lo fc_mhz=1; 2 values from 0.49073 to 0.55439
+   * - ss_bcs_hot_lo
+     - trim_q_a_code0
+     - met on the schematic: 1.725499 % (at least -2, at most 2) at ss_bcs_hot_lo fc_mhz=4; 2 values from -0.065167 to 1.7255
+   * - ss_bcs_hot_lo
+     - trim_q_a_code127
+     - met on the schematic: -0.2869585 % (at least -2, at most 2) at ss_bcs_hot_lo fc_mhz=4; 2 values from -0.28696 to 0.25561
+   * - ss_bcs_hot_lo
+     - trim_q_b_code0
+     - met on the schematic: 1.825035 % (at least -2, at most 2) at ss_bcs_hot_lo fc_mhz=4; 2 values from -0.73597 to 1.825
+   * - ss_bcs_hot_lo
+     - trim_q_b_code127
+     - met on the schematic: 0.5339176 % (at least -2, at most 2) at ss_bcs_hot_lo fc_mhz=1; 2 values from -0.33329 to 0.53392
+   * - ss_bcs_hot_lo
+     - thd
+     - met on the schematic: -44.5093 dBc (at most -38) at ss_bcs_hot_lo fc_mhz=4; 2 values from -46.496 to -44.509
+   * - ss_bcs_hot_lo
+     - cmfb_pm
+     - met on the schematic: 63.943 deg (at least 45) at ss_bcs_hot_lo fc_mhz=1; 2 values from 63.943 to 69.657
+   * - ss_bcs_hot_lo
+     - buffer_pm_dm
+     - met on the schematic: 77.959 deg (at least 45) at ss_bcs_hot_lo fc_mhz=1; 2 values from 77.959 to 78.468
+   * - ss_bcs_hot_lo
+     - buffer_pm_cm
+     - met on the schematic: 56.2451 deg (at least 45) at ss_bcs_hot_lo fc_mhz=1; 2 values from 56.245 to 57.664
+   * - ss_bcs_hot_lo
+     - offset
+     - met on the schematic: 2.834374 mV (at most 6) at ss_bcs_hot_lo fc_mhz=4, sigma of 30 samples; 2 values from 2.8343 to 2.8344
+   * - ss_bcs_hot_lo
+     - offset_stretch
+     - met on the schematic: 2.834374 mV (at most 3) at ss_bcs_hot_lo fc_mhz=4, sigma of 30 samples; 2 values from 2.8343 to 2.8344
+   * - ss_bcs_hot_lo
+     - headroom
+     - missed on the schematic: -10.633 mV (at least 50) at ss_bcs_hot_lo
+   * - ss_bcs_hot_hi
+     - cutoff
+     - met on the schematic: 1.037135 x nominal (at least 0.7, at most 1.35) at ss_bcs_hot_hi fc_mhz=1; 2 values from 1.0231 to 1.0371
+   * - ss_bcs_hot_hi
+     - rejection
+     - met on the schematic: 70.97431 dB (at least 40) at ss_bcs_hot_hi fc_mhz=1; 2 values from 70.974 to 72.653
+   * - ss_bcs_hot_hi
+     - dc_gain
+     - met on the schematic: -0.1182032 dB (at least -1, at most 1) at ss_bcs_hot_hi fc_mhz=4; 2 values from -0.1182 to -0.11801
+   * - ss_bcs_hot_hi
+     - trim_fc_code0
+     - met on the schematic: -0.7625203 % (at least -1, at most 1) at ss_bcs_hot_hi fc_mhz=1; 2 values from -0.76252 to -0.2309
+   * - ss_bcs_hot_hi
+     - trim_fc_code127
+     - met on the schematic: 0.4936317 % (at least -1, at most 1) at ss_bcs_hot_hi fc_mhz=1; 2 values from 0.42756 to 0.49363
+   * - ss_bcs_hot_hi
+     - trim_q_a_code0
+     - met on the schematic: 1.531031 % (at least -2, at most 2) at ss_bcs_hot_hi fc_mhz=4; 2 values from -0.032713 to 1.531
+   * - ss_bcs_hot_hi
+     - trim_q_a_code127
+     - met on the schematic: -0.2423005 % (at least -2, at most 2) at ss_bcs_hot_hi fc_mhz=4; 2 values from -0.2423 to 0.21657
+   * - ss_bcs_hot_hi
+     - trim_q_b_code0
+     - met on the schematic: 1.649151 % (at least -2, at most 2) at ss_bcs_hot_hi fc_mhz=4; 2 values from -0.72212 to 1.6492
+   * - ss_bcs_hot_hi
+     - trim_q_b_code127
+     - met on the schematic: 0.5153906 % (at least -2, at most 2) at ss_bcs_hot_hi fc_mhz=1; 2 values from -0.22019 to 0.51539
+   * - ss_bcs_hot_hi
+     - thd
+     - met on the schematic: -46.5419 dBc (at most -38) at ss_bcs_hot_hi fc_mhz=4; 2 values from -49.809 to -46.542
+   * - ss_bcs_hot_hi
+     - cmfb_pm
+     - met on the schematic: 63.8981 deg (at least 45) at ss_bcs_hot_hi fc_mhz=1; 2 values from 63.898 to 68.517
+   * - ss_bcs_hot_hi
+     - buffer_pm_dm
+     - met on the schematic: 77.6423 deg (at least 45) at ss_bcs_hot_hi fc_mhz=1; 2 values from 77.642 to 78.123
+   * - ss_bcs_hot_hi
+     - buffer_pm_cm
+     - met on the schematic: 55.7645 deg (at least 45) at ss_bcs_hot_hi fc_mhz=1; 2 values from 55.764 to 57.158
+   * - ss_bcs_hot_hi
+     - offset
+     - met on the schematic: 2.840749 mV (at most 6) at ss_bcs_hot_hi fc_mhz=4, sigma of 30 samples; 2 values from 2.8407 to 2.8407
+   * - ss_bcs_hot_hi
+     - offset_stretch
+     - met on the schematic: 2.840749 mV (at most 3) at ss_bcs_hot_hi fc_mhz=4, sigma of 30 samples; 2 values from 2.8407 to 2.8407
+   * - ss_bcs_hot_hi
+     - headroom
+     - missed on the schematic: -7.559 mV (at least 50) at ss_bcs_hot_hi
+   * - ss_bcs_cold_lo
+     - cutoff
+     - met on the schematic: 1.228245 x nominal (at least 0.7, at most 1.35) at ss_bcs_cold_lo fc_mhz=1; 2 values from 1.2095 to 1.2282
+   * - ss_bcs_cold_lo
+     - rejection
+     - met on the schematic: 65.00303 dB (at least 40) at ss_bcs_cold_lo fc_mhz=1; 2 values from 65.003 to 65.617
+   * - ss_bcs_cold_lo
+     - dc_gain
+     - met on the schematic: -0.1178144 dB (at least -1, at most 1) at ss_bcs_cold_lo fc_mhz=4; 2 values from -0.11781 to -0.11778
+   * - ss_bcs_cold_lo
+     - trim_fc_code0
+     - met on the schematic: -0.7570048 % (at least -1, at most 1) at ss_bcs_cold_lo fc_mhz=1; 2 values from -0.757 to -0.37211
+   * - ss_bcs_cold_lo
+     - trim_fc_code127
+     - met on the schematic: 0.6378647 % (at least -1, at most 1) at ss_bcs_cold_lo fc_mhz=1; 2 values from 0.54194 to 0.63786
+   * - ss_bcs_cold_lo
+     - trim_q_a_code0
+     - met on the schematic: 0.8419163 % (at least -2, at most 2) at ss_bcs_cold_lo fc_mhz=4; 2 values from -0.32768 to 0.84192
+   * - ss_bcs_cold_lo
+     - trim_q_a_code127
+     - met on the schematic: 0.4858113 % (at least -2, at most 2) at ss_bcs_cold_lo fc_mhz=1; 2 values from 0.23708 to 0.48581
+   * - ss_bcs_cold_lo
+     - trim_q_b_code0
+     - met on the schematic: -1.024401 % (at least -2, at most 2) at ss_bcs_cold_lo fc_mhz=1; 2 values from -1.0244 to 0.54335
+   * - ss_bcs_cold_lo
+     - trim_q_b_code127
+     - met on the schematic: 0.9725287 % (at least -2, at most 2) at ss_bcs_cold_lo fc_mhz=1; 2 values from 0.48866 to 0.97253
+   * - ss_bcs_cold_lo
+     - thd
+     - met on the schematic: -54.6689 dBc (at most -38) at ss_bcs_cold_lo fc_mhz=4; 2 values from -55.638 to -54.669
+   * - ss_bcs_cold_lo
+     - cmfb_pm
+     - met on the schematic: 63.3471 deg (at least 45) at ss_bcs_cold_lo fc_mhz=4; 2 values from 63.347 to 65.977
+   * - ss_bcs_cold_lo
+     - buffer_pm_dm
+     - met on the schematic: 76.7329 deg (at least 45) at ss_bcs_cold_lo fc_mhz=1; 2 values from 76.733 to 77.412
+   * - ss_bcs_cold_lo
+     - buffer_pm_cm
+     - met on the schematic: 54.2075 deg (at least 45) at ss_bcs_cold_lo fc_mhz=1; 2 values from 54.208 to 55.813
+   * - ss_bcs_cold_lo
+     - offset
+     - met on the schematic: 2.974359 mV (at most 6) at ss_bcs_cold_lo fc_mhz=4, sigma of 30 samples; 2 values from 2.9743 to 2.9744
+   * - ss_bcs_cold_lo
+     - offset_stretch
+     - met on the schematic: 2.974359 mV (at most 3) at ss_bcs_cold_lo fc_mhz=4, sigma of 30 samples; 2 values from 2.9743 to 2.9744
+   * - ss_bcs_cold_lo
+     - headroom
+     - missed on the schematic: 39.729 mV (at least 50) at ss_bcs_cold_lo
+   * - ss_bcs_cold_hi
+     - cutoff
+     - met on the schematic: 1.233191 x nominal (at least 0.7, at most 1.35) at ss_bcs_cold_hi fc_mhz=1; 2 values from 1.2148 to 1.2332
+   * - ss_bcs_cold_hi
+     - rejection
+     - met on the schematic: 64.9656 dB (at least 40) at ss_bcs_cold_hi fc_mhz=1; 2 values from 64.966 to 65.51
+   * - ss_bcs_cold_hi
+     - dc_gain
+     - met on the schematic: -0.06640088 dB (at least -1, at most 1) at ss_bcs_cold_hi fc_mhz=4; 2 values from -0.066401 to -0.06637
+   * - ss_bcs_cold_hi
+     - trim_fc_code0
+     - met on the schematic: -0.7298407 % (at least -1, at most 1) at ss_bcs_cold_hi fc_mhz=1; 2 values from -0.72984 to -0.4123
+   * - ss_bcs_cold_hi
+     - trim_fc_code127
+     - met on the schematic: 0.5708519 % (at least -1, at most 1) at ss_bcs_cold_hi fc_mhz=1; 2 values from 0.55663 to 0.57085
+   * - ss_bcs_cold_hi
+     - trim_q_a_code0
+     - met on the schematic: 0.5976039 % (at least -2, at most 2) at ss_bcs_cold_hi fc_mhz=4; 2 values from -0.29502 to 0.5976
+   * - ss_bcs_cold_hi
+     - trim_q_a_code127
+     - met on the schematic: 0.4261398 % (at least -2, at most 2) at ss_bcs_cold_hi fc_mhz=1; 2 values from 0.28085 to 0.42614
+   * - ss_bcs_cold_hi
+     - trim_q_b_code0
+     - met on the schematic: -0.9909053 % (at least -2, at most 2) at ss_bcs_cold_hi fc_mhz=1; 2 values from -0.99091 to 0.33555
+   * - ss_bcs_cold_hi
+     - trim_q_b_code127
+     - met on the schematic: 0.9196486 % (at least -2, at most 2) at ss_bcs_cold_hi fc_mhz=1; 2 values from 0.54816 to 0.91965
+   * - ss_bcs_cold_hi
+     - thd
+     - met on the schematic: -55.6887 dBc (at most -38) at ss_bcs_cold_hi fc_mhz=4; 2 values from -56.49 to -55.689
+   * - ss_bcs_cold_hi
+     - cmfb_pm
+     - met on the schematic: 61.9894 deg (at least 45) at ss_bcs_cold_hi fc_mhz=4; 2 values from 61.989 to 66.04
+   * - ss_bcs_cold_hi
+     - buffer_pm_dm
+     - met on the schematic: 76.3647 deg (at least 45) at ss_bcs_cold_hi fc_mhz=1; 2 values from 76.365 to 77.038
+   * - ss_bcs_cold_hi
+     - buffer_pm_cm
+     - met on the schematic: 53.507 deg (at least 45) at ss_bcs_cold_hi fc_mhz=1; 2 values from 53.507 to 55.078
+   * - ss_bcs_cold_hi
+     - offset
+     - met on the schematic: 2.983106 mV (at most 6) at ss_bcs_cold_hi fc_mhz=4, sigma of 30 samples; 2 values from 2.9831 to 2.9831
+   * - ss_bcs_cold_hi
+     - offset_stretch
+     - met on the schematic: 2.983106 mV (at most 3) at ss_bcs_cold_hi fc_mhz=4, sigma of 30 samples; 2 values from 2.9831 to 2.9831
+   * - ss_bcs_cold_hi
+     - headroom
+     - missed on the schematic: 46.856 mV (at least 50) at ss_bcs_cold_hi
+   * - ff_bcs_hot_lo
+     - cutoff
+     - met on the schematic: 1.042742 x nominal (at least 0.7, at most 1.35) at ff_bcs_hot_lo fc_mhz=1; 2 values from 1.0102 to 1.0427
+   * - ff_bcs_hot_lo
+     - rejection
+     - met on the schematic: 70.17971 dB (at least 40) at ff_bcs_hot_lo fc_mhz=1; 2 values from 70.18 to 72.267
+   * - ff_bcs_hot_lo
+     - dc_gain
+     - met on the schematic: -0.3240442 dB (at least -1, at most 1) at ff_bcs_hot_lo fc_mhz=4; 2 values from -0.32404 to -0.324
+   * - ff_bcs_hot_lo
+     - trim_fc_code0
+     - missed on the schematic: -1.239742 % (at least -1, at most 1) at ff_bcs_hot_lo fc_mhz=1; 2 values from -1.2397 to -0.85389, 1 outside
+   * - ff_bcs_hot_lo
+     - trim_fc_code127
+     - met on the schematic: 0.9539478 % (at least -1, at most 1) at ff_bcs_hot_lo fc_mhz=4; 2 values from 0.88591 to 0.95395
+   * - ff_bcs_hot_lo
+     - trim_q_a_code0
+     - met on the schematic: 1.804664 % (at least -2, at most 2) at ff_bcs_hot_lo fc_mhz=4; 2 values from -0.17562 to 1.8047
+   * - ff_bcs_hot_lo
+     - trim_q_a_code127
+     - met on the schematic: 0.4243309 % (at least -2, at most 2) at ff_bcs_hot_lo fc_mhz=1; 2 values from -0.38034 to 0.42433
+   * - ff_bcs_hot_lo
+     - trim_q_b_code0
+     - met on the schematic: 1.470776 % (at least -2, at most 2) at ff_bcs_hot_lo fc_mhz=4; 2 values from -1.0267 to 1.4708
+   * - ff_bcs_hot_lo
+     - trim_q_b_code127
+     - met on the schematic: 1.026563 % (at least -2, at most 2) at ff_bcs_hot_lo fc_mhz=1; 2 values from -0.0034784 to 1.0266
+   * - ff_bcs_hot_lo
+     - thd
+     - met on the schematic: -39.98 dBc (at most -38) at ff_bcs_hot_lo fc_mhz=4; 2 values from -41.244 to -39.98
+   * - ff_bcs_hot_lo
+     - cmfb_pm
+     - met on the schematic: 64.1665 deg (at least 45) at ff_bcs_hot_lo fc_mhz=1; 2 values from 64.166 to 68.817
+   * - ff_bcs_hot_lo
+     - buffer_pm_dm
+     - met on the schematic: 77.6885 deg (at least 45) at ff_bcs_hot_lo fc_mhz=1; 2 values from 77.689 to 78.18
+   * - ff_bcs_hot_lo
+     - buffer_pm_cm
+     - met on the schematic: 55.5854 deg (at least 45) at ff_bcs_hot_lo fc_mhz=1; 2 values from 55.585 to 56.986
+   * - ff_bcs_hot_lo
+     - offset
+     - met on the schematic: 2.896923 mV (at most 6) at ff_bcs_hot_lo fc_mhz=4, sigma of 30 samples; 2 values from 2.8969 to 2.8969
+   * - ff_bcs_hot_lo
+     - offset_stretch
+     - met on the schematic: 2.896923 mV (at most 3) at ff_bcs_hot_lo fc_mhz=4, sigma of 30 samples; 2 values from 2.8969 to 2.8969
+   * - ff_bcs_hot_lo
+     - headroom
+     - missed on the schematic: -60.4564 mV (at least 50) at ff_bcs_hot_lo
+   * - ss_wcs_cold_hi
+     - cutoff
+     - met on the schematic: 0.911287 x nominal (at least 0.7, at most 1.35) at ss_wcs_cold_hi fc_mhz=4; 2 values from 0.91129 to 0.91146
+   * - ss_wcs_cold_hi
+     - rejection
+     - met on the schematic: 73.78597 dB (at least 40) at ss_wcs_cold_hi fc_mhz=4; 2 values from 73.786 to 75.281
+   * - ss_wcs_cold_hi
+     - dc_gain
+     - met on the schematic: -0.03411948 dB (at least -1, at most 1) at ss_wcs_cold_hi fc_mhz=4; 2 values from -0.034119 to -0.034069
+   * - ss_wcs_cold_hi
+     - trim_fc_code0
+     - met on the schematic: -0.5644866 % (at least -1, at most 1) at ss_wcs_cold_hi fc_mhz=1; 2 values from -0.56449 to 0.24684
+   * - ss_wcs_cold_hi
+     - trim_fc_code127
+     - met on the schematic: 0.2820051 % (at least -1, at most 1) at ss_wcs_cold_hi fc_mhz=1; 2 values from -0.00054727 to 0.28201
+   * - ss_wcs_cold_hi
+     - trim_q_a_code0
+     - met on the schematic: -1.706756 % (at least -2, at most 2) at ss_wcs_cold_hi fc_mhz=4; 2 values from -1.7068 to -0.85881
+   * - ss_wcs_cold_hi
+     - trim_q_a_code127
+     - met on the schematic: 1.705811 % (at least -2, at most 2) at ss_wcs_cold_hi fc_mhz=4; 2 values from 0.67392 to 1.7058
+   * - ss_wcs_cold_hi
+     - trim_q_b_code0
+     - met on the schematic: -1.547702 % (at least -2, at most 2) at ss_wcs_cold_hi fc_mhz=4; 2 values from -1.5477 to -1.3719
+   * - ss_wcs_cold_hi
+     - trim_q_b_code127
+     - met on the schematic: 1.606151 % (at least -2, at most 2) at ss_wcs_cold_hi fc_mhz=4; 2 values from 0.72567 to 1.6062
+   * - ss_wcs_cold_hi
+     - thd
+     - met on the schematic: -54.1671 dBc (at most -38) at ss_wcs_cold_hi fc_mhz=4; 2 values from -55.298 to -54.167
+   * - ss_wcs_cold_hi
+     - cmfb_pm
+     - met on the schematic: 57.539 deg (at least 45) at ss_wcs_cold_hi fc_mhz=4; 2 values from 57.539 to 72.016
+   * - ss_wcs_cold_hi
+     - buffer_pm_dm
+     - met on the schematic: 78.2586 deg (at least 45) at ss_wcs_cold_hi fc_mhz=1; 2 values from 78.259 to 78.776
+   * - ss_wcs_cold_hi
+     - buffer_pm_cm
+     - met on the schematic: 55.0756 deg (at least 45) at ss_wcs_cold_hi fc_mhz=1; 2 values from 55.076 to 56.445
+   * - ss_wcs_cold_hi
+     - offset
+     - met on the schematic: 3.307995 mV (at most 6) at ss_wcs_cold_hi fc_mhz=4, sigma of 30 samples; 2 values from 3.308 to 3.308
+   * - ss_wcs_cold_hi
+     - offset_stretch
+     - missed on the schematic: 3.307995 mV (at most 3) at ss_wcs_cold_hi fc_mhz=4, sigma of 30 samples; 2 values from 3.308 to 3.308, 2 outside
+   * - ss_wcs_cold_hi
+     - headroom
+     - missed on the schematic: 33.607 mV (at least 50) at ss_wcs_cold_hi
+
+What it shows: every binding row holds at every crossing. The DC gain, which
+read -1.046 dB at ff, 85 C, wcs passives, 1.32 V on commit cf9f2a8, now lies
+between -0.034 dB (ss, wcs, -40 C, 1.32 V) and -0.642 dB (ff, wcs, 85 C,
+1.08 V); design notes, "DC gain at the fast, hot crossings". The cutoff spans
+0.735 to 1.233 of nominal, THD is least at ff, bcs, 85 C, 1.08 V (-39.98 dBc
+in the 1 MHz range against -38 dBc), the least cmfb margin is 56.7 degrees, the
+buffer's closed-loop bandwidth 42.9 MHz and the offset sigma 2.83 to 3.38 mV.
+Of the project's own rows, biquad A's and B's Q over the trim code hold within
+2% at every crossing (at most 1.83%), the cutoff at code 0 departs from
+1/C(code) by -1.23% to -1.24% at the three fast, hot crossings in the 1 MHz
+range (``lazgmc:spec:trim_fc_code0``, in signoff/pending), and the headroom row
+is missed at every crossing but ss, bcs, -40 C (39.7 and 46.9 mV against
+50 mV), least -103.4 mV at ff, wcs, 85 C, 1.32 V, from the gm cascode ``Mnc``
+(``lazgmc:spec:headroom``, in signoff/pending). The offset stretch row is
+missed at five crossings (3.16 to 3.38 mV) and met at the other five.
+
+Crossings before the trims
+--------------------------
+
+Command: ``make crossings`` (``tclsh records/crossings.tcl``: ``signoff sim
+records/crossings.toml BENCH --corner CORNER`` for the benches ac, thd, cmfb,
 buffer, offset with 30 fixed-seed samples, and headroom), on commit 5d2532b,
 2026-12-25. The corners of records/crossings.toml cross process, supply,
 temperature and passive corner: fast MOS with slow (wcs) passives and slow MOS
@@ -621,14 +1248,14 @@ Model records
 -------------
 
 Command: ``make model-records`` (``tclsh records/model_records.tcl``), on commit
-ef7e52c in the clean clone of the README's CI run, 2026-12-26. The script runs
+fe4e834, the commit of the README's CI run, 2026-12-26 (5 minutes). The script runs
 the ``model`` bench at tt, takes the parameter file it wrote for each range
 (block simulations with the extracted core and bias), and runs the model in
 Icarus. The transistor figures beside them come from the same ``model`` bench
 run (THD) and from the ``noise`` bench at tt (1 MHz band) and a copy of it
 swept to 5 MHz (4 MHz band). Tables are typed out by the script.
 
-THD at fc/5 against amplitude, 1 MHz range (model; the transistors read -51.16 dBc at 200 mVpp, the model -53.66 dBc)
+THD at fc/5 against amplitude, 1 MHz range (model; the transistors read -51.96 dBc at 200 mVpp, the model -53.56 dBc)
 
 .. list-table::
    :header-rows: 1
@@ -639,49 +1266,49 @@ THD at fc/5 against amplitude, 1 MHz range (model; the transistors read -51.16 d
      - H3, dBc
      - H5, dBc
    * - 0.040
-     - 0.0373
-     - -84.24
-     - -84.24
-     - -154.58
+     - 0.0374
+     - -84.10
+     - -84.10
+     - -155.73
    * - 0.080
-     - 0.0746
-     - -72.16
-     - -72.16
-     - -130.49
+     - 0.0748
+     - -72.03
+     - -72.03
+     - -131.63
    * - 0.114
-     - 0.1063
-     - -65.97
-     - -65.97
-     - -118.17
+     - 0.1065
+     - -65.84
+     - -65.84
+     - -119.30
    * - 0.160
-     - 0.1490
-     - -59.99
-     - -59.99
-     - -106.36
+     - 0.1493
+     - -59.88
+     - -59.88
+     - -107.46
    * - 0.228
-     - 0.2120
-     - -53.66
-     - -53.66
-     - -93.99
+     - 0.2125
+     - -53.56
+     - -53.56
+     - -95.04
    * - 0.300
-     - 0.2783
-     - -48.63
-     - -48.63
-     - -84.36
+     - 0.2789
+     - -48.55
+     - -48.56
+     - -85.33
    * - 0.400
-     - 0.3695
-     - -43.14
-     - -43.14
-     - -74.15
+     - 0.3702
+     - -43.10
+     - -43.10
+     - -75.00
    * - 0.500
-     - 0.4590
+     - 0.4598
      - -38.61
      - -38.62
-     - -66.06
+     - -66.78
 
-1% THD at 0.429 Vpp differential at the output (interpolated on log amplitude).
+1% THD at 0.430 Vpp differential at the output (interpolated on log amplitude).
 
-THD at fc/5 against amplitude, 4 MHz range (model; the transistors read -50.04 dBc at 200 mVpp, the model -53.78 dBc)
+THD at fc/5 against amplitude, 4 MHz range (model; the transistors read -49.90 dBc at 200 mVpp, the model -53.76 dBc)
 
 .. list-table::
    :header-rows: 1
@@ -693,46 +1320,46 @@ THD at fc/5 against amplitude, 4 MHz range (model; the transistors read -50.04 d
      - H5, dBc
    * - 0.040
      - 0.0363
-     - -84.36
-     - -84.36
-     - -155.36
+     - -84.30
+     - -84.30
+     - -156.72
    * - 0.080
-     - 0.0725
-     - -72.29
-     - -72.29
-     - -131.26
+     - 0.0726
+     - -72.23
+     - -72.23
+     - -132.62
    * - 0.114
-     - 0.1033
-     - -66.09
-     - -66.09
-     - -118.95
+     - 0.1034
+     - -66.04
+     - -66.04
+     - -120.29
    * - 0.160
-     - 0.1448
-     - -60.12
-     - -60.12
-     - -107.14
+     - 0.1450
+     - -60.08
+     - -60.08
+     - -108.46
    * - 0.228
-     - 0.2061
-     - -53.78
-     - -53.78
-     - -94.77
+     - 0.2062
+     - -53.76
+     - -53.76
+     - -96.04
    * - 0.300
-     - 0.2705
+     - 0.2707
      - -48.75
      - -48.75
-     - -85.14
+     - -86.34
    * - 0.400
-     - 0.3590
-     - -43.26
-     - -43.27
-     - -74.94
+     - 0.3592
+     - -43.30
+     - -43.30
+     - -76.03
    * - 0.500
-     - 0.4459
-     - -38.75
-     - -38.75
-     - -66.88
+     - 0.4461
+     - -38.82
+     - -38.83
+     - -67.85
 
-1% THD at 0.420 Vpp differential at the output (interpolated on log amplitude).
+1% THD at 0.421 Vpp differential at the output (interpolated on log amplitude).
 
 Two tones at 0.45 fc and 0.55 fc (model)
 
@@ -747,40 +1374,40 @@ Two tones at 0.45 fc and 0.55 fc (model)
      - output IP3, Vpp (extrapolated)
    * - 1
      - 0.114
-     - 0.1067
-     - -58.80
-     - -54.76
-     - 2.50
+     - 0.1068
+     - -58.63
+     - -54.67
+     - 2.48
    * - 1
      - 0.228
-     - 0.2114
-     - -46.04
+     - 0.2115
+     - -45.92
      - -41.71
      - 2.33
    * - 1
      - 0.400
-     - 0.3585
-     - -30.99
-     - -24.69
-     - 1.48
+     - 0.3584
+     - -31.10
+     - -24.93
+     - 1.51
    * - 4
      - 0.114
-     - 0.1052
-     - -58.58
-     - -54.50
-     - 2.43
+     - 0.1048
+     - -58.43
+     - -54.52
+     - 2.42
    * - 4
      - 0.228
-     - 0.2084
-     - -45.81
-     - -41.45
+     - 0.2074
+     - -45.71
+     - -41.55
      - 2.27
    * - 4
      - 0.400
-     - 0.3528
-     - -30.77
-     - -24.50
-     - 1.45
+     - 0.3509
+     - -31.01
+     - -24.98
+     - 1.48
 
 Tone at fc/5 and blocker at 8 fc together, 200 mVpp each, 16384 points over 160 / fc (model)
 
@@ -793,15 +1420,15 @@ Tone at fc/5 and blocker at 8 fc together, 200 mVpp each, 16384 points over 160 
      - largest other line below fc, dBc
      - largest other line up to 51 fc, dBc
    * - 1
-     - -0.656
-     - -74.05
-     - -55.49 at 0.6 MHz
-     - -55.49 at 0.6 MHz
+     - -0.637
+     - -73.98
+     - -55.42 at 0.6 MHz
+     - -55.42 at 0.6 MHz
    * - 4
-     - -0.903
-     - -75.73
-     - -55.59 at 2.4 MHz
-     - -55.59 at 2.4 MHz
+     - -0.897
+     - -75.48
+     - -55.58 at 2.4 MHz
+     - -55.58 at 2.4 MHz
 
 Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 MHz run (model)
 
@@ -814,15 +1441,15 @@ Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 
      - settled within 1 mV peak by the end of period, us
    * - 0
      - enable, 1 MHz range
-     - 0.1862
+     - 0.1865
      - 10
    * - 30
      - range to 4 MHz
-     - 0.1797
+     - 0.1801
      - 5
    * - 60
      - range to 1 MHz
-     - 0.1862
+     - 0.1865
      - 10
    * - 90
      - enable low
@@ -830,7 +1457,7 @@ Range and enable events with a 200 mVpp tone at 200 kHz in, parameters of the 1 
      - 5
    * - 100
      - enable high
-     - 0.1862
+     - 0.1865
      - 10
 
 Dynamic range at tt: input at 1% THD (model) against the input-referred noise (transistors, extracted core)
@@ -845,27 +1472,27 @@ Dynamic range at tt: input at 1% THD (model) against the input-referred noise (t
      - dynamic range, dB
    * - 1
      - 1 kHz to 1 MHz
-     - 182.7
-     - 0.452
-     - 58.8
+     - 179.5
+     - 0.437
+     - 58.7
    * - 4
      - 1 kHz to 4 MHz
-     - 340.8
-     - 0.442
-     - 53.2
+     - 333.7
+     - 0.428
+     - 53.1
 
 What it shows: the model passes 1% THD at about 0.425 Vpp differential out in
-both ranges (0.429 and 0.420 Vpp), with the third harmonic rising 2 dB per dB of
-signal as a cubic term should. At 200 mVpp the transistors read 2.5 dB (1 MHz)
-and 3.7 dB (4 MHz) more distortion than the model (design notes, "Model THD
+both ranges (0.430 and 0.421 Vpp), with the third harmonic rising 2 dB per dB of
+signal as a cubic term should. At 200 mVpp the transistors read 1.6 dB (1 MHz)
+and 3.9 dB (4 MHz) more distortion than the model (design notes, "Model THD
 short of the transistors'"). With the third harmonic growing as the square of
-the amplitude, the transistors' own 1% point would lie near 0.37 Vpp (1 MHz)
+the amplitude, the transistors' own 1% point would lie near 0.39 Vpp (1 MHz)
 and 0.34 Vpp (4 MHz) if the gap holds, and the dynamic ranges above are 1 to
 2 dB optimistic. The two third-order products of the two-tone test differ by
 about 4 dB, most likely because they arise at inner nodes and reach the output
 with different gain at 0.35 fc and 0.65 fc; each grows by 3 dB per dB of tone
 (2 dB relative to the tones), as a cubic term should. With the blocker at 8 fc
-beside the tone, the blocker leaves at -74.1 dB (1 MHz) and -75.7 dB (4 MHz),
+beside the tone, the blocker leaves at -74.0 dB (1 MHz) and -75.5 dB (4 MHz),
 and the largest other line is the tone's third harmonic; no mixing product of
 tone and blocker comes above it. The range change and the enable toggle settle
 in one or two periods of the tone: the model keeps each node's voltage across a

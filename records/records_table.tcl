@@ -12,10 +12,12 @@ proc slurp {path} {
     return $text
 }
 
-# "name=value, name=value" after the first ": " of a bench line
+# "name=value, name=value" after the first ": " of a bench line. signoff sim cuts a
+# long line short with " and N more", so that tail is dropped first.
 proc figures {line} {
     set result [dict create]
     set body [string range $line [expr {[string first ": " $line] + 2}] end]
+    regsub { and [0-9]+ more$} $body "" body
     foreach pair [split $body ,] {
         set pair [string trim $pair]
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $pair -> name value]} {

@@ -12,7 +12,7 @@ and capbank_a) and the `bias` are drawn in Magic with the kit's
 generators, pass DRC and LVS, and every filter bench simulates their
 extraction; biquad_b and the buffer are simulated from their schematics. A timed real-number model of the filter
 (model/lazgmc.sv, for Icarus) takes its parameters from block simulations at
-the corner being judged, and its cutoff lies within 3.6% of the transistors' at
+the corner being judged, and its cutoff lies within 2.6% of the transistors' at
 every corner. The [datasheet](doc/datasheet.rst) gives every figure with the run that
 made it.
 
@@ -85,37 +85,37 @@ builds its nodes from the schematics of gm, cmfb and capbank_a, so its row is
 marked "schematic", and the headroom bench takes the whole filter's operating
 point from the schematics.
 
-Run: `bash .ci/run` on commit ef7e52c in a fresh clone with an empty HOME, 2026-12-26 (22 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for bias and for biquad_a, whose cutoff row is met on the layout at the five corners (0.779 to 1.257 of nominal, bias extracted too), and in `SIGNOFF OPEN` for lazgmc, whose failing rows, `headroom` and three trim rows, are all the project's own and stand in signoff/pending. Every row is judged at the default trim code 59.
+Run: `bash .ci/run` on commit fe4e834 in a fresh clone with an empty HOME, 2026-12-26, build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for bias and for biquad_a, whose cutoff row is met on the layout at the five corners (0.777 to 1.252 of nominal, bias extracted too), and in `SIGNOFF OPEN` for lazgmc, whose two failing rows, `headroom` and `trim_fc_code0`, are the project's own and stand in signoff/pending. Every row is judged at the default trim code 59.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| cutoff (extracted core) | x nominal | 0.9695 / 0.964 | 0.9078 / 0.9096 | 0.7684 / 0.7725 | 1.259 / 1.233 | 1.044 / 1.013 |
-| rejection (extracted core) | dB | 73.2 / 73.12 | 75.35 / 73.59 | 81.07 / 80.62 | 64.33 / 64.78 | 70.2 / 71.9 |
-| dc_gain (extracted core) | dB | -0.444 / -0.4441 | -0.4004 / -0.4005 | -0.5483 / -0.5485 | -0.3606 / -0.3606 | -0.6176 / -0.6177 |
-| offset (extracted core) | mV | 4.227 / 4.227 | 4.672 / 4.672 | 4.203 / 4.203 | 4.308 / 4.308 | 3.931 / 3.931 |
-| thd (extracted core) | dBc | -51.16 / -50.04 | -56.22 / -55.79 | -49.5 / -48.14 | -52.11 / -50.78 | -43.1 / -42.31 |
-| cmfb_pm (schematic) | deg | 67.92 / 61.83 | 71.95 / 58.83 | 69.43 / 63.8 | 66.46 / 60.58 | 64.2 / 67.92 |
-| power (extracted core) | mW | 0.7112 / 0.7113 | - / - | - / - | - / - | - / - |
-| offset_stretch (extracted core) | mV | 4.227 / 4.227 | - / - | - / - | - / - | - / - |
-| noise (extracted core) | uVrms | 182.7 / - | 179.6 / - | 253.4 / - | 133.2 / - | 181.2 / - |
-| function_tt (extracted core) | dB | -0.4923 / -0.5101 | - / - | - / - | - / - | - / - |
-| function_rejection_tt (extracted core) | dB | 73.77 / 73.64 | - / - | - / - | - / - | - / - |
-| function (extracted core) | dB | -0.4923 / -0.5101 | -0.4236 / -0.4651 | -0.6063 / -0.6285 | -0.4162 / -0.4314 | -0.7501 / -0.7551 |
-| function_rejection (extracted core) | dB | 73.77 / 73.64 | 75.76 / 73.84 | 81.61 / 81.01 | 64.84 / 65.22 | 72.34 / 73.97 |
-| buffer_pm_dm (extracted core) | deg | 78.08 / 78.62 | 78.43 / 78.98 | 79.72 / 80.15 | 75.68 / 76.43 | 77.54 / 78.08 |
-| buffer_pm_cm (extracted core) | deg | 55.7 / 57.07 | 56.09 / 57.48 | 58.22 / 59.48 | 52.59 / 54.2 | 55.58 / 56.96 |
-| model_cutoff (extracted core) | % | 1.159 / 2.788 | 1.205 / 2.728 | 1.05 / 3.103 | 1.142 / 2.528 | 1.291 / 3.542 |
-| headroom (schematic) | mV | -26.32 | -41.45 | -50.51 | -7.758 | -65.66 |
-| idd_off (extracted core) | uA | 0.03712 | - | - | - | - |
-| off_outp (extracted core) | mV | 0.0004937 | 2.152e-5 | 0.00237 | 0.0001458 | 0.02671 |
-| off_outn (extracted core) | mV | 0.0004937 | 2.152e-5 | 0.00237 | 0.0001458 | 0.02671 |
-| off_vcm (extracted core) | mV | 2.466e-5 | 5.95e-6 | 0.000164 | 6.712e-5 | 0.001593 |
-| trim_fc_code0 (extracted core) | % | -0.5382 / 0.3002 | -0.5564 / 0.5229 | -0.4187 / 0.9147 | -0.8177 / -0.4426 | -1.2 / -0.7408 |
-| trim_fc_code127 (extracted core) | % | 0.4497 / 0.1256 | 0.3323 / -0.09083 | 0.3418 / -0.1325 | 0.4629 / 0.5213 | 0.8339 / 0.8753 |
-| trim_q_a_code0 (extracted core) | % | -0.7871 / -1.138 | -1.326 / -3.244 | -0.9446 / -1.69 | -0.6575 / -0.4951 | -0.4128 / 0.8272 |
-| trim_q_a_code127 (extracted core) | % | 0.6862 / 1.456 | 0.9978 / 2.781 | 0.7847 / 1.817 | 0.5662 / 1.034 | 0.5602 / 0.2546 |
-| trim_q_b_code0 (extracted core) | % | -0.6865 / 1.16 | -1.099 / -0.1371 | -0.7177 / 1.069 | -0.8286 / 1.232 | -0.8574 / 1.959 |
-| trim_q_b_code127 (extracted core) | % | 0.5864 / 0.01886 | 0.6239 / 0.7913 | 0.6147 / 0.2569 | 0.4681 / -0.08925 | 0.8818 / -0.3379 |
+| cutoff (extracted core) | x nominal | 0.9688 / 0.9614 | 0.9074 / 0.9069 | 0.7678 / 0.77 | 1.258 / 1.229 | 1.043 / 1.011 |
+| rejection (extracted core) | dB | 73.18 / 73.37 | 75.32 / 73.9 | 81.06 / 81.05 | 64.3 / 64.9 | 70.19 / 72.18 |
+| dc_gain (extracted core) | dB | -0.137 / -0.1372 | -0.09065 / -0.0907 | -0.2771 / -0.2774 | -0.05638 / -0.05642 | -0.2278 / -0.2279 |
+| offset (extracted core) | mV | 3.032 / 3.032 | 3.301 / 3.301 | 3.074 / 3.074 | 3.036 / 3.036 | 2.902 / 2.902 |
+| thd (extracted core) | dBc | -51.96 / -49.9 | -55.61 / -54.87 | -47.75 / -46.25 | -53.14 / -50.97 | -43.17 / -41.67 |
+| cmfb_pm (schematic) | deg | 67.91 / 61.78 | 71.94 / 58.75 | 69.43 / 63.79 | 66.44 / 60.58 | 64.19 / 68 |
+| power (extracted core) | mW | 0.7171 / 0.7172 | - / - | - / - | - / - | - / - |
+| offset_stretch (extracted core) | mV | 3.032 / 3.032 | - / - | - / - | - / - | - / - |
+| noise (extracted core) | uVrms | 179.5 / - | 176 / - | 248.4 / - | 130.9 / - | 178.4 / - |
+| function_tt (extracted core) | dB | -0.1733 / -0.1819 | - / - | - / - | - / - | - / - |
+| function_rejection_tt (extracted core) | dB | 73.65 / 73.94 | - / - | - / - | - / - | - / - |
+| function (extracted core) | dB | -0.1733 / -0.1819 | -0.1124 / -0.1424 | -0.3447 / -0.3525 | -0.1011 / -0.1098 | -0.348 / -0.3466 |
+| function_rejection (extracted core) | dB | 73.65 / 73.94 | 75.73 / 74.19 | 81.44 / 81.58 | 64.77 / 65.38 | 71.2 / 73.14 |
+| buffer_pm_dm (extracted core) | deg | 77.92 / 78.45 | 78.64 / 79.16 | 79.67 / 80.08 | 75.59 / 76.34 | 77.42 / 77.9 |
+| buffer_pm_cm (extracted core) | deg | 55.38 / 56.79 | 55.84 / 57.23 | 57.73 / 59 | 52.46 / 54.1 | 55.2 / 56.57 |
+| model_cutoff (extracted core) | % | 0.8278 / 1.643 | 0.8867 / 1.352 | 0.8141 / 2.013 | 0.8161 / 1.297 | 1.054 / 2.575 |
+| headroom (schematic) | mV | -15.92 | 27.75 | -25.06 | 2.479 | -62.35 |
+| idd_off (extracted core) | uA | 0.03848 | - | - | - | - |
+| off_outp (extracted core) | mV | 0.0004937 | 2.137e-5 | 0.00237 | 0.0001458 | 0.02671 |
+| off_outn (extracted core) | mV | 0.0004937 | 2.137e-5 | 0.00237 | 0.0001458 | 0.02671 |
+| off_vcm (extracted core) | mV | 2.664e-5 | 6.159e-6 | 0.0001535 | 7.12e-5 | 0.001611 |
+| trim_fc_code0 (extracted core) | % | -0.579 / 0.1687 | -0.591 / 0.3132 | -0.4653 / 0.7345 | -0.8445 / -0.5568 | -1.218 / -0.8759 |
+| trim_fc_code127 (extracted core) | % | 0.4625 / 0.1864 | 0.3568 / 0.02868 | 0.3575 / -0.05473 | 0.4864 / 0.6045 | 0.8538 / 0.9388 |
+| trim_q_a_code0 (extracted core) | % | -0.4359 / 0.1675 | -0.8895 / -1.438 | -0.6143 / -0.4022 | -0.2844 / 0.8023 | -0.159 / 1.682 |
+| trim_q_a_code127 (extracted core) | % | 0.4691 / 0.6125 | 0.7292 / 1.658 | 0.5816 / 1.033 | 0.3524 / 0.1852 | 0.388 / -0.3581 |
+| trim_q_b_code0 (extracted core) | % | -0.9393 / 0.1981 | -1.406 / -1.336 | -0.943 / 0.1867 | -1.098 / 0.2135 | -1.026 / 1.315 |
+| trim_q_b_code127 (extracted core) | % | 0.7454 / 0.6151 | 0.7933 / 1.564 | 0.7616 / 0.7728 | 0.6237 / 0.4818 | 1.001 / 0.0469 |
 
 The power row, the two `_tt` rows and `idd_off` are judged at typical only,
 and the noise row in the 1 MHz range only; `idd_off` (supply current with
@@ -129,13 +129,31 @@ must hold within 2% of the default code's. `offset` is the sigma of 30
 fixed-seed mismatch samples. `model_cutoff` is the real-number model's cutoff
 against the transistors' (extracted core) at the same corner, with the model's
 parameters from that corner's block simulations. `offset_stretch` and `noise`
-are stretch rows and gate nothing: both are missed, the offset at tt (4.23 mV
-over these 30 samples, 3.41 mV over 300; Open items) and the noise at ss_hot
-(253.4 uVrms against 250 uVrms; the attempts at it are in doc/records.rst). In
-this run the buffer bench reached its operating point at ss_cold only through
-ngspice's transient fallback, which signoff notes; its phase margins there
-are within 0.4 degree of the CI run on commit 8075063. The cmfb bench runs on the sparse
-solver and reached its operating point at every corner without the fallback.
+are stretch rows and gate nothing. The noise row is met (248.4 uVrms at ss_hot
+against 250 uVrms). The offset stretch row is missed at tt by these 30 samples
+(3.03 mV against 3 mV) and by 300 (3.22 mV, `signoff sim signoff/lazgmc.toml offset --corner tt --at fc_mhz=1 --samples 300` on commit fe4e834, extracted core; 3.41 mV on commit c8f161a); the samples are drawn afresh whenever a
+device is added anywhere, so a 30-sample sigma moves by about 13% between
+commits without any change to matching. In this run one offset sample (ss_cold,
+1 MHz, sample 19) reached its operating point only through ngspice's transient
+fallback, which signoff notes; its offset (1.1017 mV) is that of the same
+sample in the 4 MHz range, which converged directly (1.1018 mV). The buffer
+and cmfb benches run on the sparse solver and reached their operating points
+at every corner without the fallback.
+
+Beside the headroom row the headroom bench prints, at each corner, the least
+margin of the buffer's cascodes and of the gm cascodes, and each unit's output
+conductance over its Gm (`unit_gout_gm_pct`), which that room sets; the model
+bench prints each x node's conductance at 2 MHz and 8 MHz in the 4 MHz range
+(schematic for xb, extracted for xa).
+
+| figure (CI run above) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| buffer cascodes, least VDS less Vdsat, mV (schematic) | 26.4 | 27.8 | -7.3 | 50.6 | -46.9 |
+| gm cascodes, least VDS less Vdsat, mV (schematic) | -15.9 | 50.6 | -25.1 | 2.5 | -62.3 |
+| unit output conductance over Gm, % (schematic) | 0.98 | 0.83 | 1.13 | 0.85 | 1.56 |
+| gm_g1's Gm over the unit's (schematic) | 1.033 | 1.036 | 1.032 | 1.035 | 1.030 |
+| xa conductance at 2 / 8 MHz, uS (extracted core) | 3.23 / 7.13 | 3.00 / 7.49 | 3.24 / 8.11 | 3.36 / 6.86 | 4.41 / 8.17 |
+| xb conductance at 2 / 8 MHz, uS (schematic) | 2.36 / 2.81 | 2.07 / 2.54 | 2.29 / 2.82 | 2.53 / 3.02 | 3.58 / 4.11 |
 
 ## Commands
 
@@ -170,7 +188,7 @@ Other targets:
 | `make netlists` | writes build/netlists/CELL.spice and CELL.lvs.spice from the xschem schematics |
 | `make layout` | draws gm, cmfb, capbank_a, biquad_a and bias (Magic Tcl scripts in layout/, primitives shared in layout/common.tcl) into build/layout/ |
 | `make layout-png` | the pictures of biquad_a and bias in doc/ |
-| `make crossings` | each block's shortest benches at the crossings of records/crossings.toml, summary in build/crossings/ |
+| `make crossings` | each block's shortest benches at the crossings of records/crossings.toml, four corners at a time (JOBS=), summary in build/crossings/ (`tclsh records/crossings.tcl --summary` types it again from the logs) |
 | `make range-change` | the range-change transient at ss_cold (records/range_change.toml) |
 | `make node-shares` | every filter node's capacitance at trim codes 0, 59 and 127 and its parasitic share, at tt (records/nodes.toml) |
 | `make main BENCH=ac` | runs one bench at typical (`signoff sim`) |
@@ -224,7 +242,7 @@ before biquad_a was drawn; the extracted core makes each operating point slower.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf schematics (xschem), the sources, edited as text or in xschem: `gm`, `cmfb`, `bias`, `buffer`; `capbank_a` and `capbank_b` are typed out by cells/capbank.tcl from each node's design values |
+| cells/ | leaf schematics (xschem), the sources, edited as text or in xschem: `gm`, `cmfb`, `bias`, `buffer`; `capbank_a` and `capbank_b` are typed out by cells/capbank.tcl from each node's design values, and the netlists of `gm_b` and `gm_g1` by cells/gm_variant.tcl from gm's |
 | layout/ | Magic Tcl scripts of the drawn cells, and their own DRC and LVS configurations in layout/check/ |
 | records/ | configurations and runners of the crossing, range-change and model records |
 | spice/ | hand-written SPICE above them: `gm_unit`, `biquad_a`, `biquad_b`, `lazgmc` |
@@ -240,20 +258,15 @@ before biquad_a was drawn; the extracted core makes each operating point slower.
 ## Open items
 
 signoff/pending lists what is not met, one row each with its reason and its
-best figure, and CI prints it. Today those are four rows of the project's own.
-Three are trim rows: biquad A's Q moves by 3.2% at code 0 and 2.8% at code 127
-at ss_cold in the 4 MHz range against 2% (`trim_q_a_code0`,
-`trim_q_a_code127`), and the cutoff at code 0 departs from 1/C(code) by 1.2% at
-ff_hot in the 1 MHz range against 1% (`trim_fc_code0`); each row gives the
-cause and the attempts. The fourth is
-`headroom`: in the whole filter's operating point the buffer's NMOS cascodes
-sit 7.8 to 65.7 mV below their Vdsat at every corner and the `gm` units' NMOS
-cascode at tt, ss_hot and ff_hot, because in a gm unit and in the unity-gain
-buffer the output common mode equals the input's and the input device's VGS
-cannot hold its own Vdsat and the cascode's at the fast and hot corners. Every
-row of the specification holds with them there. The row names the attempts
-made and the route left. The stretch rows gate nothing and are printed as
-missed: noise at ss_hot, and the offset, whose sigma over 300 fixed-seed samples
-at tt is 3.41 mV against the stretch's 3 mV (`signoff sim signoff/lazgmc.toml
-offset --corner tt --at fc_mhz=1 --samples 300`, commit c8f161a, extracted
-core).
+best figure, and CI prints it. Today those are two rows of the project's own.
+`trim_fc_code0`: the cutoff at code 0 departs from 1/C(code) by 1.22% at ff_hot
+in the 1 MHz range against 1%, and by up to 1.24% at the fast, hot crossings,
+because the bcs MIM shrinks while the nodes' parasitic part does not.
+`headroom`: in the whole filter's operating point the `gm` units' NMOS cascode
+sits below its Vdsat at tt, ss_hot and ff_hot (-62.3 mV at ff_hot) and the
+buffer's cascodes at ss_hot and ff_hot (-46.9 mV at ff_hot), because in a gm
+unit and in the unity-gain buffer the output common mode equals the input's and
+the input device's VGS cannot hold its own Vdsat and the cascode's at the fast
+and hot corners. Every row of the specification holds with them there. Each row
+names the attempts made and the route left. The offset stretch row gates
+nothing and is printed as missed (above).
