@@ -37,7 +37,8 @@ proc bench_deck {name title} {
 }
 
 if {[catch {
-    # unit: Gm, offset and curve, output conductance
+    # unit: Gm, offset and curve, output conductance. The model gives every unit one
+    # phase, so it takes biquad B's unit, whose higher Q is the more sensitive to it
     set log [::modeldecks::run $folder unit [::modeldecks::unit $header $netlist $levels $range $vsweep $vstep $vout gm_unit_b]]
     set phase [::modeldecks::printed $log {unit_phase_1mhz_deg unit_phase_4mhz_deg} unit]
     set curve [::meas::read_table [file join $folder unit_curve.dat]]

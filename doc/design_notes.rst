@@ -792,9 +792,12 @@ fault had been judged on commit 1d68685, which differs only in biquad B's Cc,
 so the failure is a solver path, not the circuit.
 
 Fix: ``rshunt=1e12`` (1 pS from every node to ground) in the ``[spice]``
-options of every configuration, in place of 1e13. Rerun by hand with the
+options of signoff/lazgmc.toml, in place of 1e13. Rerun by hand with the
 faulted deck, it converges with no singular matrix and no fallback (1e13: one
 transient-fallback failure; ``method=gear``: none, but singular matrices; a
 higher iteration and step count: seven). 1 pS is a millionth of the smallest
 node conductance in the filter (about 0.5 uS), and the crossings record was
-run with 1e13.
+run with 1e13. The same change in signoff/biquad_a.toml sent the ``core``
+bench at ss_cold in the 1 MHz range to the transient fallback (CI run on commit
+38f1f11, f0 ratio 0.91790 against 0.91745 without it on commit fe4e834), so the
+drawn blocks' configurations keep 1e13.

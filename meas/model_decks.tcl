@@ -56,7 +56,7 @@ proc ::modeldecks::preamble {title header netlist levels} {
 # One gm_unit: differential input swept with the outputs held at vcm, then the
 # differential output swept with the input at vcm, then the phase of its Gm at
 # each range's nominal cutoff. Current into each output is taken from the sense
-# source that holds it. CELL is the unit's subcircuit, gm_unit or gm_unit_g1.
+# source that holds it. CELL is the unit's subcircuit: gm_unit, gm_unit_b or gm_unit_g1.
 proc ::modeldecks::unit {header netlist levels range vsweep step vout {cell gm_unit}} {
     set text [preamble "lazgmc model: unit sweeps" $header $netlist $levels]
     append text [supply $range 1]
