@@ -146,7 +146,7 @@ the row says otherwise. Stretch rows are goals and gate nothing.
      - at most 250 uVrms
      - input-referred, 1 kHz to 1 MHz, 1 MHz range
 
-Results as "1 MHz range / 4 MHz range" from ``bash .ci/run`` on commit fe4e834 in
+Results as "1 MHz range / 4 MHz range" from ``bash .ci/run`` on commit 154b778 in
 a fresh clone (2026-12-26), the sign-off run's values.csv typed out by
 ``tclsh doc/results_table.tcl`` (the README's table, here in this document's
 table form). Every row is judged at the default trim code 59. Every filter
@@ -184,11 +184,11 @@ on the layout at the five corners (0.777 to 1.252 of nominal).
      - 70.19 / 72.18
    * - dc_gain (extracted core)
      - dB
-     - -0.137 / -0.1372
-     - -0.09065 / -0.0907
-     - -0.2771 / -0.2774
-     - -0.05638 / -0.05642
-     - -0.2278 / -0.2279
+     - -0.1369 / -0.1371
+     - -0.09066 / -0.09071
+     - -0.2771 / -0.2773
+     - -0.05636 / -0.0564
+     - -0.2277 / -0.2277
    * - offset (extracted core)
      - mV
      - 3.032 / 3.032
@@ -198,17 +198,17 @@ on the layout at the five corners (0.777 to 1.252 of nominal).
      - 2.902 / 2.902
    * - thd (extracted core)
      - dBc
-     - -51.96 / -49.9
+     - -51.96 / -49.89
      - -55.61 / -54.87
-     - -47.75 / -46.25
-     - -53.14 / -50.97
-     - -43.17 / -41.67
+     - -47.75 / -46.24
+     - -53.14 / -50.98
+     - -43.16 / -41.66
    * - cmfb_pm (schematic)
      - deg
-     - 67.91 / 61.78
+     - 67.91 / 61.79
      - 71.94 / 58.75
      - 69.43 / 63.79
-     - 66.44 / 60.58
+     - 66.45 / 60.58
      - 64.19 / 68
    * - power (extracted core)
      - mW
@@ -249,16 +249,16 @@ on the layout at the five corners (0.777 to 1.252 of nominal).
      - dB
      - -0.1733 / -0.1819
      - -0.1124 / -0.1424
-     - -0.3447 / -0.3525
-     - -0.1011 / -0.1098
-     - -0.348 / -0.3466
+     - -0.3446 / -0.3525
+     - -0.1011 / -0.1097
+     - -0.3478 / -0.3464
    * - function_rejection (extracted core)
      - dB
      - 73.65 / 73.94
      - 75.73 / 74.19
      - 81.44 / 81.58
      - 64.77 / 65.38
-     - 71.2 / 73.14
+     - 71.21 / 73.14
    * - buffer_pm_dm (extracted core)
      - deg
      - 77.92 / 78.45
@@ -277,19 +277,19 @@ on the layout at the five corners (0.777 to 1.252 of nominal).
      - %
      - 0.8278 / 1.643
      - 0.8867 / 1.352
-     - 0.8141 / 2.013
-     - 0.8161 / 1.297
-     - 1.054 / 2.575
+     - 0.8145 / 2.013
+     - 0.816 / 1.297
+     - 1.055 / 2.576
    * - headroom (schematic)
      - mV
-     - -15.92
+     - -15.91
      - 27.75
-     - -25.06
-     - 2.479
-     - -62.35
+     - -25.05
+     - 2.484
+     - -62.34
    * - idd_off (extracted core)
      - uA
-     - 0.03848
+     - 0.03901
      - -
      - -
      - -
@@ -310,53 +310,53 @@ on the layout at the five corners (0.777 to 1.252 of nominal).
      - 0.02671
    * - off_vcm (extracted core)
      - mV
-     - 2.664e-5
-     - 6.159e-6
-     - 0.0001535
-     - 7.12e-5
-     - 0.001611
+     - 2.64e-5
+     - 5.775e-6
+     - 0.000153
+     - 7.092e-5
+     - 0.00161
    * - trim_fc_code0 (extracted core)
      - %
-     - -0.579 / 0.1687
-     - -0.591 / 0.3132
-     - -0.4653 / 0.7345
-     - -0.8445 / -0.5568
-     - -1.218 / -0.8759
+     - -0.579 / 0.1688
+     - -0.5909 / 0.3132
+     - -0.4653 / 0.7347
+     - -0.8444 / -0.5565
+     - -1.218 / -0.8755
    * - trim_fc_code127 (extracted core)
      - %
-     - 0.4625 / 0.1864
-     - 0.3568 / 0.02868
-     - 0.3575 / -0.05473
-     - 0.4864 / 0.6045
-     - 0.8538 / 0.9388
+     - 0.4625 / 0.1863
+     - 0.3569 / 0.02864
+     - 0.3575 / -0.05478
+     - 0.4864 / 0.6047
+     - 0.853 / 0.9387
    * - trim_q_a_code0 (extracted core)
      - %
-     - -0.4359 / 0.1675
-     - -0.8895 / -1.438
-     - -0.6143 / -0.4022
-     - -0.2844 / 0.8023
-     - -0.159 / 1.682
+     - -0.4362 / 0.1675
+     - -0.8893 / -1.438
+     - -0.6143 / -0.4021
+     - -0.2843 / 0.802
+     - -0.1601 / 1.683
    * - trim_q_a_code127 (extracted core)
      - %
-     - 0.4691 / 0.6125
+     - 0.469 / 0.6123
      - 0.7292 / 1.658
      - 0.5816 / 1.033
-     - 0.3524 / 0.1852
-     - 0.388 / -0.3581
+     - 0.3525 / 0.1852
+     - 0.387 / -0.3583
    * - trim_q_b_code0 (extracted core)
      - %
-     - -0.9393 / 0.1981
-     - -1.406 / -1.336
-     - -0.943 / 0.1867
-     - -1.098 / 0.2135
-     - -1.026 / 1.315
+     - -0.9394 / 0.1983
+     - -1.406 / -1.337
+     - -0.9431 / 0.1869
+     - -1.098 / 0.2136
+     - -1.025 / 1.315
    * - trim_q_b_code127 (extracted core)
      - %
-     - 0.7454 / 0.6151
-     - 0.7933 / 1.564
-     - 0.7616 / 0.7728
-     - 0.6237 / 0.4818
-     - 1.001 / 0.0469
+     - 0.7454 / 0.6154
+     - 0.7932 / 1.563
+     - 0.7616 / 0.7732
+     - 0.6236 / 0.482
+     - 1.002 / 0.0463
 
 The offset row is the sigma of 30 fixed-seed mismatch samples. The offset
 stretch row is missed at tt: 3.03 mV over these 30 samples and 3.22 mV over
@@ -373,8 +373,9 @@ Extra figures
 
 The tables below are typed out by ``tclsh doc/datasheet_tables.tcl`` from the
 same sign-off run (``main``, ``ac``, ``buffer``, ``powerdown``, ``headroom`` and
-``model`` benches) and from ``make model-records`` on the same commit, fe4e834
-(records, "Model records").
+``model`` benches) and from ``make model-records`` on commit fe4e834, whose
+netlists differ from that run's only in ngspice's rshunt (records, "Model
+records").
 
 Extra figures (extracted core), as 1 MHz / 4 MHz range
 
@@ -448,11 +449,11 @@ Extra figures (extracted core), as 1 MHz / 4 MHz range
      - 0.122 / 0.079
      - 0.059 / 0.137
    * - deviation from Butterworth at 2 fc, own cutoff, dB
-     - 0.013 / 0.145
+     - 0.012 / 0.145
      - 0.050 / 0.616
      - 0.158 / 0.361
-     - -0.117 / -0.024
-     - 0.421 / 0.281
+     - -0.117 / -0.025
+     - 0.422 / 0.281
    * - PSRR at 100 kHz, dB
      - 84.5 / 84.2
      - 84.8 / 84.5
@@ -500,13 +501,13 @@ Trim code figures (ac bench, extracted core), as 1 MHz / 4 MHz range
      - 0.9074 / 0.9069
      - 0.7678 / 0.7700
      - 1.2576 / 1.2295
-     - 1.0435 / 1.0111
+     - 1.0434 / 1.0111
    * - cutoff at code 127, x nominal
      - 0.7223 / 0.7149
      - 0.6759 / 0.6733
      - 0.5719 / 0.5712
      - 0.9379 / 0.9180
-     - 0.7811 / 0.7575
+     - 0.7810 / 0.7575
    * - code 0 cutoff against 1/C(code), %
      - -0.58 / 0.17
      - -0.59 / 0.31
@@ -530,7 +531,7 @@ Trim code figures (ac bench, extracted core), as 1 MHz / 4 MHz range
      - 0.6779 / 0.6878
      - 0.5746 / 0.5752
      - 0.9302 / 0.9030
-     - 0.7852 / 0.7482
+     - 0.7852 / 0.7481
    * - biquad A Q at code 0
      - 0.541 / 0.556
      - 0.534 / 0.528
@@ -547,7 +548,7 @@ Trim code figures (ac bench, extracted core), as 1 MHz / 4 MHz range
      - 1.3921 / 1.3901
      - 1.3119 / 1.3559
      - 1.1099 / 1.1247
-     - 1.7976 / 1.7602
+     - 1.7975 / 1.7602
      - 1.5142 / 1.4422
    * - biquad B f0 at code 127, x nominal
      - 0.7193 / 0.7166
@@ -582,7 +583,7 @@ Trim code figures (ac bench, extracted core), as 1 MHz / 4 MHz range
    * - fc(1 MHz) / fc(4 MHz) at the default code
      - 0.9924 / 0.9924
      - 0.9994 / 0.9994
-     - 1.0029 / 1.0029
+     - 1.0030 / 1.0029
      - 0.9776 / 0.9776
      - 0.9690 / 0.9690
 
@@ -613,7 +614,7 @@ Start-up after enable (main bench, extracted core), as 1 MHz / 4 MHz range
      - 3.44 / 2.45
      - 3.94 / 2.68
      - 3.96 / 2.79
-     - 2.99 / 2.12
+     - 3.00 / 2.12
      - 2.90 / 2.18
    * - xb common mode within 10 mV, us
      - 2.83 / 2.62
@@ -637,7 +638,7 @@ Start-up after enable (main bench, extracted core), as 1 MHz / 4 MHz range
      - 496 / 378
      - 386 / 367
      - 362 / 309
-     - 551 / 407
+     - 550 / 407
      - 343 / 232
 
 Enable low (power-down bench, extracted core, 4 MHz range)
@@ -652,17 +653,17 @@ Enable low (power-down bench, extracted core, 4 MHz range)
      - ff_cold
      - ff_hot
    * - supply current, iref source off, uA
-     - 0.038
+     - 0.039
      - 0.001
-     - 0.113
-     - 0.014
-     - 1.384
+     - 0.114
+     - 0.015
+     - 1.385
    * - supply current, iref source on, uA
      - 10.05
      - 10.00
      - 10.15
      - 10.02
-     - 11.55
+     - 11.56
    * - outp, outn above vss, mV
      - 0.000
      - 0.000
@@ -683,9 +684,9 @@ Enable low (power-down bench, extracted core, 4 MHz range)
      - 0.001
    * - PMOS gate lines vbp, vbpc and the buffer's below vdd, largest, mV
      - 0.016
-     - 0.000
+     - 0.001
      - 0.065
-     - 0.002
+     - 0.003
      - 0.382
    * - filter nodes, held by leakage only, highest, mV
      - 18.6
@@ -694,11 +695,11 @@ Enable low (power-down bench, extracted core, 4 MHz range)
      - 44.4
      - 7.6
    * - largest slew of the driven lines in the windows, uV/us
-     - 0.95
-     - 1.41
-     - 0.71
-     - 1.09
-     - 1.37
+     - 0.50
+     - 1.22
+     - 0.77
+     - 0.88
+     - 0.44
 
 The filter nodes are held by leakage only with enable low; every pin and gate
 line is driven.
@@ -926,7 +927,7 @@ parameters.
      - 1.05
      - 1.0371
      - 1.0111
-     - 2.57
+     - 2.58
 
 Trim
 ----
@@ -976,8 +977,8 @@ offset stretch row (3.22 mV over 300 samples at tt against 3 mV) is missed.
 The model reads 1.6 to 3.9 dB less THD than the transistors at 200 mVpp, its
 cutoff lies 1.3% to 2.6% above theirs in the 4 MHz range, it gives every unit
 one Gm, so g1 of biquad B (``gm_g1``, 3% more Gm) and with it the transistors'
-centred DC gain are not in it (its DC gain reads 0.74 to 0.80 dB below the
-transistors' at tt, ss_cold and ff_hot in the 4 MHz range, model bench), and
+centred DC gain are not in it (its DC gain reads 0.72 to 0.80 dB below the
+transistors' at the five corners in the 4 MHz range, model bench), and
 it does not carry the charge that the switched plates bring to the nodes at a
 range change. The records hold the attempts at each.
 

@@ -498,7 +498,7 @@ again against what was built, by hand and with short runs. A second reading of
 the revised plan added R52 to R55. Rows marked "not built yet" belong to the
 tuning loop (the replica, its logic and the banks' ``hold`` input), which later
 work builds; each names the bench or row that is to cover it. "CI run" is
-``bash .ci/run`` on commit fe4e834 in a fresh clone with an empty HOME.
+``bash .ci/run`` on commit 154b778 in a fresh clone with an empty HOME.
 
 .. list-table::
    :header-rows: 1

@@ -1248,7 +1248,8 @@ Model records
 -------------
 
 Command: ``make model-records`` (``tclsh records/model_records.tcl``), on commit
-fe4e834, the commit of the README's CI run, 2026-12-26 (5 minutes). The script runs
+fe4e834, 2026-12-26 (5 minutes), whose netlists differ from those of the
+README's CI run only in ngspice's rshunt. The script runs
 the ``model`` bench at tt, takes the parameter file it wrote for each range
 (block simulations with the extracted core and bias), and runs the model in
 Icarus. The transistor figures beside them come from the same ``model`` bench

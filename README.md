@@ -85,37 +85,37 @@ builds its nodes from the schematics of gm, cmfb and capbank_a, so its row is
 marked "schematic", and the headroom bench takes the whole filter's operating
 point from the schematics.
 
-Run: `bash .ci/run` on commit fe4e834 in a fresh clone with an empty HOME, 2026-12-26, build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for bias and for biquad_a, whose cutoff row is met on the layout at the five corners (0.777 to 1.252 of nominal, bias extracted too), and in `SIGNOFF OPEN` for lazgmc, whose two failing rows, `headroom` and `trim_fc_code0`, are the project's own and stand in signoff/pending. Every row is judged at the default trim code 59.
+Run: `bash .ci/run` on commit 154b778 in a fresh clone with an empty HOME, 2026-12-26 (20 minutes wall), build/signoff/lazgmc/spec/values.csv of that run, typed out by `tclsh doc/results_table.tcl`. That run ended in `SIGNOFF PASS` for bias and for biquad_a, whose cutoff row is met on the layout at the five corners (0.777 to 1.252 of nominal, bias extracted too), and in `SIGNOFF OPEN` for lazgmc, whose two failing rows, `headroom` and `trim_fc_code0`, are the project's own and stand in signoff/pending. Every row is judged at the default trim code 59.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | cutoff (extracted core) | x nominal | 0.9688 / 0.9614 | 0.9074 / 0.9069 | 0.7678 / 0.77 | 1.258 / 1.229 | 1.043 / 1.011 |
 | rejection (extracted core) | dB | 73.18 / 73.37 | 75.32 / 73.9 | 81.06 / 81.05 | 64.3 / 64.9 | 70.19 / 72.18 |
-| dc_gain (extracted core) | dB | -0.137 / -0.1372 | -0.09065 / -0.0907 | -0.2771 / -0.2774 | -0.05638 / -0.05642 | -0.2278 / -0.2279 |
+| dc_gain (extracted core) | dB | -0.1369 / -0.1371 | -0.09066 / -0.09071 | -0.2771 / -0.2773 | -0.05636 / -0.0564 | -0.2277 / -0.2277 |
 | offset (extracted core) | mV | 3.032 / 3.032 | 3.301 / 3.301 | 3.074 / 3.074 | 3.036 / 3.036 | 2.902 / 2.902 |
-| thd (extracted core) | dBc | -51.96 / -49.9 | -55.61 / -54.87 | -47.75 / -46.25 | -53.14 / -50.97 | -43.17 / -41.67 |
-| cmfb_pm (schematic) | deg | 67.91 / 61.78 | 71.94 / 58.75 | 69.43 / 63.79 | 66.44 / 60.58 | 64.19 / 68 |
+| thd (extracted core) | dBc | -51.96 / -49.89 | -55.61 / -54.87 | -47.75 / -46.24 | -53.14 / -50.98 | -43.16 / -41.66 |
+| cmfb_pm (schematic) | deg | 67.91 / 61.79 | 71.94 / 58.75 | 69.43 / 63.79 | 66.45 / 60.58 | 64.19 / 68 |
 | power (extracted core) | mW | 0.7171 / 0.7172 | - / - | - / - | - / - | - / - |
 | offset_stretch (extracted core) | mV | 3.032 / 3.032 | - / - | - / - | - / - | - / - |
 | noise (extracted core) | uVrms | 179.5 / - | 176 / - | 248.4 / - | 130.9 / - | 178.4 / - |
 | function_tt (extracted core) | dB | -0.1733 / -0.1819 | - / - | - / - | - / - | - / - |
 | function_rejection_tt (extracted core) | dB | 73.65 / 73.94 | - / - | - / - | - / - | - / - |
-| function (extracted core) | dB | -0.1733 / -0.1819 | -0.1124 / -0.1424 | -0.3447 / -0.3525 | -0.1011 / -0.1098 | -0.348 / -0.3466 |
-| function_rejection (extracted core) | dB | 73.65 / 73.94 | 75.73 / 74.19 | 81.44 / 81.58 | 64.77 / 65.38 | 71.2 / 73.14 |
+| function (extracted core) | dB | -0.1733 / -0.1819 | -0.1124 / -0.1424 | -0.3446 / -0.3525 | -0.1011 / -0.1097 | -0.3478 / -0.3464 |
+| function_rejection (extracted core) | dB | 73.65 / 73.94 | 75.73 / 74.19 | 81.44 / 81.58 | 64.77 / 65.38 | 71.21 / 73.14 |
 | buffer_pm_dm (extracted core) | deg | 77.92 / 78.45 | 78.64 / 79.16 | 79.67 / 80.08 | 75.59 / 76.34 | 77.42 / 77.9 |
 | buffer_pm_cm (extracted core) | deg | 55.38 / 56.79 | 55.84 / 57.23 | 57.73 / 59 | 52.46 / 54.1 | 55.2 / 56.57 |
-| model_cutoff (extracted core) | % | 0.8278 / 1.643 | 0.8867 / 1.352 | 0.8141 / 2.013 | 0.8161 / 1.297 | 1.054 / 2.575 |
-| headroom (schematic) | mV | -15.92 | 27.75 | -25.06 | 2.479 | -62.35 |
-| idd_off (extracted core) | uA | 0.03848 | - | - | - | - |
+| model_cutoff (extracted core) | % | 0.8278 / 1.643 | 0.8867 / 1.352 | 0.8145 / 2.013 | 0.816 / 1.297 | 1.055 / 2.576 |
+| headroom (schematic) | mV | -15.91 | 27.75 | -25.05 | 2.484 | -62.34 |
+| idd_off (extracted core) | uA | 0.03901 | - | - | - | - |
 | off_outp (extracted core) | mV | 0.0004937 | 2.137e-5 | 0.00237 | 0.0001458 | 0.02671 |
 | off_outn (extracted core) | mV | 0.0004937 | 2.137e-5 | 0.00237 | 0.0001458 | 0.02671 |
-| off_vcm (extracted core) | mV | 2.664e-5 | 6.159e-6 | 0.0001535 | 7.12e-5 | 0.001611 |
-| trim_fc_code0 (extracted core) | % | -0.579 / 0.1687 | -0.591 / 0.3132 | -0.4653 / 0.7345 | -0.8445 / -0.5568 | -1.218 / -0.8759 |
-| trim_fc_code127 (extracted core) | % | 0.4625 / 0.1864 | 0.3568 / 0.02868 | 0.3575 / -0.05473 | 0.4864 / 0.6045 | 0.8538 / 0.9388 |
-| trim_q_a_code0 (extracted core) | % | -0.4359 / 0.1675 | -0.8895 / -1.438 | -0.6143 / -0.4022 | -0.2844 / 0.8023 | -0.159 / 1.682 |
-| trim_q_a_code127 (extracted core) | % | 0.4691 / 0.6125 | 0.7292 / 1.658 | 0.5816 / 1.033 | 0.3524 / 0.1852 | 0.388 / -0.3581 |
-| trim_q_b_code0 (extracted core) | % | -0.9393 / 0.1981 | -1.406 / -1.336 | -0.943 / 0.1867 | -1.098 / 0.2135 | -1.026 / 1.315 |
-| trim_q_b_code127 (extracted core) | % | 0.7454 / 0.6151 | 0.7933 / 1.564 | 0.7616 / 0.7728 | 0.6237 / 0.4818 | 1.001 / 0.0469 |
+| off_vcm (extracted core) | mV | 2.64e-5 | 5.775e-6 | 0.000153 | 7.092e-5 | 0.00161 |
+| trim_fc_code0 (extracted core) | % | -0.579 / 0.1688 | -0.5909 / 0.3132 | -0.4653 / 0.7347 | -0.8444 / -0.5565 | -1.218 / -0.8755 |
+| trim_fc_code127 (extracted core) | % | 0.4625 / 0.1863 | 0.3569 / 0.02864 | 0.3575 / -0.05478 | 0.4864 / 0.6047 | 0.853 / 0.9387 |
+| trim_q_a_code0 (extracted core) | % | -0.4362 / 0.1675 | -0.8893 / -1.438 | -0.6143 / -0.4021 | -0.2843 / 0.802 | -0.1601 / 1.683 |
+| trim_q_a_code127 (extracted core) | % | 0.469 / 0.6123 | 0.7292 / 1.658 | 0.5816 / 1.033 | 0.3525 / 0.1852 | 0.387 / -0.3583 |
+| trim_q_b_code0 (extracted core) | % | -0.9394 / 0.1983 | -1.406 / -1.337 | -0.9431 / 0.1869 | -1.098 / 0.2136 | -1.025 / 1.315 |
+| trim_q_b_code127 (extracted core) | % | 0.7454 / 0.6154 | 0.7932 / 1.563 | 0.7616 / 0.7732 | 0.6236 / 0.482 | 1.002 / 0.0463 |
 
 The power row, the two `_tt` rows and `idd_off` are judged at typical only,
 and the noise row in the 1 MHz range only; `idd_off` (supply current with
@@ -133,12 +133,9 @@ are stretch rows and gate nothing. The noise row is met (248.4 uVrms at ss_hot
 against 250 uVrms). The offset stretch row is missed at tt by these 30 samples
 (3.03 mV against 3 mV) and by 300 (3.22 mV, `signoff sim signoff/lazgmc.toml offset --corner tt --at fc_mhz=1 --samples 300` on commit fe4e834, extracted core; 3.41 mV on commit c8f161a); the samples are drawn afresh whenever a
 device is added anywhere, so a 30-sample sigma moves by about 13% between
-commits without any change to matching. In this run one offset sample (ss_cold,
-1 MHz, sample 19) reached its operating point only through ngspice's transient
-fallback, which signoff notes; its offset (1.1017 mV) is that of the same
-sample in the 4 MHz range, which converged directly (1.1018 mV). The buffer
-and cmfb benches run on the sparse solver and reached their operating points
-at every corner without the fallback.
+commits without any change to matching. Every bench of this run reached its
+operating points without ngspice's transient fallback (signoff notes none); the
+buffer and cmfb benches run on the sparse solver.
 
 Beside the headroom row the headroom bench prints, at each corner, the least
 margin of the buffer's cascodes and of the gm cascodes, and each unit's output
@@ -152,7 +149,7 @@ bench prints each x node's conductance at 2 MHz and 8 MHz in the 4 MHz range
 | gm cascodes, least VDS less Vdsat, mV (schematic) | -15.9 | 50.6 | -25.1 | 2.5 | -62.3 |
 | unit output conductance over Gm, % (schematic) | 0.98 | 0.83 | 1.13 | 0.85 | 1.56 |
 | gm_g1's Gm over the unit's (schematic) | 1.033 | 1.036 | 1.032 | 1.035 | 1.030 |
-| xa conductance at 2 / 8 MHz, uS (extracted core) | 3.23 / 7.13 | 3.00 / 7.49 | 3.24 / 8.11 | 3.36 / 6.86 | 4.41 / 8.17 |
+| xa conductance at 2 / 8 MHz, uS (extracted core) | 3.23 / 7.13 | 3.00 / 7.49 | 3.24 / 8.11 | 3.35 / 6.86 | 4.41 / 8.17 |
 | xb conductance at 2 / 8 MHz, uS (schematic) | 2.36 / 2.81 | 2.07 / 2.54 | 2.29 / 2.82 | 2.53 / 3.02 | 3.58 / 4.11 |
 
 ## Commands
@@ -232,8 +229,10 @@ Measured on this 8-core machine, one thread per ngspice run.
 | noise | 1.6 s |
 | main, 1 MHz and 4 MHz | 33 s and 51 s |
 | model, one range, extracted core | 94 s at tt in the 4 MHz range with the THD comparison (`signoff sim` on commit 08d6121); each of its six operating points needs gmin stepping |
-| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 926 s and faults 298 s as signoff reports them, in the run above |
-| `bash .ci/run`, whole | 22 minutes wall, 133 minutes CPU, in the run above |
+| `signoff run signoff/lazgmc.toml`, whole, with the faults | spec check 949 s and faults 174 s as signoff reports them, in the run above |
+| `bash .ci/run`, whole | 20.4 minutes wall, 135 minutes CPU, in the run above |
+| `make crossings` (ten corners, four at a time) | 29 minutes wall, 159 minutes CPU, on commit fe4e834 |
+| `make model-records` | 5 minutes wall, on commit fe4e834 |
 
 The per-bench figures are from single runs at tt on the schematic netlists,
 before biquad_a was drawn; the extracted core makes each operating point slower.
