@@ -95,8 +95,9 @@ if {[catch {
         lappend lines [::meas::figure $name [::headroom::least $rows $pattern]]
     }
 
-    # each unit's output conductance over its Gm, what the cascode's room buys
-    foreach cell {gm_unit gm_unit_b gm_unit_g1} tag {unit unit_b unit_g1} {
+    # each unit's output conductance over its Gm, what the cascode's room buys;
+    # gm_unit_b differs from gm_unit only in Cc, which DC does not see
+    foreach cell {gm_unit gm_unit_g1} tag {unit unit_g1} {
         set folder [file join $run_dir $tag]
         file mkdir $folder
         ::modeldecks::run $folder $tag [::modeldecks::unit $::env(SIGNOFF_HEADER) $netlist \

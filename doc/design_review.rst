@@ -612,8 +612,8 @@ work builds; each names the bench or row that is to cover it. "CI run" is
        in the ``headroom`` row of signoff/pending, and the headroom bench
        prints each unit's output conductance over its Gm (0.98%, 0.83%, 1.13%, 0.85% and 1.56% at tt, ss_cold, ss_hot, ff_cold and ff_hot in the CI
        run).
-     - The ``headroom`` row; the headroom bench's ``unit_gout_gm_pct``,
-       ``unit_b_gout_gm_pct``, ``unit_g1_gout_gm_pct`` and
+     - The ``headroom`` row; the headroom bench's ``unit_gout_gm_pct``
+       (biquad A's and B's units alike at DC), ``unit_g1_gout_gm_pct`` and
        ``gm_cascode_mv`` at five corners; ``dc_gain``.
    * - R51
      - serious
