@@ -454,30 +454,35 @@ Extra figures (extracted core), as 1 MHz / 4 MHz range
      - 0.158 / 0.361
      - -0.117 / -0.025
      - 0.422 / 0.281
-   * - PSRR at 100 kHz, dB
+   * - PSRR at 100 kHz, no mismatch, dB
      - 84.5 / 84.2
      - 84.8 / 84.5
      - 83.3 / 83.0
      - 85.8 / 85.5
      - 84.4 / 84.0
-   * - PSRR at fc, dB
+   * - PSRR at fc, no mismatch, dB
      - 64.6 / 52.2
      - 64.9 / 52.5
      - 63.4 / 51.1
      - 66.0 / 53.6
      - 64.5 / 52.2
-   * - CMRR at 100 kHz, dB
+   * - CMRR at 100 kHz, no mismatch, dB
      - 94.0 / 93.5
      - 93.1 / 92.6
      - 93.4 / 92.7
      - 94.8 / 94.3
      - 95.5 / 94.6
-   * - CMRR at fc, dB
+   * - CMRR at fc, no mismatch, dB
      - 74.9 / 62.5
      - 74.1 / 61.6
      - 74.3 / 62.0
      - 75.6 / 63.0
      - 76.4 / 63.9
+
+Biquad B's f0 and Q and the deviations from Butterworth come from biquad B's
+cmfb schematic, whose wire-load estimate leaves out the drawn sense strips'
+loss. With the drawn cmfb, biquad B's Q in the 4 MHz range is lower and the
+deviation from Butterworth larger (Known limitations).
 
 Trim code figures (ac bench, extracted core), as 1 MHz / 4 MHz range
 
@@ -950,7 +955,8 @@ filter is the default code, which every row of the specification is judged at.
    * - default code
      - 59 (0111011), 1.002 of the design value
    * - cutoff
-     - follows 1/C(code); each section's Q holds
+     - follows 1/C(code); each section's Q holds, with biquad B's cmfb from
+       its schematic (Known limitations)
    * - switching
      - every trim is a binary-weighted MIM cap with an NMOS switch to vss; the
        1 MHz part's trims switch only in the 1 MHz range
@@ -985,10 +991,18 @@ range change. The records hold the attempts at each.
 One trim row of the project's own is missed: the cutoff at code 0 departs from
 1/C(code) by -1.22% at ff_hot in the 1 MHz range against 1% (and by up to
 -1.24% at the fast, hot crossings), because the nodes' parasitic part does not
-shrink with the bcs MIM. Each section's Q holds within 1.9% of the default
-code's over codes 0 and 127 at every corner and crossing, since biquad A's
-units carry a smaller Cc than biquad B's (design notes, "Biquad A's Q over the
-trim code"). Node ya is 65% parasitic in the 4 MHz range, inside the 70% that
+shrink with the bcs MIM. With biquad B's cmfb from its schematic, which every
+filter bench of the project simulates, each section's Q holds within 1.9% of
+the default code's over codes 0 and 127 at every corner and crossing, since
+biquad A's units carry a smaller Cc than biquad B's (design notes, "Biquad A's
+Q over the trim code"). That schematic's wire-load estimate leaves out the
+drawn sense strips' loss. With the drawn cmfb cell's extraction in biquad B
+instead (``signoff sim`` of the ac bench at ss_cold in the 4 MHz range and at
+ff_hot in both ranges, on commit fffcc95, with a configuration the project does
+not keep), ``trim_q_b_code0`` and ``trim_q_b_code127`` fail at ss_cold in the
+4 MHz range, ``trim_fc_code127`` fails at ff_hot in both ranges, and the listed
+``trim_fc_code0`` misses at ff_hot in both ranges, by more than its pending row
+says. Node ya is 65% parasitic in the 4 MHz range, inside the 70% that
 the trim leaves fixed but above the half that was aimed at. Node xa's
 conductance still grows from about 3.2 uS at 2 MHz to 7.1 uS at 8 MHz at tt
 (extracted), mostly from the cmfb sense strips, whose loss no practical change

@@ -75,10 +75,10 @@ if {[catch {
         ac q_b "biquad B Q (ideal 1.307)" 3 1
         ac bw_dev_db "largest deviation from Butterworth up to fc, own cutoff, dB" 3 1
         ac bw_dev_2fc_db "deviation from Butterworth at 2 fc, own cutoff, dB" 3 1
-        ac psrr_100k_db "PSRR at 100 kHz, dB" 1 1
-        ac psrr_fc_db "PSRR at fc, dB" 1 1
-        ac cmrr_100k_db "CMRR at 100 kHz, dB" 1 1
-        ac cmrr_fc_db "CMRR at fc, dB" 1 1
+        ac psrr_100k_db "PSRR at 100 kHz, no mismatch, dB" 1 1
+        ac psrr_fc_db "PSRR at fc, no mismatch, dB" 1 1
+        ac cmrr_100k_db "CMRR at 100 kHz, no mismatch, dB" 1 1
+        ac cmrr_fc_db "CMRR at fc, no mismatch, dB" 1 1
     } {
         lappend rows [concat [list $label] [range_cells $spec $bench $name $digits $scale]]
     }

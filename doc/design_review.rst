@@ -666,3 +666,10 @@ work builds; each names the bench or row that is to cover it. "CI run" is
        does not reach. Not built yet.
      - Reading of the logic; the logic's bench with enable falling at a write
        edge.
+   * - R56
+     - minor
+     - Biquad B's Q, the trim rows, PSRR and CMRR were stated without their
+       conditions: biquad B's cmfb from its schematic, and no mismatch.
+     - The datasheet and README state both conditions.
+     - Datasheet, "Extra figures", "Trim" and "Known limitations"; README,
+       "Open items".

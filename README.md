@@ -268,4 +268,7 @@ unit and in the unity-gain buffer the output common mode equals the input's and
 the input device's VGS cannot hold its own Vdsat and the cascode's at the fast
 and hot corners. Every row of the specification holds with them there. Each row
 names the attempts made and the route left. The offset stretch row gates
-nothing and is printed as missed (above).
+nothing and is printed as missed (above). `trim_q_b_code0`, `trim_q_b_code127`
+and `trim_fc_code127` are met with biquad B's cmfb from its schematic, which
+every filter bench simulates, and fail with the drawn cmfb cell's extraction in
+its place (datasheet, "Known limitations").
